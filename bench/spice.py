@@ -1,0 +1,96 @@
+"""Corner settings and ngspice runs for the command benches."""
+
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+FAILURE = re.compile(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix|no convergence|"
+                     r"could not find|unknown subckt|failed).*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    vddq: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+    seed: str
+
+
+def corner():
+    """The corner that signoff hands to a command bench through its environment."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDQ", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff sim or signoff run")
+    return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]),
+                  float(os.environ["SIGNOFF_TEMP"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+                  pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_DIR"]),
+                  os.environ.get("SIGNOFF_SEED", ""))
+
+
+def include(*parts):
+    """.include lines for project files given relative to the root."""
+    return "\n".join(f".include {ROOT / part}" for part in parts)
+
+
+def run(where, name, body, netlist=None):
+    """Run one ngspice deck in batch mode and return its log.
+
+    body holds the circuit and a .control block. The corner's header and the leaf netlist come first,
+    and the control block starts with one thread, so that runs stay repeatable.
+    """
+    if ".control" not in body:
+        raise SimulationError(f"deck {name} has no .control block")
+    body = body.replace(".control", ".control\nset num_threads=1", 1)
+    deck = f"* {name}\n.include {where.header}\n.include {netlist or where.netlist}\n{body}\n.end\n"
+    path = where.folder / f"{name}.sp"
+    path.write_text(deck)
+    log = where.folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=where.folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in FAILURE.findall(text) if not _harmless(line)]
+    if done.returncode != 0 or bad:
+        first = next((line for line in text.splitlines() if FAILURE.match(line) and not _harmless(line)), f"exit {done.returncode}")
+        raise SimulationError(f"ngspice failed on {name} ({first.strip()}); see {log}")
+    return text
+
+
+def _harmless(line):
+    return bool(re.search(r"(?i)(reltol|warning|note:|error\s*=|_error|error_|errors_)", line))
+
+
+def measures(text, names):
+    """Values of .meas or print lines 'name = value' in a log; a missing or failed one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise SimulationError(f"measure {name} missing or failed")
+        found[name] = float(match[1])
+    return found
+
+
+def wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors that share one time axis; returns time and a list of arrays."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or len(data) < 2:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
