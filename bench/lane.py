@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Read lane: PRBS7 from the DRAM end through a channel into the transistor slice."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from bench import link, spice  # noqa: E402
+
+UI = link.UI
+CK_PERIOD = 2 * UI
+STEP = CK_PERIOD / 16
+SETTLE_BITS = 32
+COMPARED_BITS = 256
+START = 3e-9
+EDGE = 80e-12 / 0.6
+PIPELINE = 12e-9
+READ_DELAY = 2.5e-9
+CHANNELS = {"long": "channel_long", "short": "channel_short"}
+LEAVES = ["pad_esd", "drv_leg_pd", "drv_leg_pu", "bias", "vref_dac", "rx_amp", "delay_cell", "slicer",
+          "slicer_pair", "phase_mux", "div4", "deser4"]
+PARENTS = ["cells/driver.spice", "cells/delay_line.spice", "cells/rx_slice.spice", "cells/dq_slice.spice"]
+PARTS = ["bench/dram_drv.spice", "bench/channel_short.spice", "bench/channel_long.spice", "bench/dll_taps.spice"]
+GROUPS = ("ev", "od", "ea", "la")
+
+
+def bits_of(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def data_pwl(bits, low, high, start=START):
+    """PWL of a bit stream, each edge centred on its bit boundary."""
+    points = [(0.0, high if bits[0] else low)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edge = start + index * UI
+            points += [(edge - EDGE / 2, high if bits[index - 1] else low), (edge + EDGE / 2, high if bits[index] else low)]
+    return " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
+
+
+class Codes:
+    def __init__(self, odt=64, vref=35, trim_a=1, trim_b=1, phase=0):
+        self.odt, self.vref, self.trim_a, self.trim_b, self.phase = odt, vref, trim_a, trim_b, phase
+
+    def nodes(self):
+        """Static code nodes of dq_slice with their levels (1 = vdd)."""
+        level = {"pd_on": 0, "pu_on": 0, "odt_on": 1}
+        level |= {f"pd{bit}": 0 for bit in range(7)}
+        level |= {f"pu{bit}": value for bit, value in enumerate(bits_of(self.odt, 7))}
+        level |= {f"v{bit}": value for bit, value in enumerate(bits_of(self.vref, 6))}
+        level |= dict(zip(["t0a", "t1a"], bits_of(self.trim_a, 2))) | dict(zip(["t0b", "t1b"], bits_of(self.trim_b, 2)))
+        level |= {f"s{bit}": value for bit, value in enumerate(bits_of(gray(self.phase), 4))}
+        return level
+
+    def __str__(self):
+        return f"odt={self.odt} vref={self.vref} trim_a={self.trim_a} trim_b={self.trim_b} phase={self.phase}"
+
+
+def static_sources(levels, supply):
+    """Each code through 1 kOhm from its own DC level."""
+    lines = []
+    for node, value in levels.items():
+        lines.append(f"vc_{node} c_{node} 0 {supply if value else 0}")
+        lines.append(f"rc_{node} c_{node} {node} 1k")
+    return "\n".join(lines)
+
+
+def slice_ports():
+    taps = " ".join(f"p{k}" for k in range(16))
+    pd = " ".join(f"pd{k}" for k in range(7))
+    pu = " ".join(f"pu{k}" for k in range(7))
+    vref = " ".join(f"v{k}" for k in range(6))
+    outs = " ".join(f"{group}{k}" for group in GROUPS for k in range(4))
+    return (f"pad pd_on pu_on odt_on {pd} {pu} {taps} {vref} t0a t1a t0b t1b s0 s1 s2 s3 rst rclk {outs} "
+            f"nbias vdd_rx vddq vddq_rx 0")
+
+
+def deck(where, channel, codes, bits, stop, saves):
+    """The lane: DRAM end, channels, pads and termination for DQ and the DQS pair, the slice and the DLL taps."""
+    vdd, vddq = where.vdd, where.vddq
+    clock = [1 - (index % 2) for index in range(len(bits))]
+    odt = " ".join(f"pu{bit}" for bit in range(7))
+    dqs = []
+    for side, pattern in (("t", clock), ("c", [1 - bit for bit in clock])):
+        dqs.append(f"vdqs_{side} dqs_src_{side} 0 PWL({data_pwl(pattern, 0, vddq)})")
+        dqs.append(f"xdram_{side} dqs_src_{side} dqs_dram_{side} 0 dram_drv")
+        dqs.append(f"xch_{side} dqs_dram_{side} dqs_{side} 0 {CHANNELS[channel]}")
+        dqs.append(f"xesd_{side} dqs_{side} vddq 0 pad_esd")
+        dqs += [f"xodt_{side}{leg} dqs_{side} odt_on {odt} vddq 0 drv_leg_pu" for leg in range(4)]
+    return f"""
+{spice.include(*PARENTS, *PARTS)}
+
+* supplies
+vdd_rx vdd_rx 0 {vdd}
+vddq_rx vddq_rx 0 {vddq}
+vddq vddq 0 {vddq}
+
+* dram end and channel
+vdata dq_src 0 PWL({data_pwl(bits, 0, vddq)})
+xdram dq_src dq_dram 0 dram_drv
+xch dq_dram pad 0 {CHANNELS[channel]}
+
+* strobe pair into its own pads, termination and receiver
+{chr(10).join(dqs)}
+xdqs_rx dqs_t dqs_c dqs_out nbias vdd_rx 0 rx_amp
+cdll_ref dqs_out 0 20f
+
+* dll taps aligned to the strobe
+xdll {" ".join(f"p{k}" for k in range(16))} 0 dll_taps tdll={START} vhigh={vdd}
+
+* slice
+xdq {slice_ports()} dq_slice
+{static_sources(codes.nodes(), vdd)}
+vrst rst_src 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0)
+rrst rst_src rst 1k
+{chr(10).join(f"cq_{group}{k} {group}{k} 0 5f" for group in GROUPS for k in range(4))}
+
+.control
+save {" ".join(saves)} i(vdd_rx) i(vddq_rx)
+tran 5p {stop:.4e}
+meas tran energy_vdd integ i(vdd_rx) from={START + SETTLE_BITS * UI:.4e} to={stop:.4e}
+meas tran energy_vddq integ i(vddq_rx) from={START + SETTLE_BITS * UI:.4e} to={stop:.4e}
+wrdata lane.txt {" ".join(saves)}
+.endc
+"""
+
+
+def netlist_with(where, behavioural):
+    """Development aid: the leaf netlist with some cells swapped for bench/behavioural views."""
+    if not behavioural:
+        return where.netlist
+    text = where.netlist.read_text()
+    for name in behavioural:
+        text, count = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
+        view = spice.ROOT / "bench" / "behavioural" / f"{name}.spice"
+        if not view.exists():
+            raise spice.SimulationError(f"no behavioural view {view}")
+        text += "\n" + view.read_text()
+    path = where.folder / "netlist_behavioural.spice"
+    path.write_text(text)
+    return path
+
+
+SAVES = (["v(pad)", "v(xdq.xrx.tap_c)", "v(xdq.xrx.ck)", "v(xdq.xrx.ckb)", "v(rclk)"]
+         + [f"v({group}{k})" for group in GROUPS for k in range(4)])
+
+
+def simulate(where, channel, codes, count, name, netlist):
+    bits = link.prbs7(count)
+    stop = START + count * UI + 2e-9
+    log = spice.run(where, name, deck(where, channel, codes, bits, stop, SAVES), netlist)
+    time, waves = spice.wrdata(where.folder / "lane.txt", len(SAVES))
+    return dict(zip(SAVES, waves)), time, log, stop
+
+
+def read_words(time, waves, vdd, stop):
+    """Deserialiser outputs read once an rclk period, READ_DELAY after each rising rclk edge."""
+    edges, sense = link.crossings(time, waves["v(rclk)"], vdd / 2)
+    reads = edges[sense > 0] + READ_DELAY
+    reads = reads[(reads > START + SETTLE_BITS * UI + PIPELINE) & (reads < stop)]
+    if len(reads) < 2:
+        raise link.MeasureError("rclk did not run: fewer than two reads")
+    received, parity = [], []
+    for moment in reads:
+        for k in range(4):
+            for group, odd in (("ev", 0), ("od", 1)):
+                received.append(int(np.interp(moment, time, waves[f"v({group}{k})"]) > vdd / 2))
+                parity.append(odd)
+    return np.array(received), np.array(parity), reads
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("channel", choices=sorted(CHANNELS))
+    parser.add_argument("--behavioural", default="", help="development aid: cells swapped for behavioural views")
+    parser.add_argument("--codes", default="", help="odt,vref,trim_a,trim_b,phase in place of the chosen codes")
+    args = parser.parse_args()
+    where = spice.corner()
+    netlist = netlist_with(where, [name for name in args.behavioural.split(",") if name])
+
+    codes = Codes(*[int(word) for word in args.codes.split(",")]) if args.codes else Codes()
+    print(f"# codes {codes}", file=sys.stderr)
+
+    count = SETTLE_BITS + COMPARED_BITS + int(PIPELINE / UI) + 16
+    waves, time, log, stop = simulate(where, args.channel, codes, count, f"lane_{args.channel}", netlist)
+    received, parity, reads = read_words(time, waves, where.vdd, stop)
+    result = link.compare(received, parity)
+    suffix = args.channel
+    print(f"errors_{suffix} = {result['errors']}")
+    print(f"bits_{suffix} = {result['bits']}")
+    if args.channel == "long":
+        print(f"errors_even_long = {result['errors_even']}")
+        print(f"errors_odd_long = {result['errors_odd']}")
+        vref_level = np.median(waves["v(pad)"])
+        pad = link.eye(time, waves["v(pad)"], vref_level, START + SETTLE_BITS * UI, stop - 1e-9, origin=START)
+        tap = link.eye(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, START + SETTLE_BITS * UI, stop - 1e-9, origin=START)
+        print(f"eye_height_mv = {pad['height_v'] * 1e3:.1f}")
+        print(f"eye_width_ui = {pad['width_ui']:.4f}")
+        print(f"tap_c_eye_width_ui = {tap['width_ui']:.4f}")
+        energy = spice.measures(log, ["energy_vdd", "energy_vddq"])
+        window_bits = (stop - START - SETTLE_BITS * UI) / UI
+        joules = -(energy["energy_vdd"] * where.vdd + energy["energy_vddq"] * where.vddq)
+        print(f"rx_energy_pj_per_bit = {joules / window_bits * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, link.MeasureError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        sys.exit(1)
