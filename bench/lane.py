@@ -2,6 +2,7 @@
 """Read lane: PRBS7 from the DRAM end through a channel into the transistor slice."""
 
 import argparse
+import dataclasses
 import pathlib
 import re
 import sys
@@ -10,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import link, spice  # noqa: E402
+from bench import legs, link, spice  # noqa: E402
+from model import codes as rules  # noqa: E402
 
 UI = link.UI
 CK_PERIOD = 2 * UI
@@ -20,6 +22,8 @@ COMPARED_BITS = 256
 START = 3e-9
 EDGE = 80e-12 / 0.6
 PIPELINE = 12e-9
+TRIAL_BITS = 56
+TRIAL_SETTLE = 24
 READ_DELAY = 2.5e-9
 CHANNELS = {"long": "channel_long", "short": "channel_short"}
 LEAVES = ["pad_esd", "drv_leg_pd", "drv_leg_pu", "bias", "vref_dac", "rx_amp", "delay_cell", "slicer",
@@ -134,6 +138,90 @@ wrdata lane.txt {" ".join(saves)}
 """
 
 
+def pad_deck(where, channel, odt, bits, stop):
+    """The DQ pad alone (DRAM end, channel, pad, driver with ODT on) for the Vref choice."""
+    levels = Codes(odt=odt).nodes()
+    wanted = {node: value for node, value in levels.items() if node[:2] in ("pd", "pu", "od")}
+    return f"""
+{spice.include("cells/driver.spice", *PARTS)}
+vddq vddq 0 {where.vddq}
+vdata dq_src 0 PWL({data_pwl(bits, 0, where.vddq)})
+xdram dq_src dq_dram 0 dram_drv
+xch dq_dram pad 0 {CHANNELS[channel]}
+xesd pad vddq 0 pad_esd
+xdrv pad pd_on pu_on odt_on {" ".join(f"pd{k}" for k in range(7))} {" ".join(f"pu{k}" for k in range(7))} vddq 0 driver
+{static_sources(wanted, where.vddq)}
+.control
+save v(pad)
+tran 5p {stop:.4e}
+wrdata pad.txt v(pad)
+.endc
+"""
+
+
+def vref_table(where):
+    """Vref DAC output against code, each code through 1 kOhm, at the corner."""
+    steps = "\n".join(f"  let level = {where.vddq} * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))\n"
+                      f"  alter vc{bit} dc = $&level" for bit in range(6))
+    body = f"""
+xdac vref {" ".join(f"c{bit}" for bit in range(6))} vddq 0 vref_dac
+vddq vddq 0 {where.vddq}
+{chr(10).join(f"vc{bit} s{bit} 0 0{chr(10)}rc{bit} s{bit} c{bit} 1k" for bit in range(6))}
+.control
+let code = 0
+while code < 64
+{steps}
+  op
+  echo "vref_code $&code $&v(vref)"
+  let code = code + 1
+end
+.endc
+"""
+    log = spice.run(where, "vref_table", body)
+    found = {int(float(code)): float(volts) for code, volts in re.findall(r"(?m)^vref_code\s+(\S+)\s+(\S+)\s*$", log)}
+    return [found.get(code) for code in range(64)]
+
+
+def choose_codes(where, channel):
+    """The written procedure: ODT from the pull-up leg table, Vref at the pad eye's vertical centre,
+    trims nearest 0.25 UI, and the phase whose ck edge lands nearest the tap C eye centre."""
+    odt = legs.code_for(legs.pullup_table(where), legs.TARGET_OHM)
+
+    count = SETTLE_BITS + 2 * link.PERIOD
+    bits = link.prbs7(count)
+    stop = START + count * UI + 1e-9
+    spice.run(where, "pad_only", pad_deck(where, channel, odt, bits, stop))
+    time, (pad,) = spice.wrdata(where.folder / "pad.txt", 1)
+    start = START + SETTLE_BITS * UI
+    first = link.eye(time, pad, np.median(pad[time > start]), start, stop, origin=START)
+    centre = vertical_centre(time, pad, first["centre_s"], start, stop)
+    vref = rules.vref_code(vref_table(where), centre)
+
+    trim_a, trim_b = trim_codes(where)
+
+    trial = Codes(odt, vref, trim_a, trim_b, 0)
+    waves, time, _, stop = simulate(where, channel, trial, TRIAL_BITS, "lane_phase_trial")
+    start = START + TRIAL_SETTLE * UI
+    _, centre_phase, _ = link.opening(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, start, stop - 1e-9, origin=START)
+    edges, sense = link.crossings(time, waves["v(xdq.xrx.ck)"], where.vdd / 2)
+    edge = edges[(sense > 0) & (edges > start)][0]
+    return Codes(odt, vref, trim_a, trim_b, rules.phase_code(START + centre_phase * UI, edge))
+
+
+def vertical_centre(time, voltage, centre, start, stop):
+    """Middle between the lowest one and the highest zero sampled at the eye centre."""
+    moments = centre + UI * np.arange(0, int((stop - centre) / UI))
+    moments = moments[moments > start]
+    samples = np.interp(moments, time, voltage)
+    split = np.median(samples)
+    return (samples[samples > split].min() + samples[samples <= split].max()) / 2
+
+
+def trim_codes(where):
+    from bench import delay
+    return delay.trim_codes(where)
+
+
 def netlist_with(where, behavioural):
     """Development aid: the leaf netlist with some cells swapped for bench/behavioural views."""
     if not behavioural:
@@ -154,10 +242,10 @@ SAVES = (["v(pad)", "v(xdq.xrx.tap_c)", "v(xdq.xrx.ck)", "v(xdq.xrx.ckb)", "v(rc
          + [f"v({group}{k})" for group in GROUPS for k in range(4)])
 
 
-def simulate(where, channel, codes, count, name, netlist):
+def simulate(where, channel, codes, count, name):
     bits = link.prbs7(count)
     stop = START + count * UI + 2e-9
-    log = spice.run(where, name, deck(where, channel, codes, bits, stop, SAVES), netlist)
+    log = spice.run(where, name, deck(where, channel, codes, bits, stop, SAVES))
     time, waves = spice.wrdata(where.folder / "lane.txt", len(SAVES))
     return dict(zip(SAVES, waves)), time, log, stop
 
@@ -185,13 +273,14 @@ def main():
     parser.add_argument("--codes", default="", help="odt,vref,trim_a,trim_b,phase in place of the chosen codes")
     args = parser.parse_args()
     where = spice.corner()
-    netlist = netlist_with(where, [name for name in args.behavioural.split(",") if name])
+    where = dataclasses.replace(where, netlist=netlist_with(where, [name for name in args.behavioural.split(",") if name]))
 
-    codes = Codes(*[int(word) for word in args.codes.split(",")]) if args.codes else Codes()
-    print(f"# codes {codes}", file=sys.stderr)
+    codes = Codes(*[int(word) for word in args.codes.split(",")]) if args.codes else choose_codes(where, args.channel)
+    for name in ("odt", "vref", "trim_a", "trim_b", "phase"):
+        print(f"{name}_code = {getattr(codes, name)}")
 
     count = SETTLE_BITS + COMPARED_BITS + int(PIPELINE / UI) + 16
-    waves, time, log, stop = simulate(where, args.channel, codes, count, f"lane_{args.channel}", netlist)
+    waves, time, log, stop = simulate(where, args.channel, codes, count, f"lane_{args.channel}")
     received, parity, reads = read_words(time, waves, where.vdd, stop)
     result = link.compare(received, parity)
     suffix = args.channel

@@ -79,6 +79,20 @@ def crossing_spread(phases):
     return spread, (start + spread / 2) % 1.0
 
 
+def opening(time, voltage, level, start, stop, ui=UI, origin=0.0):
+    """Eye width in UI from the spread of level crossings, the eye centre's phase in UI, and the crossing count."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 4:
+        raise MeasureError(f"no waveform between {start:g} and {stop:g} s")
+    found, _ = crossings(time[window], voltage[window], level)
+    if len(found) < 2:
+        raise MeasureError(f"the waveform crosses {level:g} V fewer than twice between {start:g} and {stop:g} s")
+    spread, middle = crossing_spread((found - origin) / ui)
+    return 1.0 - spread, (middle + 0.5) % 1.0, len(found)
+
+
 def eye(time, voltage, level, start, stop, ui=UI, origin=0.0):
     """Eye of a PRBS7 waveform around `level` between start and stop.
 
@@ -89,14 +103,7 @@ def eye(time, voltage, level, start, stop, ui=UI, origin=0.0):
     """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 4:
-        raise MeasureError(f"no waveform between {start:g} and {stop:g} s")
-    found, _ = crossings(time[window], voltage[window], level)
-    if len(found) < 2:
-        raise MeasureError(f"the waveform crosses {level:g} V fewer than twice between {start:g} and {stop:g} s")
-    spread, middle = crossing_spread((found - origin) / ui)
-    centre_phase = (middle + 0.5) % 1.0
+    width, centre_phase, count = opening(time, voltage, level, start, stop, ui, origin)
 
     first = np.ceil((start - origin) / ui - centre_phase)
     last = np.floor((stop - origin) / ui - centre_phase)
@@ -111,8 +118,8 @@ def eye(time, voltage, level, start, stop, ui=UI, origin=0.0):
     score = [np.dot(samples - level, sign[(index + offset) % PERIOD]) for offset in range(PERIOD)]
     sent = prbs7(PERIOD)[(index + int(np.argmax(score))) % PERIOD]
     margin = min(samples[sent == 1].min() - level, level - samples[sent == 0].max())
-    return {"width_ui": 1.0 - spread, "height_v": float(2 * margin),
-            "centre_s": float(origin + centre_phase * ui), "crossings": len(found), "samples": len(samples),
+    return {"width_ui": width, "height_v": float(2 * margin),
+            "centre_s": float(origin + centre_phase * ui), "crossings": count, "samples": len(samples),
             "errors": int(((samples > level) != (sent == 1)).sum())}
 
 

@@ -1,0 +1,276 @@
+"""Phase selector bench and the clock edge measurements that it uses."""
+
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from bench import spice  # noqa: E402
+
+PERIOD = 1.25e-9
+UI = PERIOD / 2
+STEP = PERIOD / 16
+EDGE = 50e-12
+TDLL = 0.2e-9
+SETTLE = 4e-9
+TAIL = 2.5e-9
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_waveforms(path, names):
+    """Time and one array per name from an ngspice wrdata file that holds a time column before each vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a numeric table: {error}") from None
+    if data.shape[1] != 2 * len(names) or len(data) < 2:
+        raise MeasureError(f"{path} has {data.shape[1]} columns and {len(data)} rows, expected {2 * len(names)} columns")
+    time = data[:, 0]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    if np.any(data[:, 0::2] != time[:, None]) or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path} does not share one increasing time axis")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, interpolated linearly."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pulse_widths(time, values, level, start=None):
+    """Widths of every complete high and low pulse after start, as two arrays."""
+    up = crossings(time, values, level, True)
+    down = crossings(time, values, level, False)
+    if start is not None:
+        up, down = up[up >= start], down[down >= start]
+    high = [down[down > t][0] - t for t in up if np.any(down > t)]
+    low = [up[up > t][0] - t for t in down if np.any(up > t)]
+    if not high and not low:
+        raise MeasureError(f"no complete pulse ({len(up)} rising and {len(down)} falling edges)")
+    return np.array(high), np.array(low)
+
+
+def runts(time, values, low, middle, high, start=None):
+    """Widths of bumps that cross low but turn back before middle, and of dips that cross high but not middle.
+
+    Each is measured at the level that it does cross, since it has no width at middle.
+    """
+    widths = []
+    for level, rising in ((low, True), (high, False)):
+        enter = crossings(time, values, level, rising)
+        leave = crossings(time, values, level, not rising)
+        edges = np.concatenate([crossings(time, values, middle, True), crossings(time, values, middle, False)])
+        for t in enter[enter >= start] if start is not None else enter:
+            after = leave[leave > t]
+            if len(after) and not np.any((edges > t) & (edges < after[0])):
+                widths.append(after[0] - t)
+    return np.array(widths)
+
+
+def code_offsets(edges, origin):
+    """Code and deviation from the 16-step grid for each rising edge, taking code 0 at origin."""
+    phase = np.mod(np.asarray(edges) - origin, PERIOD)
+    code = np.rint(phase / STEP).astype(int)
+    return np.mod(code, 16), phase - code * STEP
+
+
+def linearity(edges, origin):
+    """INL and DNL in UI from rising edges of every code; each code is placed at the median of its edges."""
+    codes, deviations = code_offsets(edges, origin)
+    missing = sorted(set(range(16)) - set(codes.tolist()))
+    if missing:
+        raise MeasureError(f"no edge found for codes {missing}")
+    position = np.array([np.median(deviations[codes == code]) for code in range(16)])
+    inl = position - position.mean()
+    dnl = np.diff(np.append(position, position[0]))
+    return np.max(np.abs(inl)) / UI, np.max(np.abs(dnl)) / UI, inl / UI
+
+
+def skews(ck_edges, ckb_edges, origin):
+    """Skew of ckb beyond half a period after each ck rising edge, as the median per code in seconds."""
+    ck_edges = np.asarray(ck_edges)
+    ckb_edges = np.asarray(ckb_edges)
+    codes, _ = code_offsets(ck_edges, origin)
+    result = {}
+    for code in sorted(set(codes.tolist())):
+        values = []
+        for edge in ck_edges[codes == code]:
+            later = ckb_edges[(ckb_edges > edge + UI - 2 * STEP) & (ckb_edges < edge + UI + 2 * STEP)]
+            if len(later):
+                values.append(later[0] - edge - UI)
+        if not values:
+            raise MeasureError(f"no ckb edge follows a ck edge of code {code} by half a period")
+        result[code] = float(np.median(values))
+    return result
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(list(values), dtype=float)
+    if not len(values):
+        raise MeasureError("nothing to choose from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def clock_input(netlist, cell, pin):
+    """A subcircuit of the devices in cell whose gate is pin, which is the load that pin puts on its driver."""
+    cards = []
+    for line in netlist.splitlines():
+        line = re.split(r"\s[$;]", line)[0].strip()
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            cards.append(line)
+    body, inside = [], False
+    for card in cards:
+        words = card.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            if pin not in words[2:] or not {"vdd", "vss"} <= set(words[2:]):
+                raise MeasureError(f"{cell} has no port {pin}, vdd or vss")
+            inside = True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and re.search(r"sky130_fd_pr__[np]fet", card) and len(words) > 2 and words[2] == pin:
+            body.append(card)
+    if not body:
+        raise MeasureError(f"no device of {cell} has its gate on {pin}")
+    return "\n".join([f".subckt {cell}_{pin}_input {pin} vdd vss", *body, f".ends {cell}_{pin}_input"])
+
+
+def schedule():
+    """Select arrivals (time, code): up through every code to 0, then down through every code to 0.
+
+    The arrival moves one step later against the selected tap at each step, so it sweeps a whole ck period
+    in each direction.
+    """
+    sequence = list(range(1, 16)) + [0] + list(range(15, -1, -1))
+    arrivals, code, last = [], 0, SETTLE - PERIOD
+    for index, new in enumerate(sequence):
+        time = TDLL + code * STEP + (index % 16) * STEP
+        spacing = PERIOD + (STEP if (new - code) % 16 == 1 else -STEP) + 20e-12
+        while time < last + spacing:
+            time += PERIOD
+        arrivals.append((time, new))
+        code, last = new, time
+    return arrivals
+
+
+def select_sources(arrivals, vdd):
+    """PWL sources behind 1 kohm for s0..s3, carrying the Gray code of each arrival."""
+    lines = []
+    for bit in range(4):
+        level = 0
+        points = ["0 0", f"{SETTLE:.5e} 0"]
+        for time, code in arrivals:
+            new = ((code ^ (code >> 1)) >> bit) & 1
+            if new != level:
+                points += [f"{time:.5e} {level * vdd:g}", f"{time + EDGE:.5e} {new * vdd:g}"]
+                level = new
+        lines.append(f"vsel{bit} sel{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rsel{bit} sel{bit} s{bit} 1k")
+    return "\n".join(lines)
+
+
+def deck(where, arrivals, stop):
+    deser4 = clock_input(pathlib.Path(where.netlist).read_text(), "deser4", "ck")
+    taps = " ".join(f"p{k}" for k in range(16))
+    wires = "\n".join(f"cw_p{k} p{k} 0 15f" for k in range(16))
+    return f"""{spice.include("bench/dll_taps.spice")}
+{deser4}
+
+vdd vdd 0 {{vdd}}
+vmux vdd_mux 0 {{vdd}}
+xtaps {taps} 0 dll_taps tdll={TDLL:g} vhigh={{vdd}}
+
+* wire load on the tap lines
+{wires}
+
+* select from rclk logic
+{select_sources(arrivals, where.vdd)}
+
+xmux {taps} s0 s1 s2 s3 ck ckb vdd_mux 0 phase_mux
+
+* slicer inputs and div4 reset
+vdat dat_src 0 {{vdd / 2 + 0.1}}
+rdat dat_src dat 1k
+vref ref_src 0 {{vdd / 2}}
+rref ref_src ref 1k
+vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+rrst rst_src rst 1k
+
+* lane loads on ck and ckb
+* deser4 enters as its clock input devices only, since four whole instances double the run time
+xedge dat dat ref ck early late vdd 0 slicer_pair
+xeven dat ref ck even even_b vdd 0 slicer
+xodd dat ref ckb odd odd_b vdd 0 slicer
+xdiv ck rst rclk vdd 0 div4
+xdes_even ck vdd 0 deser4_ck_input
+xdes_odd ckb vdd 0 deser4_ck_input
+xdes_early ck vdd 0 deser4_ck_input
+xdes_late ck vdd 0 deser4_ck_input
+cw_ck ck 0 20f
+cw_ckb ckb 0 20f
+cw_rclk rclk 0 20f
+
+.control
+option klu
+tran 20p {stop:.5e}
+meas tran mux_current avg i(vmux) from={SETTLE:.5e} to={stop:.5e}
+wrdata phase.dat v(ck) v(ckb)
+.endc
+"""
+
+
+def main():
+    where = spice.corner()
+    arrivals = schedule()
+    stop = arrivals[-1][0] + TAIL
+    log = spice.run(where, "phase", deck(where, arrivals, stop))
+    current = spice.measures(log, ["mux_current"])["mux_current"]
+    time, wave = read_waveforms(where.folder / "phase.dat", ["ck", "ckb"])
+    level = where.vdd / 2
+
+    ck = crossings(time, wave["ck"], level, True)
+    ckb = crossings(time, wave["ckb"], level, True)
+    settled = ck[(ck > SETTLE - PERIOD) & (ck < arrivals[0][0])]
+    if len(settled) < 2 or abs(settled[-1] - settled[-2] - PERIOD) > 1e-12:
+        raise MeasureError("ck is not running steadily on code 0 before the first step")
+    origin = settled[-1]
+    delay = (origin - TDLL - EDGE / 2) % PERIOD
+
+    start = arrivals[0][0] - PERIOD
+    inl, dnl, _ = linearity(ck[ck > start], origin)
+    skew = worst(skews(ck[ck > start], ckb[ckb > start], origin).values())
+    pulses = []
+    for name in ("ck", "ckb"):
+        pulses += [*np.concatenate(pulse_widths(time, wave[name], level, start))]
+        pulses += [*runts(time, wave[name], 0.2 * where.vdd, level, 0.8 * where.vdd, start)]
+
+    print(f"inl_ui = {inl:.4f}")
+    print(f"dnl_ui = {dnl:.4f}")
+    print(f"skew_ui = {abs(skew) / UI:.4f}")
+    print(f"min_pulse_ps = {min(pulses) * 1e12:.1f}")
+    print(f"mux_delay_ps = {delay * 1e12:.1f}")
+    print(f"mux_power_uw = {-current * where.vdd * 1e6:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, RuntimeError) as error:
+        print(f"phase bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

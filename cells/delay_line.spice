@@ -1,0 +1,28 @@
+.subckt delay_line tap_e tap_c tap_l t0a t1a t0b t1b vdd vss
+* Every tap must see one delay_cell input and two slicer inputs. The parent attaches the rx_amp output
+* and the early slicer (slicer_pair ine) to tap_e, the even and odd centre slicers (slicer inp) to tap_c,
+* and the late slicer (slicer_pair inl) to tap_l. The dummies below make up the rest.
+
+* cells
+xcell_a tap_e tap_c t0a t1a vdd vss delay_cell
+xcell_b tap_c tap_l t0b t1b vdd vss delay_cell
+
+* dummy cell on tap l
+* It takes cell b's code so that its input load matches cell b's, and its output is loaded like a tap.
+xdummy_cell tap_l dummy_out t0b t1b vdd vss delay_cell
+xdummy_end dummy_out dummy_end t0b t1b vdd vss delay_cell
+
+* dummy slicer inputs
+* With its clock and inn tied low, a slicer moves the interval by less than 0.001 ui against a clocked one.
+xdummy_e tap_e vss vss dummy_e_p dummy_e_n vdd vss slicer
+xdummy_l tap_l vss vss dummy_l_p dummy_l_n vdd vss slicer
+xdummy_out_1 dummy_out vss vss dummy_out_1p dummy_out_1n vdd vss slicer
+xdummy_out_2 dummy_out vss vss dummy_out_2p dummy_out_2n vdd vss slicer
+
+* wire loads
+cw_tap_e tap_e vss 5f  $ wire load, about 40 um of met2 to the slicers
+cw_tap_c tap_c vss 5f
+cw_tap_l tap_l vss 5f
+cw_dummy_out dummy_out vss 5f
+
+.ends delay_line
