@@ -10,7 +10,7 @@ from bench import spice  # noqa: E402
 from model import codes as rules  # noqa: E402
 
 UI = 625e-12
-PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0]
+PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0]
 START = 300e-12
 EDGE = 60e-12
 SOURCE_OHM = 600
@@ -44,7 +44,7 @@ def tag(trim_a, trim_b):
 
 def deck(where, pairs):
     vdd = where.vdd
-    stop = START + len(PATTERN) * UI + 500e-12
+    stop = START + (len(PATTERN) + 0.5) * UI
     # ck rises half a UI after the data edge reaches tap c, as in a locked lane, so that slicer
     # kickback lands away from the crossings that are measured
     ck_delay = START + 0.75 * UI - CK_EDGE / 2
@@ -66,6 +66,7 @@ vdd vdd 0 {{vdd}}
 vline line_vdd 0 {{vdd}}
 
 * rx_amp output buffer
+* 600 ohm behind a 60 ps ramp gives tap e the edge of rx_amp's 1.5/3 um output inverter, about 36 ps from 20 to 80%
 vdata data 0 pwl({data_pwl(PATTERN, vdd)})
 rdata data tap_e {SOURCE_OHM}
 

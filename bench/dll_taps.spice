@@ -1,6 +1,6 @@
 .subckt dll_taps p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vss params: tdll=0 vhigh=1.8
 
-* taps
+* taps, a 575 ps top between 50 ps edges gives 50% duty at mid-swing
 vtap0 src0 vss pulse(0 {vhigh} {tdll + 0*78.125p} 50p 50p 575p 1.25n)
 vtap1 src1 vss pulse(0 {vhigh} {tdll + 1*78.125p} 50p 50p 575p 1.25n)
 vtap2 src2 vss pulse(0 {vhigh} {tdll + 2*78.125p} 50p 50p 575p 1.25n)

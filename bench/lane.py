@@ -128,9 +128,12 @@ vrst rst_src 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0)
 rrst rst_src rst 1k
 {chr(10).join(f"cq_{group}{k} {group}{k} 0 5f" for group in GROUPS for k in range(4))}
 
+* gear and klu keep the slicers' regeneration to two Newton steps a point; rshunt gives the channels' t lines a dc path for klu
+.options method=gear klu rshunt=1e9
+
 .control
 save {" ".join(saves)} i(vdd_rx) i(vddq_rx)
-tran 5p {stop:.4e}
+tran 5p {stop:.4e} 0 20p
 meas tran energy_vdd integ i(vdd_rx) from={START + SETTLE_BITS * UI:.4e} to={stop:.4e}
 meas tran energy_vddq integ i(vddq_rx) from={START + SETTLE_BITS * UI:.4e} to={stop:.4e}
 wrdata lane.txt {" ".join(saves)}
@@ -151,9 +154,11 @@ xch dq_dram pad 0 {CHANNELS[channel]}
 xesd pad vddq 0 pad_esd
 xdrv pad pd_on pu_on odt_on {" ".join(f"pd{k}" for k in range(7))} {" ".join(f"pu{k}" for k in range(7))} vddq 0 driver
 {static_sources(wanted, where.vddq)}
+.options method=gear klu rshunt=1e9
+
 .control
 save v(pad)
-tran 5p {stop:.4e}
+tran 5p {stop:.4e} 0 20p
 wrdata pad.txt v(pad)
 .endc
 """
@@ -194,8 +199,7 @@ def choose_codes(where, channel):
     time, (pad,) = spice.wrdata(where.folder / "pad.txt", 1)
     start = START + SETTLE_BITS * UI
     first = link.eye(time, pad, np.median(pad[time > start]), start, stop, origin=START)
-    centre = vertical_centre(time, pad, first["centre_s"], start, stop)
-    vref = rules.vref_code(vref_table(where), centre)
+    vref = rules.vref_code(vref_table(where), first["middle_v"])
 
     trim_a, trim_b = trim_codes(where)
 
@@ -206,15 +210,6 @@ def choose_codes(where, channel):
     edges, sense = link.crossings(time, waves["v(xdq.xrx.ck)"], where.vdd / 2)
     edge = edges[(sense > 0) & (edges > start)][0]
     return Codes(odt, vref, trim_a, trim_b, rules.phase_code(START + centre_phase * UI, edge))
-
-
-def vertical_centre(time, voltage, centre, start, stop):
-    """Middle between the lowest one and the highest zero sampled at the eye centre."""
-    moments = centre + UI * np.arange(0, int((stop - centre) / UI))
-    moments = moments[moments > start]
-    samples = np.interp(moments, time, voltage)
-    split = np.median(samples)
-    return (samples[samples > split].min() + samples[samples <= split].max()) / 2
 
 
 def trim_codes(where):
@@ -238,7 +233,7 @@ def netlist_with(where, behavioural):
     return path
 
 
-SAVES = (["v(pad)", "v(xdq.xrx.tap_c)", "v(xdq.xrx.ck)", "v(xdq.xrx.ckb)", "v(rclk)"]
+SAVES = (["v(pad)", "v(xdq.xrx.vref)", "v(xdq.xrx.tap_c)", "v(xdq.xrx.ck)", "v(xdq.xrx.ckb)", "v(rclk)"]
          + [f"v({group}{k})" for group in GROUPS for k in range(4)])
 
 
@@ -289,7 +284,7 @@ def main():
     if args.channel == "long":
         print(f"errors_even_long = {result['errors_even']}")
         print(f"errors_odd_long = {result['errors_odd']}")
-        vref_level = np.median(waves["v(pad)"])
+        vref_level = float(np.mean(waves["v(xdq.xrx.vref)"][time > START]))
         pad = link.eye(time, waves["v(pad)"], vref_level, START + SETTLE_BITS * UI, stop - 1e-9, origin=START)
         tap = link.eye(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, START + SETTLE_BITS * UI, stop - 1e-9, origin=START)
         print(f"eye_height_mv = {pad['height_v'] * 1e3:.1f}")

@@ -117,8 +117,9 @@ def eye(time, voltage, level, start, stop, ui=UI, origin=0.0):
     index = np.arange(len(samples))
     score = [np.dot(samples - level, sign[(index + offset) % PERIOD]) for offset in range(PERIOD)]
     sent = prbs7(PERIOD)[(index + int(np.argmax(score))) % PERIOD]
-    margin = min(samples[sent == 1].min() - level, level - samples[sent == 0].max())
-    return {"width_ui": width, "height_v": float(2 * margin),
+    lowest_one, highest_zero = float(samples[sent == 1].min()), float(samples[sent == 0].max())
+    margin = min(lowest_one - level, level - highest_zero)
+    return {"width_ui": width, "height_v": float(2 * margin), "middle_v": (lowest_one + highest_zero) / 2,
             "centre_s": float(origin + centre_phase * ui), "crossings": count, "samples": len(samples),
             "errors": int(((samples > level) != (sent == 1)).sum())}
 

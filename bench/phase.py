@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Phase selector bench and the clock edge measurements that it uses."""
 
 import pathlib

@@ -89,15 +89,15 @@ xckb_grp3_n ckb_m gs3 ckb_g3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.
 xckb_grp3_p ckb_m gs3_b ckb_g3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ck driver
-xck_buf_p ck_a ck_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fan-out of three into the output stage
-xck_buf_n ck_a ck_m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xck_out_p ck ck_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ about 90 fF of clock pins and wire; wide p so that ck rises as fast as it falls
+xck_buf_p ck_a ck_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fan-out of about two and a half into the output stage
+xck_buf_n ck_a ck_m vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long channel halves the vt mismatch that sets the rising-edge skew
+xck_out_p ck ck_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ about 90 fF of clock pins and wire; wide p so that ck rises as fast as it falls
 xck_out_n ck ck_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ckb driver
 xckb_buf_p ckb_a ckb_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xckb_buf_n ckb_a ckb_m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckb_out_p ckb ckb_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xckb_buf_n ckb_a ckb_m vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckb_out_p ckb ckb_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xckb_out_n ckb ckb_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ckb load trim

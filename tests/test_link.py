@@ -93,6 +93,7 @@ def test_eye_jitter_narrows_width_only():
 
 def test_eye_isi_lowers_height():
     result = eye_of("eye_isi.txt")
+    assert result["middle_v"] == pytest.approx(1.2, abs=1e-6)
     # an edge from a full level to a short one crosses 1.2 V 4.5 ps late
     assert result["width_ui"] == pytest.approx(1 - (100e-12 * 0.6 / 1.1 - 50e-12) / link.UI, abs=1e-6)
     assert result["height_v"] == pytest.approx(1.0, abs=1e-6)
@@ -110,7 +111,9 @@ def test_eye_closed_gives_negative_height():
 @pytest.mark.parametrize("level", [1.0, 1.4])
 def test_eye_height_is_centred_on_the_level(level):
     time, voltage = link.read_waveform(CASES / "eye_clean.txt")
-    assert link.eye(time, voltage, level, START + 8 * link.UI, STOP, origin=START)["height_v"] == pytest.approx(0.8, abs=1e-6)
+    result = link.eye(time, voltage, level, START + 8 * link.UI, STOP, origin=START)
+    assert result["height_v"] == pytest.approx(0.8, abs=1e-6)
+    assert result["middle_v"] == pytest.approx(1.2, abs=1e-6)
 
 
 def test_eye_level_outside_the_swing_fails():

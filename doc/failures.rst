@@ -1,0 +1,117 @@
+Design failures
+===============
+
+Each failure met while the slice was designed, with its cause and fix. Figures are from scratch
+simulations of the block named, with the kit's models and the same ngspice start-up settings as
+sign-off.
+
+Channels
+--------
+
+Skin and dielectric fit weighted on two corners
+   The first fit of the ladder branches left 33% error in the loss shape. Cause: a rough
+   non-negative fit. Fix: a least-squares fit on relative error, with corners from 80 MHz to
+   15 GHz, in which every branch value came out positive.
+
+Too little delay in the T line
+   With 25 ps of line L and C per section, the sections alone added 320 ps (short) and 570 ps
+   (long) and the return loss at 1.6 GHz fell to 14.7 dB. Cause: the skin inductance and the
+   dielectric capacitance add to the line's own L and C. Fix: 10 ps of line L and C per section,
+   so that the T line carries 227 ps and 459 ps of the delay.
+
+Operating point fails with KLU
+   A lane deck with the channels found no operating point under KLU (gmin and source stepping
+   both failed). Cause: the ideal T lines give KLU's operating point no DC path to ground at
+   their internal nodes. Fix: rshunt=1e9 in every deck that holds a channel.
+
+Driver and pad
+--------------
+
+Pad capacitance of 4 pF
+   The first legs used 0.69 um by 15 um poly units and 1 um and 2 um fingers, so each leg that
+   was off still hung about 420 fF on the pad. Fix: the narrowest poly (w = 0.35 um) and
+   half-size fingers, which brought the pad to 1.04 pF with ODT on.
+
+Slow ODT turn-on
+   ODT took 565 ps (0.9 UI) to turn on at ss. Cause: minimum gates on the large code bits and a
+   weak OR gate. Fix: larger gates for bits 5 and 6 and for the OR, and lighter fingers (392 ps).
+
+Lane too slow with twenty legs
+   The read lane holds twenty legs (twelve in the DQ driver and four ODT legs on each DQS pin).
+   With a NAND and an inverter in front of every finger, the legs alone took 672 and 504
+   transistors, each evaluated at every time point, and needed about six Newton iterations a
+   point. Fix: see the lean legs below.
+
+Receiver
+--------
+
+Slow first receiver
+   With PMOS diode loads in the first stage the delay was 300 to 450 ps and the PRBS crossing
+   spread 72 to 88 ps at ss. The diode nodes drifted towards cut-off and the output node was
+   heavy. A bleed current and smaller devices brought the spread to 15 to 24 ps.
+
+Offset from small PMOS loads
+   PMOS loads of 1.2 um by 0.15 um gave 16 mV of offset sigma with a first-stage gain near 2.
+   Fix: res_high_po loads in the first stage and a second gain stage.
+
+Offset and duty error from the output mirror
+   The second stage's NMOS mirror at 1 um by 0.15 um gave up to 23 mV of offset and 0.15 UI of
+   duty-cycle error under mismatch. A 1.5 um by 0.3 um mirror cut the worst offset to 15.5 mV.
+   The duty-cycle error under mismatch is still open (see the datasheet).
+
+Mismatch that scratch runs did not show
+   A sample that gave 22.9 mV of offset under sign-off gave 0.35 mV in a scratch deck. Cause:
+   without ngbehavior=hsa in the start-up file each device does not draw its own mismatch. Fix:
+   scratch runs use the same start-up file as sign-off.
+
+Delay line
+----------
+
+Cell B too slow at ss
+   The second cell's input is the slower tap C edge, so it runs about 20% slower than the first.
+   With a 1.4 um by 0.7 um second inverter, code 0 gave 0.274 to 0.29 UI at ss. Fix: a
+   2.4 um by 1.2 um second inverter and larger output loads (0.246 UI at code 0).
+
+Loads on the inner node only
+   At code 3 at tt the falling edge took 0.41 UI and the rising edge 0.24 UI, because an NMOS
+   switch passes a high level poorly. Fix: switched loads on both nodes.
+
+Cell B's table depends on cell A's code
+   Cell A's switched loads reshape the tap C edge and move cell B by up to 0.027 UI. Fix: the
+   delay bench measures cell B's table behind cell A at its chosen code.
+
+Slicers and deserialiser
+------------------------
+
+Slow first slicer
+   300 ps at tt and 380 ps at ss. The StrongARM was weak at a VDD/2 common mode, and the SR
+   latch's second output waited for the first. Fix: low-threshold input pair and latch NMOS, a
+   larger tail, and direct pull-downs through an inverter from the StrongARM's outputs.
+
+Hysteresis
+   A plus and minus 2 mV alternating input stopped flipping the outputs at ff. The standard
+   threshold set PMOS turned on while both StrongARM outputs fell and kicked back into the
+   latch. Fix: high-threshold set PMOS and the set NMOS at the ground end of the stack.
+
+Incomplete precharge
+   The StrongARM's output nodes reached only 0.74 VDD before evaluation, because they recharge
+   the internal nodes through the latch NMOS. Fix: 0.84 um precharge PMOS.
+
+deser4 load setup
+   The odd deserialiser's load setup window was 124 ps at ff, because the shift flop's output
+   fell 70 to 110 ps later than it rose. Fix: a wider slave PMOS, a stronger output inverter and
+   four inverters of rclk delay (179 ps).
+
+Lane
+----
+
+Vref code from a median split
+   The first Vref procedure split the samples at the pad eye's centre at their median. PRBS7 has
+   64 ones and 63 zeros, so the lowest one fell among the zeros and the chosen level sat 170 mV
+   above the eye's middle, where the eye is 0.14 UI wide. Fix: the samples are aligned to the
+   sent sequence, and the level is midway between the lowest sent one and the highest sent zero.
+
+Lane far too slow with trapezoidal integration
+   A lane deck took 21 Newton iterations a time point at the start, with many rejected points.
+   Fix: Gear integration (two iterations a point) and the KLU solver, which halves the time of
+   each iteration.
