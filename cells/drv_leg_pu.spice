@@ -1,45 +1,53 @@
 .subckt drv_leg_pu pad on c0 c1 c2 c3 c4 c5 c6 vddq vss
 
+* the fingers switch themselves: a series pmos enable would either ride the pad swing or hang the whole
+* finger array on the pad while the leg is off
+
 * ballast
-xrb mid pad vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=3
+xrb mid pad vss sky130_fd_pr__res_high_po w=5.73 l=2.6 m=2 mult=2 $ about 110 ohm, wide for the full leg current
 
 * binary slices
-xr0 d0 tail vss sky130_fd_pr__res_high_po w=0.35 l=1.7
-xr1 d1 tail vss sky130_fd_pr__res_high_po w=0.35 l=1.7 m=2
-xr2 d2 tail vss sky130_fd_pr__res_high_po w=0.35 l=1.7 m=4
-xr3 d3 tail vss sky130_fd_pr__res_high_po w=0.35 l=1.7 m=8
-xr4 d4 tail vss sky130_fd_pr__res_high_po w=0.35 l=1.7 m=16
-xr5 d5 tail vss sky130_fd_pr__res_high_po w=0.35 l=1.7 m=32
-xr6 d6 tail vss sky130_fd_pr__res_high_po w=0.35 l=1.7 m=64
-xm0 d0 cb0 vddq vddq sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xm1 d1 cb1 vddq vddq sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=2
-xm2 d2 cb2 vddq vddq sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=4
-xm3 d3 cb3 vddq vddq sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=8
-xm4 d4 cb4 vddq vddq sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=16
-xm5 d5 cb5 vddq vddq sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=32
-xm6 d6 cb6 vddq vddq sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=64
+* mult repeats m because the kit scales its mismatch by mult alone, not by m
+xr0 d0 mid vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ narrowest poly for the least area, 5.4 kohm a unit
+xr1 d1 mid vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=2 mult=2
+xr2 d2 mid vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=4 mult=4
+xr3 d3 mid vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=8 mult=8
+xr4 d4 mid vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=16 mult=16
+xr5 d5 mid vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=32 mult=32
+xr6 d6 mid vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=64 mult=64
+xm0 d0 g0 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3.8 kohm unit, pmos moves with corner about as the poly does
+xm1 d1 g1 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xm2 d2 g2 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xm3 d3 g3 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xm4 d4 g4 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+xm5 d5 g5 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+xm6 d6 g6 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
 
-* code inverters
-xcn0 cb0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp0 cb0 c0 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcn1 cb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp1 cb1 c1 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcn2 cb2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp2 cb2 c2 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcn3 cb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp3 cb3 c3 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcn4 cb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp4 cb4 c4 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcn5 cb5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp5 cb5 c5 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcn6 cb6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp6 cb6 c6 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* finger gates, nand of on and code bit
+* all seven share one foot, so every stack node is tied: to vss while on, and through any set bit while off
+xsel0 g0 c0 foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff0 g0 on vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidle0 g0 c0 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused bit off, static
+xsel1 g1 c1 foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff1 g1 on vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidle1 g1 c1 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel2 g2 c2 foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff2 g2 on vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidle2 g2 c2 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel3 g3 c3 foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff3 g3 on vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidle3 g3 c3 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel4 g4 c4 foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xoff4 g4 on vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xidle4 g4 c4 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel5 g5 c5 foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xoff5 g5 on vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xidle5 g5 c5 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel6 g6 c6 foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ fanout near 8 into the finger gates
+xoff6 g6 on vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xidle6 g6 c6 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enable
-xen mid en_b tail vddq sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
-
-* enable pre-driver
-xin en_b on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xip en_b on vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* shared foot
+xfoot foot on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ about the width of all seven select devices
 
 .ends drv_leg_pu
