@@ -92,14 +92,15 @@ def deck(where, channel, codes, bits, stop, saves):
     """The lane: DRAM end, channels, pads and termination for DQ and the DQS pair, the slice and the DLL taps."""
     vdd, vddq = where.vdd, where.vddq
     clock = [1 - (index % 2) for index in range(len(bits))]
-    odt = " ".join(f"pu{bit}" for bit in range(7))
+    pd = " ".join(f"pd{bit}" for bit in range(7))
+    pu = " ".join(f"pu{bit}" for bit in range(7))
     dqs = []
     for side, pattern in (("t", clock), ("c", [1 - bit for bit in clock])):
         dqs.append(f"vdqs_{side} dqs_src_{side} 0 PWL({data_pwl(pattern, 0, vddq)})")
         dqs.append(f"xdram_{side} dqs_src_{side} dqs_dram_{side} 0 dram_drv")
         dqs.append(f"xch_{side} dqs_dram_{side} dqs_{side} 0 {CHANNELS[channel]}")
         dqs.append(f"xesd_{side} dqs_{side} vddq 0 pad_esd")
-        dqs += [f"xodt_{side}{leg} dqs_{side} odt_on {odt} vddq 0 drv_leg_pu" for leg in range(4)]
+        dqs.append(f"xdrv_{side} dqs_{side} pd_on pu_on odt_on {pd} {pu} vddq 0 driver")
     return f"""
 {spice.include(*PARENTS, *PARTS)}
 
@@ -113,7 +114,7 @@ vdata dq_src 0 PWL({data_pwl(bits, 0, vddq)})
 xdram dq_src dq_dram 0 dram_drv
 xch dq_dram pad 0 {CHANNELS[channel]}
 
-* strobe pair into its own pads, termination and receiver
+* strobe pair into its own pads, drivers in odt and receiver
 {chr(10).join(dqs)}
 xdqs_rx dqs_t dqs_c dqs_out nbias vdd_rx 0 rx_amp
 cdll_ref dqs_out 0 20f

@@ -17,6 +17,7 @@ STEP = PERIOD / 16
 EDGE = 50e-12
 TDLL = 0.2e-9
 SETTLE = 4e-9
+APERTURE = 60e-12
 TAIL = 2.5e-9
 
 
@@ -155,15 +156,17 @@ def clock_input(netlist, cell, pin):
 def schedule():
     """Select arrivals (time, code): up through every code to 0, then down through every code to 0.
 
-    The arrival moves one step later against the selected tap at each step, so it sweeps a whole ck period
-    in each direction.
+    The arrival moves three steps later against the selected tap at each step, so it takes all sixteen
+    positions in a ck period in each direction. Each code is held for a ck period plus two apertures,
+    so that a sample that lands in the synchroniser's aperture is followed by a clean one and no code
+    is skipped.
     """
     sequence = list(range(1, 16)) + [0] + list(range(15, -1, -1))
     arrivals, code, last = [], 0, SETTLE - PERIOD
     for index, new in enumerate(sequence):
-        time = TDLL + code * STEP + (index % 16) * STEP
-        spacing = PERIOD + (STEP if (new - code) % 16 == 1 else -STEP) + 20e-12
-        while time < last + spacing:
+        time = TDLL + code * STEP + (3 * index % 16) * STEP
+        longest = PERIOD + (STEP if (new - code) % 16 == 1 else 0)
+        while time < last + longest + 2 * APERTURE:
             time += PERIOD
         arrivals.append((time, new))
         code, last = new, time

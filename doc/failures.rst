@@ -40,7 +40,27 @@ Lane too slow with twenty legs
    The read lane holds twenty legs (twelve in the DQ driver and four ODT legs on each DQS pin).
    With a NAND and an inverter in front of every finger, the legs alone took 672 and 504
    transistors, each evaluated at every time point, and needed about six Newton iterations a
-   point. Fix: see the lean legs below.
+   point. Fix: lean legs. The pull-down leg is a ballast, one wide enable transistor and seven
+   code fingers whose gates take the code bits directly (12 transistors). The pull-up leg gates
+   each finger with a three-transistor NAND sharing one foot device (29 transistors). The driver
+   fell from 684 to 258 transistors and its pad capacitance from 841 fF to 635 fF at tt.
+
+Enable at the rail
+   A first lean leg with the enable next to the rail put 1.5 to 2.3 pF on the pad, because an off
+   leg's code fingers and the enable's drain all swing with the pad. Fix: the pull-down enable
+   sits between the ballast and the code fingers, and the pull-up gates its fingers directly.
+
+Nonlinear leg with a small enable
+   With the enable between ballast and fingers, a small enable gave 547 Ohm small-signal at
+   0.5 VDDQ on the pull-up and 1241 Ohm at 0.8 VDDQ on the pull-down, because the drop across the
+   fingers lifts the enable's source towards saturation. Fix: a 70 um low-threshold enable on the
+   pull-down with a ballast of over half the leg, and no series enable on the pull-up.
+
+Leg table not monotonic under mismatch
+   One mismatch sample broke monotonicity at code 63 to 64 (pull-up) and 31 to 32 (pull-down).
+   Cause: the kit scales a device's mismatch by its mult parameter and not by the instance m, so
+   a group of 64 fingers drew the deviation of a single finger. Fix: mult equal to m on every
+   multiplied device.
 
 Receiver
 --------
@@ -115,3 +135,10 @@ Lane far too slow with trapezoidal integration
    A lane deck took 21 Newton iterations a time point at the start, with many rejected points.
    Fix: Gear integration (two iterations a point) and the KLU solver, which halves the time of
    each iteration.
+
+Strobe termination legs on a weak enable net
+   With the four ODT legs of each DQS pin instantiated straight on the lane's odt_on net, which is
+   fed through 1 kOhm, the lane needed 12 to 16 Newton iterations a time point even while every
+   node stood still, against 2.4 without the strobe path. Fix: each DQS pin carries a whole
+   driver in ODT mode, as the silicon will, so its legs' enable is buffered inside the driver
+   (4 iterations a point, and a 2 ns stretch fell from 72 s to 10 s).

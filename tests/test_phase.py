@@ -97,7 +97,9 @@ def test_schedule_sweeps_the_arrival_over_a_period():
         offsets.append(round((time - phase.TDLL - previous * phase.STEP) % phase.PERIOD / phase.STEP) % 16)
         previous = code
     assert sorted(offsets) == list(range(16))
-    assert np.min(np.diff([time for time, _ in arrivals])) > phase.PERIOD - phase.STEP
+    spacing = np.diff([time for time, _ in arrivals])
+    assert np.all(spacing[:16] >= phase.PERIOD + phase.STEP + 2 * phase.APERTURE)
+    assert np.all(spacing[16:] >= phase.PERIOD + 2 * phase.APERTURE)
 
 
 def test_flat_clock_has_no_pulse():
