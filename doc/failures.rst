@@ -100,6 +100,37 @@ Cell B's table depends on cell A's code
    Cell A's switched loads reshape the tap C edge and move cell B by up to 0.027 UI. Fix: the
    delay bench measures cell B's table behind cell A at its chosen code.
 
+Phase selector
+--------------
+
+Single-level 16:1 mux too slow to switch
+   A tristate mux node carried about 50 fF, so the select switched 680 ps after the selected tap
+   fell at tt, outside the 78 to 547 ps window. Fix: a two-level pass-gate tree split on the Gray
+   code, the retime clock taken from the mux node, and the one-hot lines retimed after the decode.
+
+Retime latch back-drove the decode
+   A pass-gate latch fed by minimum decode gates pushed its state back through the open gate, so
+   every enable stayed high. Fix: a clocked NMOS set/reset latch with weak keepers.
+
+Duty cycle of ck and ckb
+   ck and ckb rose 25 to 29 ps slower than they fell, so a down step gave ckb a 519 ps high pulse.
+   Fix: wider output PMOS (rise and fall now within 6 ps).
+
+Skew from unequal loads
+   ck drives slicer_pair, div4 and two more deserialisers than ckb, which gave 11 to 14 ps of
+   skew at every corner. Fix: a gate-load trim on ckb that matches the lane's loads.
+
+Skew under mismatch
+   One sample reached 0.0212 UI. Cause: the first driver NMOS (2 um by 0.15 um) with a slow input
+   edge from the pass gates, at 0.2 ps per mV. Fix: 4 um by 0.3 um and a rebalanced output PMOS
+   (worst sample 0.0112 UI).
+
+Bench skipped a code
+   The phase bench held each code for one ck period, so a select landing in the synchroniser's
+   aperture let the mux jump from 13 to 11 and gave a 454 ps pulse. The circuit was not at fault.
+   Fix: each code is held a period plus two 60 ps apertures, and the arrival still sweeps all
+   sixteen positions in each direction.
+
 Slicers and deserialiser
 ------------------------
 
