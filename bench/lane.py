@@ -129,8 +129,9 @@ vrst rst_src 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0)
 rrst rst_src rst 1k
 {chr(10).join(f"cq_{group}{k} {group}{k} 0 5f" for group in GROUPS for k in range(4))}
 
-* gear and klu keep the slicers' regeneration to two Newton steps a point; rshunt gives the channels' t lines a dc path for klu
-.options method=gear klu rshunt=1e9
+* with the default tolerances the lane took 9 to 14 newton steps a point once data moved; these keep it near 3
+* rshunt gives the channels' t lines a dc path for klu's operating point
+.options method=gear klu rshunt=1e9 reltol=5e-3 abstol=1e-10 vntol=1e-5
 
 .control
 save {" ".join(saves)} i(vdd_rx) i(vddq_rx)
@@ -155,7 +156,7 @@ xch dq_dram pad 0 {CHANNELS[channel]}
 xesd pad vddq 0 pad_esd
 xdrv pad pd_on pu_on odt_on {" ".join(f"pd{k}" for k in range(7))} {" ".join(f"pu{k}" for k in range(7))} vddq 0 driver
 {static_sources(wanted, where.vddq)}
-.options method=gear klu rshunt=1e9
+.options method=gear klu rshunt=1e9 reltol=5e-3 abstol=1e-10 vntol=1e-5
 
 .control
 save v(pad)

@@ -153,6 +153,16 @@ deser4 load setup
    fell 70 to 110 ps later than it rose. Fix: a wider slave PMOS, a stronger output inverter and
    four inverters of rclk delay (179 ps).
 
+Load edge too late in the lean deser4
+   With a 1 um long load-delay inverter the load edge came 640 ps after ck at tt, leaving 91 ps
+   of even-load hold window. With 0.5 um it left 132 ps at ss, because the load edge is all gate
+   delay and moves from 362 ps at ff to 638 ps at ss. Fix: L = 0.42 um, which centres the edge so
+   that the ss hold and ff setup margins are about equal, and a wider shift slave PMOS.
+
+Dynamic q disturbed without a load
+   A low q with only junction capacitance was pulled to -0.17 V by charge from the slave's inner
+   nodes. With the lane's gate load the disturbance stays under 0.1 V. q must drive gates only.
+
 Lane
 ----
 
@@ -165,7 +175,15 @@ Vref code from a median split
 Lane far too slow with trapezoidal integration
    A lane deck took 21 Newton iterations a time point at the start, with many rejected points.
    Fix: Gear integration (two iterations a point) and the KLU solver, which halves the time of
-   each iteration.
+   each iteration. With the default tolerances the lane still took 7 to 14 iterations a point
+   once data moved. reltol = 5e-3, abstol = 1e-10 A and vntol = 10 uV bring it near 3.
+
+ESD diodes slowed the lane
+   With the kit's ESD diodes on the pads, the lane needed 5 to 7 Newton iterations a time point
+   once data moved, against about 3 with the same pads as plain capacitors, because reflections
+   swing the pad past the rails and the diodes' exponential turn-on. Fix: grounded-gate NMOS and
+   PMOS clamps (six 10 um fingers each), whose drain junctions are the diodes to the rails, with
+   the pad plate resized for 200.6 fF at 0.5 VDDQ at tt (223 fF at ss, 175 fF at ff, simulated).
 
 Strobe termination legs on a weak enable net
    With the four ODT legs of each DQS pin instantiated straight on the lane's odt_on net, which is
