@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import spice  # noqa: E402
+from bench.link import MeasureError, crossings  # noqa: E402
 from model import codes as rules  # noqa: E402
 
 UI = 625e-12
@@ -18,10 +19,6 @@ CK_EDGE = 60e-12
 CK_OHM = 200
 STEP = "10p"
 TAPS = ["v(tap_e)", "v(tap_c)", "v(tap_l)"]
-
-
-class MeasureError(ValueError):
-    pass
 
 
 def data_pwl(bits, high):
@@ -100,22 +97,6 @@ def read_taps(path):
         return spice.wrdata(path, len(TAPS))
     except ValueError as error:
         raise MeasureError(f"{path} is not a numeric wrdata file: {error}") from None
-
-
-def crossings(time, voltage, level):
-    """Interpolated times at which voltage crosses level, and +1 for a rising or -1 for a falling crossing."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or len(time) < 2:
-        raise MeasureError("time and voltage must be equal-length 1-d arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise MeasureError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise strictly")
-    above = voltage > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
 
 
 def edge_delays(time, before, after, level):
