@@ -15,6 +15,89 @@ Every figure below names the run that made it. Figures from transistors come fro
 netlists of cells/ with the kit's device models. No block is drawn yet, and no figure comes from
 an extracted layout or from the model.
 
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - PRBS7 errors, long channel, tt
+     - 0 of 272 bits (even 0, odd 0)
+     - 0 errors, 254 bits or more
+     - lane at tt
+   * - PRBS7 errors, short channel, tt
+     - 0 of 272 bits
+     - 0 errors, 254 bits or more
+     - lane_short at tt
+   * - Eye at the receiver pad, long channel, tt
+     - 321.3 mV high, 0.6895 UI wide
+     - 200 mV, 0.55 UI
+     - lane at tt
+   * - Eye width at tap C, long channel, tt
+     - 0.6613 UI
+     - printed
+     - lane at tt
+   * - Receive energy, tt
+     - 1.474 pJ/bit
+     - 1.0 pJ/bit (stretch)
+     - lane at tt
+   * - Codes chosen, long channel, tt
+     - ODT 73, Vref 33, trim A 2, trim B 1, phase 3
+     -
+     - lane at tt
+   * - Codes chosen, short channel, tt
+     - ODT 73, Vref 33, trim A 2, trim B 1, phase 5
+     -
+     - lane_short at tt
+   * - Channel loss at 800 MHz, 40 Ohm ports
+     - 2.9995 dB (short), 7.9996 dB (long)
+     - 2.85 to 3.15 dB, 7.6 to 8.4 dB
+     - channel
+   * - Detection interval after trim
+     - 0.2356 to 0.2611 UI over tt, ss and ff; 0.2301 to 0.2649 UI in 10 mismatch samples at tt
+     - 0.2125 to 0.2875 UI
+     - delay
+   * - Phase selector INL
+     - 0.0017 UI (ss); 0.0068 UI worst of 10 samples
+     - 0.1 UI
+     - phase
+   * - ck/ckb skew beyond half a period
+     - 0.0023 UI (ff); 0.0112 UI worst of 10 samples
+     - 0.02 UI
+     - phase
+   * - Shortest ck or ckb pulse while stepping
+     - 531.7 ps (ss)
+     - 500 ps
+     - phase
+   * - rx_amp offset against Vref
+     - -12.5 to +15.5 mV in 10 samples
+     - plus or minus 25 mV
+     - rx
+
+The runs are ``signoff sim signoff/slice.toml lane --corner tt``, the same for lane_short, and
+``signoff sim signoff/slice.toml channel delay rx phase`` at every corner with the mismatch
+samples that the rows ask for. The lane at ss and ff runs in ``signoff run`` and stays open. The
+ZQ rows, the model's rows, the logic and the flow are not built yet, and the pending list says so.
+
+Known shortfalls, measured and not yet mended: the pad carries about 0.87 pF at tt (the driver's
+legs 635 fF, the clamps and pad plate 200 fF, wire 30 fF), where the channels were specified with
+200 fF at each end; the receive energy is 1.47 pJ/bit against the 1.0 pJ/bit stretch goal, with
+phase_mux at about 1.0 mW of it; rx_amp's duty-cycle error reaches 0.149 UI in one mismatch sample
+against 0.03 UI in the timing budget; and the slicer decides in 157 to 171 ps at ss for a full
+swing input against VDD/2, against a 150 ps target.
+
+Simulation settings
+~~~~~~~~~~~~~~~~~~~
+
+Lane decks use Gear integration, the KLU solver, reltol = 5e-3, abstol = 1e-10 A and
+vntol = 10 uV, with a 20 ps largest step. With the default tolerances the lane needed 7 to 14
+Newton iterations a time point once data moved, and would not fit in a CI run. Block benches use
+their own settings, written in each bench.
+
 Blocks
 ------
 

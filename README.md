@@ -20,7 +20,26 @@ Each figure names the run that made it. All figures come from schematic netlists
 drawn yet) with the kit's models, through `signoff sim` or `signoff run` on
 signoff/slice.toml.
 
-RESULTS_TABLE
+| figure | value | limit | run |
+|---|---|---|---|
+| PRBS7 errors, long channel, tt | 0 of 272 bits (even 0, odd 0) | 0, at least 254 bits | lane, tt |
+| PRBS7 errors, short channel, tt | 0 of 272 bits | 0, at least 254 bits | lane_short, tt |
+| eye at the receiver pad, long channel, tt | 321 mV, 0.690 UI | 200 mV, 0.55 UI | lane, tt |
+| eye at tap C, long channel, tt | 0.661 UI | printed | lane, tt |
+| receive energy (VDD and the receive path's VDDQ), tt | 1.47 pJ/bit | 1.0 (stretch) | lane, tt |
+| trained codes, long channel, tt | ODT 73, Vref 33, trims 2 and 1, phase 3 | | lane, tt |
+| channel loss at 800 MHz | 3.00 dB short, 8.00 dB long | 2.85-3.15, 7.6-8.4 | channel |
+| detection interval after trim | 0.2356 to 0.2611 UI over tt, ss, ff; 0.2301 to 0.2649 UI in 10 mismatch samples | 0.2125-0.2875 | delay |
+| phase selector INL | 0.0017 UI worst corner; 0.0068 UI worst of 10 samples | 0.1 | phase |
+| ck/ckb skew | 0.0023 UI worst corner; 0.0112 UI worst of 10 samples | 0.02 | phase |
+| shortest ck/ckb pulse while stepping | 531.7 ps (ss) | 500 | phase |
+| rx_amp offset | -12.5 to +15.5 mV in 10 samples | 25 | rx |
+
+The runs: lane and lane_short are `signoff sim signoff/slice.toml lane --corner tt` and
+`signoff sim signoff/slice.toml lane_short --corner tt`; the block rows come from
+`signoff sim signoff/slice.toml channel delay rx phase` (every corner, and 10 mismatch samples at
+tt where a row asks for them). `make test` repeats all of them in `signoff run`.
+The lane at ss and ff is printed by `signoff run` and stays open in signoff/pending.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 signoff/pending with their reasons.
