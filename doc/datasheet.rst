@@ -33,22 +33,27 @@ Results
      - 0 of 272 bits
      - 0 errors, 254 bits or more
      - lane_short at tt
-   * - Eye at the receiver pad, long channel, tt
-     - 321.3 mV high, 0.6895 UI wide
+   * - PRBS7 errors, long channel, ss and ff
+     - 0 of 272 bits at each (even 0, odd 0)
+     - 0 errors, 254 bits or more
+     - lane at ss, lane at ff
+   * - Eye at the receiver pad, long channel
+     - 321.3 mV, 0.6895 UI (tt); 302.9 mV, 0.6857 UI (ss); 339.6 mV, 0.6924 UI (ff)
      - 200 mV, 0.55 UI
-     - lane at tt
-   * - Eye width at tap C, long channel, tt
-     - 0.6613 UI
+     - lane at each corner
+   * - Eye width at tap C, long channel
+     - 0.6613 UI (tt), 0.6605 UI (ss), 0.6461 UI (ff)
      - printed
      - lane at tt
-   * - Receive energy, tt
-     - 1.474 pJ/bit
+   * - Receive energy
+     - 1.474 (tt), 1.267 (ss), 1.771 (ff) pJ/bit
      - 1.0 pJ/bit (stretch)
      - lane at tt
-   * - Codes chosen, long channel, tt
-     - ODT 73, Vref 33, trim A 2, trim B 1, phase 3
+   * - Codes chosen, long channel
+     - tt: ODT 73, Vref 33, trims 2 and 1, phase 3; ss: ODT 98, Vref 33, trims 1 and 0, phase 4;
+       ff: ODT 57, Vref 33, trims 3 and 2, phase 3
      -
-     - lane at tt
+     - lane at each corner
    * - Codes chosen, short channel, tt
      - ODT 73, Vref 33, trim A 2, trim B 1, phase 5
      -
@@ -78,10 +83,11 @@ Results
      - plus or minus 25 mV
      - rx
 
-The runs are ``signoff sim signoff/slice.toml lane --corner tt``, the same for lane_short, and
+The runs are ``signoff sim signoff/slice.toml lane --corner C`` at tt, ss and ff,
+``signoff sim signoff/slice.toml lane_short --corner tt``, and
 ``signoff sim signoff/slice.toml channel delay rx phase`` at every corner with the mismatch
-samples that the rows ask for. The lane at ss and ff runs in ``signoff run`` and stays open. The
-ZQ rows, the model's rows, the logic and the flow are not built yet, and the pending list says so.
+samples that the rows ask for. The eye rows are specified on extracted transistors at ss; no
+block is drawn yet, so every figure here is from the schematic. The ZQ rows, the model's rows, the logic and the flow are not built yet, and the pending list says so.
 
 Known shortfalls, measured and not yet mended: the pad carries about 0.87 pF at tt (the driver's
 legs 635 fF, the clamps and pad plate 200 fF, wire 30 fF), where the channels were specified with

@@ -24,9 +24,10 @@ signoff/slice.toml.
 |---|---|---|---|
 | PRBS7 errors, long channel, tt | 0 of 272 bits (even 0, odd 0) | 0, at least 254 bits | lane, tt |
 | PRBS7 errors, short channel, tt | 0 of 272 bits | 0, at least 254 bits | lane_short, tt |
-| eye at the receiver pad, long channel, tt | 321 mV, 0.690 UI | 200 mV, 0.55 UI | lane, tt |
+| PRBS7 errors, long channel, ss and ff | 0 of 272 bits at each | 0, at least 254 bits | lane, ss and ff |
+| eye at the receiver pad, long channel | 321 mV, 0.690 UI (tt); 303 mV, 0.686 UI (ss); 340 mV, 0.692 UI (ff) | 200 mV, 0.55 UI | lane, each corner |
 | eye at tap C, long channel, tt | 0.661 UI | printed | lane, tt |
-| receive energy (VDD and the receive path's VDDQ), tt | 1.47 pJ/bit | 1.0 (stretch) | lane, tt |
+| receive energy (VDD and the receive path's VDDQ) | 1.47 (tt), 1.27 (ss), 1.77 (ff) pJ/bit | 1.0 (stretch) | lane, each corner |
 | trained codes, long channel, tt | ODT 73, Vref 33, trims 2 and 1, phase 3 | | lane, tt |
 | channel loss at 800 MHz | 3.00 dB short, 8.00 dB long | 2.85-3.15, 7.6-8.4 | channel |
 | detection interval after trim | 0.2356 to 0.2611 UI over tt, ss, ff; 0.2301 to 0.2649 UI in 10 mismatch samples | 0.2125-0.2875 | delay |
@@ -35,11 +36,12 @@ signoff/slice.toml.
 | shortest ck/ckb pulse while stepping | 531.7 ps (ss) | 500 | phase |
 | rx_amp offset | -12.5 to +15.5 mV in 10 samples | 25 | rx |
 
-The runs: lane and lane_short are `signoff sim signoff/slice.toml lane --corner tt` and
+The runs: `signoff sim signoff/slice.toml lane --corner C` for C = tt, ss, ff, and
 `signoff sim signoff/slice.toml lane_short --corner tt`; the block rows come from
 `signoff sim signoff/slice.toml channel delay rx phase` (every corner, and 10 mismatch samples at
 tt where a row asks for them). `make test` repeats all of them in `signoff run`.
-The lane at ss and ff is printed by `signoff run` and stays open in signoff/pending.
+The eye rows are specified on extracted transistors at ss; no block is drawn yet, so these
+figures are from the schematic, and the layouts are open in signoff/pending.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 signoff/pending with their reasons.
