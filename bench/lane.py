@@ -15,8 +15,6 @@ from bench import legs, link, spice  # noqa: E402
 from model import codes as rules  # noqa: E402
 
 UI = link.UI
-CK_PERIOD = 2 * UI
-STEP = CK_PERIOD / 16
 SETTLE_BITS = 32
 COMPARED_BITS = 256
 START = 3e-9
@@ -26,8 +24,6 @@ TRIAL_BITS = 56
 TRIAL_SETTLE = 24
 READ_DELAY = 2.5e-9
 CHANNELS = {"long": "channel_long", "short": "channel_short"}
-LEAVES = ["pad_esd", "drv_leg_pd", "drv_leg_pu", "bias", "vref_dac", "rx_amp", "delay_cell", "slicer",
-          "slicer_pair", "phase_mux", "div4", "deser4"]
 PARENTS = ["cells/driver.spice", "cells/delay_line.spice", "cells/rx_slice.spice", "cells/dq_slice.spice"]
 PARTS = ["bench/dram_drv.spice", "bench/channel_short.spice", "bench/channel_long.spice", "bench/dll_taps.spice"]
 GROUPS = ("ev", "od", "ea", "la")
