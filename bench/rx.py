@@ -16,7 +16,8 @@ SETTLE = 3e-9
 STOP = 9e-9
 
 # Tap E is loaded by copies of the delay_cell first inverter and the slicer input devices, since the rx bench
-# netlist holds only bias and rx_amp. The sizes follow cells/delay_cell.spice and cells/slicer.spice.
+# netlist holds only bias and rx_amp. The slicer copies are its earlier 2 um standard-threshold inputs; the
+# slicer now has 3 um low-threshold inputs, so this load is a few fF light (listed as rx_bench_load).
 LOAD = """
 .subckt tap_load tap vdd vss
 xcelln inner tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
