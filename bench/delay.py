@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import spice  # noqa: E402
-from bench.link import MeasureError, crossings  # noqa: E402
+from model.link import MeasureError, crossings  # noqa: E402
 from model import codes as rules  # noqa: E402
 
 UI = 625e-12

@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import legs, link, spice  # noqa: E402
+from bench import legs, spice  # noqa: E402
+from model import link  # noqa: E402
 from model import codes as rules  # noqa: E402
 
 UI = link.UI

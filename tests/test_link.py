@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from bench import link
+from model import link
 
 CASES = pathlib.Path(__file__).parent / "cases" / "link"
 START = 1e-9

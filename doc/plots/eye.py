@@ -11,7 +11,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from bench import lane, link, spice  # noqa: E402
+from bench import lane, spice  # noqa: E402
+from model import link  # noqa: E402
 
 
 def main(folder, output):

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[3]))
 
-from bench.link import UI, prbs7  # noqa: E402
+from model.link import UI, prbs7  # noqa: E402
 
 HERE = pathlib.Path(__file__).parent
 START = 1e-9
