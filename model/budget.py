@@ -1,0 +1,130 @@
+import collections
+import math
+
+import numpy as np
+
+from model import frontend, link, pda
+
+RJ_S = 5e-12
+BER = 1e-12
+SLICING_V = 0.033
+APERTURE_UIPP = 0.02
+LATENCY_BITS = 16
+LF_UIPP = 2.0
+LF_HZ = 0.5e6
+CLEARANCE_UI = 0.10
+
+Line = collections.namedtuple("Line", "name ui")
+
+
+def q(x):
+    """Gaussian tail probability, Q(x) = erfc(x / sqrt 2) / 2."""
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def q_inverse(probability):
+    if not 0 < probability < 0.5:
+        raise ValueError(f"tail probability {probability} must lie between 0 and 0.5")
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if q(middle) > probability else (low, middle)
+    return (low + high) / 2
+
+
+def left_uipp(width_ui, offset_ui, costs_ui=()):
+    """Sinusoidal jitter left, peak to peak, in an eye of width_ui sampled offset_ui from its centre.
+
+    The offset closes the near side, so it costs twice its size whatever its sign, and every other
+    one-sided cost counts twice as well.
+    """
+    return width_ui - 2 * abs(offset_ui) - 2 * sum(costs_ui)
+
+
+def steps_ui(slice):
+    """Steps between the ck edges of codes 0 to 15 and from 15 round to code 0 a ck period later."""
+    edges = np.asarray(slice.ck_s)
+    return np.diff(np.append(edges, edges[0] + 2 * slice.ui_s)) / slice.ui_s
+
+
+def inl_ui(slice):
+    step = 2 * slice.ui_s / 16
+    deviation = np.asarray(slice.ck_s) - np.arange(16) * step
+    return float(np.max(np.abs(deviation - deviation.mean())) / slice.ui_s)
+
+
+def skew_ui(slice):
+    return float(np.max(np.abs(np.asarray(slice.ckb_s) - np.asarray(slice.ck_s) - slice.ui_s)) / slice.ui_s)
+
+
+def interval_ui(slice, trim_a, trim_b):
+    """Shorter edge of each delay cell at its trim: the early (cell A) and the late (cell B) interval."""
+    early = min(slice.delay_a_rise_s[trim_a], slice.delay_a_fall_s[trim_a]) / slice.ui_s
+    late = min(slice.delay_b_rise_s[trim_b], slice.delay_b_fall_s[trim_b]) / slice.ui_s
+    return early, late
+
+
+def rx_spread_ui(slice, eye, trim_a):
+    """Peak-to-peak spread of the tap C crossings added after the pad: rx_amp's rising and falling
+    delay over the overdrives that the eye's patterns give, and cell A's rising against falling delay."""
+    smallest = max(eye.height_v / 2, 1e-3)
+    largest = max(slice.high_v - eye.vref_v, eye.vref_v - slice.low_v)
+    overdrive = np.linspace(smallest, max(largest, smallest), 64)
+    delays = np.concatenate([np.interp(overdrive, slice.rx_overdrive_v, slice.rx_delay_rise_s),
+                             np.interp(overdrive, slice.rx_overdrive_v, slice.rx_delay_fall_s)])
+    rx = (delays.max() - delays.min()) / slice.ui_s
+    cell = abs(slice.delay_a_rise_s[trim_a] - slice.delay_a_fall_s[trim_a]) / slice.ui_s
+    return float(rx), float(cell)
+
+
+def slicing_ui(slice, vref_v, error_v=SLICING_V):
+    """Time shift of the one-bit pulse's rising and falling crossings when the threshold moves by
+    plus and minus error_v, the worst of the four, in UI: a level error over the pad's edge slope."""
+    time = np.asarray(slice.pulse_time_s)
+    pulse = np.asarray(slice.pulse_pad_v)
+
+    def edges(level):
+        found, sense = link.crossings(time, pulse, level)
+        if len(found) != 2 or sense[0] != 1 or sense[1] != -1:
+            raise link.MeasureError(f"the one-bit pulse crosses {level:.3f} V {len(found)} times, expected a rise and a fall")
+        return found
+
+    centre = edges(vref_v)
+    shifts = [np.abs(edges(vref_v + sign * error_v) - centre) for sign in (1, -1)]
+    return float(np.max(shifts) / slice.ui_s)
+
+
+def timing(slice, eye=None, trim_a=None, trim_b=None, slicing_v=SLICING_V, rj_s=RJ_S, ber=BER):
+    """One-sided timing budget at the slicers for high-frequency jitter, in UI."""
+    chosen = frontend.chosen_codes(slice)
+    trim_a = chosen[0] if trim_a is None else trim_a
+    eye = pda.slice_eye(slice) if eye is None else eye
+    rx, cell = rx_spread_ui(slice, eye, trim_a)
+    sigma = q_inverse(ber)
+    offset = float(steps_ui(slice).max()) / 2
+    costs = [
+        Line("rx_amp duty-cycle error and ISI", -rx / 2),
+        Line("cell A rising against falling", -cell / 2),
+        Line("ck/ckb skew, odd bits", -skew_ui(slice)),
+        Line(f"random jitter, {rj_s * 1e12:g} ps rms at {ber:g} ({sigma:.2f} sigma)", -sigma * rj_s / slice.ui_s),
+        Line("slicer aperture and setup, allowance", -APERTURE_UIPP / 2),
+        Line(f"slicing error at the worse of +-{slicing_v * 1e3:g} mV", -slicing_ui(slice, eye.vref_v, slicing_v)),
+    ]
+    lines = [Line("half the eye width at the pad", eye.width_ui / 2),
+             Line("sample offset, half the largest step", -offset)] + costs
+    return lines, left_uipp(eye.width_ui, offset, [-line.ui for line in costs])
+
+
+def tracking(slice, trim_a=None, trim_b=None, depth=2, update_bits=16, sj_uipp=LF_UIPP, sj_hz=LF_HZ):
+    """Low-frequency tracking: the jitter's steepest slope against the loop's slew, and the closest
+    approach of an edge to the sample, the shorter interval less slope x (D M + latency)."""
+    chosen = frontend.chosen_codes(slice)
+    trim_a = chosen[0] if trim_a is None else trim_a
+    trim_b = chosen[1] if trim_b is None else trim_b
+    slope = math.pi * sj_uipp * sj_hz * slice.ui_s
+    step = float(np.mean(steps_ui(slice)))
+    slew = step / (depth * update_bits)
+    interval = min(interval_ui(slice, trim_a, trim_b))
+    approach = interval - slope * (depth * update_bits + LATENCY_BITS)
+    return {"slope_ui_per_bit": slope, "slew_ui_per_bit": slew, "interval_ui": interval,
+            "closest_approach_ui": approach, "holds": slew > slope and approach >= CLEARANCE_UI}

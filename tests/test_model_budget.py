@@ -1,0 +1,108 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from model import budget
+from model.params import Slice
+
+UI = 625e-12
+STEP = UI / 8
+
+
+@pytest.mark.parametrize("offset", [0.04, -0.04])
+def test_offset_costs_twice_its_size_either_way(offset):
+    assert budget.left_uipp(0.6, offset) == pytest.approx(0.52)
+    assert budget.left_uipp(0.6, offset, [0.05, 0.01]) == pytest.approx(0.40)
+
+
+def test_q_function_at_the_budget_rate():
+    assert budget.q_inverse(1e-12) == pytest.approx(7.034, abs=1e-3)
+    assert budget.q(budget.q_inverse(1e-6)) == pytest.approx(1e-6, rel=1e-6)
+    assert budget.q(0) == 0.5
+    with pytest.raises(ValueError):
+        budget.q_inverse(0.7)
+
+
+def test_nominal_budget_lines():
+    slice = Slice.nominal()
+    lines, left = budget.timing(slice)
+    values = {line.name.split(",")[0]: line.ui for line in lines}
+    assert values["half the eye width at the pad"] == pytest.approx(0.5, abs=0.002)
+    assert values["sample offset"] == pytest.approx(-0.0625)
+    assert values["random jitter"] == pytest.approx(-7.034 * 5 / 625, abs=1e-4)
+    assert values["rx_amp duty-cycle error and ISI"] == 0 and values["ck/ckb skew"] == pytest.approx(0, abs=1e-12)
+
+    # raised-cosine edge of 0.3 UI: level error over the slope, as a secant from the crossing at Vref
+    swing = slice.high_v - slice.low_v
+    vref = slice.vref_levels_v[33]
+
+    def crossing(level):
+        return math.acos(1 - 2 * (level - slice.low_v) / swing) / math.pi * 0.3
+
+    worst = max(abs(crossing(vref + error) - crossing(vref)) for error in (0.033, -0.033))
+    assert values["slicing error at the worse of +-33 mV"] == pytest.approx(-worst, rel=1e-3)
+    assert left == pytest.approx(2 * sum(values.values()), abs=1e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 150e-12), (150e-12, 100e-12)])
+def test_rx_duty_error_costs_half_a_side(rise, fall):
+    slice = dataclasses.replace(Slice.nominal(), rx_delay_rise_s=[rise] * 3, rx_delay_fall_s=[fall] * 3)
+    lines, _ = budget.timing(slice)
+    assert dict(lines)["rx_amp duty-cycle error and ISI"] == pytest.approx(-0.04)
+
+
+def test_rx_delay_against_overdrive_spreads_the_crossings():
+    slice = dataclasses.replace(Slice.nominal(), rx_overdrive_v=[0.05, 0.55, 0.65],
+                                rx_delay_rise_s=[200e-12, 100e-12, 100e-12], rx_delay_fall_s=[200e-12, 100e-12, 100e-12])
+    lines, _ = budget.timing(slice)
+    # overdrives from half the eye height (0.573 V) to the larger side (0.576 V) sit on the flat part
+    assert dict(lines)["rx_amp duty-cycle error and ISI"] == pytest.approx(0, abs=1e-6)
+    eye = budget.pda.slice_eye(slice)._replace(height_v=0.1)
+    rx, _ = budget.rx_spread_ui(slice, eye, 1)
+    assert rx == pytest.approx((200e-12 - 100e-12) / 0.5 * 0.5 / UI, rel=1e-3)
+
+
+@pytest.mark.parametrize("moves", [(+10e-12, -15e-12), (-15e-12, +10e-12)])
+def test_skew_is_the_largest_either_sign(moves):
+    slice = Slice.nominal()
+    ckb = list(slice.ckb_s)
+    ckb[3] += moves[0]
+    ckb[9] += moves[1]
+    slice = dataclasses.replace(slice, ckb_s=ckb)
+    assert budget.skew_ui(slice) == pytest.approx(15e-12 / UI)
+
+
+def test_largest_step_and_inl_from_the_ck_edges():
+    slice = Slice.nominal()
+    ck = list(slice.ck_s)
+    ck[5] += 20e-12
+    slice = dataclasses.replace(slice, ck_s=ck)
+    assert budget.steps_ui(slice).max() == pytest.approx((STEP + 20e-12) / UI)
+    assert budget.steps_ui(slice).sum() == pytest.approx(2.0)
+    assert budget.inl_ui(slice) == pytest.approx(20e-12 * 15 / 16 / UI)
+    lines, _ = budget.timing(slice)
+    assert dict(lines)["sample offset, half the largest step"] == pytest.approx(-(STEP + 20e-12) / 2 / UI)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.25, 0.20), (0.20, 0.25)])
+def test_interval_takes_the_shorter_edge(rise, fall):
+    slice = dataclasses.replace(Slice.nominal(), delay_b_rise_s=[rise * UI] * 4, delay_b_fall_s=[fall * UI] * 4)
+    assert budget.interval_ui(slice, 1, 2) == pytest.approx((0.25, 0.20))
+
+
+def test_tracking_at_the_interval_low_limit():
+    interval = [0.2125 * UI] * 4
+    slice = dataclasses.replace(Slice.nominal(), delay_a_rise_s=interval, delay_a_fall_s=interval)
+    two = budget.tracking(slice, trim_a=0, trim_b=1, depth=2)
+    three = budget.tracking(slice, trim_a=0, trim_b=1, depth=3)
+    assert two["slope_ui_per_bit"] == pytest.approx(1.963e-3, rel=1e-3)
+    assert two["slew_ui_per_bit"] == pytest.approx(3.906e-3, rel=1e-3)
+    assert two["closest_approach_ui"] == pytest.approx(0.118, abs=1e-3) and two["holds"]
+    assert three["closest_approach_ui"] == pytest.approx(0.087, abs=1e-3) and not three["holds"]
+
+
+def test_slicing_beyond_the_pulse_fails():
+    with pytest.raises(budget.link.MeasureError):
+        budget.slicing_ui(Slice.nominal(), 1.79, 0.033)
