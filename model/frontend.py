@@ -95,6 +95,8 @@ class FrontEnd:
 
         self.pad = pad + shift
         self.rising = rising
+        self.window = window
+        self.settled_c = clean_c + self.deterministic_shift(window)
         self.taps = {}
         for name, time in (("e", pad + rx), ("c", clean_c), ("l", clean_c + cell_b)):
             order = np.argsort(time + shift, kind="stable")
@@ -128,8 +130,9 @@ class FrontEnd:
         for start in range(0, count, CHUNK):
             windows = np.arange(start, min(start + CHUNK, count))
             # bit n - k sits at padded[n - k + last]
-            history = padded[windows[:, None] - cursors[None, :] + last]
-            levels = (waveform.low + history @ table).ravel()
+            history = padded[windows[:, None] - cursors[None, :] + last].astype(float)
+            # einsum, not a BLAS product, to keep to one thread
+            levels = (waveform.low + np.einsum("nk,kj->nj", history, table)).ravel()
             times = (windows[:, None] * self.ui + self.anchor + offsets[None, :]).ravel()
             owner = np.repeat(windows, GRID)
             if previous is not None:
@@ -176,6 +179,22 @@ class FrontEnd:
         edges, states = self.taps[tap]
         where = np.searchsorted(edges, time, side="right") - 1
         return np.where(where >= 0, states[np.maximum(where, 0)], 0)
+
+    def margins(self, time, index):
+        """Time from the edge that opens bit `index` at tap C to each sample, and from the sample to the
+        edge that closes it, both without the random jitter; infinite where the bit has no such edge."""
+        time = np.asarray(time, dtype=float)
+        index = np.asarray(index)
+        count = len(self.bits) + 2
+        opening = np.full(count, -np.inf)
+        closing = np.full(count, np.inf)
+        first = np.unique(self.window, return_index=True)[1]
+        last = len(self.window) - 1 - np.unique(self.window[::-1], return_index=True)[1]
+        windows = np.unique(self.window)
+        opening[windows] = self.settled_c[last]
+        closing[windows] = self.settled_c[first]
+        inside = np.clip(index, 0, count - 2)
+        return time - opening[inside], closing[inside + 1] - time
 
     def state(self, tap, time):
         edges, states = self.lists[tap]
