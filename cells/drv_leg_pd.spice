@@ -11,7 +11,7 @@ xen mid en tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10
 
 * binary slices
 * mult repeats m because the kit scales its mismatch by mult alone, not by m
-xr0 tail d0 vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ narrowest poly for the least area, 4.5 kohm a unit
+xr0 tail d0 vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ narrowest poly for the least area, 3.5 kohm a unit
 xr1 tail d1 vss sky130_fd_pr__res_high_po w=0.35 l=2.5 m=2 mult=2
 xr2 tail d2 vss sky130_fd_pr__res_high_po w=0.35 l=2.5 m=4 mult=4
 xr3 tail d3 vss sky130_fd_pr__res_high_po w=0.35 l=2.5 m=8 mult=8
@@ -25,6 +25,11 @@ xm3 d3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xm4 d4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
 xm5 d5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
 xm6 d6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
+
+* always-on slices
+* eight units below the code centre 240 ohm in the code range (code 94 at ss, 32 at ff); the enable switches them
+xra tail da vss sky130_fd_pr__res_high_po w=0.35 l=2.5 m=8 mult=8
+xma da vddq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 
 * enable pre-driver
 xi1n on_b on vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
