@@ -1,26 +1,43 @@
-PYTHON ?= python3
+VENV := build/venv
+BASE_PYTHON := $(shell command -v python3)
+PYTHON ?= $(CURDIR)/$(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LANE_DIR := build/signoff/slice.sim.lane/spec/lane/tt
+LANE_WAVES := $(LANE_DIR)/lane_long.txt
 
-.PHONY: lane lane-short test pytest signoff plots channel-plot pending
+# benches run by signoff call python3 from PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-lane:
-	signoff sim signoff/slice.toml lane --corner tt
-	$(PYTHON) doc/plots/eye.py $(LANE_DIR) doc/plots/eye_tt.png
+.PHONY: venv lane lane-short test pytest signoff plots channel-plot pending
 
-lane-short:
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	test -x $(VENV)/bin/python || $(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# A missing row makes signoff sim exit 1 while the lane ran, so the plot is drawn
+# whenever the lane wrote its waveform, and signoff's status is returned after it.
+lane: venv
+	rm -f $(LANE_WAVES)
+	status=0; signoff sim signoff/slice.toml lane --corner tt || status=$$?; \
+	test -s $(LANE_WAVES) || { echo "lane: $(LANE_WAVES) was not written"; exit 1; }; \
+	$(PYTHON) doc/plots/eye.py $(LANE_DIR) doc/plots/eye_tt.png && exit $$status
+
+lane-short: venv
 	signoff sim signoff/slice.toml lane_short --corner tt
 
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-channel-plot:
+channel-plot: venv
 	$(PYTHON) doc/plots/channel_loss.py
 
 plots: lane channel-plot

@@ -1,22 +1,24 @@
 .subckt dll_taps p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vss params: tdll=0 vhigh=1.8
 
-* taps, a 575 ps top between 50 ps edges gives 50% duty at mid-swing
-vtap0 src0 vss pulse(0 {vhigh} {tdll + 0*78.125p} 50p 50p 575p 1.25n)
-vtap1 src1 vss pulse(0 {vhigh} {tdll + 1*78.125p} 50p 50p 575p 1.25n)
-vtap2 src2 vss pulse(0 {vhigh} {tdll + 2*78.125p} 50p 50p 575p 1.25n)
-vtap3 src3 vss pulse(0 {vhigh} {tdll + 3*78.125p} 50p 50p 575p 1.25n)
-vtap4 src4 vss pulse(0 {vhigh} {tdll + 4*78.125p} 50p 50p 575p 1.25n)
-vtap5 src5 vss pulse(0 {vhigh} {tdll + 5*78.125p} 50p 50p 575p 1.25n)
-vtap6 src6 vss pulse(0 {vhigh} {tdll + 6*78.125p} 50p 50p 575p 1.25n)
-vtap7 src7 vss pulse(0 {vhigh} {tdll + 7*78.125p} 50p 50p 575p 1.25n)
-vtap8 src8 vss pulse(0 {vhigh} {tdll + 8*78.125p} 50p 50p 575p 1.25n)
-vtap9 src9 vss pulse(0 {vhigh} {tdll + 9*78.125p} 50p 50p 575p 1.25n)
-vtap10 src10 vss pulse(0 {vhigh} {tdll + 10*78.125p} 50p 50p 575p 1.25n)
-vtap11 src11 vss pulse(0 {vhigh} {tdll + 11*78.125p} 50p 50p 575p 1.25n)
-vtap12 src12 vss pulse(0 {vhigh} {tdll + 12*78.125p} 50p 50p 575p 1.25n)
-vtap13 src13 vss pulse(0 {vhigh} {tdll + 13*78.125p} 50p 50p 575p 1.25n)
-vtap14 src14 vss pulse(0 {vhigh} {tdll + 14*78.125p} 50p 50p 575p 1.25n)
-vtap15 src15 vss pulse(0 {vhigh} {tdll + 15*78.125p} 50p 50p 575p 1.25n)
+* Taps cross mid-swing at tdll + k * 78.125 ps + 25 ps and 625 ps later, with a 50 ps ramp's slope
+* (tanh gain 1.25n / (pi * 50p)). They are smooth because a pulse source sets two breakpoints a period,
+* after each of which the step restarts small. Each tap holds its low level until its first low point.
+btap0 src0 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 0*78.125p + 25p - 312.5p})) - ({tdll + 0*78.125p + 25p})))))
+btap1 src1 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 1*78.125p + 25p - 312.5p})) - ({tdll + 1*78.125p + 25p})))))
+btap2 src2 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 2*78.125p + 25p - 312.5p})) - ({tdll + 2*78.125p + 25p})))))
+btap3 src3 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 3*78.125p + 25p - 312.5p})) - ({tdll + 3*78.125p + 25p})))))
+btap4 src4 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 4*78.125p + 25p - 312.5p})) - ({tdll + 4*78.125p + 25p})))))
+btap5 src5 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 5*78.125p + 25p - 312.5p})) - ({tdll + 5*78.125p + 25p})))))
+btap6 src6 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 6*78.125p + 25p - 312.5p})) - ({tdll + 6*78.125p + 25p})))))
+btap7 src7 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 7*78.125p + 25p - 312.5p})) - ({tdll + 7*78.125p + 25p})))))
+btap8 src8 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 8*78.125p + 25p - 312.5p})) - ({tdll + 8*78.125p + 25p})))))
+btap9 src9 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 9*78.125p + 25p - 312.5p})) - ({tdll + 9*78.125p + 25p})))))
+btap10 src10 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 10*78.125p + 25p - 312.5p})) - ({tdll + 10*78.125p + 25p})))))
+btap11 src11 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 11*78.125p + 25p - 312.5p})) - ({tdll + 11*78.125p + 25p})))))
+btap12 src12 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 12*78.125p + 25p - 312.5p})) - ({tdll + 12*78.125p + 25p})))))
+btap13 src13 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 13*78.125p + 25p - 312.5p})) - ({tdll + 13*78.125p + 25p})))))
+btap14 src14 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 14*78.125p + 25p - 312.5p})) - ({tdll + 14*78.125p + 25p})))))
+btap15 src15 vss v = ({vhigh/2}) * (1 + tanh(({1.25n/(pi*50p)}) * sin(({2*pi/1.25n}) * (max(time, ({tdll + 15*78.125p + 25p - 312.5p})) - ({tdll + 15*78.125p + 25p})))))
 
 * source impedance
 rtap0 src0 p0 200

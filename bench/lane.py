@@ -21,6 +21,7 @@ COMPARED_BITS = 256
 START = 3e-9
 EDGE = 80e-12 / 0.6
 PIPELINE = 12e-9
+LANE_BITS = SETTLE_BITS + COMPARED_BITS + int(PIPELINE / UI) + 16
 TRIAL_BITS = 56
 TRIAL_SETTLE = 24
 READ_DELAY = 2.5e-9
@@ -85,19 +86,10 @@ def slice_ports():
             f"nbias vdd_rx vddq vddq_rx 0")
 
 
-def deck(where, channel, codes, bits, stop, saves):
-    """The lane: DRAM end, channels, pads and termination for DQ and the DQS pair, the slice and the DLL taps."""
+def deck(where, channel, codes, bits, stop, saves, data="lane.txt"):
+    """The lane: DRAM end, channel, pad and termination for DQ, the slice and the DLL taps."""
     vdd, vddq = where.vdd, where.vddq
-    clock = [1 - (index % 2) for index in range(len(bits))]
-    pd = " ".join(f"pd{bit}" for bit in range(7))
-    pu = " ".join(f"pu{bit}" for bit in range(7))
-    dqs = []
-    for side, pattern in (("t", clock), ("c", [1 - bit for bit in clock])):
-        dqs.append(f"vdqs_{side} dqs_src_{side} 0 PWL({data_pwl(pattern, 0, vddq)})")
-        dqs.append(f"xdram_{side} dqs_src_{side} dqs_dram_{side} 0 dram_drv")
-        dqs.append(f"xch_{side} dqs_dram_{side} dqs_{side} 0 {CHANNELS[channel]}")
-        dqs.append(f"xesd_{side} dqs_{side} vddq 0 pad_esd")
-        dqs.append(f"xdrv_{side} dqs_{side} pd_on pu_on odt_on {pd} {pu} vddq 0 driver")
+    start, end, _ = window(len(bits))
     return f"""
 {spice.include(*PARENTS, *PARTS)}
 
@@ -111,12 +103,8 @@ vdata dq_src 0 PWL({data_pwl(bits, 0, vddq)})
 xdram dq_src dq_dram 0 dram_drv
 xch dq_dram pad 0 {CHANNELS[channel]}
 
-* strobe pair into its own pads, drivers in odt and receiver
-{chr(10).join(dqs)}
-xdqs_rx dqs_t dqs_c dqs_out nbias vdd_rx 0 rx_amp
-cdll_ref dqs_out 0 20f
-
-* dll taps aligned to the strobe
+* The taps stand for the DLL aligned to the strobe. The strobe pins run in bench/strobe.py,
+* which the lane calls for the strobe receiver's energy.
 xdll {" ".join(f"p{k}" for k in range(16))} 0 dll_taps tdll={START} vhigh={vdd}
 
 * slice
@@ -131,11 +119,13 @@ rrst rst_src rst 1k
 .options method=gear klu rshunt=1e9 reltol=5e-3 abstol=1e-10 vntol=1e-5
 
 .control
-save {" ".join(saves)} i(vdd_rx) i(vddq_rx)
-tran 5p {stop:.4e} 0 20p
-meas tran energy_vdd integ i(vdd_rx) from={START + SETTLE_BITS * UI:.4e} to={stop:.4e}
-meas tran energy_vddq integ i(vddq_rx) from={START + SETTLE_BITS * UI:.4e} to={stop:.4e}
-wrdata lane.txt {" ".join(saves)}
+save {" ".join(saves)} i(vdd_rx) i(vddq_rx) i(vddq)
+tran 5p {stop:.4e} 0 10p
+rusage trantime accept rejected traniter
+meas tran energy_vdd integ i(vdd_rx) from={start:.4e} to={end:.4e}
+meas tran energy_vddq integ i(vddq_rx) from={start:.4e} to={end:.4e}
+meas tran energy_odt integ i(vddq) from={start:.4e} to={end:.4e}
+wrdata {data} {" ".join(saves)}
 .endc
 """
 
@@ -181,9 +171,25 @@ while code < 64
 end
 .endc
 """
-    log = spice.run(where, "vref_table", body)
-    found = {int(float(code)): float(volts) for code, volts in re.findall(r"(?m)^vref_code\s+(\S+)\s+(\S+)\s*$", log)}
-    return [found.get(code) for code in range(64)]
+    return parse_vref(spice.run(where, "vref_table", body))
+
+
+def parse_vref(log):
+    """The 64 Vref levels from the 'vref_code CODE VOLTS' rows of a log; a missing, repeated or garbled code fails."""
+    found = {}
+    for code, volts in re.findall(r"(?m)^vref_code\s+(\S+)\s+(\S+)\s*$", log):
+        try:
+            code, volts = int(float(code)), float(volts)
+        except ValueError:
+            raise spice.SimulationError(f"Vref table row 'vref_code {code} {volts}' is not a code and a level") from None
+        if code in found:
+            raise spice.SimulationError(f"Vref table gives code {code} twice")
+        found[code] = volts
+    missing = [code for code in range(64) if code not in found]
+    if missing or len(found) != 64:
+        raise spice.SimulationError(f"Vref table is missing codes {missing[:8]} of 0 to 63" if missing
+                                    else f"Vref table has codes outside 0 to 63: {sorted(set(found) - set(range(64)))}")
+    return [found[code] for code in range(64)]
 
 
 def choose_codes(where, channel):
@@ -196,16 +202,16 @@ def choose_codes(where, channel):
     stop = START + count * UI + 1e-9
     spice.run(where, "pad_only", pad_deck(where, channel, odt, bits, stop))
     time, (pad,) = spice.wrdata(where.folder / "pad.txt", 1)
-    start = START + SETTLE_BITS * UI
-    first = link.eye(time, pad, np.median(pad[time > start]), start, stop, origin=START)
+    start, end, _ = window(count)
+    first = link.eye(time, pad, np.median(pad[(time > start) & (time < end)]), start, end, origin=START)
     vref = rules.vref_code(vref_table(where), first["middle_v"])
 
     trim_a, trim_b = trim_codes(where)
 
     trial = Codes(odt, vref, trim_a, trim_b, 0)
-    waves, time, _, stop = simulate(where, channel, trial, TRIAL_BITS, "lane_phase_trial")
-    start = START + TRIAL_SETTLE * UI
-    _, centre_phase, _ = link.opening(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, start, stop - 1e-9, origin=START)
+    waves, time, _, _ = simulate(where, channel, trial, TRIAL_BITS, "lane_phase_trial")
+    start, end, _ = window(TRIAL_BITS, TRIAL_SETTLE)
+    _, centre_phase, _ = link.opening(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, start, end, origin=START)
     edges, sense = link.crossings(time, waves["v(xdq.xrx.ck)"], where.vdd / 2)
     edge = edges[(sense > 0) & (edges > start)][0]
     return Codes(odt, vref, trim_a, trim_b, rules.phase_code(START + centre_phase * UI, edge))
@@ -235,12 +241,24 @@ def netlist_with(where, behavioural):
 SAVES = (["v(pad)", "v(xdq.xrx.vref)", "v(xdq.xrx.tap_c)", "v(xdq.xrx.ck)", "v(xdq.xrx.ckb)", "v(rclk)"]
          + [f"v({group}{k})" for group in GROUPS for k in range(4)])
 
+RUSAGE = {"seconds": "Transient analysis time", "points": "Accepted timepoints"}
+
+
+def window(count, settle=SETTLE_BITS):
+    """Start and end of the measured part of a lane of `count` bits, and the bits sent in it.
+
+    It ends with the last bit sent, since the source holds that bit's level afterwards.
+    """
+    if not 0 <= settle < count:
+        raise link.MeasureError(f"{count} bits leave none after {settle} settling bits")
+    return START + settle * UI, START + count * UI, count - settle
+
 
 def simulate(where, channel, codes, count, name):
     bits = link.prbs7(count)
     stop = START + count * UI + 2e-9
-    log = spice.run(where, name, deck(where, channel, codes, bits, stop, SAVES))
-    time, waves = spice.wrdata(where.folder / "lane.txt", len(SAVES))
+    log = spice.run(where, name, deck(where, channel, codes, bits, stop, SAVES, f"{name}.txt"))
+    time, waves = spice.wrdata(where.folder / f"{name}.txt", len(SAVES))
     return dict(zip(SAVES, waves)), time, log, stop
 
 
@@ -260,6 +278,59 @@ def read_words(time, waves, vdd, stop):
     return np.array(received), np.array(parity), reads
 
 
+def cost(log, bits):
+    """CPU seconds and accepted time points of the transient, a simulated bit, from ngspice's rusage lines."""
+    found = {}
+    for key, label in RUSAGE.items():
+        match = re.findall(rf"(?m)^{label}\s*=\s*([-+0-9.eE]+)\s*$", log)
+        if len(match) != 1:
+            raise spice.SimulationError(f"rusage line '{label}' found {len(match)} times, expected once")
+        found[key] = float(match[0])
+    return found["seconds"] / bits, found["points"] / bits
+
+
+def reference_power(where, codes):
+    """Static power of bias and vref_dac alone at the lane's Vref code, from VDD and VDDQ."""
+    levels = {node: value for node, value in codes.nodes().items() if node[0] == "v"}
+    body = f"""
+vdd_ref vdd_ref 0 {where.vdd}
+vddq_ref vddq_ref 0 {where.vddq}
+xbias vmid vhalfq nbias vdd_ref vddq_ref 0 bias
+xvref vref v0 v1 v2 v3 v4 v5 vddq_ref 0 vref_dac
+{static_sources(levels, where.vdd)}
+.control
+op
+let reference_vdd = i(vdd_ref)
+let reference_vddq = i(vddq_ref)
+print reference_vdd reference_vddq
+.endc
+"""
+    current = spice.measures(spice.run(where, "lane_reference", body), ["reference_vdd", "reference_vddq"])
+    return -(current["reference_vdd"] * where.vdd + current["reference_vddq"] * where.vddq)
+
+
+def energy(charges, vdd, vddq, bits, reference_w, strobe_j):
+    """Energy figures in pJ a bit from the lane's supply charges over `bits` bits.
+
+    charges holds the integrals of the supply source currents (negative when drawn): energy_vdd and
+    energy_vddq for the receive path, energy_odt for the pad's driver in termination. reference_w is the
+    static power of bias and vref_dac, and strobe_j the strobe receiver's energy in one UI; these two are
+    shared by a byte of eight bits.
+    """
+    if bits <= 0:
+        raise link.MeasureError(f"energy over {bits} bits")
+    receive = -(charges["energy_vdd"] * vdd + charges["energy_vddq"] * vddq) / bits
+    shared = reference_w * UI + strobe_j
+    return {"rx_energy_pj_per_bit": (receive - reference_w * UI + shared / 8) * 1e12,
+            "rx_energy_one_bit_pj_per_bit": (receive + strobe_j) * 1e12,
+            "odt_energy_pj_per_bit": -charges["energy_odt"] * vddq / bits * 1e12}
+
+
+def strobe_energy(where, channel, codes):
+    from bench import strobe
+    return strobe.run(where, channel, codes.odt, strobe.LANE_UI, "lane_strobe")["energy_j_per_ui"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("channel", choices=sorted(CHANNELS))
@@ -273,8 +344,12 @@ def main():
     for name in ("odt", "vref", "trim_a", "trim_b", "phase"):
         print(f"{name}_code = {getattr(codes, name)}")
 
-    count = SETTLE_BITS + COMPARED_BITS + int(PIPELINE / UI) + 16
+    count = LANE_BITS
     waves, time, log, stop = simulate(where, args.channel, codes, count, f"lane_{args.channel}")
+    seconds, points = cost(log, count)
+    print(f"lane_cpu_s_per_bit = {seconds:.3f}")
+    print(f"lane_points_per_bit = {points:.1f}")
+
     received, parity, reads = read_words(time, waves, where.vdd, stop)
     result = link.compare(received, parity)
     suffix = args.channel
@@ -283,16 +358,19 @@ def main():
     if args.channel == "long":
         print(f"errors_even_long = {result['errors_even']}")
         print(f"errors_odd_long = {result['errors_odd']}")
+        start, end, sent = window(count)
         vref_level = float(np.mean(waves["v(xdq.xrx.vref)"][time > START]))
-        pad = link.eye(time, waves["v(pad)"], vref_level, START + SETTLE_BITS * UI, stop - 1e-9, origin=START)
-        tap = link.eye(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, START + SETTLE_BITS * UI, stop - 1e-9, origin=START)
+        pad = link.eye(time, waves["v(pad)"], vref_level, start, end, origin=START)
+        tap = link.eye(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, start, end, origin=START)
         print(f"eye_height_mv = {pad['height_v'] * 1e3:.1f}")
         print(f"eye_width_ui = {pad['width_ui']:.4f}")
         print(f"tap_c_eye_width_ui = {tap['width_ui']:.4f}")
-        energy = spice.measures(log, ["energy_vdd", "energy_vddq"])
-        window_bits = (stop - START - SETTLE_BITS * UI) / UI
-        joules = -(energy["energy_vdd"] * where.vdd + energy["energy_vddq"] * where.vddq)
-        print(f"rx_energy_pj_per_bit = {joules / window_bits * 1e12:.3f}")
+
+        charges = spice.measures(log, ["energy_vdd", "energy_vddq", "energy_odt"])
+        figures = energy(charges, where.vdd, where.vddq, sent, reference_power(where, codes),
+                         strobe_energy(where, args.channel, codes))
+        for name, value in figures.items():
+            print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Writes the pad eye PNG (doc/plots/eye_tt.png) from a lane run folder's lane.txt."""
+"""Writes the pad eye PNG (doc/plots/eye_tt.png) from a lane run folder's lane_long.txt."""
 
 import pathlib
 import sys
@@ -17,10 +17,10 @@ from model import link  # noqa: E402
 
 def main(folder, output):
     folder = pathlib.Path(folder)
-    time, waves = spice.wrdata(folder / "lane.txt", len(lane.SAVES))
+    time, waves = spice.wrdata(folder / "lane_long.txt", len(lane.SAVES))
     data = dict(zip(lane.SAVES, waves))
-    start = lane.START + lane.SETTLE_BITS * link.UI
-    keep = time > start
+    start, end, _ = lane.window(lane.LANE_BITS)
+    keep = (time > start) & (time < end)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
     for axis, name, title in ((axes[0], "v(pad)", "receiver pad"), (axes[1], "v(xdq.xrx.tap_c)", "tap C")):
         phase = np.mod(time[keep] - lane.START, 2 * link.UI) / link.UI
