@@ -95,11 +95,12 @@ def run_periods(sj_hz, cycles=2, least=4000):
 
 
 def tolerance(slice, sj_hz, seed=1, depth=DEPTH, update_bits=UPDATE_BITS, resolution=0.01, first_uipp=0.25,
-              limit_uipp=64.0, rj_ui=RJ_UI, periods=None):
+              limit_uipp=64.0, rj_ui=RJ_UI, periods=None, relative=0.0):
     """Largest sinusoidal jitter at sj_hz, in UI peak to peak, that passes: no error in the run and
     an estimated error rate at most 1e-12. The amplitude doubles from first_uipp until a run fails,
-    then bisects to the resolution. Every run uses the same seed. Returns the figure and whether the
-    search stopped at limit_uipp, so that it is a lower bound."""
+    then bisects until the bracket is no wider than the resolution or the relative part of the
+    figure. Every run uses the same seed. Returns the figure and whether the search stopped at
+    limit_uipp, so that it is a lower bound."""
     periods = run_periods(sj_hz) if periods is None else periods
 
     def good(amplitude):
@@ -114,7 +115,7 @@ def tolerance(slice, sj_hz, seed=1, depth=DEPTH, update_bits=UPDATE_BITS, resolu
         if high >= limit_uipp:
             return limit_uipp, True
         high = min(2 * high, limit_uipp)
-    while high - low > resolution:
+    while high - low > max(resolution, relative * low):
         middle = (low + high) / 2
         low, high = (middle, high) if good(middle) else (low, middle)
     return low, False
