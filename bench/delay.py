@@ -123,14 +123,36 @@ def edge_delays(time, before, after, level):
     return float(rising.mean()), float(falling.mean())
 
 
+def worse_edge(rising, falling, target=0.25):
+    """Of a cell's rising and falling intervals, the one farther from target, as it is; the lower on a tie."""
+    return min((rising, falling), key=lambda value: (-abs(value - target), value))
+
+
 def interval_ui(time, before, after, level):
-    """Detection interval of one cell: the mean of its rising and falling delays, in UI."""
+    """Detection interval of one cell in UI: its rising or falling delay, whichever lies farther from 0.25 UI."""
     rising, falling = edge_delays(time, before, after, level)
-    return (rising + falling) / 2 / UI
+    return worse_edge(rising / UI, falling / UI)
+
+
+def choose_trim(rising_s, falling_s, target=0.25):
+    """The code whose worse-edge interval lies nearest target, the lower code on a tie.
+
+    rising_s and falling_s hold the cell's delays at codes 0 to 3, and each must rise with the code.
+    """
+    for name, table in (("rising", rising_s), ("falling", falling_s)):
+        if len(table) != rules.TRIM_CODES:
+            raise MeasureError(f"{name} table has {len(table)} entries, expected {rules.TRIM_CODES}")
+        if not all(np.isfinite(table)) or min(table) <= 0:
+            raise MeasureError(f"{name} table holds a delay that is not a positive number")
+        if np.any(np.diff(table) <= 0):
+            raise MeasureError(f"{name} delays do not rise with the code: "
+                               f"{', '.join(f'{value / UI:.4f}' for value in table)} UI")
+    worse = [worse_edge(rise / UI, fall / UI, target) for rise, fall in zip(rising_s, falling_s)]
+    return min(range(rules.TRIM_CODES), key=lambda code: (abs(worse[code] - target), code))
 
 
 def simulate(where, name, pairs):
-    """Intervals of cells a and b, in UI, and the line's supply power for each pair of codes.
+    """Rising and falling delays of cells a and b, in seconds, and the line's supply power for each pair of codes.
 
     The pairs run in one ngspice session, with the codes changed by alter, so that a mismatch sample
     keeps its draw from one pair to the next.
@@ -142,44 +164,61 @@ def simulate(where, name, pairs):
         label = tag(trim_a, trim_b)
         time, (tap_e, tap_c, tap_l) = read_taps(where.folder / f"{label}.txt")
         current = spice.measures(log, [f"current_{label}"])[f"current_{label}"]
-        found[trim_a, trim_b] = (interval_ui(time, tap_e, tap_c, level), interval_ui(time, tap_c, tap_l, level),
-                                 -current * where.vdd)
+        found[trim_a, trim_b] = {"a": edge_delays(time, tap_e, tap_c, level),
+                                 "b": edge_delays(time, tap_c, tap_l, level),
+                                 "power": -current * where.vdd}
     return found
 
 
-def search(where):
+def search(where, run=simulate):
     """Cell a's table at equal codes, then cell b's table behind cell a at its chosen code.
 
     Cell b is measured again because cell a's output loads switch with its code and change the edge
-    that drives cell b, by up to half a step.
+    that drives cell b. Returns each cell's rising and falling tables in seconds, both trim codes and
+    the runs at the chosen pair.
     """
-    runs = simulate(where, "delay_codes", [(code, code) for code in range(rules.TRIM_CODES)])
-    table_a = [runs[code, code][0] for code in range(rules.TRIM_CODES)]
-    trim_a = rules.trim_code(table_a)
+    codes = range(rules.TRIM_CODES)
+    runs = run(where, "delay_codes", [(code, code) for code in codes])
+    rise_a = [runs[code, code]["a"][0] for code in codes]
+    fall_a = [runs[code, code]["a"][1] for code in codes]
+    trim_a = choose_trim(rise_a, fall_a)
 
-    runs.update(simulate(where, "delay_trim_b", [(trim_a, code) for code in range(rules.TRIM_CODES) if code != trim_a]))
-    table_b = [runs[trim_a, code][1] for code in range(rules.TRIM_CODES)]
-    trim_b = rules.trim_code(table_b)
-    return table_a, table_b, trim_a, trim_b, runs[trim_a, trim_b]
+    runs.update(run(where, "delay_trim_b", [(trim_a, code) for code in codes if code != trim_a]))
+    rise_b = [runs[trim_a, code]["b"][0] for code in codes]
+    fall_b = [runs[trim_a, code]["b"][1] for code in codes]
+    trim_b = choose_trim(rise_b, fall_b)
+    return {"a": (rise_a, fall_a), "b": (rise_b, fall_b), "trim_a": trim_a, "trim_b": trim_b,
+            "chosen": runs[trim_a, trim_b]}
 
 
 def trim_codes(where):
-    """Trim codes of cells a and b nearest 0.25 UI at this corner."""
-    _, _, trim_a, trim_b, _ = search(where)
-    return trim_a, trim_b
+    """Trim codes of cells a and b nearest 0.25 UI on their worse edges at this corner."""
+    found = search(where)
+    return found["trim_a"], found["trim_b"]
+
+
+def model_inputs(where):
+    """Delays of cells a and b at codes 0 to 3, loaded as in the line, and the chosen trim codes."""
+    found = search(where)
+    return {"delay_a_rise_s": found["a"][0], "delay_a_fall_s": found["a"][1],
+            "delay_b_rise_s": found["b"][0], "delay_b_fall_s": found["b"][1],
+            "trim_a": found["trim_a"], "trim_b": found["trim_b"]}
 
 
 def main():
     where = spice.corner()
-    table_a, table_b, trim_a, trim_b, (interval_a, interval_b, power) = search(where)
-    for cell, table in (("a", table_a), ("b", table_b)):
-        for code, value in enumerate(table):
-            print(f"interval_{cell}_code{code}_ui = {value:.4f}")
-    print(f"interval_ui = {interval_a:.4f}")
-    print(f"interval_ui = {interval_b:.4f}")
-    print(f"trim_a = {trim_a}")
-    print(f"trim_b = {trim_b}")
-    print(f"line_power_uw = {power * 1e6:.1f}")
+    found = search(where)
+    for cell in ("a", "b"):
+        for code, (rise, fall) in enumerate(zip(*found[cell])):
+            print(f"interval_{cell}_code{code}_ui = {worse_edge(rise / UI, fall / UI):.4f}")
+            print(f"interval_{cell}_code{code}_rise_ui = {rise / UI:.4f}")
+            print(f"interval_{cell}_code{code}_fall_ui = {fall / UI:.4f}")
+    chosen = found["chosen"]
+    for cell in ("a", "b"):
+        print(f"interval_ui = {worse_edge(chosen[cell][0] / UI, chosen[cell][1] / UI):.4f}")
+    print(f"trim_a = {found['trim_a']}")
+    print(f"trim_b = {found['trim_b']}")
+    print(f"line_power_uw = {chosen['power'] * 1e6:.1f}")
 
 
 if __name__ == "__main__":

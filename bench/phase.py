@@ -17,8 +17,14 @@ STEP = PERIOD / 16
 EDGE = 50e-12
 TDLL = 0.2e-9
 SETTLE = 4e-9
-APERTURE = 60e-12
+ROTATION = 5
+
+# A select arriving this close to a ck rising edge may or may not be taken at it. The synchroniser's
+# threshold lay between 33 and 185 ps before the edge over tt, ss and ff.
+UNSURE_BEFORE = 260e-12
+UNSURE_AFTER = 40e-12
 TAIL = 2.5e-9
+SWEEP_SETTLE = 2
 
 
 class MeasureError(ValueError):
@@ -83,32 +89,72 @@ def runts(time, values, low, middle, high, start=None):
     return np.array(widths)
 
 
-def code_offsets(edges, origin):
-    """Code and deviation from the 16-step grid for each rising edge, taking code 0 at origin."""
-    phase = np.mod(np.asarray(edges) - origin, PERIOD)
-    code = np.rint(phase / STEP).astype(int)
-    return np.mod(code, 16), phase - code * STEP
+def applied_codes(edges, arrivals, first=0):
+    """The select code in force at each ck rising edge, from the bench's own schedule; -1 where it can't tell.
+
+    The synchroniser takes the select at one ck rising edge and the retime latches switch the tap at
+    the falling edge after it, so an edge carries the code that had arrived by the edge before it. An
+    arrival from UNSURE_BEFORE before to UNSURE_AFTER after that edge may or may not have been taken,
+    and an edge that does not follow the one before it by about a period carries no known code either.
+    """
+    edges = np.asarray(edges, dtype=float)
+    times = np.array([time + EDGE / 2 for time, _ in arrivals])
+    codes = [first] + [code for _, code in arrivals]
+    if len(times) > 1 and np.any(np.diff(times) <= 0):
+        raise MeasureError("select arrivals are not in time order")
+    result = np.full(len(edges), -1)
+    for index, edge in enumerate(edges):
+        previous = edges[index - 1] if index else edge - PERIOD
+        if abs(edge - previous - PERIOD) > 2 * STEP:
+            continue
+        if np.any((times > previous - UNSURE_BEFORE) & (times < previous + UNSURE_AFTER)):
+            continue
+        result[index] = codes[np.searchsorted(times, previous)]
+    return result
 
 
-def linearity(edges, origin):
-    """INL and DNL in UI from rising edges of every code; each code is placed at the median of its edges."""
-    codes, deviations = code_offsets(edges, origin)
+def positions(edges, codes, origin):
+    """Each code's ck edge against origin plus code steps, as the median over its edges, in seconds.
+
+    origin is a ck rising edge at code 0. Deviations are taken modulo a period, so that code 15 and
+    code 0 of the next period line up, and never snapped to the nearest code: an edge that lands one
+    step off its code reads one step.
+    """
+    edges = np.asarray(edges, dtype=float)
+    codes = np.asarray(codes)
+    if edges.shape != codes.shape:
+        raise MeasureError(f"{len(edges)} edges but {len(codes)} codes")
+    if np.any((codes < -1) | (codes > 15)):
+        raise MeasureError(f"codes {sorted(set(codes[(codes < -1) | (codes > 15)].tolist()))} are not select codes")
     missing = sorted(set(range(16)) - set(codes.tolist()))
     if missing:
         raise MeasureError(f"no edge found for codes {missing}")
-    position = np.array([np.median(deviations[codes == code]) for code in range(16)])
-    inl = position - position.mean()
+    deviation = np.mod(edges - origin - codes * STEP + PERIOD / 2, PERIOD) - PERIOD / 2
+    return np.array([np.median(deviation[codes == code]) for code in range(16)])
+
+
+def linearity(edges, codes, origin):
+    """INL and DNL in UI over the sixteen codes, and each code's INL in UI, with code 0 at origin."""
+    position = positions(edges, codes, origin)
     dnl = np.diff(np.append(position, position[0]))
-    return np.max(np.abs(inl)) / UI, np.max(np.abs(dnl)) / UI, inl / UI
+    return np.max(np.abs(position)) / UI, np.max(np.abs(dnl)) / UI, position / UI
 
 
-def skews(ck_edges, ckb_edges, origin):
-    """Skew of ckb beyond half a period after each ck rising edge, as the median per code in seconds."""
-    ck_edges = np.asarray(ck_edges)
-    ckb_edges = np.asarray(ckb_edges)
-    codes, _ = code_offsets(ck_edges, origin)
+def skews(ck_edges, codes, ckb_edges):
+    """Skew of ckb beyond half a period after each ck rising edge, as the median per code in seconds.
+
+    Edges of code -1 are left out.
+    """
+    ck_edges = np.asarray(ck_edges, dtype=float)
+    ckb_edges = np.asarray(ckb_edges, dtype=float)
+    codes = np.asarray(codes)
+    if ck_edges.shape != codes.shape:
+        raise MeasureError(f"{len(ck_edges)} ck edges but {len(codes)} codes")
+    found = sorted(set(codes[codes >= 0].tolist()))
+    if not found:
+        raise MeasureError("no ck edge carries a known code")
     result = {}
-    for code in sorted(set(codes.tolist())):
+    for code in found:
         values = []
         for edge in ck_edges[codes == code]:
             later = ckb_edges[(ckb_edges > edge + UI - 2 * STEP) & (ckb_edges < edge + UI + 2 * STEP)]
@@ -156,17 +202,16 @@ def clock_input(netlist, cell, pin):
 def schedule():
     """Select arrivals (time, code): up through every code to 0, then down through every code to 0.
 
-    The arrival moves three steps later against the selected tap at each step, so it takes all sixteen
-    positions in a ck period in each direction. Each code is held for a ck period plus two apertures,
-    so that a sample that lands in the synchroniser's aperture is followed by a clean one and no code
-    is skipped.
+    The arrival moves five steps later against the selected tap at each step, so it takes all sixteen
+    positions in a ck period in each direction. Each code is held until at least one ck edge has
+    surely taken it, whatever the synchroniser did with an arrival in its unsure window.
     """
     sequence = list(range(1, 16)) + [0] + list(range(15, -1, -1))
     arrivals, code, last = [], 0, SETTLE - PERIOD
     for index, new in enumerate(sequence):
-        time = TDLL + code * STEP + (3 * index % 16) * STEP
+        time = TDLL + code * STEP + (ROTATION * index % 16) * STEP
         longest = PERIOD + (STEP if (new - code) % 16 == 1 else 0)
-        while time < last + longest + 2 * APERTURE:
+        while time < last + longest + UNSURE_BEFORE + UNSURE_AFTER:
             time += PERIOD
         arrivals.append((time, new))
         code, last = new, time
@@ -189,7 +234,7 @@ def select_sources(arrivals, vdd):
     return "\n".join(lines)
 
 
-def deck(where, arrivals, stop):
+def deck(where, arrivals, stop, tdll=TDLL):
     deser4 = clock_input(pathlib.Path(where.netlist).read_text(), "deser4", "ck")
     taps = " ".join(f"p{k}" for k in range(16))
     wires = "\n".join(f"cw_p{k} p{k} 0 15f" for k in range(16))
@@ -198,7 +243,7 @@ def deck(where, arrivals, stop):
 
 vdd vdd 0 {{vdd}}
 vmux vdd_mux 0 {{vdd}}
-xtaps {taps} 0 dll_taps tdll={TDLL:g} vhigh={{vdd}}
+xtaps {taps} 0 dll_taps tdll={tdll:.6e} vhigh={{vdd}}
 
 * wire load on the tap lines
 {wires}
@@ -239,6 +284,47 @@ wrdata phase.dat v(ck) v(ckb)
 """
 
 
+def sweep(tdll):
+    """Select arrivals for the model's edge table: code 0 for two periods, then each code for one edge.
+
+    Each arrival lands half a period after the selected tap rises, far from the synchroniser's
+    unsure window, so every code from 1 to 15 clocks exactly one ck and one ckb rising edge.
+    """
+    return [(tdll + (SWEEP_SETTLE + code - 1) * PERIOD + (code - 1) * STEP + UI, code) for code in range(1, 16)]
+
+
+def model_inputs(where, tdll):
+    """ck and ckb rising edges at the slicers for codes 0 to 15 against tdll, with INL, DNL and skew in UI.
+
+    The taps are driven by dll_taps with this tdll, as in the lane, and ck and ckb carry the lane's
+    loads. Each edge is given as its code's steps plus its delay modulo a period, so the table rises
+    with the code and an edge of a later period is one of these plus whole periods.
+    """
+    arrivals = sweep(tdll)
+    stop = arrivals[-1][0] + 3 * PERIOD
+    spice.run(where, "phase_edges", deck(where, arrivals, stop, tdll))
+    time, wave = read_waveforms(where.folder / "phase.dat", ["ck", "ckb"])
+    level = where.vdd / 2
+
+    ck = crossings(time, wave["ck"], level, True)
+    ckb = crossings(time, wave["ckb"], level, True)
+    ck = ck[ck > tdll + PERIOD]
+    codes = applied_codes(ck, arrivals)
+    settled = ck[(codes == 0) & (ck < arrivals[0][0])]
+    if len(settled) < 2:
+        raise MeasureError(f"{len(settled)} settled ck edges at code 0 before the first step")
+    origin = settled[-1]
+    position = positions(ck, codes, origin)
+    skew = skews(ck, codes, ckb)
+
+    steps = np.arange(16) * STEP
+    ck_s = steps + np.mod(origin + position - tdll, PERIOD)
+    ckb_s = ck_s + UI + np.array([skew[code] for code in range(16)])
+    inl, dnl, _ = linearity(ck, codes, origin)
+    return {"ck_s": ck_s.tolist(), "ckb_s": ckb_s.tolist(), "inl_ui": inl, "dnl_ui": dnl,
+            "skew_ui": abs(worst(skew.values())) / UI}
+
+
 def main():
     where = spice.corner()
     arrivals = schedule()
@@ -257,8 +343,10 @@ def main():
     delay = (origin - TDLL - EDGE / 2) % PERIOD
 
     start = arrivals[0][0] - PERIOD
-    inl, dnl, _ = linearity(ck[ck > start], origin)
-    skew = worst(skews(ck[ck > start], ckb[ckb > start], origin).values())
+    edges = ck[ck > start]
+    codes = applied_codes(edges, arrivals)
+    inl, dnl, _ = linearity(edges, codes, origin)
+    skew = worst(skews(edges, codes, ckb[ckb > start]).values())
     pulses = []
     for name in ("ck", "ckb"):
         pulses += [*np.concatenate(pulse_widths(time, wave[name], level, start))]

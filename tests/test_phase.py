@@ -38,20 +38,119 @@ def test_pulse_widths_after_start_skip_earlier_edges():
     assert low / PS == pytest.approx([1050], abs=0.01)
 
 
+def edge_table(name):
+    table = np.loadtxt(CASES / name, ndmin=2)
+    return table[:, 0], table[:, 1].astype(int)
+
+
+def ideal_mux(arrivals, taps, lead, delay=250 * PS, skew=None):
+    """ck and ckb rising edges of a selector that takes the select lead before each ck edge.
+
+    taps maps each code to the tap that it selects, and skew adds a delay per code to ckb.
+    """
+    times = np.array([time + phase.EDGE / 2 for time, _ in arrivals])
+    codes = [0] + [code for _, code in arrivals]
+    code = 0
+    edge = phase.TDLL + delay + taps[0] * phase.STEP + phase.PERIOD
+    ck, ckb = [], []
+    while edge < arrivals[-1][0] + 3 * phase.PERIOD:
+        ck.append(edge)
+        ckb.append(edge + phase.UI + (skew[code] if skew else 0))
+        code = codes[np.searchsorted(times, edge - lead)]
+        base = phase.TDLL + delay + taps[code] * phase.STEP
+        edge = base + np.ceil((edge + phase.UI - base) / phase.PERIOD) * phase.PERIOD
+    return np.array(ck), np.array(ckb)
+
+
 def test_linearity_of_a_ramp_counts_the_wrap():
-    edges = np.loadtxt(CASES / "edges_ramp.txt")
-    inl, dnl, each = phase.linearity(edges, 1000 * PS)
-    assert inl == pytest.approx(7.5 / 625, rel=1e-3)
+    edges, codes = edge_table("edges_ramp.txt")
+    inl, dnl, each = phase.linearity(edges, codes, 1000 * PS)
+    assert inl == pytest.approx(15 / 625, rel=1e-3)
     assert dnl == pytest.approx(15 / 625, rel=1e-3)
-    assert each[0] == pytest.approx(-7.5 / 625, rel=1e-3)
-    assert each[15] == pytest.approx(7.5 / 625, rel=1e-3)
+    assert each[0] == pytest.approx(0, abs=1e-9)
+    assert each[15] == pytest.approx(15 / 625, rel=1e-3)
 
 
 def test_linearity_fails_without_every_code():
-    edges = np.loadtxt(CASES / "edges_ramp.txt")
-    codes, _ = phase.code_offsets(edges, 1000 * PS)
+    edges, codes = edge_table("edges_ramp.txt")
     with pytest.raises(phase.MeasureError, match=r"codes \[7\]"):
-        phase.linearity(edges[codes != 7], 1000 * PS)
+        phase.linearity(edges[codes != 7], codes[codes != 7], 1000 * PS)
+
+
+def test_linearity_fails_on_a_code_that_is_no_select_code():
+    edges, codes = edge_table("edges_ramp.txt")
+    codes[3] = 16
+    with pytest.raises(phase.MeasureError, match=r"codes \[16\] are not select codes"):
+        phase.linearity(edges, codes, 1000 * PS)
+
+
+def test_swapped_pair_reads_a_step_of_inl():
+    edges, codes = edge_table("edges_ramp.txt")
+    swapped = np.where(codes == 5, 6, np.where(codes == 6, 5, codes))
+    inl, dnl, each = phase.linearity(edges, swapped, 1000 * PS)
+    assert each[5] == pytest.approx((78.125 + 6) / 625, rel=1e-3)
+    assert each[6] == pytest.approx((-78.125 + 5) / 625, rel=1e-3)
+    assert inl > 0.1
+    assert dnl > 0.2
+
+
+@pytest.mark.parametrize("late", [range(16), range(1, 16)])
+def test_one_step_slip_reads_a_step_of_inl(late):
+    edges, codes = edge_table("edges_grid.txt")
+    slipped = edges + np.isin(codes, list(late)) * phase.STEP
+    inl, _, each = phase.linearity(slipped, codes, 1000 * PS)
+    assert inl == pytest.approx(0.125, rel=1e-6)
+    assert each[15] == pytest.approx(0.125, rel=1e-6)
+
+
+@pytest.mark.parametrize("bumps, expected", [({3: 10, 9: -14}, -14), ({3: 14, 9: -10}, 14)])
+def test_inl_is_the_largest_deviation_of_either_sign(bumps, expected):
+    edges, codes = edge_table("edges_grid.txt")
+    for code, shift in bumps.items():
+        edges = edges + (codes == code) * shift * PS
+    inl, _, each = phase.linearity(edges, codes, 1000 * PS)
+    assert inl == pytest.approx(abs(expected) / 625, rel=1e-6)
+    assert each[3] == pytest.approx(bumps[3] / 625, rel=1e-6)
+    assert each[9] == pytest.approx(bumps[9] / 625, rel=1e-6)
+
+
+def test_edges_carry_the_code_that_the_schedule_applied():
+    arrivals = [(2.0e-9, 1), (3.45e-9, 2)]
+    edges = np.array([1.1, 2.35, 3.6, 4.93, 6.26]) * 1e-9
+    assert phase.applied_codes(edges, arrivals).tolist() == [0, 0, 1, -1, 2]
+    assert phase.applied_codes(edges, arrivals, first=4).tolist() == [4, 4, 1, -1, 2]
+
+
+def test_edge_that_breaks_the_period_carries_no_code():
+    edges = np.array([1.1, 2.35, 2.6, 3.6]) * 1e-9
+    assert phase.applied_codes(edges, [(5e-9, 1)]).tolist() == [0, 0, -1, -1]
+
+
+def test_arrivals_out_of_order_fail():
+    with pytest.raises(phase.MeasureError, match="time order"):
+        phase.applied_codes(np.array([1e-9]), [(3e-9, 1), (2e-9, 2)])
+
+
+@pytest.mark.parametrize("lead", [-30 * PS, 100 * PS, 250 * PS])
+def test_schedule_and_ideal_selector_give_no_inl(lead):
+    arrivals = phase.schedule()
+    ck, ckb = ideal_mux(arrivals, list(range(16)), lead)
+    codes = phase.applied_codes(ck, arrivals)
+    inl, dnl, _ = phase.linearity(ck, codes, ck[0])
+    assert inl < 1e-9 and dnl < 1e-9
+    assert np.sum(codes >= 0) >= 32
+    assert max(abs(value) for value in phase.skews(ck, codes, ckb).values()) < 1e-15
+
+
+@pytest.mark.parametrize("taps", [
+    [0, 1, 2, 3, 4, 6, 5, 7, 8, 9, 10, 11, 12, 13, 14, 15],
+    [0] + list(range(2, 16)) + [0],
+])
+def test_schedule_catches_a_faulty_selector(taps):
+    arrivals = phase.schedule()
+    ck, _ = ideal_mux(arrivals, taps, 100 * PS)
+    inl, _, _ = phase.linearity(ck, phase.applied_codes(ck, arrivals), ck[0])
+    assert inl == pytest.approx(0.125, rel=1e-6)
 
 
 @pytest.mark.parametrize("name, expected", [("skew_early_late.txt", -8), ("skew_late_early.txt", 8)])
@@ -59,16 +158,42 @@ def test_worst_skew_keeps_its_sign(name, expected):
     time, wave = waves(name)
     ck = phase.crossings(time, wave["ck"], 0.9, True)
     ckb = phase.crossings(time, wave["ckb"], 0.9, True)
-    per_code = phase.skews(ck, ckb, 1000 * PS)
+    per_code = phase.skews(ck, np.array([0, 4]), ckb)
     assert sorted(per_code) == [0, 4]
     assert phase.worst(per_code.values()) / PS == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("skew, expected", [
+    ({5: 78.125, 6: -78.125}, 78.125),
+    (dict.fromkeys(range(16), 78.125), 78.125),
+    ({2: 5, 11: -8}, -8),
+    ({2: 8, 11: -5}, 8),
+])
+def test_skew_per_code_follows_the_schedule(skew, expected):
+    arrivals = phase.schedule()
+    per_code = {code: skew.get(code, 0) * PS for code in range(16)}
+    ck, ckb = ideal_mux(arrivals, list(range(16)), 100 * PS, skew=per_code)
+    measured = phase.skews(ck, phase.applied_codes(ck, arrivals), ckb)
+    assert sorted(measured) == list(range(16))
+    for code in range(16):
+        assert measured[code] == pytest.approx(per_code[code], abs=1e-15)
+    assert abs(phase.worst(measured.values())) / PS == pytest.approx(abs(expected), abs=1e-3)
+    if len(skew) == 2:
+        assert phase.worst(measured.values()) / PS == pytest.approx(expected, abs=1e-3)
 
 
 def test_skew_fails_without_a_ckb_edge():
     time, wave = waves("skew_early_late.txt")
     ck = phase.crossings(time, wave["ck"], 0.9, True)
     with pytest.raises(phase.MeasureError, match="no ckb edge"):
-        phase.skews(ck, np.array([]), 1000 * PS)
+        phase.skews(ck, np.array([0, 4]), np.array([]))
+
+
+def test_skew_fails_without_a_known_code():
+    time, wave = waves("skew_early_late.txt")
+    ck = phase.crossings(time, wave["ck"], 0.9, True)
+    with pytest.raises(phase.MeasureError, match="no ck edge carries a known code"):
+        phase.skews(ck, np.array([-1, -1]), ck + 625 * PS)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -91,15 +216,27 @@ def test_schedule_sweeps_the_arrival_over_a_period():
     codes = [code for _, code in arrivals]
     assert codes[:16] == list(range(1, 16)) + [0]
     assert codes[16:] == list(range(15, -1, -1))
-    previous = 0
-    offsets = []
-    for time, code in arrivals[:16]:
-        offsets.append(round((time - phase.TDLL - previous * phase.STEP) % phase.PERIOD / phase.STEP) % 16)
-        previous = code
-    assert sorted(offsets) == list(range(16))
+    for sweep in (arrivals[:16], arrivals[16:]):
+        previous = codes[15] if sweep is arrivals[16:] else 0
+        offsets = []
+        for time, code in sweep:
+            offsets.append(round((time - phase.TDLL - previous * phase.STEP) % phase.PERIOD / phase.STEP) % 16)
+            previous = code
+        assert sorted(offsets) == list(range(16))
     spacing = np.diff([time for time, _ in arrivals])
-    assert np.all(spacing[:16] >= phase.PERIOD + phase.STEP + 2 * phase.APERTURE)
-    assert np.all(spacing[16:] >= phase.PERIOD + 2 * phase.APERTURE)
+    unsure = phase.UNSURE_BEFORE + phase.UNSURE_AFTER
+    assert np.all(spacing[:16] >= phase.PERIOD + phase.STEP + unsure)
+    assert np.all(spacing[16:] >= phase.PERIOD + unsure)
+
+
+def test_model_sweep_clocks_one_edge_a_code():
+    arrivals = phase.sweep(3e-9)
+    ck, ckb = ideal_mux([(time - 3e-9 + phase.TDLL, code) for time, code in arrivals], list(range(16)), 100 * PS)
+    codes = phase.applied_codes(ck, [(time - 3e-9 + phase.TDLL, code) for time, code in arrivals])
+    assert [code for _, code in arrivals] == list(range(1, 16))
+    assert codes.tolist()[:18] == [0, 0, 0] + list(range(1, 16))
+    assert [(time - 3e-9) % phase.PERIOD for time, _ in arrivals][:2] == pytest.approx(
+        [phase.UI, phase.UI + phase.STEP], abs=1e-15)
 
 
 def test_flat_clock_has_no_pulse():
