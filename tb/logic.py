@@ -1,0 +1,118 @@
+import argparse
+import json
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ("reset", "zq_pass", "zq_rzq_open", "zq_no_valid", "zq_legs_short", "zq_rzq_high", "train_short",
+         "train_long", "drift_up", "drift_down", "jitter_50mhz", "read_write_read")
+FIGURES = ("failures", "cases", "zq_timeouts", "latency_words", "latency_change_words", "rollovers_up",
+           "rollovers_down", "stall_words", "reset_unknowns")
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+def rtl_sources():
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise LogicBenchError(f"no SystemVerilog in {ROOT / 'rtl'}")
+    return sources + [ROOT / "tb" / "bench_top.sv"]
+
+
+def simulate(module, workdir, testcase=None, extra_env=None):
+    """Build the RTL under Icarus and run a cocotb test module in workdir."""
+    from cocotb.runner import get_runner
+
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    runner.build(verilog_sources=rtl_sources(), hdl_toplevel="bench_top", build_dir=workdir,
+                 timescale=("1ps", "1ps"), always=True, log_file=workdir / "build.log")
+    # the runner hands this process's sys.path to the simulator's Python
+    for folder in (str(ROOT), str(ROOT / "tb")):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    runner.test(test_module=module, hdl_toplevel="bench_top", build_dir=workdir, test_dir=workdir,
+                testcase=testcase, extra_env=extra_env or {}, seed=1, results_xml=str(workdir / "results.xml"),
+                log_file=workdir / "run.log")
+
+
+def collect(folder, names):
+    """Case records by name; a missing or unreadable record is an error."""
+    results = {}
+    for name in names:
+        path = pathlib.Path(folder) / f"{name}.json"
+        if not path.exists():
+            raise LogicBenchError(f"case {name} left no result (crashed or not run)")
+        try:
+            result = json.loads(path.read_text())
+        except ValueError as error:
+            raise LogicBenchError(f"case {name}: unreadable result: {error}") from None
+        if result.get("case") != name or not isinstance(result.get("passed"), bool):
+            raise LogicBenchError(f"case {name}: result lacks its name or verdict")
+        results[name] = result
+    return results
+
+
+def figures(results):
+    """The bench's figures from the case records."""
+    def need(name, key):
+        if key not in results[name]:
+            raise LogicBenchError(f"case {name}: result lacks {key}")
+        return results[name][key]
+
+    links = [name for name in results if "latency" in results[name]]
+    drifts = [name for name in results if name.startswith("drift")]
+    if "reset" not in results or not links or not drifts:
+        raise LogicBenchError("the reset, link and drift cases are all needed")
+    zq = [name for name in results if results[name].get("zq")]
+    return {
+        "failures": sum(not result["passed"] for result in results.values()),
+        "cases": len(results),
+        "zq_timeouts": sum(1 for name in zq if need(name, "timeout") and results[name]["passed"]),
+        "latency_words": max(need(name, "latency") for name in links),
+        "latency_change_words": max(need(name, "change") for name in links),
+        "rollovers_up": sum(need(name, "rollovers_up") for name in drifts),
+        "rollovers_down": sum(need(name, "rollovers_down") for name in drifts),
+        "stall_words": sum(need(name, "stalls") for name in links),
+        "reset_unknowns": need("reset", "unknowns"),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench: every case of the RTL against the model front end")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--case", action="append", choices=CASES, help="run only this case (repeatable)")
+    args = parser.parse_args()
+
+    names = args.case or list(CASES)
+    workdir = pathlib.Path(args.workdir)
+    results_folder = workdir / "cases"
+    results_folder.mkdir(parents=True, exist_ok=True)
+    for stale in results_folder.glob("*.json"):
+        stale.unlink()
+    try:
+        simulate("logic_cases", workdir / "sim", testcase=",".join(names),
+                 extra_env={"LOGIC_RESULTS": str(results_folder)})
+        results = collect(results_folder, names)
+        values = figures(results) if args.case is None else None
+    except Exception as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, result in results.items():
+        verdict = "pass" if result["passed"] else "MISS"
+        detail = "; ".join(result["reasons"])
+        print(f"# case {name}: {verdict}{' (' + detail + ')' if detail else ''}")
+    if values is None:
+        return 0
+    for name in FIGURES:
+        print(f"{name} = {values[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
