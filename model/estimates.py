@@ -1,6 +1,6 @@
 import dataclasses
 
-from model import budget, frontend, loop, pda
+from model import budget, frontend, link, loop, pda
 
 LF_HZ = 0.5e6
 HF_HZ = 50e6
@@ -19,6 +19,7 @@ def estimates(slice, depth=loop.DEPTH, update_bits=loop.UPDATE_BITS, seed=1):
     trim_a, trim_b, vref_code = frontend.chosen_codes(slice)
     slice = dataclasses.replace(slice, trim_a=trim_a, trim_b=trim_b, vref_code=vref_code)
     eye = pda.slice_eye(slice)
+    front = frontend.FrontEnd(slice, link.prbs7(2 * link.PERIOD + 16), seed)
     lines, budget_uipp = budget.timing(slice, eye=eye)
     tracking = budget.tracking(slice, depth=depth, update_bits=update_bits)
 
@@ -28,6 +29,8 @@ def estimates(slice, depth=loop.DEPTH, update_bits=loop.UPDATE_BITS, seed=1):
     return {
         "model_eye_height_mv": eye.height_v * 1e3,
         "model_eye_width_ui": eye.width_ui,
+        "model_tap_c_eye_width_ui": front.tap_c_width_ui,
+        "model_phase_code": loop.start_position(front),
         "jtol_lf_uipp": lf,
         "jtol_lf_at_limit": int(lf_bound),
         "jtol_hf_uipp": min(hf),

@@ -166,7 +166,8 @@ class FrontEnd:
         crossing spread, half a UI before the eye centre."""
         if len(phases_s) < 2:
             raise link.MeasureError("the bit sequence has fewer than two edges at tap C")
-        _, middle = link.crossing_spread(phases_s / self.ui)
+        spread, middle = link.crossing_spread(phases_s / self.ui)
+        self.tap_c_width_ui = 1.0 - spread
         mean = float(np.mean(phases_s))
         return mean + ((middle * self.ui - mean + self.ui / 2) % self.ui - self.ui / 2)
 

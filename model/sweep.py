@@ -1,6 +1,7 @@
 import argparse
 import csv
 import dataclasses
+import io
 import pathlib
 import subprocess
 import sys
@@ -96,12 +97,18 @@ def plot(rows, path, title):
     axes[2].plot([point[0] for point in SPECIFIED], [point[1] for point in SPECIFIED], "k^", label="specified")
     axes[2].plot([STRETCH[0]], [STRETCH[1]], "kv", fillstyle="none", label="stretch")
     axes[2].set_xlabel("jitter frequency (Hz)")
-    axes[2].set_ylabel("tolerance (UIpp), M 16, interval 0.25 UI")
+    axes[2].set_ylabel("tolerance (UIpp)")
     axes[2].grid(alpha=0.3, which="both")
-    axes[2].legend(fontsize=7)
+    axes[2].legend(fontsize=7, title="M 16, interval 0.25 UI", title_fontsize=7)
     figure.suptitle(title, fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    # a palette image keeps the committed plot near 30 kB
+    from PIL import Image
+
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
 def revision():

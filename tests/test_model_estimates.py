@@ -17,6 +17,9 @@ def test_nominal_codes_and_eye(nominal):
     assert (nominal["vref_code"], nominal["trim_a"], nominal["trim_b"], nominal["depth"]) == (33, 1, 1, 2)
     assert nominal["model_eye_width_ui"] == pytest.approx(1.0, abs=0.005)
     assert nominal["model_eye_height_mv"] == pytest.approx(1146, abs=2)
+    assert nominal["model_tap_c_eye_width_ui"] == pytest.approx(1.0, abs=0.002)
+    # eye centre at tap C 1.6825 ns, ck at 300 ps plus 78.125 ps a code: 1.7 codes, modulo one UI
+    assert nominal["model_phase_code"] == 2
 
 
 def test_nominal_jitter_tolerance(nominal):

@@ -210,3 +210,10 @@ def test_unparsed_parameter_file_fails(tmp_path):
     (tmp_path / "slice.json").write_text('{"corner": "tt", "vdd": 1.8,')
     with pytest.raises(ParameterError, match="not JSON"):
         Slice.from_json(tmp_path / "slice.json")
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 150e-12), (150e-12, 100e-12)])
+def test_rx_duty_error_narrows_the_tap_c_eye(rise, fall):
+    slice = dataclasses.replace(Slice.nominal(), rx_delay_rise_s=[rise] * 3, rx_delay_fall_s=[fall] * 3)
+    front = FrontEnd(slice, BITS, seed=1)
+    assert front.tap_c_width_ui == pytest.approx(1 - 50e-12 / UI, abs=0.002)
