@@ -1,10 +1,14 @@
 import argparse
+import contextlib
 import json
 import os
 import pathlib
 import sys
+import warnings
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 CASES = ("reset", "zq_pass", "zq_rzq_open", "zq_no_valid", "zq_legs_short", "zq_rzq_high", "train_short",
          "train_long", "drift_up", "drift_down", "jitter_50mhz", "read_write_read")
 FIGURES = ("failures", "cases", "zq_timeouts", "latency_words", "latency_change_words", "rollovers_up",
@@ -22,22 +26,26 @@ def rtl_sources():
     return sources + [ROOT / "tb" / "bench_top.sv"]
 
 
-def simulate(module, workdir, testcase=None, extra_env=None):
+def simulate(module, workdir, testcase=None, extra_env=None, toplevel="bench_top"):
     """Build the RTL under Icarus and run a cocotb test module in workdir."""
-    from cocotb.runner import get_runner
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", UserWarning)
+        from cocotb.runner import get_runner
 
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
-    runner.build(verilog_sources=rtl_sources(), hdl_toplevel="bench_top", build_dir=workdir,
-                 timescale=("1ps", "1ps"), always=True, log_file=workdir / "build.log")
-    # the runner hands this process's sys.path to the simulator's Python
-    for folder in (str(ROOT), str(ROOT / "tb")):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
-    runner.test(test_module=module, hdl_toplevel="bench_top", build_dir=workdir, test_dir=workdir,
-                testcase=testcase, extra_env=extra_env or {}, seed=1, results_xml=str(workdir / "results.xml"),
-                log_file=workdir / "run.log")
+
+    # the runner reports on stdout, which carries the bench's figures
+    with contextlib.redirect_stdout(sys.stderr):
+        runner.build(verilog_sources=rtl_sources(), hdl_toplevel=toplevel, build_dir=workdir,
+                     timescale=("1ps", "1ps"), always=True, log_file=workdir / "build.log")
+        # the runner hands this process's sys.path to the simulator's Python
+        if str(ROOT / "tb") not in sys.path:
+            sys.path.insert(0, str(ROOT / "tb"))
+        runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=workdir, test_dir=workdir,
+                    testcase=testcase, extra_env=extra_env or {}, seed=1, results_xml=str(workdir / "results.xml"),
+                    log_file=workdir / "run.log")
 
 
 def collect(folder, names):
