@@ -1,10 +1,9 @@
 import argparse
-import contextlib
 import json
 import os
 import pathlib
+import subprocess
 import sys
-import warnings
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -27,25 +26,36 @@ def rtl_sources():
 
 
 def simulate(module, workdir, testcase=None, extra_env=None, toplevel="bench_top"):
-    """Build the RTL under Icarus and run a cocotb test module in workdir."""
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore", UserWarning)
-        from cocotb.runner import get_runner
+    """Build the RTL under Icarus and run a cocotb test module in workdir; the logs stay there."""
+    import cocotb.config
+    import find_libpython
 
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    runner = get_runner("icarus")
+    (workdir / "cmds.f").write_text("+timescale+1ps/1ps\n")
+    build = ["iverilog", "-g2012", "-o", str(workdir / "sim.vvp"), "-s", toplevel, "-f", str(workdir / "cmds.f")]
+    with open(workdir / "build.log", "w") as log:
+        done = subprocess.run(build + [str(source) for source in rtl_sources()], cwd=workdir, stdout=log,
+                              stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise LogicBenchError(f"iverilog failed, see {workdir / 'build.log'}")
 
-    # the runner reports on stdout, which carries the bench's figures
-    with contextlib.redirect_stdout(sys.stderr):
-        runner.build(verilog_sources=rtl_sources(), hdl_toplevel=toplevel, build_dir=workdir,
-                     timescale=("1ps", "1ps"), always=True, log_file=workdir / "build.log")
-        # the runner hands this process's sys.path to the simulator's Python
-        if str(ROOT / "tb") not in sys.path:
-            sys.path.insert(0, str(ROOT / "tb"))
-        runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=workdir, test_dir=workdir,
-                    testcase=testcase, extra_env=extra_env or {}, seed=1, results_xml=str(workdir / "results.xml"),
-                    log_file=workdir / "run.log")
+    results = workdir / "results.xml"
+    results.unlink(missing_ok=True)
+    env = dict(os.environ)
+    env.update(extra_env or {})
+    env.update({"MODULE": module, "TOPLEVEL": toplevel, "TOPLEVEL_LANG": "verilog", "RANDOM_SEED": "1",
+                "COCOTB_RESULTS_FILE": str(results), "PYTHONHOME": sys.prefix,
+                "LIBPYTHON_LOC": find_libpython.find_libpython(),
+                "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)] + sys.path)})
+    env.pop("TESTCASE", None)
+    if testcase:
+        env["TESTCASE"] = testcase
+    run = ["vvp", "-M", cocotb.config.libs_dir, "-m", cocotb.config.lib_name("vpi", "icarus"), str(workdir / "sim.vvp")]
+    with open(workdir / "run.log", "w") as log:
+        done = subprocess.run(run, cwd=workdir, env=env, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode or not results.exists():
+        raise LogicBenchError(f"the simulation stopped early, see {workdir / 'run.log'}")
 
 
 def collect(folder, names):
@@ -77,11 +87,16 @@ def figures(results):
     if "reset" not in results or not links or not drifts:
         raise LogicBenchError("the reset, link and drift cases are all needed")
     zq = [name for name in results if results[name].get("zq")]
+
+    # a case whose words never matched has no latency; it is a failure already
+    latencies = [need(name, "latency") for name in links if need(name, "latency") is not None]
+    if not latencies:
+        raise LogicBenchError("no link case found its latency")
     return {
         "failures": sum(not result["passed"] for result in results.values()),
         "cases": len(results),
         "zq_timeouts": sum(1 for name in zq if need(name, "timeout") and results[name]["passed"]),
-        "latency_words": max(need(name, "latency") for name in links),
+        "latency_words": max(latencies),
         "latency_change_words": max(need(name, "change") for name in links),
         "rollovers_up": sum(need(name, "rollovers_up") for name in drifts),
         "rollovers_down": sum(need(name, "rollovers_down") for name in drifts),
