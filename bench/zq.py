@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import spice  # noqa: E402
+from bench import legs, spice  # noqa: E402
 
 CODES = 128
 BITS = 7
@@ -25,7 +25,9 @@ CLOCK_SOURCE_OHM = 200
 SAMPLE_LEAD = 50e-12
 AGREE_MV = 5.0
 NEIGHBOURS = 1
-PARENTS = ["cells/zq_cal.spice", "cells/driver.spice"]
+RESET_CODE = 64
+ZQ_CAL = "cells/zq_cal.spice"
+DRIVER = "cells/driver.spice"
 ROW = re.compile(r"(?m)^ohm_(pd|odt)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -55,7 +57,7 @@ def _sweep_deck(where, steps, rzq_ohm):
     stop = len(steps) * PERIOD + CLOCK_RISE
     codes = " ".join(f"pd{bit}" for bit in range(BITS)) + " " + " ".join(f"pu{bit}" for bit in range(BITS))
     return f"""
-{spice.include(*PARENTS)}
+{spice.include(ZQ_CAL)}
 xzq zq en {codes} sel clk decision valid vhalfq vddq vdd 0 zq_cal
 xbias vmid vhalfq nbias vdd vddq 0 bias
 rzq vddq zq {rzq_ohm}
@@ -204,6 +206,39 @@ def flip(decisions):
     return found[0] if found else None
 
 
+def search_path(decisions, hit, start=RESET_CODE):
+    """The codes that a one-step search from start visits, as the ZQ logic steps, and the code it ends on.
+
+    hit is the decision that means the leg is strong enough (0 for pd, 1 for pu). The search moves up until a
+    hit or down until a miss, and ends on the weakest code that hits; an end of the range ends it there.
+    """
+    check_table(decisions)
+    path = [start]
+    if decisions[start] == hit:
+        while decisions[path[-1]] == hit and path[-1] > 0:
+            path.append(path[-1] - 1)
+        final = path[-1] + 1 if decisions[path[-1]] != hit else path[-1]
+    else:
+        while decisions[path[-1]] != hit and path[-1] < CODES - 1:
+            path.append(path[-1] + 1)
+        final = path[-1]
+    return path, final
+
+
+def replay(where, tables, rzq_ohm=RZQ_OHM):
+    """Run the comparator along the search paths that the tables predict, pd from the reset code and then pu at
+    the pd result, and return the two end codes with the codes whose decision differs from the tables."""
+    pd_path, pd_code = search_path(tables["pd"], 0)
+    if str(pd_code) not in tables["pu"]:
+        raise ValueError(f"no pu table at pd code {pd_code}")
+    pu_path, pu_code = search_path(tables["pu"][str(pd_code)], 1)
+    steps = [(code, RESET_CODE, 0) for code in pd_path] + [(pd_code, code, 1) for code in pu_path]
+    decisions, _ = _sweep(where, "zq_search", steps, rzq_ohm)
+    expected = [tables["pd"][code] for code in pd_path] + [tables["pu"][str(pd_code)][code] for code in pu_path]
+    differ = [step for step, (seen, table) in enumerate(zip(decisions, expected)) if seen != table]
+    return pd_code, pu_code, [steps[step] for step in differ]
+
+
 def _ohm_deck(where, pd_codes, pu_codes):
     bits = " ".join(f"pd{bit}" for bit in range(BITS)) + " " + " ".join(f"pu{bit}" for bit in range(BITS))
     statics = [f"v{name} {name}_src 0 0\nr{name} {name}_src {name} 1k"
@@ -219,7 +254,7 @@ def _ohm_deck(where, pd_codes, pu_codes):
             lines += ["op", f"let ohm = {ohm}", f'echo "ohm_{leg} {code} $&ohm"']
             cases.append("\n".join(lines))
     return f"""
-{spice.include("cells/driver.spice")}
+{spice.include(DRIVER)}
 xdrv pad pd_on pu_on odt_on {bits} vddq 0 driver
 vvddq vddq 0 {where.vddq}
 vpad pad 0 {where.vddq / 2}
@@ -283,6 +318,15 @@ def driver_ohms(where, pd_code, pu_code):
 
 def main():
     where = spice.corner()
+    for name, measure in (("pd_leg", legs.pulldown_table), ("pu_leg", legs.pullup_table)):
+        table = measure(where)
+        code = legs.code_for(table, legs.TARGET_OHM)
+        print(f"{name}_code = {code}")
+        print(f"{name}_position_pct = {100 * code / (CODES - 1):.1f}")
+        print(f"{name}_lsb_pct = {legs.step_pct(table, code):.3f}")
+        print(f"{name}_full_ohm = {table[CODES - 1]:.2f}")
+        print(f"{name}_empty_ohm = {table[0]:.4g}")
+
     tables, differences = decision_sweeps(where)
     (where.folder / "zq_tables.json").write_text(json.dumps(tables))
     pd_code = flip(tables["pd"])
@@ -292,6 +336,10 @@ def main():
     pu_code = flip(pu_table)
     if pu_code is None:
         raise ValueError(f"the pu table at pd code {pd_code} never flips")
+    searched_pd, searched_pu, differ = replay(where, tables)
+    if (searched_pd, searched_pu) != (pd_code, pu_code):
+        raise ValueError(f"search from code {RESET_CODE} ends at {searched_pd}, {searched_pu} against the flips {pd_code}, {pu_code}")
+    print(f"search_differences = {len(differ)}")
     figures = driver_ohms(where, pd_code, pu_code)
     print(f"pd_code = {pd_code}")
     print(f"pu_code = {pu_code}")

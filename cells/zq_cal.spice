@@ -41,4 +41,8 @@ xvalidpb valid decision_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xvalidna valid decision valid_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvalidnb valid_mid decision_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* wire loads
+cw_zq zq vss 10f $ wire load, pad to its replica and gate
+cw_inner inner vss 10f $ wire load, kept equal to the pad's
+
 .ends zq_cal
