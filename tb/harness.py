@@ -133,6 +133,10 @@ class ZqTables:
         pu = {m: [int(ohms(pd_leg, m) > ohms(pu_leg, n)) for n in range(CODES)] for m in range(CODES)}
         return cls(pd, pu)
 
+    def to_json(self, path):
+        pu = {str(code): values for code, values in sorted(self.pu.items())}
+        pathlib.Path(path).write_text(json.dumps({"pd": self.pd, "pu": pu}) + "\n")
+
     def decision(self, select, pd_code, pu_code):
         if not select:
             return self.pd[pd_code]
@@ -284,12 +288,12 @@ class Lane:
             shared["rclk"].put(self.bit, 1, 1)
         self.done = True
 
-    def wraps(self, after_ps):
-        """Forward and backward wraps of the code after a time."""
+    def wraps(self, after_ps, before_ps):
+        """Forward and backward wraps of the code between two times."""
         forward = backward = 0
         previous = None
         for time, position in self.moves:
-            if previous is not None and time >= after_ps:
+            if previous is not None and after_ps <= time < before_ps:
                 if position // 16 > previous // 16:
                     forward += 1
                 elif position // 16 < previous // 16:
@@ -307,12 +311,18 @@ class Lane:
 
 
 class Monitor:
-    """Output words, read in the middle of each word clock."""
+    """Output words, read in the middle of each word clock.
 
-    def __init__(self, dut, start_ps):
+    A record's cycle counts the wclk edges after bit 0 of word 0 starts at the centre slicers' input
+    (tap C of the latest bit, without drift or jitter), so that a word's capture latency is the number of
+    edges after its last bit there, up to the one that presents it.
+    """
+
+    def __init__(self, dut, start_ps, frontends):
         self.dut = dut
-        self.start_ps = start_ps
+        self.start_ps = start_ps + round(max(frontend.latency for frontend in frontends) * 1e12)
         self.records = []
+        self.edges = {}
         self.running = True
 
     async def run(self):
@@ -320,13 +330,22 @@ class Monitor:
         while self.running:
             await FallingEdge(dut.wclk)
             edge = int(get_sim_time("ps")) - WCLK_PS // 2
-            cycle = (edge - self.start_ps) // WCLK_PS
+            cycle = -((self.start_ps - edge) // WCLK_PS)
+            self.edges[cycle] = edge
             valid = dut.word_valid.value
             word = dut.word.value
             if not valid.is_resolvable or not word.is_resolvable:
                 self.records.append((cycle, None, None))
             else:
                 self.records.append((cycle, int(valid), int(word)))
+
+
+def latency_ns(monitor, first):
+    """Time from a word's last bit at tap C to the edge that presents it."""
+    if first is None:
+        return None
+    cycle, index = first
+    return (monitor.edges[cycle] - monitor.start_ps - (index + 1) * WORD * UI_PS) / 1000
 
 
 def words_of(bits):
@@ -360,6 +379,7 @@ def check_words(records, sent, checked, search=4, latency=None):
                 for bit in range(BITS)]
 
     started = False
+    first = None
     last_index = None
     stalls = errors = compared = change = 0
     wrong = []
@@ -383,6 +403,8 @@ def check_words(records, sent, checked, search=4, latency=None):
                         wrong.append({"cycle": cycle, "bits": own_latencies(cycle, words)})
                 continue
             latency = candidates[0]
+        if not started:
+            first = (cycle, cycle - 1 - latency)
         started = True
         index = cycle - 1 - latency
         if index not in checked:
@@ -407,7 +429,7 @@ def check_words(records, sent, checked, search=4, latency=None):
                 stalls += 1
             last_index = delivered
     return {"latency": latency, "change": change, "stalls": stalls, "errors": errors, "compared": compared,
-            "wrong": wrong}
+            "wrong": wrong, "first": first}
 
 
 def traffic(count, seed, train_bits):

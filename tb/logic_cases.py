@@ -45,6 +45,10 @@ def skewed(base):
 
 
 async def start_zq(dut, tables, resolves=True):
+    """Reset, then ZQ with the comparator reading its tables in the interchange format."""
+    path = pathlib.Path(os.environ["LOGIC_RESULTS"]) / "zq_tables.json"
+    tables.to_json(path)
+    tables = harness.ZqTables.from_json(path)
     await harness.reset(dut)
     comparator = harness.Comparator(dut, tables, resolves)
     cocotb.start_soon(comparator.run())
@@ -89,8 +93,10 @@ async def zq_case(dut, name, tables, resolves=True, moved_from=None):
            zq_cycles=comparator.strobes)
 
 
-async def link_case(dut, name, slices, count, seed, jitter=None, write=None, expect_wraps=None):
+async def link_case(dut, name, slices, count, seed, phase_ps=0, jitter=None, write=None, expect_wraps=None):
     """ZQ, training and mission mode on eight bits, every word checked by index.
+
+    phase_ps: where the DRAM end starts bit 0 after a wclk rising edge.
 
     write: (first bit, last bit) of a write burst, during which read_valid is low and the slicers
     see the slice's own write data half a UI away from the read data's timing.
@@ -104,7 +110,7 @@ async def link_case(dut, name, slices, count, seed, jitter=None, write=None, exp
     await harness.write_register(dut, "LOOP", (1 << 2) | DEPTH)
 
     now = int(get_sim_time("ps"))
-    start_ps = (now // WCLK_PS + 4) * WCLK_PS + WCLK_PS // 2
+    start_ps = (now // WCLK_PS + 4) * WCLK_PS + WCLK_PS // 2 + phase_ps
     bits = [harness.traffic(count, seed=0x11 + 13 * bit, train_bits=TRAIN_BITS) for bit in range(BITS)]
     read = None
     write_frontends = [None] * BITS
@@ -119,7 +125,7 @@ async def link_case(dut, name, slices, count, seed, jitter=None, write=None, exp
     shared = {key: harness.Shared(getattr(dut, key)) for key in ("rclk", "even", "odd", "early", "late", "read_valid")}
     lanes = [harness.Lane(dut, bit, frontends[bit], start_ps, DIVIDERS[bit], periods, shared, read=read,
                           write=write_frontends[bit]) for bit in range(BITS)]
-    monitor = harness.Monitor(dut, start_ps)
+    monitor = harness.Monitor(dut, start_ps, frontends)
     for lane in lanes:
         cocotb.start_soon(lane.run())
     cocotb.start_soon(monitor.run())
@@ -180,7 +186,7 @@ async def link_case(dut, name, slices, count, seed, jitter=None, write=None, exp
     if jumps:
         reasons.append(f"select moved by more than one code {jumps} times")
 
-    wraps = [lane.wraps(trained_ps) for lane in lanes]
+    wraps = [lane.wraps(trained_ps, start_ps + last_word * WCLK_PS) for lane in lanes]
     forward = min(w[0] for w in wraps)
     backward = min(w[1] for w in wraps)
     if expect_wraps is not None:
@@ -198,7 +204,7 @@ async def link_case(dut, name, slices, count, seed, jitter=None, write=None, exp
         if pushes < 2 * DEPTH:
             reasons.append(f"the write data would move a free loop by only {pushes} updates")
 
-    record(name, reasons, latency=words["latency"], change=words["change"], stalls=words["stalls"],
+    record(name, reasons, latency=words["latency"], latency_ns=harness.latency_ns(monitor, words["first"]), change=words["change"], stalls=words["stalls"],
            compared=words["compared"], errors=words["errors"], wrong=words["wrong"], rollovers_up=forward, rollovers_down=backward,
            phases=phases, trained_cycle=(trained_ps - start_ps) // WCLK_PS)
 
@@ -253,27 +259,27 @@ async def train_short(dut):
 
 @cocotb.test()
 async def train_long(dut):
-    await link_case(dut, "train_long", skewed(channel(8.0, "long")), 6144, seed=2)
+    await link_case(dut, "train_long", skewed(channel(8.0, "long")), 6144, seed=2, phase_ps=2500)
 
 
 @cocotb.test()
 async def drift_up(dut):
-    await link_case(dut, "drift_up", skewed(Slice.nominal()), 10240, seed=3, jitter={"drift_ui_per_bit": 0.8e-3},
+    await link_case(dut, "drift_up", skewed(Slice.nominal()), 10240, seed=3, phase_ps=5000, jitter={"drift_ui_per_bit": 0.8e-3},
                     expect_wraps=(3, 0))
 
 
 @cocotb.test()
 async def drift_down(dut):
-    await link_case(dut, "drift_down", skewed(Slice.nominal()), 10240, seed=4, jitter={"drift_ui_per_bit": -0.8e-3},
+    await link_case(dut, "drift_down", skewed(Slice.nominal()), 10240, seed=4, phase_ps=7500, jitter={"drift_ui_per_bit": -0.8e-3},
                     expect_wraps=(0, 3))
 
 
 @cocotb.test()
 async def jitter_50mhz(dut):
-    await link_case(dut, "jitter_50mhz", skewed(Slice.nominal()), 8192, seed=5,
+    await link_case(dut, "jitter_50mhz", skewed(Slice.nominal()), 8192, seed=5, phase_ps=1250,
                     jitter={"sj_uipp": 0.15, "sj_hz": 50e6, "rj_ui": 5 / UI_PS})
 
 
 @cocotb.test()
 async def read_write_read(dut):
-    await link_case(dut, "read_write_read", skewed(Slice.nominal()), 7168, seed=6, write=(5120, 5632))
+    await link_case(dut, "read_write_read", skewed(Slice.nominal()), 7168, seed=6, phase_ps=8750, write=(5120, 5632))

@@ -52,7 +52,7 @@ async def train(dut):
     periods = (count - 64) // 2
     shared = {key: harness.Shared(getattr(dut, key)) for key in ("rclk", "even", "odd", "early", "late", "read_valid")}
     lanes = [harness.Lane(dut, bit, frontends[bit], start_ps, DIVIDERS[bit], periods, shared) for bit in range(BITS)]
-    monitor = harness.Monitor(dut, start_ps)
+    monitor = harness.Monitor(dut, start_ps, frontends)
     for lane in lanes:
         cocotb.start_soon(lane.run())
     cocotb.start_soon(monitor.run())
