@@ -112,8 +112,12 @@ def plot(rows, path, title):
 
 
 def revision():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    """The commit, marked dirty when the model's own files differ from it."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "model"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode or changed.returncode:
+        return "no commit"
+    return done.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def main():
