@@ -31,37 +31,25 @@ module bbpd (
     late_next  = late_count + {2'b0, ones(late ^ centre)};
   end
 
+  // the vote goes straight to the filter's register, which keeps the loop latency near one rclk
+  assign update = enable && read_valid && cycle >= last;
+  assign up     = update && late_next > early_next;
+  assign down   = update && early_next > late_next;
+
   // cycles without read data neither count nor advance the period
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       early_count <= '0;
       late_count  <= '0;
       cycle       <= '0;
-      update      <= 1'b0;
-      up          <= 1'b0;
-      down        <= 1'b0;
-    end else begin
-      update <= 1'b0;
-      up     <= 1'b0;
-      down   <= 1'b0;
-      if (!enable) begin
-        early_count <= '0;
-        late_count  <= '0;
-        cycle       <= '0;
-      end else if (read_valid) begin
-        if (cycle >= last) begin
-          update      <= 1'b1;
-          up          <= late_next > early_next;
-          down        <= early_next > late_next;
-          early_count <= '0;
-          late_count  <= '0;
-          cycle       <= '0;
-        end else begin
-          early_count <= early_next;
-          late_count  <= late_next;
-          cycle       <= cycle + 2'd1;
-        end
-      end
+    end else if (!enable || (read_valid && update)) begin
+      early_count <= '0;
+      late_count  <= '0;
+      cycle       <= '0;
+    end else if (read_valid) begin
+      early_count <= early_next;
+      late_count  <= late_next;
+      cycle       <= cycle + 2'd1;
     end
   end
 

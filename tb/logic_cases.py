@@ -226,6 +226,55 @@ async def reset(dut):
 
 
 @cocotb.test()
+async def loop_latency(dut):
+    """rclk edges from the one that latches the last word of an update to the select change.
+
+    An update every rclk word at depth 1. In bits, the word's last bit lies one bit before its rclk
+    edge, and phase_mux applies a new select from the ck period after its retime (two bits).
+    """
+    _, waited = await start_zq(dut, harness.ZqTables.analytic())
+    if waited is None:
+        record("loop_latency", [f"ZQ not done within {ZQ_CYCLES} word clocks"])
+        return
+    await harness.write_register(dut, "LOOP", 1)
+    dut.train_start.value = 1
+    await RisingEdge(dut.wclk)
+    dut.train_start.value = 0
+
+    centre = 0b0101
+    half_ps = 2500
+
+    async def cycle(late):
+        dut.rclk.value = 0xFF
+        await Timer(half_ps, "ps")
+        dut.rclk.value = 0
+        dut.read_valid.value = 0xFF
+        for name, value in (("even", centre), ("odd", ~centre & 15), ("early", centre), ("late", late)):
+            getattr(dut, name).value = int(f"{value:04b}" * BITS, 2)
+        await Timer(half_ps, "ps")
+
+    for _ in range(64):
+        await cycle(centre)
+    before = int(dut.select.value) & 15
+    await cycle(~centre & 15)
+    edges = None
+    for count in range(8):
+        await cycle(centre)
+        if int(dut.select.value) & 15 != before:
+            edges = count
+            break
+    reasons = []
+    if edges is None:
+        reasons.append("select never moved on four late votes")
+        bits = None
+    else:
+        bits = 8 * edges + 3
+        if bits > 16:
+            reasons.append(f"loop latency {bits} bits, above the 16 of the tracking budget")
+    record("loop_latency", reasons, loop_latency_rclk=edges, loop_latency_bits=bits)
+
+
+@cocotb.test()
 async def zq_pass(dut):
     await zq_case(dut, "zq_pass", harness.ZqTables.analytic())
 
