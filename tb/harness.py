@@ -169,16 +169,23 @@ class Comparator:
         self.tables = tables
         self.resolves = resolves
         self.strobes = 0
+        self.error = None
 
     async def run(self):
+        """A code pair missing from the tables stops the comparator, and the error is kept."""
         dut = self.dut
         while True:
             await RisingEdge(dut.zq_strobe)
             self.strobes += 1
             if self.resolves:
                 await Timer(2, "ns")
-                dut.zq_compare.value = self.tables.decision(int(dut.zq_select.value), int(dut.pd_code.value),
-                                                            int(dut.pu_code.value))
+                try:
+                    decision = self.tables.decision(int(dut.zq_select.value), int(dut.pd_code.value),
+                                                    int(dut.pu_code.value))
+                except BenchError as error:
+                    self.error = str(error)
+                    return
+                dut.zq_compare.value = decision
                 dut.zq_valid.value = 1
             await FallingEdge(dut.zq_strobe)
             dut.zq_valid.value = 0

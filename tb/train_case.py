@@ -24,13 +24,17 @@ async def train(dut):
     slice = Slice.from_json(os.environ["TRAIN_PARAMS"])
     tables = harness.ZqTables.from_json(os.environ["TRAIN_ZQ"])
     out = pathlib.Path(os.environ["TRAIN_OUT"])
+    log = pathlib.Path(os.environ["TRAIN_LOG"])
     failures = []
 
     await harness.reset(dut)
     comparator = harness.Comparator(dut, tables)
     cocotb.start_soon(comparator.run())
-    if await harness.wait_status(dut, "zq_done", ZQ_CYCLES) is None:
-        raise harness.BenchError(f"ZQ not done within {ZQ_CYCLES} word clocks")
+    waited = await harness.wait_status(dut, "zq_done", ZQ_CYCLES)
+    if comparator.error or waited is None:
+        failure = comparator.error or f"ZQ not done within {ZQ_CYCLES} word clocks"
+        log.write_text(json.dumps({"result": None, "failures": [failure]}, indent=1) + "\n")
+        return
     pd_code = await harness.read_register(dut, "ZQ_PD")
     pu_code = await harness.read_register(dut, "ZQ_PU")
     zq_range = harness.status(dut, "zq_range")
@@ -70,7 +74,8 @@ async def train(dut):
         if int(dut.capture.pointer_load.value):
             break
     else:
-        raise harness.BenchError(f"not trained within {limit} word clocks")
+        log.write_text(json.dumps({"result": None, "failures": [f"not trained within {limit} word clocks"]}) + "\n")
+        return
     medians = [dut.capture.lane[bit].filter.target.value.signed_integer for bit in range(BITS)]
     await ClockCycles(dut.wclk, 2)
     if not harness.status(dut, "trained"):
@@ -102,9 +107,9 @@ async def train(dut):
     result = {"pd_code": pd_code, "pu_code": pu_code, "zq_range": zq_range, "zq_timeout": zq_timeout,
               "phase_code": [median % 16 for median in medians], "wraps": [median // 16 for median in medians],
               "depth": DEPTH, "latency_words": words["latency"]}
-    log = {"result": result, "failures": failures, "phase_registers": phases, "vref_code": vref_code,
+    record = {"result": result, "failures": failures, "phase_registers": phases, "vref_code": vref_code,
            "trim_a": trim_a, "trim_b": trim_b, "zq_cycles": comparator.strobes, "compared": words["compared"],
            "channel": os.environ.get("TRAIN_CHANNEL")}
-    pathlib.Path(os.environ["TRAIN_LOG"]).write_text(json.dumps(log, indent=1) + "\n")
+    log.write_text(json.dumps(record, indent=1) + "\n")
     if not failures:
         out.write_text(json.dumps(result, indent=1) + "\n")
