@@ -273,7 +273,6 @@ class Lane:
         self.code = code
 
     async def run(self):
-        dut = self.dut
         shared = self.shared
         for _ in range(self.divider):
             self.period()

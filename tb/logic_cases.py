@@ -28,8 +28,8 @@ def record(name, reasons, **figures):
 def channel(loss_db, name):
     """Nominal slice behind a one-pole channel that loses loss_db at 800 MHz."""
     base = Slice.nominal()
-    corner = 10 ** (loss_db / 20)
-    pole_hz = 800e6 / np.sqrt(corner ** 2 - 1)
+    ratio = 10 ** (loss_db / 20)
+    pole_hz = 800e6 / np.sqrt(ratio ** 2 - 1)
     time = np.asarray(base.pulse_time_s)
     step = time[1] - time[0]
     tau = 1 / (2 * np.pi * pole_hz)

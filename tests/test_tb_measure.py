@@ -155,3 +155,18 @@ def test_missing_or_garbled_case_result_fails(tmp_path):
     (tmp_path / "drift_up.json").write_text("{")
     with pytest.raises(logic.LogicBenchError, match="unreadable"):
         logic.collect(tmp_path, ["drift_up"])
+
+
+def test_channel_pulses_lose_their_loss_at_800_mhz():
+    import logic_cases
+
+    base = logic_cases.Slice.nominal()
+    time = np.asarray(base.pulse_time_s)
+    for loss_db in (3.0, 8.0):
+        pulse = np.asarray(logic_cases.channel(loss_db, "test").pulse_pad_v) - base.low_v
+        clean = np.asarray(base.pulse_pad_v) - base.low_v
+        step = time[1] - time[0]
+        tone = np.exp(-2j * np.pi * 800e6 * time)
+        gain = abs(np.sum(pulse * tone)) / abs(np.sum(clean * tone))
+        assert 20 * np.log10(gain) == pytest.approx(-loss_db, abs=0.1)
+        assert np.sum(pulse) * step == pytest.approx(np.sum(clean) * step, rel=0.01)
