@@ -113,12 +113,11 @@ module capture_top (
     logic [3:0]        centre, early_in, late_in;
     logic              valid_in;
     logic              update, up, down;
-    logic [11:0]       position, position_gray;
+    logic [11:0]       position_gray;
     logic              hold, settled, aligned, drift;
     logic [1:0]        write_gray;
     logic [11:0]       gray_meta, gray_wclk, position_wclk;
     logic [2:0]        flag_meta, flag_wclk;
-    logic [1:0]        write_meta;
     logic signed [7:0] wraps;
 
     always_ff @(posedge rclk[b] or negedge reset_n)
@@ -159,10 +158,8 @@ module capture_top (
 
     loop_filter filter (
       .clock(rclk[b]), .reset_n(rclk_reset_n), .mode(mode_rclk), .depth, .update, .up, .down,
-      .select(select[4 * b +: 4]), .position, .position_gray, .hold, .settled
+      .select(select[4 * b +: 4]), .wraps, .position_gray, .hold, .settled
     );
-
-    assign wraps = position[11:4];
 
     word_slip slip (
       .rclk(rclk[b]), .rclk_reset_n, .bits, .search(mode_rclk == TRAIN && settled),
@@ -191,13 +188,15 @@ module capture_top (
     end
 
     // the pointer's first stage is on the falling edge to centre the read in the ring
-    always_ff @(negedge wclk or negedge reset_n)
-      if (!reset_n)
-        write_meta <= '0;
-      else
-        write_meta <= write_gray;
-
     if (b == 0) begin : reference
+      logic [1:0] write_meta;
+
+      always_ff @(negedge wclk or negedge reset_n)
+        if (!reset_n)
+          write_meta <= '0;
+        else
+          write_meta <= write_gray;
+
       always_ff @(posedge wclk or negedge reset_n)
         if (!reset_n)
           write_sync <= '0;

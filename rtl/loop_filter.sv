@@ -7,7 +7,7 @@ module loop_filter (
   input  logic        up,
   input  logic        down,
   output logic [3:0]  select,
-  output logic [11:0] position,
+  output logic [7:0]  wraps,
   output logic [11:0] position_gray,
   output logic        hold,
   output logic        settled
@@ -17,7 +17,7 @@ module loop_filter (
   localparam logic [1:0] IDLE = 2'b00, LOCK = 2'b01, TRAIN = 2'b11, MISSION = 2'b10;
 
   localparam int WINDOW = 16;
-  localparam int QUIET_STEPS = 3;
+  localparam logic signed [11:0] QUIET_STEPS = 12'sd3;
   localparam int SAMPLES = 32;
 
   typedef enum logic [1:0] {COLLECT, WALK, DONE} train_state_t;
@@ -27,6 +27,7 @@ module loop_filter (
   logic signed [2:0] threshold;
   logic              step_up, step_down;
   logic              tracking;
+  logic [11:0]       position;
   logic [11:0]       next;
 
   logic [3:0]        window_count;
@@ -116,7 +117,8 @@ module loop_filter (
     end
   end
 
-  assign hold = quiet == 2'd2;
+  assign hold  = quiet == 2'd2;
+  assign wraps = position[11:4];
 
   // median of the codes visited after lock, relative to the first, clamped to +-4
   always_comb begin

@@ -43,7 +43,7 @@ module word_slip (
       if (match[j])
         found = 4'(j);
     end
-    assembled = window[offset +: 16];
+    assembled = window[{1'b0, offset} +: 16];
   end
 
   always_ff @(posedge rclk or negedge rclk_reset_n) begin
