@@ -1,16 +1,16 @@
 module loop_filter (
-  input  logic        clock,
-  input  logic        reset_n,
-  input  logic [1:0]  mode,
-  input  logic [1:0]  depth,
-  input  logic        update,
-  input  logic        up,
-  input  logic        down,
-  output logic [3:0]  select,
-  output logic [7:0]  wraps,
-  output logic [11:0] position_gray,
-  output logic        hold,
-  output logic        settled
+  input  logic               clock,
+  input  logic               reset_n,
+  input  logic [1:0]         mode,
+  input  logic [1:0]         depth,
+  input  logic               update,
+  input  logic               up,
+  input  logic               down,
+  output logic [3:0]         select,
+  output logic signed [7:0]  wraps,
+  output logic [11:0]        position_gray,
+  output logic               hold,
+  output logic               settled
 );
 
   // mode is Gray-coded so that it crosses from wclk one bit at a time
