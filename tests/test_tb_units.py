@@ -1,5 +1,6 @@
 import json
 import pathlib
+import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 
@@ -44,3 +45,10 @@ def test_reset_leaves_no_output_unknown(tmp_path):
     assert result["unknown_before"] > 0
     assert result["unknowns"] == 0
     assert result["passed"]
+
+
+def test_rtl_elaborates_in_yosys(tmp_path):
+    sources = " ".join(str(path) for path in sorted((logic.ROOT / "rtl").glob("*.sv")))
+    script = f"read_slang {sources} --top capture_top; hierarchy -check -top capture_top"
+    done = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
