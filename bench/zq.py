@@ -225,18 +225,44 @@ def search_path(decisions, hit, start=RESET_CODE):
     return path, final
 
 
+def search_end(codes, decisions, hit):
+    """The code that a search ends on from the decisions it met along codes, its path from the reset code, or
+    None when those decisions lead it off the path."""
+    if not codes or len(codes) != len(decisions):
+        raise ValueError(f"{len(codes)} codes against {len(decisions)} decisions")
+    down = decisions[0] == hit
+    for index, (code, decision) in enumerate(zip(codes, decisions)):
+        if index and code != codes[index - 1] + (-1 if down else 1):
+            return None
+        if down and decision != hit:
+            return code + 1
+        if decision == hit and (not down or code == 0):
+            return code
+        if not down and code == CODES - 1:
+            return code
+    return None
+
+
 def replay(where, tables, rzq_ohm=RZQ_OHM):
     """Run the comparator along the search paths that the tables predict, pd from the reset code and then pu at
-    the pd result, and return the two end codes with the codes whose decision differs from the tables."""
-    pd_path, pd_code = search_path(tables["pd"], 0)
+    the code that the pd search really ended on. Returns the two end codes that the comparator's own decisions
+    give and the steps (pd code, pu code, select) whose decision differs from the tables."""
+    pd_path, _ = search_path(tables["pd"], 0)
+    pd_seen, _ = _sweep(where, "zq_search_pd", [(code, RESET_CODE, 0) for code in pd_path], rzq_ohm)
+    pd_code = search_end(pd_path, pd_seen, 0)
+    if pd_code is None:
+        raise ValueError(f"the comparator leaves the pd search path {pd_path[0]}..{pd_path[-1]}")
     if str(pd_code) not in tables["pu"]:
         raise ValueError(f"no pu table at pd code {pd_code}")
-    pu_path, pu_code = search_path(tables["pu"][str(pd_code)], 1)
-    steps = [(code, RESET_CODE, 0) for code in pd_path] + [(pd_code, code, 1) for code in pu_path]
-    decisions, _ = _sweep(where, "zq_search", steps, rzq_ohm)
-    expected = [tables["pd"][code] for code in pd_path] + [tables["pu"][str(pd_code)][code] for code in pu_path]
-    differ = [step for step, (seen, table) in enumerate(zip(decisions, expected)) if seen != table]
-    return pd_code, pu_code, [steps[step] for step in differ]
+    pu_table = tables["pu"][str(pd_code)]
+    pu_path, _ = search_path(pu_table, 1)
+    pu_seen, _ = _sweep(where, "zq_search_pu", [(pd_code, code, 1) for code in pu_path], rzq_ohm)
+    pu_code = search_end(pu_path, pu_seen, 1)
+    if pu_code is None:
+        raise ValueError(f"the comparator leaves the pu search path {pu_path[0]}..{pu_path[-1]} at pd code {pd_code}")
+    differ = [(code, RESET_CODE, 0) for code, seen in zip(pd_path, pd_seen) if seen != tables["pd"][code]]
+    differ += [(pd_code, code, 1) for code, seen in zip(pu_path, pu_seen) if seen != pu_table[code]]
+    return pd_code, pu_code, differ
 
 
 def _ohm_deck(where, pd_codes, pu_codes):
@@ -337,10 +363,8 @@ def main():
     if pu_code is None:
         raise ValueError(f"the pu table at pd code {pd_code} never flips")
     searched_pd, searched_pu, differ = replay(where, tables)
-    if (searched_pd, searched_pu) != (pd_code, pu_code):
-        raise ValueError(f"search from code {RESET_CODE} ends at {searched_pd}, {searched_pu} against the flips {pd_code}, {pu_code}")
-    print(f"search_differences = {len(differ)}")
-    figures = driver_ohms(where, pd_code, pu_code)
+    for pd, pu, select in differ:
+        print(f"zq: decision differs from the table at pd {pd}, pu {pu}, select {select}", file=sys.stderr)
     print(f"pd_code = {pd_code}")
     print(f"pu_code = {pu_code}")
     print(f"pd_flips = {len(flips(tables['pd']))}")
@@ -351,8 +375,14 @@ def main():
     print(f"pd_neighbour_mv = {differences['pd'][pd_code - 1]:.3f}")
     print(f"pu_flip_mv = {differences['pu'][str(pd_code)][pu_code]:.3f}")
     print(f"pu_neighbour_mv = {differences['pu'][str(pd_code)][pu_code - 1]:.3f}")
-    for name, value in figures.items():
+    for name, value in driver_ohms(where, pd_code, pu_code).items():
         print(f"{name} = {value:.4g}")
+    print(f"search_differences = {len(differ)}")
+    print(f"search_pd_code = {searched_pd}")
+    print(f"search_pu_code = {searched_pu}")
+    searched = driver_ohms(where, searched_pd, searched_pu)
+    print(f"search_ron_pd_ohm = {searched['ron_pd_ohm']:.4g}")
+    print(f"search_odt_ohm = {searched['odt_ohm']:.4g}")
 
 
 if __name__ == "__main__":

@@ -192,3 +192,27 @@ def test_driver_deck_reads_known_resistances(tmp_path, monkeypatch):
     assert figures["odt_ohm"] == pytest.approx(3600 / 30, rel=1e-3)
     assert figures["pd_lsb_pct"] == pytest.approx(100 * (2400 / 59 - 40) / 40, rel=1e-3)
     assert (figures["pd_at_end"], figures["pu_at_end"]) == (0, 0)
+
+
+def test_search_end_follows_its_own_decisions():
+    down = list(range(64, 48, -1))
+    assert zq.search_end(down, [0] * 15 + [1], hit=0) == 50
+    assert zq.search_end(down, [0] * 10 + [1] + [0] * 5, hit=0) == 55
+    up = list(range(64, 70))
+    assert zq.search_end(up, [0] * 5 + [1], hit=1) == 69
+    assert zq.search_end(up, [0, 0, 1, 0, 0, 0], hit=1) == 66
+
+
+def test_search_end_leaving_the_path_is_none():
+    assert zq.search_end(list(range(64, 48, -1)), [0] * 16, hit=0) is None
+    assert zq.search_end([64, 63, 62], [1, 0, 0], hit=0) is None
+
+
+def test_search_end_at_the_range_ends():
+    assert zq.search_end(list(range(3, -1, -1)), [0, 0, 0, 0], hit=0) == 0
+    assert zq.search_end(list(range(125, 128)), [1, 1, 1], hit=0) == 127
+
+
+def test_search_end_needs_one_decision_a_code():
+    with pytest.raises(ValueError, match="3 codes against 2 decisions"):
+        zq.search_end([64, 63, 62], [0, 0], hit=0)
