@@ -47,12 +47,6 @@ def steps_ui(slice):
     return np.diff(np.append(edges, edges[0] + 2 * slice.ui_s)) / slice.ui_s
 
 
-def inl_ui(slice):
-    step = 2 * slice.ui_s / 16
-    deviation = np.asarray(slice.ck_s) - np.arange(16) * step
-    return float(np.max(np.abs(deviation - deviation.mean())) / slice.ui_s)
-
-
 def skew_ui(slice):
     return float(np.max(np.abs(np.asarray(slice.ckb_s) - np.asarray(slice.ck_s) - slice.ui_s)) / slice.ui_s)
 

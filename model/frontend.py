@@ -84,7 +84,7 @@ class FrontEnd:
         cell_a = np.where(rising, slice.delay_a_rise_s[self.trim_a], slice.delay_a_fall_s[self.trim_a])
         cell_b = np.where(rising, slice.delay_b_rise_s[self.trim_b], slice.delay_b_fall_s[self.trim_b])
         clean_c = pad + rx + cell_a
-        self.latency = self.tap_c_latency(clean_c - window * self.ui)
+        self.latency, self.tap_c_width_ui = self.tap_c_window(clean_c - window * self.ui)
 
         rng = np.random.default_rng(seed)
         self.sj_peak = sj_uipp / 2 * self.ui
@@ -161,15 +161,14 @@ class FrontEnd:
             time = guess
         return time, rising, window
 
-    def tap_c_latency(self, phases_s):
-        """Start of a bit's window at tap C after its start at the DRAM source: the middle of the
-        crossing spread, half a UI before the eye centre."""
+    def tap_c_window(self, phases_s):
+        """Start of a bit's window at tap C after its start at the DRAM source (the middle of the
+        crossing spread, half a UI before the eye centre), and the tap C eye width in UI."""
         if len(phases_s) < 2:
             raise link.MeasureError("the bit sequence has fewer than two edges at tap C")
         spread, middle = link.crossing_spread(phases_s / self.ui)
-        self.tap_c_width_ui = 1.0 - spread
         mean = float(np.mean(phases_s))
-        return mean + ((middle * self.ui - mean + self.ui / 2) % self.ui - self.ui / 2)
+        return mean + ((middle * self.ui - mean + self.ui / 2) % self.ui - self.ui / 2), 1.0 - spread
 
     def deterministic_shift(self, window):
         t = window * self.ui
@@ -212,8 +211,8 @@ class FrontEnd:
 
     def edges(self, position, period):
         code = position % 16
-        turn = position // 16
-        moved = (period + turn) * 2 * self.ui
+        wraps = position // 16
+        moved = (period + wraps) * 2 * self.ui
         return self.slice.ck_s[code] + moved, self.slice.ckb_s[code] + moved
 
     def period(self, position):

@@ -6,18 +6,19 @@ import numpy as np
 
 from model import budget, codes, link
 from model.frontend import FrontEnd
+from model.params import UI
 
 UPDATE_BITS = 16
 DEPTH = 2
 LATENCY_PERIODS = 8
-RJ_UI = 5e-12 / 625e-12
+RJ_UI = budget.RJ_S / UI
 SETTLE_PERIODS = 16
 
 Run = collections.namedtuple("Run", "positions errors compared ber worst_margin_ui")
 
 
 def start_position(front):
-    """Code whose ck edge lands nearest the tap C eye centre, as training would hand it over."""
+    """Code whose ck edge lands nearest the tap C eye centre, where every run starts."""
     return codes.phase_code(front.latency + front.ui / 2, front.slice.ck_s[0], front.ui)
 
 
@@ -91,7 +92,7 @@ def run_periods(sj_hz, cycles=2, least=4000):
     """Long enough for `cycles` jitter cycles after settling, and at least `least` ck periods."""
     if sj_hz <= 0:
         return least + SETTLE_PERIODS
-    return max(least, int(math.ceil(cycles / (sj_hz * 2 * 625e-12)))) + SETTLE_PERIODS
+    return max(least, int(math.ceil(cycles / (sj_hz * 2 * UI)))) + SETTLE_PERIODS
 
 
 def tolerance(slice, sj_hz, seed=1, depth=DEPTH, update_bits=UPDATE_BITS, resolution=0.01, first_uipp=0.25,

@@ -74,14 +74,13 @@ def test_skew_is_the_largest_either_sign(moves):
     assert budget.skew_ui(slice) == pytest.approx(15e-12 / UI)
 
 
-def test_largest_step_and_inl_from_the_ck_edges():
+def test_largest_step_from_the_ck_edges():
     slice = Slice.nominal()
     ck = list(slice.ck_s)
     ck[5] += 20e-12
     slice = dataclasses.replace(slice, ck_s=ck)
     assert budget.steps_ui(slice).max() == pytest.approx((STEP + 20e-12) / UI)
     assert budget.steps_ui(slice).sum() == pytest.approx(2.0)
-    assert budget.inl_ui(slice) == pytest.approx(20e-12 * 15 / 16 / UI)
     lines, _ = budget.timing(slice)
     assert dict(lines)["sample offset, half the largest step"] == pytest.approx(-(STEP + 20e-12) / 2 / UI)
 
