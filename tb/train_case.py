@@ -3,7 +3,7 @@ import os
 import pathlib
 
 import cocotb
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import harness
@@ -61,25 +61,31 @@ async def train(dut):
         cocotb.start_soon(lane.run())
     cocotb.start_soon(monitor.run())
 
+    # a loop settles on the median it hands over
+    medians = [None] * BITS
+
+    async def handover(bit):
+        loop = dut.capture.lane[bit].filter
+        await RisingEdge(loop.settled)
+        await ReadOnly()
+        medians[bit] = loop.position.value.signed_integer
+
+    for bit in range(BITS):
+        cocotb.start_soon(handover(bit))
+
     await Timer(start_ps - int(get_sim_time("ps")) + 20 * WCLK_PS, "ps")
     await RisingEdge(dut.wclk)
     dut.train_start.value = 1
     await RisingEdge(dut.wclk)
     dut.train_start.value = 0
 
-    # the medians handed over, taken while the sequencer loads the read pointer
     limit = TRAIN_BITS // WORD - 32
-    for _ in range(limit):
-        await RisingEdge(dut.wclk)
-        if int(dut.capture.pointer_load.value):
-            break
-    else:
+    if await harness.wait_status(dut, "trained", limit) is None:
         log.write_text(json.dumps({"result": None, "failures": [f"not trained within {limit} word clocks"]}) + "\n")
         return
-    medians = [dut.capture.lane[bit].filter.target.value.signed_integer for bit in range(BITS)]
-    await ClockCycles(dut.wclk, 2)
-    if not harness.status(dut, "trained"):
-        failures.append("trained not set after the read pointer was loaded")
+    if None in medians:
+        log.write_text(json.dumps({"result": None, "failures": ["a loop never settled on its median"]}) + "\n")
+        return
     loaded = (int(dut.vref_code.value), int(dut.trim_code.value))
     expected = (vref_code, sum(((trim_b << 2) | trim_a) << (4 * bit) for bit in range(BITS)))
     if loaded != expected:
