@@ -1,13 +1,15 @@
 import dataclasses
 import json
+import pathlib
 
 import numpy as np
 import pytest
 
-from model import link
+from model import link, pda
 from model.frontend import FrontEnd
 from model.params import ParameterError, Slice
 
+CASES = pathlib.Path(__file__).parent / "cases" / "model"
 UI = 625e-12
 STEP = UI / 8
 BITS = np.array([0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 0] * 8)
@@ -217,3 +219,19 @@ def test_rx_duty_error_narrows_the_tap_c_eye(rise, fall):
     slice = dataclasses.replace(Slice.nominal(), rx_delay_rise_s=[rise] * 3, rx_delay_fall_s=[fall] * 3)
     front = FrontEnd(slice, BITS, seed=1)
     assert front.tap_c_width_ui == pytest.approx(1 - 50e-12 / UI, abs=0.002)
+
+
+def test_decisions_match_the_superposed_pulses_with_isi():
+    time, voltage = pda.read_pulse(CASES / "pulse_post.txt")
+    slice = dataclasses.replace(Slice.nominal(), pulse_time_s=list(time), pulse_pad_v=list(voltage), low_v=0.6,
+                                high_v=1.35, vref_levels_v=[0.5 + 0.01 * code for code in range(64)])
+    bits = link.prbs7(300)
+    front = FrontEnd(slice, bits, seed=1)
+    delay = 120e-12 + 0.25 * UI
+    samples = 2e-9 + np.random.default_rng(5).uniform(0, 280 * UI, 2000)
+    level = np.full(len(samples), 0.6)
+    for index, bit in enumerate(bits):
+        level += bit * np.interp(samples - delay - index * UI, time, voltage - 0.6, left=0, right=0)
+    clear = np.abs(level - front.threshold_v) > 1e-4
+    assert clear.sum() > 1900
+    assert list(front.sample("c", samples)[clear]) == list((level > front.threshold_v)[clear].astype(int))
