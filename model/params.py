@@ -99,6 +99,23 @@ class Slice:
                    ck_s=ck, ckb_s=[edge + UI for edge in ck],
                    trim_a=1, trim_b=1, vref_code=None, odt_code=None, pd_code=None)
 
+    @classmethod
+    def single_pole(cls, tau_s):
+        """The nominal slice with its one-bit pulse through a single pole of time constant tau_s, the
+        simplest lossy channel. A pole near 520 ps gives a pad eye about as wide as the lanes' (0.69 UI)."""
+        if not tau_s > 0:
+            raise ParameterError(f"time constant {tau_s!r} must be positive")
+        slice = cls.nominal()
+        time = np.arange(0, 1e-9 + UI + 24 * tau_s, 2.5e-12)
+        arrival = 1e-9
+
+        def step(t):
+            return 1 - np.exp(-np.maximum(t - arrival, 0) / tau_s)
+
+        pulse = slice.low_v + (slice.high_v - slice.low_v) * (step(time) - step(time - UI))
+        return dataclasses.replace(slice, corner=f"single pole {tau_s * 1e12:.0f} ps", pulse_time_s=time.tolist(),
+                                   pulse_pad_v=pulse.tolist())
+
 
 def number(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):

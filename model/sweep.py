@@ -122,15 +122,22 @@ def revision():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--params", help="slice parameters in JSON; the nominal slice without it")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--params", help="slice parameters in JSON; the nominal slice without it")
+    choice.add_argument("--pole-ps", type=float, help="the nominal slice with its pulse through a single pole")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "jtol_sweep"), help="path stem of the CSV and PNG")
     args = parser.parse_args()
-    slice = Slice.from_json(args.params) if args.params else Slice.nominal()
+    if args.params:
+        slice = Slice.from_json(args.params)
+    elif args.pole_ps:
+        slice = Slice.single_pole(args.pole_ps * 1e-12)
+    else:
+        slice = Slice.nominal()
 
     started = time.process_time()
     rows = sweep(slice)
     seconds = time.process_time() - started
-    command = "python3 model/sweep.py" + (f" --params {args.params}" if args.params else "")
+    command = " ".join(["python3 model/sweep.py"] + sys.argv[1:])
     note = (f"{command} at {revision()}, corner {slice.corner}, 5 ps rms random jitter, pass at an estimated "
             f"error rate of 1e-12 and the worse of +-33 mV threshold error, {seconds:.0f} CPU s")
 

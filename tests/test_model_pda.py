@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import link, pda
-from model.params import Slice
+from model.params import ParameterError, Slice
 
 CASES = pathlib.Path(__file__).parent / "cases" / "model"
 UI = 625e-12
@@ -95,3 +95,12 @@ def test_slice_eye_at_its_own_code():
     assert eye.vref_code == 20
     assert eye.height_v == pytest.approx(2 * (slice.vref_levels_v[20] - slice.low_v), abs=1e-4)
     assert np.isfinite(eye.width_ui) and eye.width_ui < 1.0
+
+
+def test_single_pole_slice_eye():
+    # a 520 ps pole closes the one-bit pulse's eye to about 0.7 UI
+    eye = pda.slice_eye(Slice.single_pole(520e-12))
+    assert 0.65 < eye.width_ui < 0.75
+    assert 0.35 < eye.height_v < 0.45
+    with pytest.raises(ParameterError, match="positive"):
+        Slice.single_pole(0.0)
