@@ -367,10 +367,11 @@ def main():
         print(f"tap_c_eye_width_ui = {tap['width_ui']:.4f}")
 
         charges = spice.measures(log, ["energy_vdd", "energy_vddq", "energy_odt"])
-        figures = energy(charges, where.vdd, where.vddq, sent, reference_power(where, codes),
-                         strobe_energy(where, args.channel, codes))
-        for name, value in figures.items():
+        reference, strobe = reference_power(where, codes), strobe_energy(where, args.channel, codes)
+        for name, value in energy(charges, where.vdd, where.vddq, sent, reference, strobe).items():
             print(f"{name} = {value:.3f}")
+        print(f"bias_vref_energy_pj_per_ui = {reference * UI * 1e12:.4f}")
+        print(f"strobe_rx_energy_pj_per_ui = {strobe * 1e12:.4f}")
 
 
 if __name__ == "__main__":
