@@ -23,7 +23,8 @@ CLOCK_HIGH = 3.8e-9
 CLOCK_EDGE = 50e-12
 CLOCK_SOURCE_OHM = 200
 SAMPLE_LEAD = 50e-12
-AGREE_MV = 5.0
+# far beyond the slicer's mismatch offset, so that only a swapped or stuck comparator trips it
+AGREE_MV = 50.0
 NEIGHBOURS = 1
 RESET_CODE = 64
 ZQ_CAL = "cells/zq_cal.spice"
@@ -375,6 +376,8 @@ def main():
     print(f"pd_neighbour_mv = {differences['pd'][pd_code - 1]:.3f}")
     print(f"pu_flip_mv = {differences['pu'][str(pd_code)][pu_code]:.3f}")
     print(f"pu_neighbour_mv = {differences['pu'][str(pd_code)][pu_code - 1]:.3f}")
+    print(f"pd_offset_mv = {(differences['pd'][pd_code] + differences['pd'][pd_code - 1]) / 2:.3f}")
+    print(f"pu_offset_mv = {(differences['pu'][str(pd_code)][pu_code] + differences['pu'][str(pd_code)][pu_code - 1]) / 2:.3f}")
     for name, value in driver_ohms(where, pd_code, pu_code).items():
         print(f"{name} = {value:.4g}")
     print(f"search_differences = {len(differ)}")

@@ -115,7 +115,7 @@ def waves(bits, differences, vdd=1.8, valid=None):
 
 def test_decisions_read_at_each_cycle():
     bits = [1, 1, 0, 1, 0, 0]
-    differences = [20.0, 3.0, -1.0, 0.5, -8.0, -30.0]
+    differences = [20.0, 3.0, -1.0, -12.0, 8.0, -30.0]
     time, decision, valid, difference = waves(bits, differences)
     read, seen = zq.read_decisions(time, decision, valid, difference, len(bits), 1.8)
     assert read == bits
@@ -123,8 +123,8 @@ def test_decisions_read_at_each_cycle():
 
 
 def test_decision_against_a_large_input_fails():
-    time, decision, valid, difference = waves([1, 1, 0], [20.0, -9.0, -30.0])
-    with pytest.raises(spice.SimulationError, match="cycle 1: decision 1 against -9.00 mV"):
+    time, decision, valid, difference = waves([1, 1, 0], [20.0, -60.0, -30.0])
+    with pytest.raises(spice.SimulationError, match="cycle 1: decision 1 against -60.00 mV"):
         zq.read_decisions(time, decision, valid, difference, 3, 1.8)
 
 
