@@ -343,6 +343,32 @@ def driver_ohms(where, pd_code, pu_code):
     return summarise(parse_ohms(log), pd_code, pu_code)
 
 
+def pad_capacitance(where, pd_code, pu_code, hertz=800e6):
+    """The driver's pad capacitance in F with ODT on at pu_code, from an AC run at 0.5 VDDQ."""
+    bits = " ".join(f"pd{bit}" for bit in range(BITS)) + " " + " ".join(f"pu{bit}" for bit in range(BITS))
+    levels = {"pd_on": 0, "pu_on": 0, "odt_on": 1}
+    levels |= {f"pd{bit}": value for bit, value in enumerate(bits_of(pd_code))}
+    levels |= {f"pu{bit}": value for bit, value in enumerate(bits_of(pu_code))}
+    statics = "\n".join(f"v{name} {name}_src 0 {level * where.vddq}\nr{name} {name}_src {name} 1k"
+                         for name, level in levels.items())
+    log = spice.run(where, "zq_pad", f"""
+{spice.include(DRIVER)}
+xdrv pad pd_on pu_on odt_on {bits} vddq 0 driver
+vvddq vddq 0 {where.vddq}
+vpad pad 0 dc {where.vddq / 2} ac 1
+{statics}
+.control
+ac lin 1 {hertz} {hertz}
+let pad_farad = imag(-i(vpad)) / (2 * pi * {hertz})
+print pad_farad
+.endc
+""")
+    farad = spice.measures(log, ["pad_farad"])["pad_farad"]
+    if not 0 < farad < 1e-11:
+        raise spice.SimulationError(f"driver pad capacitance {farad} F is out of reason")
+    return farad
+
+
 def main():
     where = spice.corner()
     for name, measure in (("pd_leg", legs.pulldown_table), ("pu_leg", legs.pullup_table)):
@@ -386,6 +412,7 @@ def main():
     searched = driver_ohms(where, searched_pd, searched_pu)
     print(f"search_ron_pd_ohm = {searched['ron_pd_ohm']:.4g}")
     print(f"search_odt_ohm = {searched['odt_ohm']:.4g}")
+    print(f"driver_pad_ff = {1e15 * pad_capacitance(where, searched_pd, searched_pu):.1f}")
 
 
 if __name__ == "__main__":

@@ -216,3 +216,11 @@ def test_search_end_at_the_range_ends():
 def test_search_end_needs_one_decision_a_code():
     with pytest.raises(ValueError, match="3 codes against 2 decisions"):
         zq.search_end([64, 63, 62], [0, 0], hit=0)
+
+
+def test_pad_capacitance_reads_a_known_capacitor(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    where = spice.Corner("tt", 1.8, 1.8, 27, header, header, tmp_path, "")
+    monkeypatch.setattr(zq, "DRIVER", str(CASES / "driver_stub.spice"))
+    assert zq.pad_capacitance(where, 50, 20) == pytest.approx(500e-15, rel=1e-3)
