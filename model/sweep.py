@@ -5,6 +5,7 @@ import io
 import pathlib
 import subprocess
 import sys
+import textwrap
 import time
 
 import numpy as np
@@ -100,8 +101,8 @@ def plot(rows, path, title):
     axes[2].set_ylabel("tolerance (UIpp)")
     axes[2].grid(alpha=0.3, which="both")
     axes[2].legend(fontsize=7, title="M 16, interval 0.25 UI", title_fontsize=7)
-    figure.suptitle(title, fontsize=8)
-    figure.tight_layout()
+    figure.suptitle(textwrap.fill(title, 150), fontsize=8)
+    figure.tight_layout(rect=(0, 0, 1, 0.93))
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
     # a palette image keeps the committed plot near 30 kB
