@@ -4,52 +4,90 @@ module bbpd (
   input  logic       enable,
   input  logic       read_valid,
   input  logic [1:0] period,
-  input  logic [3:0] centre,
-  input  logic [3:0] early,
-  input  logic [3:0] late,
+  input  logic [7:0] votes,
   output logic       update,
   output logic       up,
   output logic       down
 );
 
-  logic [4:0] early_count, late_count;
-  logic [4:0] early_next, late_next;
-  logic [1:0] cycle, last;
+  // late - early over an update of W words is sum(p) - 4W, where p counts a word's votes: its
+  // late disagreements and early agreements. The earlier words leave a one-hot threshold, and
+  // the last word's p, sorted into a thermometer code, meets it in one AND-OR. This keeps
+  // binary adders off the path from the slicer words to the phase select.
+  localparam int LOW = -8;
+  localparam int SPAN = 25;
 
-  function automatic logic [2:0] ones(input logic [3:0] value);
-    return {2'b0, value[0]} + {2'b0, value[1]} + {2'b0, value[2]} + {2'b0, value[3]};
-  endfunction
+  // Batcher's odd-even merge network for eight inputs: 19 exchanges, pair k at bits 6k+5:6k
+  localparam logic [113:0] NETWORK = {
+    3'd5, 3'd6, 3'd3, 3'd4, 3'd1, 3'd2, 3'd3, 3'd5, 3'd2, 3'd4, 3'd3, 3'd7, 3'd2, 3'd6, 3'd1, 3'd5,
+    3'd0, 3'd4, 3'd5, 3'd6, 3'd1, 3'd2, 3'd5, 3'd7, 3'd4, 3'd6, 3'd1, 3'd3, 3'd0, 3'd2, 3'd6, 3'd7,
+    3'd4, 3'd5, 3'd2, 3'd3, 3'd0, 3'd1};
 
-  // update every 8, 16 or 32 bits (one, two or four rclk cycles)
+  logic [7:0]      sorted;
+  logic [9:0]      at_least;
+  logic [8:0]      exactly;
+  logic [SPAN-1:0] left, start, rest;
+  logic [1:0]      cycle, last;
+  logic            high, low;
+
   always_comb begin
     case (period)
       2'd0:    last = 2'd0;
       2'd1:    last = 2'd1;
       default: last = 2'd3;
     endcase
-    early_next = early_count + {2'b0, ones(early ^ centre)};
-    late_next  = late_count + {2'b0, ones(late ^ centre)};
+    start = '0;
+    start[4 * (int'(last) + 1) - LOW] = 1'b1;
+
+    sorted = votes;
+    for (int k = 0; k < 19; k++) begin
+      high = sorted[NETWORK[6 * k + 3 +: 3]] | sorted[NETWORK[6 * k +: 3]];
+      low  = sorted[NETWORK[6 * k + 3 +: 3]] & sorted[NETWORK[6 * k +: 3]];
+      sorted[NETWORK[6 * k + 3 +: 3]] = high;
+      sorted[NETWORK[6 * k +: 3]]     = low;
+    end
+    at_least = {1'b0, sorted, 1'b1};
+    for (int j = 0; j < 9; j++)
+      exactly[j] = at_least[j] & !at_least[j + 1];
+
+    // p > L for up, p < L for down, with L the one-hot threshold
+    up   = 1'b0;
+    down = 1'b0;
+    for (int i = 0; i < SPAN; i++) begin
+      if (i + LOW < 0)
+        up = up | left[i];
+      else if (i + LOW < 8)
+        up = up | (left[i] & at_least[i + LOW + 1]);
+      if (i + LOW > 8)
+        down = down | left[i];
+      else if (i + LOW > 0)
+        down = down | (left[i] & !at_least[i + LOW]);
+    end
+
+    // L - p for the next word
+    for (int i = 0; i < SPAN; i++) begin
+      rest[i] = 1'b0;
+      for (int j = 0; j < 9; j++)
+        if (i + j < SPAN)
+          rest[i] = rest[i] | (left[i + j] & exactly[j]);
+    end
+
+    update = enable && read_valid && cycle >= last;
+    up     = update && up;
+    down   = update && down;
   end
 
-  // the vote goes straight to the filter's register, which keeps the loop latency near one rclk
-  assign update = enable && read_valid && cycle >= last;
-  assign up     = update && late_next > early_next;
-  assign down   = update && early_next > late_next;
-
-  // cycles without read data neither count nor advance the period
+  // cycles without read data neither count nor advance the update
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      early_count <= '0;
-      late_count  <= '0;
-      cycle       <= '0;
-    end else if (!enable || (read_valid && update)) begin
-      early_count <= '0;
-      late_count  <= '0;
-      cycle       <= '0;
+      left  <= '0;
+      cycle <= '0;
+    end else if (!enable || update) begin
+      left  <= start;
+      cycle <= '0;
     end else if (read_valid) begin
-      early_count <= early_next;
-      late_count  <= late_next;
-      cycle       <= cycle + 2'd1;
+      left  <= rest;
+      cycle <= cycle + 2'd1;
     end
   end
 

@@ -110,7 +110,7 @@ module capture_top (
     logic              rclk_reset_n;
     logic [1:0]        mode_meta, mode_rclk;
     logic [7:0]        bits;
-    logic [3:0]        centre, early_in, late_in;
+    logic [7:0]        votes;
     logic              valid_in;
     logic              update, up, down;
     logic [11:0]       position_gray;
@@ -133,9 +133,7 @@ module capture_top (
         mode_meta <= IDLE;
         mode_rclk <= IDLE;
         bits      <= '0;
-        centre    <= '0;
-        early_in  <= '0;
-        late_in   <= '0;
+        votes     <= '0;
         valid_in  <= 1'b0;
       end else begin
         mode_meta <= mode;
@@ -144,16 +142,14 @@ module capture_top (
           bits[2 * k]     <= even[4 * b + k];
           bits[2 * k + 1] <= odd[4 * b + k];
         end
-        centre   <= even[4 * b +: 4];
-        early_in <= early[4 * b +: 4];
-        late_in  <= late[4 * b +: 4];
+        votes    <= {late[4 * b +: 4] ^ even[4 * b +: 4], ~(early[4 * b +: 4] ^ even[4 * b +: 4])};
         valid_in <= read_valid[b];
       end
     end
 
     bbpd detector (
       .clock(rclk[b]), .reset_n(rclk_reset_n), .enable(mode_rclk != IDLE), .read_valid(valid_in),
-      .period, .centre, .early(early_in), .late(late_in), .update, .up, .down
+      .period, .votes, .update, .up, .down
     );
 
     loop_filter filter (

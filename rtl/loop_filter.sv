@@ -20,27 +20,35 @@ module loop_filter (
   localparam logic signed [5:0] QUIET_STEPS = 6'sd3;
   localparam int SAMPLES = 32;
 
-  typedef enum logic [2:0] {COLLECT, SCAN, WALK, DONE} train_state_t;
+  typedef enum logic [1:0] {COLLECT, SCAN, WALK, DONE} train_state_t;
 
   logic [1:0]        last_mode;
   logic signed [2:0] count;
   logic signed [2:0] threshold;
+  logic              ready_up, ready_down;
   logic              tracking;
   logic              walking;
   logic              step_up, step_down;
-  logic signed [5:0] step;
-  logic [11:0]       position, above, below;
-  logic [11:0]       next;
+  logic              stepped_up, stepped_down;
+  logic              pending;
+  logic [3:0]        code, above, below, next;
+  logic [3:0]        gray_up, gray_down;
+  logic signed [2:0] count_up, count_down;
+  logic              wrapped_up, wrapped_down;
+  logic [3:0]        code_late;
 
   logic [3:0]        window_count;
   logic signed [5:0] moved;
   logic [1:0]        quiet;
 
   train_state_t      train_state;
+  logic [1:0]        counted;
+  logic [5:0]        picked;
   logic [5:0]        samples;
   logic [8:0][5:0]   histogram;
   logic signed [6:0] offset;
-  logic [3:0]        bin;
+  logic signed [6:0] offset_now;
+  logic [3:0]        bin, counted_bin;
   logic [3:0]        scan;
   logic [6:0]        total;
   logic signed [3:0] median;
@@ -50,60 +58,79 @@ module loop_filter (
     return value ^ (value >> 1);
   endfunction
 
-  // the position's neighbours are kept in registers, so a vote only steers multiplexers
+  // only the 4-bit code and the select follow a vote in the same rclk; the wrap count, the
+  // median's offset and the hold window take the step a cycle later
   always_comb begin
     // acquisition steps on every vote: a jitter tone locked to the training frame can make
     // the votes alternate INC, DEC on a crossing, which a deeper filter never leaves
-    threshold = (mode == LOCK || depth == 2'd0) ? 3'sd1 : $signed({1'b0, depth});
+    threshold  = (mode == LOCK || depth == 2'd0) ? 3'sd1 : $signed({1'b0, depth});
+    ready_up   = count + 3'sd1 >= threshold;
+    ready_down = count - 3'sd1 <= -threshold;
+    offset_now = offset + (stepped_up ? 7'sd1 : stepped_down ? -7'sd1 : 7'sd0);
+    aim        = {{3{median[3]}}, median};
+
     walking   = update && mode == TRAIN && train_state == WALK;
-    tracking  = update && !walking && (mode == LOCK || mode == MISSION || mode == TRAIN);
-    step_up   = 1'b0;
-    step_down = 1'b0;
-    if (tracking) begin
-      step_up   = up && (count + 3'sd1 >= threshold);
-      step_down = down && (count - 3'sd1 <= -threshold);
-    end else if (walking) begin
-      step_up   = offset < aim;
-      step_down = offset > aim;
-    end
-    step = step_up ? 6'sd1 : step_down ? -6'sd1 : 6'sd0;
-    next = step_up ? above : step_down ? below : position;
+    tracking  = update && !walking && mode != IDLE;
+    pending   = stepped_up || stepped_down;
+    step_up   = tracking ? up && ready_up : walking && !pending && offset < aim;
+    step_down = tracking ? down && ready_down : walking && !pending && offset > aim;
+    next      = step_up ? above : step_down ? below : code;
+    gray_up   = above ^ (above >> 1);
+    gray_down = below ^ (below >> 1);
+    count_up  = ready_up ? 3'sd0 : count + 3'sd1;
+    count_down = ready_down ? 3'sd0 : count - 3'sd1;
   end
 
-  // phase code, wraps and filter
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      last_mode     <= IDLE;
-      count         <= '0;
-      position      <= '0;
-      above         <= 12'd1;
-      below         <= 12'hfff;
-      select        <= '0;
-      position_gray <= '0;
+      last_mode    <= IDLE;
+      count        <= '0;
+      code         <= '0;
+      above        <= 4'd1;
+      below        <= 4'd15;
+      select       <= '0;
+      stepped_up   <= 1'b0;
+      stepped_down <= 1'b0;
     end else begin
-      last_mode <= mode;
-      if (mode == MISSION && last_mode != MISSION) begin
-        position <= {8'd0, next[3:0]};
-        above    <= {7'd0, {1'b0, next[3:0]} + 5'd1};
-        below    <= (next[3:0] == 4'd0) ? 12'hfff : {8'd0, next[3:0] - 4'd1};
-      end else begin
-        position <= next;
-        above    <= step_up ? above + 12'd1 : step_down ? position : above;
-        below    <= step_up ? position : step_down ? below - 12'd1 : below;
-      end
-      select        <= next[3:0] ^ (next[3:0] >> 1);
-      position_gray <= gray(next);
+      last_mode    <= mode;
+      code         <= next;
+      above        <= step_up ? above + 4'd1 : step_down ? code : above;
+      below        <= step_up ? code : step_down ? below - 4'd1 : below;
+      select       <= step_up ? gray_up : step_down ? gray_down : select;
+      stepped_up   <= step_up;
+      stepped_down <= step_down;
 
-      if (mode != last_mode || step_up || step_down)
+      if (mode != last_mode || walking)
         count <= '0;
       else if (tracking && up)
-        count <= count + 3'sd1;
+        count <= count_up;
       else if (tracking && down)
-        count <= count - 3'sd1;
+        count <= count_down;
     end
   end
 
-  assign wraps = position[11:4];
+  // wrap count a cycle after the code, restarted at zero when mission mode begins; the code
+  // is delayed to match, so the crossing position moves one step at a time
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      wrapped_up    <= 1'b0;
+      wrapped_down  <= 1'b0;
+      wraps         <= '0;
+      code_late     <= '0;
+      position_gray <= '0;
+    end else begin
+      wrapped_up   <= step_up && code == 4'd15;
+      wrapped_down <= step_down && code == 4'd0;
+      code_late    <= code;
+      if (mode == MISSION && last_mode != MISSION)
+        wraps <= '0;
+      else if (wrapped_up)
+        wraps <= wraps + 8'sd1;
+      else if (wrapped_down)
+        wraps <= wraps - 8'sd1;
+      position_gray <= gray({wraps, code_late});
+    end
+  end
 
   // hold: at most a few steps net in each of two windows of updates
   always_ff @(posedge clock or negedge reset_n) begin
@@ -115,16 +142,17 @@ module loop_filter (
       window_count <= '0;
       moved        <= '0;
       quiet        <= '0;
-    end else if (update) begin
-      window_count <= window_count + 4'd1;
-      if (window_count == 4'(WINDOW - 1)) begin
-        moved <= step;
-        if (moved <= QUIET_STEPS && moved >= -QUIET_STEPS)
-          quiet <= (quiet == 2'd2) ? quiet : quiet + 2'd1;
-        else
-          quiet <= '0;
-      end else begin
-        moved <= moved + step;
+    end else begin
+      moved <= moved + (stepped_up ? 6'sd1 : stepped_down ? -6'sd1 : 6'sd0);
+      if (update) begin
+        window_count <= window_count + 4'd1;
+        if (window_count == 4'(WINDOW - 1)) begin
+          moved <= '0;
+          if (moved <= QUIET_STEPS && moved >= -QUIET_STEPS)
+            quiet <= (quiet == 2'd2) ? quiet : quiet + 2'd1;
+          else
+            quiet <= '0;
+        end
       end
     end
   end
@@ -133,7 +161,6 @@ module loop_filter (
 
   // median of the codes visited after lock, relative to the first, clamped to +-4
   always_comb begin
-    aim = {{3{median[3]}}, median};
     if (offset > 7'sd4)
       bin = 4'd8;
     else if (offset < -7'sd4)
@@ -145,15 +172,19 @@ module loop_filter (
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       train_state <= COLLECT;
+      counted     <= '0;
       samples     <= '0;
       histogram   <= '0;
       offset      <= '0;
+      counted_bin <= '0;
+      picked      <= '0;
       scan        <= '0;
       total       <= '0;
       median      <= '0;
       settled     <= 1'b0;
     end else if (mode != TRAIN) begin
       train_state <= COLLECT;
+      counted     <= '0;
       samples     <= '0;
       histogram   <= '0;
       offset      <= '0;
@@ -161,28 +192,34 @@ module loop_filter (
       total       <= '0;
       settled     <= 1'b0;
     end else begin
-      offset <= offset + {step[5], step};
+      offset      <= offset_now;
+      counted     <= {counted[0], update};
+      counted_bin <= bin;
       case (train_state)
+        // the offset one cycle after an update is the position that the update saw; its bin
+        // is counted a cycle later
         COLLECT:
-          if (update) begin
-            histogram[bin] <= histogram[bin] + 6'd1;
+          if (counted[1]) begin
+            histogram[counted_bin] <= histogram[counted_bin] + 6'd1;
             samples        <= samples + 6'd1;
             if (samples == 6'(SAMPLES - 1))
               train_state <= SCAN;
           end
 
-        // one bin a cycle, to keep the adders out of one rclk period
-        SCAN:
-          if (total + {1'b0, histogram[scan]} >= 7'(SAMPLES / 2)) begin
-            median      <= 4'(scan - 4'd4);
+        // one bin a cycle, picked and then added, so the total lags the scan by two bins
+        SCAN: begin
+          picked <= histogram[scan];
+          scan   <= scan + 4'd1;
+          if (scan != 4'd0)
+            total <= total + {1'b0, picked};
+          if (total >= 7'(SAMPLES / 2)) begin
+            median      <= 4'(scan - 4'd6);
             train_state <= WALK;
-          end else begin
-            total <= total + {1'b0, histogram[scan]};
-            scan  <= scan + 4'd1;
           end
+        end
 
         WALK:
-          if (offset == aim) begin
+          if (!pending && offset == aim) begin
             train_state <= DONE;
             settled     <= 1'b1;
           end

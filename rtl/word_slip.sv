@@ -23,7 +23,7 @@ module word_slip (
   align_state_t     state;
   logic [15:0]      previous;
   logic [23:0]      window;
-  logic [8:1]       match;
+  logic [8:1]       match, matched;
   logic [3:0]       found;
   logic [3:0]       offset;
   logic             phase;
@@ -37,12 +37,12 @@ module word_slip (
   // word starts at bit 1 to 8 of the window
   always_comb begin
     window = {bits, previous};
-    found  = '0;
-    for (int j = 8; j >= 1; j--) begin
+    for (int j = 1; j <= 8; j++)
       match[j] = window[j +: 16] == MARKER;
-      if (match[j])
+    found = '0;
+    for (int j = 8; j >= 1; j--)
+      if (matched[j])
         found = 4'(j);
-    end
     assembled = window[{1'b0, offset} +: 16];
   end
 
@@ -50,13 +50,16 @@ module word_slip (
     if (!rclk_reset_n) begin
       previous <= '0;
       phase    <= 1'b0;
+      matched  <= '0;
     end else begin
       previous <= window[23:8];
       phase    <= ~phase;
+      matched  <= match;
     end
   end
 
-  // alignment: two markers one frame (eight rclk cycles) apart
+  // alignment: two markers one frame (eight rclk cycles) apart, seen a cycle late; the words
+  // after the second marker fill slots 1, 2, 3 and the next marker slot 0
   always_ff @(posedge rclk or negedge rclk_reset_n) begin
     if (!rclk_reset_n) begin
       state         <= SEARCH;
@@ -77,15 +80,14 @@ module word_slip (
         SEARCH:
           if (search && found != 4'd0) begin
             offset     <= found;
-            word_phase <= phase;
+            word_phase <= ~phase;
             countdown  <= 3'd7;
             state      <= CONFIRM;
           end
         CONFIRM: begin
           countdown <= countdown - 3'd1;
           if (countdown == 3'd0) begin
-            if (assembled == MARKER) begin
-              ring[0]       <= assembled;
+            if (matched[offset]) begin
               write_pointer <= 2'd1;
               write_gray    <= 2'b01;
               aligned       <= 1'b1;

@@ -68,7 +68,7 @@ async def train(dut):
         loop = dut.capture.lane[bit].filter
         await RisingEdge(loop.settled)
         await ReadOnly()
-        medians[bit] = loop.position.value.signed_integer
+        medians[bit] = 16 * loop.wraps.value.signed_integer + int(loop.code.value)
 
     for bit in range(BITS):
         cocotb.start_soon(handover(bit))

@@ -3,7 +3,7 @@ import os
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 import harness
 from model import link
@@ -64,7 +64,7 @@ async def updates(dut, votes):
 
 
 def position(dut):
-    return dut.position.value.signed_integer
+    return 16 * dut.wraps.value.signed_integer + int(dut.code.value)
 
 
 @only("loop_filter")
@@ -119,7 +119,7 @@ async def loop_filter_hold_and_median(dut):
     # codes visited: 20 updates at +1 step, then 12 at +3 steps; the median is +1
     dut.mode.value = TRAIN
     await updates(dut, [1, 1] + [0] * 18 + [1, 1, 1, 1] + [0] * 8)
-    await updates(dut, [0] * 4)
+    await updates(dut, [0] * 8)
     assert int(dut.settled.value) == 1
     assert position(dut) == 31 + 1
 
@@ -165,3 +165,44 @@ async def word_slip_alignment_and_drift(dut):
     dut.wraps.value = -5
     await ClockCycles(dut.rclk, 2)
     assert int(dut.drift.value) == 1
+
+
+@only("bbpd")
+async def bbpd_votes_against_counts(dut):
+    """sign(late - early disagreements) over updates of 1, 2 and 4 words, with gaps in read_valid."""
+    generator = np.random.default_rng(7)
+    dut.enable.value = 0
+    dut.read_valid.value = 1
+    dut.votes.value = 0
+    dut.period.value = 0
+    await start(dut, "clock")
+
+    for period, words in ((0, 1), (1, 2), (2, 4), (3, 4)):
+        dut.period.value = period
+        dut.enable.value = 0
+        await FallingEdge(dut.clock)
+        dut.enable.value = 1
+        difference = seen = 0
+        votes = {"up": 0, "down": 0, "none": 0}
+        for _ in range(400):
+            centre, early, late = (int(x) for x in generator.integers(0, 16, 3))
+            valid = int(generator.random() > 0.2)
+            # early and late mostly agree with the centre, as near lock
+            early = centre ^ (early & int(generator.integers(0, 16)))
+            late = centre ^ (late & int(generator.integers(0, 16)))
+            dut.votes.value = ((late ^ centre) << 4) | (~(early ^ centre) & 15)
+            dut.read_valid.value = valid
+            await ReadOnly()
+            if valid:
+                difference += bin(late ^ centre).count("1") - bin(early ^ centre).count("1")
+                seen += 1
+            if seen == words:
+                expected = (1, 0) if difference > 0 else (0, 1) if difference < 0 else (0, 0)
+                assert int(dut.update.value) == 1
+                assert (int(dut.up.value), int(dut.down.value)) == expected, f"period {period}"
+                votes["up" if difference > 0 else "down" if difference < 0 else "none"] += 1
+                difference = seen = 0
+            else:
+                assert int(dut.update.value) == 0
+            await FallingEdge(dut.clock)
+        assert min(votes.values()) > 0, f"period {period} saw {votes}"
