@@ -26,6 +26,7 @@ SAMPLE_LEAD = 50e-12
 # far beyond the slicer's mismatch offset, so that only a swapped or stuck comparator trips it
 AGREE_MV = 50.0
 NEIGHBOURS = 1
+OVERRUN = 4
 RESET_CODE = 64
 ZQ_CAL = "cells/zq_cal.spice"
 DRIVER = "cells/driver.spice"
@@ -227,42 +228,51 @@ def search_path(decisions, hit, start=RESET_CODE):
 
 
 def search_end(codes, decisions, hit):
-    """The code that a search ends on from the decisions it met along codes, its path from the reset code, or
-    None when those decisions lead it off the path."""
+    """The code that a search ends on from the decisions it met along codes, its path from the reset code, and
+    how many of those codes it visits; (None, len(codes)) when the decisions lead it off the path."""
     if not codes or len(codes) != len(decisions):
         raise ValueError(f"{len(codes)} codes against {len(decisions)} decisions")
     down = decisions[0] == hit
     for index, (code, decision) in enumerate(zip(codes, decisions)):
         if index and code != codes[index - 1] + (-1 if down else 1):
-            return None
+            return None, index
         if down and decision != hit:
-            return code + 1
+            return code + 1, index + 1
         if decision == hit and (not down or code == 0):
-            return code
+            return code, index + 1
         if not down and code == CODES - 1:
-            return code
-    return None
+            return code, index + 1
+    return None, len(codes)
+
+
+def overrun(path, down):
+    """The path carried OVERRUN codes further in its direction, inside the range, for a search that goes on."""
+    step = -1 if down else 1
+    more = [path[-1] + step * count for count in range(1, OVERRUN + 1)]
+    return path + [code for code in more if 0 <= code < CODES]
 
 
 def replay(where, tables, rzq_ohm=RZQ_OHM):
-    """Run the comparator along the search paths that the tables predict, pd from the reset code and then pu at
-    the code that the pd search really ended on. Returns the two end codes that the comparator's own decisions
-    give and the steps (pd code, pu code, select) whose decision differs from the tables."""
-    pd_path, _ = search_path(tables["pd"], 0)
+    """Run the comparator along the search paths that the tables predict, carried a few codes further, pd from
+    the reset code and then pu at the code that the pd search really ended on. Returns the two end codes that
+    the comparator's own decisions give and the steps (pd code, pu code, select) whose decision differs from
+    the tables."""
+    pd_path = overrun(search_path(tables["pd"], 0)[0], tables["pd"][RESET_CODE] == 0)
     pd_seen, _ = _sweep(where, "zq_search_pd", [(code, RESET_CODE, 0) for code in pd_path], rzq_ohm)
-    pd_code = search_end(pd_path, pd_seen, 0)
+    pd_code, used = search_end(pd_path, pd_seen, 0)
     if pd_code is None:
         raise ValueError(f"the comparator leaves the pd search path {pd_path[0]}..{pd_path[-1]}")
+    differ = [(code, RESET_CODE, 0) for code, seen in zip(pd_path[:used], pd_seen) if seen != tables["pd"][code]]
+
     if str(pd_code) not in tables["pu"]:
         raise ValueError(f"no pu table at pd code {pd_code}")
     pu_table = tables["pu"][str(pd_code)]
-    pu_path, _ = search_path(pu_table, 1)
+    pu_path = overrun(search_path(pu_table, 1)[0], pu_table[RESET_CODE] == 1)
     pu_seen, _ = _sweep(where, "zq_search_pu", [(pd_code, code, 1) for code in pu_path], rzq_ohm)
-    pu_code = search_end(pu_path, pu_seen, 1)
+    pu_code, used = search_end(pu_path, pu_seen, 1)
     if pu_code is None:
         raise ValueError(f"the comparator leaves the pu search path {pu_path[0]}..{pu_path[-1]} at pd code {pd_code}")
-    differ = [(code, RESET_CODE, 0) for code, seen in zip(pd_path, pd_seen) if seen != tables["pd"][code]]
-    differ += [(pd_code, code, 1) for code, seen in zip(pu_path, pu_seen) if seen != pu_table[code]]
+    differ += [(pd_code, code, 1) for code, seen in zip(pu_path[:used], pu_seen) if seen != pu_table[code]]
     return pd_code, pu_code, differ
 
 

@@ -196,21 +196,29 @@ def test_driver_deck_reads_known_resistances(tmp_path, monkeypatch):
 
 def test_search_end_follows_its_own_decisions():
     down = list(range(64, 48, -1))
-    assert zq.search_end(down, [0] * 15 + [1], hit=0) == 50
-    assert zq.search_end(down, [0] * 10 + [1] + [0] * 5, hit=0) == 55
+    assert zq.search_end(down, [0] * 15 + [1], hit=0) == (50, 16)
+    assert zq.search_end(down, [0] * 10 + [1] + [0] * 5, hit=0) == (55, 11)
     up = list(range(64, 70))
-    assert zq.search_end(up, [0] * 5 + [1], hit=1) == 69
-    assert zq.search_end(up, [0, 0, 1, 0, 0, 0], hit=1) == 66
+    assert zq.search_end(up, [0] * 5 + [1], hit=1) == (69, 6)
+    assert zq.search_end(up, [0, 0, 1, 0, 0, 0], hit=1) == (66, 3)
 
 
 def test_search_end_leaving_the_path_is_none():
-    assert zq.search_end(list(range(64, 48, -1)), [0] * 16, hit=0) is None
-    assert zq.search_end([64, 63, 62], [1, 0, 0], hit=0) is None
+    assert zq.search_end(list(range(64, 48, -1)), [0] * 16, hit=0) == (None, 16)
+    assert zq.search_end([64, 63, 62], [1, 0, 0], hit=0) == (None, 1)
 
 
 def test_search_end_at_the_range_ends():
-    assert zq.search_end(list(range(3, -1, -1)), [0, 0, 0, 0], hit=0) == 0
-    assert zq.search_end(list(range(125, 128)), [1, 1, 1], hit=0) == 127
+    assert zq.search_end(list(range(3, -1, -1)), [0, 0, 0, 0], hit=0) == (0, 4)
+    assert zq.search_end(list(range(125, 128)), [1, 1, 1], hit=0) == (127, 3)
+
+
+def test_overrun_carries_the_path_on_inside_the_range():
+    assert zq.overrun([64, 63, 62], down=True) == [64, 63, 62, 61, 60, 59, 58]
+    assert zq.overrun([64, 65], down=False) == [64, 65, 66, 67, 68, 69]
+    assert zq.overrun([64], down=False) == [64, 65, 66, 67, 68]
+    assert zq.overrun([2, 1], down=True) == [2, 1, 0]
+    assert zq.overrun([125, 126, 127], down=False) == [125, 126, 127]
 
 
 def test_search_end_needs_one_decision_a_code():
