@@ -11,9 +11,9 @@ module bbpd (
 );
 
   // late - early over an update of W words is sum(p) - 4W, where p counts a word's votes: its
-  // late disagreements and early agreements. The earlier words leave a one-hot threshold, and
-  // the last word's p, sorted into a thermometer code, meets it in one AND-OR. This keeps
-  // binary adders off the path from the slicer words to the phase select.
+  // late disagreements and early agreements. The votes are sorted into a thermometer code on
+  // their way into the input register, and the earlier words leave a one-hot threshold that the
+  // last word's code meets in one AND-OR. This keeps adders off the path to the phase select.
   localparam int LOW = -8;
   localparam int SPAN = 25;
 
@@ -25,6 +25,7 @@ module bbpd (
 
   logic [7:0]      sorted;
   logic [9:0]      at_least;
+  logic [7:0]      sorted_q;
   logic [8:0]      exactly;
   logic [SPAN-1:0] left, start, rest;
   logic [1:0]      cycle, last;
@@ -46,7 +47,7 @@ module bbpd (
       sorted[NETWORK[6 * k + 3 +: 3]] = high;
       sorted[NETWORK[6 * k +: 3]]     = low;
     end
-    at_least = {1'b0, sorted, 1'b1};
+    at_least = {1'b0, sorted_q, 1'b1};
     for (int j = 0; j < 9; j++)
       exactly[j] = at_least[j] & !at_least[j + 1];
 
@@ -76,6 +77,12 @@ module bbpd (
     up     = update && up;
     down   = update && down;
   end
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      sorted_q <= '0;
+    else
+      sorted_q <= sorted;
 
   // cycles without read data neither count nor advance the update
   always_ff @(posedge clock or negedge reset_n) begin

@@ -111,6 +111,9 @@ module capture_top (
     logic [1:0]        mode_meta, mode_rclk;
     logic [7:0]        bits;
     logic [7:0]        votes;
+
+    // votes: late disagreements and early agreements with the centre slicer
+    assign votes = {late[4 * b +: 4] ^ even[4 * b +: 4], ~(early[4 * b +: 4] ^ even[4 * b +: 4])};
     logic              valid_in;
     logic              update, up, down;
     logic [11:0]       position_gray;
@@ -133,7 +136,6 @@ module capture_top (
         mode_meta <= IDLE;
         mode_rclk <= IDLE;
         bits      <= '0;
-        votes     <= '0;
         valid_in  <= 1'b0;
       end else begin
         mode_meta <= mode;
@@ -142,7 +144,6 @@ module capture_top (
           bits[2 * k]     <= even[4 * b + k];
           bits[2 * k + 1] <= odd[4 * b + k];
         end
-        votes    <= {late[4 * b +: 4] ^ even[4 * b +: 4], ~(early[4 * b +: 4] ^ even[4 * b +: 4])};
         valid_in <= read_valid[b];
       end
     end

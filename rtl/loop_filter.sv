@@ -74,6 +74,8 @@ module loop_filter (
     pending   = stepped_up || stepped_down;
     step_up   = tracking ? up && ready_up : walking && !pending && offset < aim;
     step_down = tracking ? down && ready_down : walking && !pending && offset > aim;
+    above     = code + 4'd1;
+    below     = code - 4'd1;
     next      = step_up ? above : step_down ? below : code;
     gray_up   = above ^ (above >> 1);
     gray_down = below ^ (below >> 1);
@@ -86,16 +88,12 @@ module loop_filter (
       last_mode    <= IDLE;
       count        <= '0;
       code         <= '0;
-      above        <= 4'd1;
-      below        <= 4'd15;
       select       <= '0;
       stepped_up   <= 1'b0;
       stepped_down <= 1'b0;
     end else begin
       last_mode    <= mode;
       code         <= next;
-      above        <= step_up ? above + 4'd1 : step_down ? code : above;
-      below        <= step_up ? code : step_down ? below - 4'd1 : below;
       select       <= step_up ? gray_up : step_down ? gray_down : select;
       stepped_up   <= step_up;
       stepped_down <= step_down;

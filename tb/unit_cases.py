@@ -169,10 +169,13 @@ async def word_slip_alignment_and_drift(dut):
 
 @only("bbpd")
 async def bbpd_votes_against_counts(dut):
-    """sign(late - early disagreements) over updates of 1, 2 and 4 words, with gaps in read_valid."""
+    """sign(late - early disagreements) over updates of 1, 2 and 4 words, with gaps in read_valid.
+
+    The votes enter bbpd's input register, so read_valid is given a cycle after its word.
+    """
     generator = np.random.default_rng(7)
     dut.enable.value = 0
-    dut.read_valid.value = 1
+    dut.read_valid.value = 0
     dut.votes.value = 0
     dut.period.value = 0
     await start(dut, "clock")
@@ -184,25 +187,31 @@ async def bbpd_votes_against_counts(dut):
         dut.enable.value = 1
         difference = seen = 0
         votes = {"up": 0, "down": 0, "none": 0}
+        previous = None
         for _ in range(400):
             centre, early, late = (int(x) for x in generator.integers(0, 16, 3))
-            valid = int(generator.random() > 0.2)
             # early and late mostly agree with the centre, as near lock
             early = centre ^ (early & int(generator.integers(0, 16)))
             late = centre ^ (late & int(generator.integers(0, 16)))
             dut.votes.value = ((late ^ centre) << 4) | (~(early ^ centre) & 15)
-            dut.read_valid.value = valid
-            await ReadOnly()
-            if valid:
-                difference += bin(late ^ centre).count("1") - bin(early ^ centre).count("1")
-                seen += 1
-            if seen == words:
-                expected = (1, 0) if difference > 0 else (0, 1) if difference < 0 else (0, 0)
-                assert int(dut.update.value) == 1
-                assert (int(dut.up.value), int(dut.down.value)) == expected, f"period {period}"
-                votes["up" if difference > 0 else "down" if difference < 0 else "none"] += 1
-                difference = seen = 0
+            word = (bin(late ^ centre).count("1") - bin(early ^ centre).count("1"), int(generator.random() > 0.2))
+            if previous is None:
+                dut.read_valid.value = 0
             else:
-                assert int(dut.update.value) == 0
+                step, valid = previous
+                dut.read_valid.value = valid
+                await ReadOnly()
+                if valid:
+                    difference += step
+                    seen += 1
+                if seen == words:
+                    expected = (1, 0) if difference > 0 else (0, 1) if difference < 0 else (0, 0)
+                    assert int(dut.update.value) == 1
+                    assert (int(dut.up.value), int(dut.down.value)) == expected, f"period {period}"
+                    votes["up" if difference > 0 else "down" if difference < 0 else "none"] += 1
+                    difference = seen = 0
+                else:
+                    assert int(dut.update.value) == 0
+            previous = word
             await FallingEdge(dut.clock)
         assert min(votes.values()) > 0, f"period {period} saw {votes}"
