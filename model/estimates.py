@@ -29,7 +29,7 @@ def estimates(slice, depth=loop.DEPTH, update_bits=loop.UPDATE_BITS, seed=1):
     return {
         "model_eye_height_mv": eye.height_v * 1e3,
         "model_eye_width_ui": eye.width_ui,
-        "model_tap_c_eye_width_ui": front.tap_c_width_ui,
+        "model_tap_c_eye_width_ui": float(front.tap_c_width_ui),
         "model_phase_code": loop.start_position(front),
         "jtol_lf_uipp": lf,
         "jtol_lf_at_limit": int(lf_bound),
