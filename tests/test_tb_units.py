@@ -29,6 +29,7 @@ def outcomes(folder):
 
 @pytest.mark.parametrize("top, tests", [
     ("prbs7", ["prbs7_generator_and_checker"]),
+    ("bbpd", ["bbpd_votes_against_counts"]),
     ("loop_filter", ["loop_filter_depth_wraps_and_gray", "loop_filter_hold_and_median"]),
     ("word_slip", ["word_slip_alignment_and_drift"]),
 ])
