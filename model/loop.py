@@ -36,6 +36,8 @@ def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=RJ_UI, drift_ui_per_
         raise ValueError(f"update period {update_bits} bits is not a whole number of ck periods")
     if depth < 1:
         raise ValueError(f"filter depth {depth} must be at least 1")
+    if settle_periods >= periods:
+        raise ValueError(f"{periods} periods leave nothing after {settle_periods} settling periods")
     count = int(2 * periods * (1 + abs(drift_ui_per_bit)) + 64 + 2 * sj_uipp)
     bits = link.prbs7(count)
     front = FrontEnd(slice, bits, seed, sj_uipp=sj_uipp, sj_hz=sj_hz, rj_ui=rj_ui,
@@ -70,18 +72,16 @@ def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=RJ_UI, drift_ui_per_
                 filter_count = 0
             early = late = 0
 
-    if settle_periods >= periods:
-        raise ValueError(f"{periods} periods leave nothing after {settle_periods} settling periods")
     indices, times, decisions = indices[settle_periods:], times[settle_periods:], decisions[settle_periods:]
     valid = indices >= 0
     errors = int((decisions[valid] != bits[indices[valid]]).sum())
     opening, closing = front.margins(times[valid], indices[valid])
+    # without random jitter the estimate falls to the fraction of samples beyond an edge
     sigma = max(rj_ui, 1e-9) * front.ui
     tails = np.vectorize(budget.q)
     ber = float(np.mean(tails(opening / sigma) + tails(closing / sigma)))
     worst = float(min(opening.min(), closing.min()) / front.ui)
     return Run(positions, errors, int(valid.sum()), ber, worst)
-
 
 
 def passes(result, ber=budget.BER):

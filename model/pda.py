@@ -82,14 +82,15 @@ def eye(time, pulse, low, high, ui, levels=None, vref=None):
             code = codes.vref_code(levels, target)
             vref = float(levels[code])
 
-    open_ = (one > vref) & (zero < vref)
-    if not open_[tallest]:
-        return Eye(float(one[tallest] - zero[tallest]), 0.0, vref, code, float(samples[tallest]), target)
+    clear = (one > vref) & (zero < vref)
+    if not clear[tallest]:
+        closed = 2 * min(one[tallest] - vref, vref - zero[tallest])
+        return Eye(float(closed), 0.0, vref, code, float(samples[tallest]), target)
     first = tallest
-    while first > 0 and open_[first - 1]:
+    while first > 0 and clear[first - 1]:
         first -= 1
     last = tallest
-    while last < len(samples) - 1 and open_[last + 1]:
+    while last < len(samples) - 1 and clear[last + 1]:
         last += 1
     if first == 0 or last == len(samples) - 1:
         raise link.MeasureError("eye open over the whole two-UI scan: the pulse is not one bit")

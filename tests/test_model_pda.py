@@ -63,6 +63,8 @@ def test_closed_eye_reads_zero_width():
     time, voltage = pda.read_pulse(CASES / "pulse_post.txt")
     eye = pda.eye(time, voltage, LOW, HIGH, UI, vref=0.7)
     assert eye.width_ui == 0.0
+    # worst zero 0.85 V against a 0.7 V threshold
+    assert eye.height_v == pytest.approx(2 * (0.7 - 0.85), abs=1e-3)
 
 
 def test_missing_pulse_file_fails():
