@@ -26,7 +26,8 @@ module bbpd (
   logic [7:0]      sorted;
   logic [9:0]      at_least;
   logic [7:0]      sorted_q;
-  logic [8:0]      exactly;
+  logic [3:0]      ones;
+  logic            above, below;
   logic [SPAN-1:0] left, start, rest;
   logic [1:0]      cycle, last;
   logic            high, low;
@@ -39,7 +40,9 @@ module bbpd (
     endcase
     start = '0;
     start[4 * (int'(last) + 1) - LOW] = 1'b1;
+  end
 
+  always_comb begin
     sorted = votes;
     for (int k = 0; k < 19; k++) begin
       high = sorted[NETWORK[6 * k + 3 +: 3]] | sorted[NETWORK[6 * k +: 3]];
@@ -47,35 +50,36 @@ module bbpd (
       sorted[NETWORK[6 * k + 3 +: 3]] = high;
       sorted[NETWORK[6 * k +: 3]]     = low;
     end
-    at_least = {1'b0, sorted_q, 1'b1};
-    for (int j = 0; j < 9; j++)
-      exactly[j] = at_least[j] & !at_least[j + 1];
+  end
 
-    // p > L for up, p < L for down, with L the one-hot threshold
-    up   = 1'b0;
-    down = 1'b0;
+  // p > L for up, p < L for down, with L the one-hot threshold
+  always_comb begin
+    at_least = {1'b0, sorted_q, 1'b1};
+    above = 1'b0;
+    below = 1'b0;
     for (int i = 0; i < SPAN; i++) begin
       if (i + LOW < 0)
-        up = up | left[i];
+        above = above | left[i];
       else if (i + LOW < 8)
-        up = up | (left[i] & at_least[i + LOW + 1]);
+        above = above | (left[i] & at_least[i + LOW + 1]);
       if (i + LOW > 8)
-        down = down | left[i];
+        below = below | left[i];
       else if (i + LOW > 0)
-        down = down | (left[i] & !at_least[i + LOW]);
-    end
-
-    // L - p for the next word
-    for (int i = 0; i < SPAN; i++) begin
-      rest[i] = 1'b0;
-      for (int j = 0; j < 9; j++)
-        if (i + j < SPAN)
-          rest[i] = rest[i] | (left[i + j] & exactly[j]);
+        below = below | (left[i] & !at_least[i + LOW]);
     end
 
     update = enable && read_valid && cycle >= last;
-    up     = update && up;
-    down   = update && down;
+    up     = update && above;
+    down   = update && below;
+  end
+
+  // L - p for the next word
+  always_comb begin
+    ones = '0;
+    for (int j = 1; j < 9; j++)
+      if (sorted_q[j - 1])
+        ones = 4'(j);
+    rest = left >> ones;
   end
 
   always_ff @(posedge clock or negedge reset_n)
