@@ -10,10 +10,9 @@ module bbpd (
   output logic       down
 );
 
-  // late - early over an update of W words is sum(p) - 4W, where p counts a word's votes: its
-  // late disagreements and early agreements. The votes are sorted into a thermometer code on
-  // their way into the input register, and the earlier words leave a one-hot threshold that the
-  // last word's code meets in one AND-OR. This keeps adders off the path to the phase select.
+  // late - early over W words is sum(p) - 4W, p being a word's late disagreements and early
+  // agreements; the last word's sorted votes meet a one-hot threshold left by the earlier words,
+  // so no adder sits between the slicer words and the phase select
   localparam int LOW = -8;
   localparam int SPAN = 25;
 

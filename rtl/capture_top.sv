@@ -94,7 +94,8 @@ module capture_top (
     end
   end
 
-  // read pointer: one word after the slot that bit 0 writes next, as last seen
+  // read pointer loaded with the slot that bit 0 writes next, as last seen, so that every
+  // slot is read 15 to 25 ns after its write
   always_ff @(posedge wclk or negedge reset_n) begin
     if (!reset_n) begin
       read_pointer <= '0;
