@@ -25,18 +25,9 @@ def record(name, reasons, **figures):
     (folder / f"{name}.json").write_text(json.dumps(result, indent=1) + "\n")
 
 
-def channel(loss_db, name):
-    """Nominal slice behind a one-pole channel that loses loss_db at 800 MHz."""
-    base = Slice.nominal()
-    ratio = 10 ** (loss_db / 20)
-    pole_hz = 800e6 / np.sqrt(ratio ** 2 - 1)
-    time = np.asarray(base.pulse_time_s)
-    step = time[1] - time[0]
-    tau = 1 / (2 * np.pi * pole_hz)
-    response = np.exp(-(time - time[0]) / tau) * step / tau
-    excess = np.asarray(base.pulse_pad_v) - base.low_v
-    filtered = np.convolve(excess, response)[:len(time)]
-    return dataclasses.replace(base, corner=name, pulse_pad_v=(base.low_v + filtered).tolist())
+def pole_s(loss_db):
+    """Time constant of the one pole that loses loss_db at 800 MHz."""
+    return np.sqrt(10 ** (loss_db / 10) - 1) / (2 * np.pi * 800e6)
 
 
 def skewed(base):
@@ -303,12 +294,12 @@ async def zq_rzq_high(dut):
 
 @cocotb.test()
 async def train_short(dut):
-    await link_case(dut, "train_short", skewed(channel(3.0, "short")), 6144, seed=1)
+    await link_case(dut, "train_short", skewed(Slice.single_pole(pole_s(3.0))), 6144, seed=1)
 
 
 @cocotb.test()
 async def train_long(dut):
-    await link_case(dut, "train_long", skewed(channel(8.0, "long")), 6144, seed=2, phase_ps=2500)
+    await link_case(dut, "train_long", skewed(Slice.single_pole(pole_s(8.0))), 6144, seed=2, phase_ps=2500)
 
 
 @cocotb.test()

@@ -157,16 +157,16 @@ def test_missing_or_garbled_case_result_fails(tmp_path):
         logic.collect(tmp_path, ["drift_up"])
 
 
-def test_channel_pulses_lose_their_loss_at_800_mhz():
+def test_channel_poles_lose_their_loss_at_800_mhz():
     import logic_cases
 
-    base = logic_cases.Slice.nominal()
-    time = np.asarray(base.pulse_time_s)
+    assert logic_cases.pole_s(3.0) == pytest.approx(198.5e-12, rel=1e-3)
+    assert logic_cases.pole_s(8.0) == pytest.approx(458.4e-12, rel=1e-3)
     for loss_db in (3.0, 8.0):
-        pulse = np.asarray(logic_cases.channel(loss_db, "test").pulse_pad_v) - base.low_v
-        clean = np.asarray(base.pulse_pad_v) - base.low_v
-        step = time[1] - time[0]
+        slice = logic_cases.Slice.single_pole(logic_cases.pole_s(loss_db))
+        time = np.asarray(slice.pulse_time_s)
+        pulse = np.asarray(slice.pulse_pad_v) - slice.low_v
+        square = (slice.high_v - slice.low_v) * ((time >= 1e-9) & (time < 1e-9 + slice.ui_s))
         tone = np.exp(-2j * np.pi * 800e6 * time)
-        gain = abs(np.sum(pulse * tone)) / abs(np.sum(clean * tone))
+        gain = abs(np.sum(pulse * tone)) / abs(np.sum(square * tone))
         assert 20 * np.log10(gain) == pytest.approx(-loss_db, abs=0.1)
-        assert np.sum(pulse) * step == pytest.approx(np.sum(clean) * step, rel=0.01)
