@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 CASES = ("reset", "loop_latency", "zq_pass", "zq_rzq_open", "zq_no_valid", "zq_legs_short", "zq_rzq_high", "train_short",
-         "train_long", "drift_up", "drift_down", "jitter_50mhz", "read_write_read")
+         "train_long", "drift_up", "drift_down", "loop_m32_d3", "jitter_50mhz", "read_write_read")
 FIGURES = ("failures", "cases", "zq_timeouts", "latency_words", "latency_change_words", "rollovers_up",
            "rollovers_down", "stall_words", "reset_unknowns")
 

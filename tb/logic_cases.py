@@ -84,10 +84,11 @@ async def zq_case(dut, name, tables, resolves=True, moved_from=None):
            zq_cycles=comparator.strobes)
 
 
-async def link_case(dut, name, slices, count, seed, phase_ps=0, jitter=None, write=None, expect_wraps=None):
+async def link_case(dut, name, slices, count, seed, phase_ps=0, jitter=None, write=None, expect_wraps=None,
+                    loop=(1 << 2) | DEPTH):
     """ZQ, training and mission mode on eight bits, every word checked by index.
 
-    phase_ps: where the DRAM end starts bit 0 after a wclk rising edge.
+    phase_ps: where the DRAM end starts bit 0 after a wclk rising edge. loop: the LOOP register.
 
     write: (first bit, last bit) of a write burst, during which read_valid is low and the slicers
     see the slice's own write data half a UI away from the read data's timing.
@@ -98,7 +99,7 @@ async def link_case(dut, name, slices, count, seed, phase_ps=0, jitter=None, wri
     if waited is None:
         record(name, [f"ZQ not done within {ZQ_CYCLES} word clocks"])
         return
-    await harness.write_register(dut, "LOOP", (1 << 2) | DEPTH)
+    await harness.write_register(dut, "LOOP", loop)
 
     now = int(get_sim_time("ps"))
     start_ps = (now // WCLK_PS + 4) * WCLK_PS + WCLK_PS // 2 + phase_ps
@@ -312,6 +313,12 @@ async def drift_up(dut):
 async def drift_down(dut):
     await link_case(dut, "drift_down", skewed(Slice.nominal()), 10240, seed=4, phase_ps=7500, jitter={"drift_ui_per_bit": -0.8e-3},
                     expect_wraps=(0, 3))
+
+
+@cocotb.test()
+async def loop_m32_d3(dut):
+    await link_case(dut, "loop_m32_d3", skewed(Slice.nominal()), 8192, seed=7, phase_ps=3750,
+                    jitter={"drift_ui_per_bit": 0.5e-3}, loop=(2 << 2) | 3)
 
 
 @cocotb.test()
