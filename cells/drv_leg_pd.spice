@@ -27,7 +27,7 @@ xm5 d5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xm6 d6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
 
 * always-on slices
-* eight units below the code centre 240 ohm in the code range (code 94 at ss, 32 at ff); the enable switches them
+* eight units outside the code put 240 ohm mid-range (code 94 at ss, 32 at ff); the enable above switches them
 xra tail da vss sky130_fd_pr__res_high_po w=0.35 l=2.5 m=8 mult=8
 xma da vddq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 
