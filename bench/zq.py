@@ -14,8 +14,6 @@ from bench import legs, spice  # noqa: E402
 CODES = 128
 BITS = 7
 RZQ_OHM = 240.0
-PD_LEGS = 6
-ODT_LEGS = 4
 PERIOD = 15e-9
 CODE_EDGE = 100e-12
 CLOCK_RISE = 11e-9
