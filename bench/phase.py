@@ -297,17 +297,24 @@ def model_inputs(where, tdll):
     """ck and ckb rising edges at the slicers for codes 0 to 15 against tdll, with INL, DNL and skew in UI.
 
     The taps are driven by dll_taps with this tdll, as in the lane, and ck and ckb carry the lane's
-    loads. Each edge is given as its code's steps plus its delay modulo a period, so the table rises
-    with the code and an edge of a later period is one of these plus whole periods.
+    loads.
     """
     arrivals = sweep(tdll)
     stop = arrivals[-1][0] + 3 * PERIOD
     spice.run(where, "phase_edges", deck(where, arrivals, stop, tdll))
     time, wave = read_waveforms(where.folder / "phase.dat", ["ck", "ckb"])
     level = where.vdd / 2
+    return edge_table(crossings(time, wave["ck"], level, True), crossings(time, wave["ckb"], level, True),
+                      arrivals, tdll)
 
-    ck = crossings(time, wave["ck"], level, True)
-    ckb = crossings(time, wave["ckb"], level, True)
+
+def edge_table(ck, ckb, arrivals, tdll):
+    """The model's ck and ckb tables from the edges of a sweep.
+
+    Each edge is given as its code's steps plus its delay from tdll taken modulo a period, so the table
+    rises with the code and an edge of a later period is one of these plus whole periods.
+    """
+    ck = np.asarray(ck, dtype=float)
     ck = ck[ck > tdll + PERIOD]
     codes = applied_codes(ck, arrivals)
     settled = ck[(codes == 0) & (ck < arrivals[0][0])]
@@ -316,6 +323,9 @@ def model_inputs(where, tdll):
     origin = settled[-1]
     position = positions(ck, codes, origin)
     skew = skews(ck, codes, ckb)
+    missing = sorted(set(range(16)) - set(skew))
+    if missing:
+        raise MeasureError(f"no skew for codes {missing}")
 
     steps = np.arange(16) * STEP
     ck_s = steps + np.mod(origin + position - tdll, PERIOD)

@@ -182,6 +182,38 @@ def test_skew_per_code_follows_the_schedule(skew, expected):
         assert phase.worst(measured.values()) / PS == pytest.approx(expected, abs=1e-3)
 
 
+def swept(taps, skew=None, tdll=3e-9):
+    arrivals = phase.sweep(tdll)
+    shifted = [(time - tdll + phase.TDLL, code) for time, code in arrivals]
+    ck, ckb = ideal_mux(shifted, taps, 100 * PS, skew=skew)
+    return ck - phase.TDLL + tdll, ckb - phase.TDLL + tdll, arrivals
+
+
+def test_edge_table_gives_delay_plus_code_steps():
+    ck, ckb, arrivals = swept(list(range(16)))
+    table = phase.edge_table(ck, ckb, arrivals, 3e-9)
+    assert np.array(table["ck_s"]) / PS == pytest.approx(250 + np.arange(16) * 78.125, abs=1e-6)
+    assert np.array(table["ckb_s"]) / PS == pytest.approx(250 + 625 + np.arange(16) * 78.125, abs=1e-6)
+    assert table["inl_ui"] < 1e-9 and table["dnl_ui"] < 1e-9 and table["skew_ui"] < 1e-9
+
+
+def test_edge_table_keeps_a_swapped_pair_and_a_skew():
+    taps = [0, 1, 2, 3, 4, 6, 5, 7, 8, 9, 10, 11, 12, 13, 14, 15]
+    ck, ckb, arrivals = swept(taps, skew={code: (-6 if code == 9 else 4 if code == 2 else 0) * PS for code in range(16)})
+    table = phase.edge_table(ck, ckb, arrivals, 3e-9)
+    assert table["ck_s"][5] / PS == pytest.approx(250 + 6 * 78.125, abs=1e-6)
+    assert table["ck_s"][6] / PS == pytest.approx(250 + 5 * 78.125, abs=1e-6)
+    assert table["inl_ui"] == pytest.approx(0.125, rel=1e-6)
+    assert table["skew_ui"] == pytest.approx(6 / 625, rel=1e-6)
+    assert (table["ckb_s"][9] - table["ck_s"][9]) / PS == pytest.approx(625 - 6, abs=1e-6)
+
+
+def test_edge_table_fails_without_settled_edges():
+    ck, ckb, arrivals = swept(list(range(16)))
+    with pytest.raises(phase.MeasureError, match="settled ck edges"):
+        phase.edge_table(ck[ck > arrivals[0][0] - 0.5 * phase.PERIOD], ckb, arrivals, 3e-9)
+
+
 def test_skew_fails_without_a_ckb_edge():
     time, wave = waves("skew_early_late.txt")
     ck = phase.crossings(time, wave["ck"], 0.9, True)
