@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from bench import spice  # noqa: E402
 from model.link import MeasureError, crossings  # noqa: E402
 from model import codes as rules  # noqa: E402
+from model.codes import worse_edge  # noqa: E402
 
 UI = 625e-12
 PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0]
@@ -123,11 +124,6 @@ def edge_delays(time, before, after, level):
     return float(rising.mean()), float(falling.mean())
 
 
-def worse_edge(rising, falling, target=0.25):
-    """Of a cell's rising and falling intervals, the one farther from target, as it is; the lower on a tie."""
-    return min((rising, falling), key=lambda value: (-abs(value - target), value))
-
-
 def interval_ui(time, before, after, level):
     """Detection interval of one cell in UI: its rising or falling delay, whichever lies farther from 0.25 UI."""
     rising, falling = edge_delays(time, before, after, level)
@@ -135,20 +131,12 @@ def interval_ui(time, before, after, level):
 
 
 def choose_trim(rising_s, falling_s, target=0.25):
-    """The code whose worse-edge interval lies nearest target, the lower code on a tie.
-
-    rising_s and falling_s hold the cell's delays at codes 0 to 3, and each must rise with the code.
-    """
-    for name, table in (("rising", rising_s), ("falling", falling_s)):
-        if len(table) != rules.TRIM_CODES:
-            raise MeasureError(f"{name} table has {len(table)} entries, expected {rules.TRIM_CODES}")
-        if not all(np.isfinite(table)) or min(table) <= 0:
-            raise MeasureError(f"{name} table holds a delay that is not a positive number")
-        if np.any(np.diff(table) <= 0):
-            raise MeasureError(f"{name} delays do not rise with the code: "
-                               f"{', '.join(f'{value / UI:.4f}' for value in table)} UI")
-    worse = [worse_edge(rise / UI, fall / UI, target) for rise, fall in zip(rising_s, falling_s)]
-    return min(range(rules.TRIM_CODES), key=lambda code: (abs(worse[code] - target), code))
+    """The code whose worse-edge interval lies nearest target, the lower code on a tie, by the model's
+    rule; rising_s and falling_s hold the cell's delays in seconds at codes 0 to 3."""
+    try:
+        return rules.trim_code([value / UI for value in rising_s], [value / UI for value in falling_s], target)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(str(error)) from None
 
 
 def simulate(where, name, pairs):

@@ -9,7 +9,10 @@ RJ_S = 5e-12
 BER = 1e-12
 SLICING_V = 0.033
 APERTURE_UIPP = 0.02
-LATENCY_BITS = 16
+# tracking budget's bound on the loop latency
+LATENCY_BOUND_BITS = 16
+# logic bench case loop_latency: the RTL's step reaches the slicers 11 bits after the update's last bit
+LOGIC_LATENCY_BITS = 11
 LF_UIPP = 2.0
 LF_HZ = 0.5e6
 CLEARANCE_UI = 0.10
@@ -45,6 +48,15 @@ def steps_ui(slice):
     """Steps between the ck edges of codes 0 to 15 and from 15 round to code 0 a ck period later."""
     edges = np.asarray(slice.ck_s)
     return np.diff(np.append(edges, edges[0] + 2 * slice.ui_s)) / slice.ui_s
+
+
+def inl_ui(slice):
+    """Largest deviation of a code's ck edge from the code-0 edge plus its code steps, in UI, as the
+    phase bench takes it: no mean removed, each deviation taken modulo a ck period."""
+    period = 2 * slice.ui_s
+    edges = np.asarray(slice.ck_s)
+    deviation = np.mod(edges - edges[0] - np.arange(16) * period / 16 + period / 2, period) - period / 2
+    return float(np.max(np.abs(deviation)) / slice.ui_s)
 
 
 def skew_ui(slice):
@@ -111,7 +123,8 @@ def timing(slice, eye=None, trim_a=None, trim_b=None, slicing_v=SLICING_V, rj_s=
 
 def tracking(slice, trim_a=None, trim_b=None, depth=2, update_bits=16, sj_uipp=LF_UIPP, sj_hz=LF_HZ):
     """Low-frequency tracking: the jitter's steepest slope against the loop's slew, and the closest
-    approach of an edge to the sample, the shorter interval less slope x (D M + latency)."""
+    approach of an edge to the sample, the shorter interval less slope x (D M + latency). The check
+    holds at the budget's latency bound; the approach at the logic's latency is given beside it."""
     chosen = frontend.chosen_codes(slice)
     trim_a = chosen[0] if trim_a is None else trim_a
     trim_b = chosen[1] if trim_b is None else trim_b
@@ -119,6 +132,8 @@ def tracking(slice, trim_a=None, trim_b=None, depth=2, update_bits=16, sj_uipp=L
     step = float(np.mean(steps_ui(slice)))
     slew = step / (depth * update_bits)
     interval = min(interval_ui(slice, trim_a, trim_b))
-    approach = interval - slope * (depth * update_bits + LATENCY_BITS)
+    approach = interval - slope * (depth * update_bits + LATENCY_BOUND_BITS)
+    logic = interval - slope * (depth * update_bits + LOGIC_LATENCY_BITS)
     return {"slope_ui_per_bit": slope, "slew_ui_per_bit": slew, "interval_ui": interval,
-            "closest_approach_ui": approach, "holds": slew > slope and approach >= CLEARANCE_UI}
+            "closest_approach_ui": approach, "closest_approach_logic_ui": logic,
+            "holds": slew > slope and approach >= CLEARANCE_UI}

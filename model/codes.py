@@ -7,22 +7,28 @@ PHASE_CODES = 16
 UI = 625e-12
 
 
-def trim_code(intervals_ui, target=0.25):
-    """The delay_cell code whose interval lies nearest the target, the lower one on a tie.
+def worse_edge(rising, falling, target=0.25):
+    """Of a cell's rising and falling intervals, the one farther from target, as it is; the lower on a tie."""
+    return min((rising, falling), key=lambda value: (-abs(value - target), value))
 
-    intervals_ui holds the interval at codes 0 to 3, in UI, and must rise with the code.
+
+def trim_code(rising_ui, falling_ui, target=0.25):
+    """The delay_cell code whose worse-edge interval lies nearest the target, the lower code on a tie.
+
+    rising_ui and falling_ui hold the cell's rising and falling intervals at codes 0 to 3, in UI, and each
+    must rise with the code.
     """
-    table = list(intervals_ui)
-    if len(table) != TRIM_CODES:
-        raise ValueError(f"trim table has {len(table)} entries, expected one for each of codes 0 to {TRIM_CODES - 1}")
-    for code, value in enumerate(table):
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"interval at code {code} is {value!r}, not a positive number")
-    for code in range(1, TRIM_CODES):
-        if table[code] <= table[code - 1]:
-            raise ValueError(f"trim table is not monotonic: code {code} gives {table[code]:.4f} UI "
-                             f"after {table[code - 1]:.4f} UI at code {code - 1}")
-    return min(range(TRIM_CODES), key=lambda code: (abs(table[code] - target), code))
+    tables = {"rising": list(rising_ui), "falling": list(falling_ui)}
+    for name, table in tables.items():
+        if len(table) != TRIM_CODES:
+            raise ValueError(f"{name} table has {len(table)} entries, expected one for each of codes 0 to {TRIM_CODES - 1}")
+        for code, value in enumerate(table):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{name} interval at code {code} is {value!r}, not a positive number")
+        if any(table[code] <= table[code - 1] for code in range(1, TRIM_CODES)):
+            raise ValueError(f"{name} delays do not rise with the code: {', '.join(f'{value:.4f}' for value in table)} UI")
+    worse = [worse_edge(rise, fall, target) for rise, fall in zip(tables["rising"], tables["falling"])]
+    return min(range(TRIM_CODES), key=lambda code: (abs(worse[code] - target), code))
 
 
 def vref_code(levels, target):

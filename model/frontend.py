@@ -13,17 +13,18 @@ REFINE = 3
 Period = collections.namedtuple("Period", "time_s even odd early late even_index odd_index")
 
 
-def interval_table(slice, cell):
-    """Mean of the rising and falling delay of one delay_cell at codes 0 to 3, in UI."""
-    rise = np.asarray(getattr(slice, f"delay_{cell}_rise_s"))
-    fall = np.asarray(getattr(slice, f"delay_{cell}_fall_s"))
-    return list((rise + fall) / 2 / slice.ui_s)
+def cell_trim(slice, cell):
+    """The model's trim of one delay_cell: the code whose worse edge lies nearest 0.25 UI."""
+    rising = np.asarray(getattr(slice, f"delay_{cell}_rise_s")) / slice.ui_s
+    falling = np.asarray(getattr(slice, f"delay_{cell}_fall_s")) / slice.ui_s
+    return codes.trim_code(rising.tolist(), falling.tolist())
 
 
 def chosen_codes(slice):
-    """Trim and Vref codes of the slice, the model's choice where the slice holds none."""
-    trim_a = codes.trim_code(interval_table(slice, "a")) if slice.trim_a is None else slice.trim_a
-    trim_b = codes.trim_code(interval_table(slice, "b")) if slice.trim_b is None else slice.trim_b
+    """Trim and Vref codes of the slice, the model's choice where the slice holds none. Cell B's table
+    must be measured behind cell A at its chosen code, as the delay bench takes it."""
+    trim_a = cell_trim(slice, "a") if slice.trim_a is None else slice.trim_a
+    trim_b = cell_trim(slice, "b") if slice.trim_b is None else slice.trim_b
     vref = pda.slice_eye(slice).vref_code
     return trim_a, trim_b, vref
 
@@ -57,10 +58,9 @@ class Waveform:
 class FrontEnd:
     """Pad, rx_amp, delay line and slicers of one bit, from the slice's block tables.
 
-    Every pad crossing of the threshold (Vref plus the rx_amp offset) is found once from the
-    superposed pulses, moved by its jitter, by rx_amp's delay for its direction and overdrive, and by
-    the delay cells at their trims. A slicer then reads the tap's state after the last edge before
-    its clock edge.
+    Every pad crossing of Vref is found once from the superposed pulses, moved by its jitter, by
+    rx_amp's delay for its direction and overdrive, and by the delay cells at their trims. A slicer
+    then reads the tap's state after the last edge before its clock edge.
     """
 
     def __init__(self, slice, bits, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=0.0, drift_ui_per_bit=0.0):
@@ -71,7 +71,8 @@ class FrontEnd:
         self.bits = bits.astype(int)
         self.ui = slice.ui_s
         self.trim_a, self.trim_b, self.vref_code = chosen_codes(slice)
-        self.threshold_v = slice.vref_levels_v[self.vref_code] + slice.rx_offset_v
+        # rx_amp's tables are measured from the pad's Vref crossing, so they hold its offset already
+        self.threshold_v = slice.vref_levels_v[self.vref_code]
         self.count = 0
 
         waveform = Waveform(slice, self.bits)

@@ -10,7 +10,8 @@ from model.params import UI
 
 UPDATE_BITS = 16
 DEPTH = 2
-LATENCY_PERIODS = 8
+# the update's last bit is odd, sampled on ckb a bit before the next ck edge
+LATENCY_PERIODS = (budget.LOGIC_LATENCY_BITS - 1) // 2
 RJ_UI = budget.RJ_S / UI
 SETTLE_PERIODS = 16
 
@@ -124,6 +125,11 @@ def tolerance(slice, sj_hz, seed=1, depth=DEPTH, update_bits=UPDATE_BITS, resolu
 
 def slicing_corners(slice, eye, error_v=budget.SLICING_V):
     """The slice with its threshold error_v above and below the eye's vertical centre, standing for
-    the rx_amp offset and the Vref error together."""
-    return [dataclasses.replace(slice, vref_code=eye.vref_code, rx_offset_v=eye.target_v - eye.vref_v + sign * error_v)
-            for sign in (1, -1)]
+    the rx_amp offset and the Vref error together. The Vref levels move, less the rx_amp offset that
+    the delay tables hold already."""
+    corners = []
+    for sign in (1, -1):
+        shift = eye.target_v + sign * error_v - slice.rx_offset_v - slice.vref_levels_v[eye.vref_code]
+        levels = [level + shift for level in slice.vref_levels_v]
+        corners.append(dataclasses.replace(slice, vref_code=eye.vref_code, vref_levels_v=levels))
+    return corners

@@ -42,6 +42,7 @@ class Slice:
     vref_code: int = None
     odt_code: int = None
     pd_code: int = None
+    depth: int = None
 
     def __post_init__(self):
         check(self)
@@ -97,7 +98,7 @@ class Slice:
                    delay_a_rise_s=list(cell), delay_a_fall_s=list(cell),
                    delay_b_rise_s=list(cell), delay_b_fall_s=list(cell),
                    ck_s=ck, ckb_s=[edge + UI for edge in ck],
-                   trim_a=1, trim_b=1, vref_code=None, odt_code=None, pd_code=None)
+                   trim_a=1, trim_b=1, vref_code=None, odt_code=None, pd_code=None, depth=None)
 
     @classmethod
     def single_pole(cls, tau_s):
@@ -175,3 +176,7 @@ def check(slice):
 
     for name, count in (("trim_a", 4), ("trim_b", 4), ("vref_code", 64), ("odt_code", 128), ("pd_code", 128)):
         setattr(slice, name, code(name, getattr(slice, name), count))
+    if slice.depth is not None:
+        if isinstance(slice.depth, bool) or not isinstance(slice.depth, numbers.Integral) or not 1 <= slice.depth <= 3:
+            raise ParameterError(f"depth is {slice.depth!r}, not a filter depth 1 to 3")
+        slice.depth = int(slice.depth)

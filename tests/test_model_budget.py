@@ -99,6 +99,41 @@ def test_tracking_at_the_interval_low_limit():
     assert two["slew_ui_per_bit"] == pytest.approx(3.906e-3, rel=1e-3)
     assert two["closest_approach_ui"] == pytest.approx(0.118, abs=1e-3) and two["holds"]
     assert three["closest_approach_ui"] == pytest.approx(0.087, abs=1e-3) and not three["holds"]
+    # the logic's 11 bits leave five slopes more than the bound of 16
+    assert two["closest_approach_logic_ui"] - two["closest_approach_ui"] == pytest.approx(5 * 1.963e-3, rel=1e-3)
+
+
+def with_ck(moves):
+    slice = Slice.nominal()
+    ck = list(slice.ck_s)
+    for code, move in moves.items():
+        ck[code] += move
+    return dataclasses.replace(slice, ck_s=ck)
+
+
+def test_inl_of_an_ideal_selector_is_zero():
+    assert budget.inl_ui(Slice.nominal()) == pytest.approx(0, abs=1e-12)
+    shifted = dataclasses.replace(Slice.nominal(), ck_s=[edge + 100e-12 for edge in Slice.nominal().ck_s])
+    assert budget.inl_ui(shifted) == pytest.approx(0, abs=1e-12)
+
+
+def test_inl_sees_a_one_step_slip():
+    assert budget.inl_ui(with_ck({7: STEP})) == pytest.approx(0.125)
+    # codes 8 to 15 one step late read a step, where a mean removed would read half of one
+    assert budget.inl_ui(with_ck({code: STEP for code in range(8, 16)})) == pytest.approx(0.125)
+
+
+def test_inl_sees_a_swapped_pair():
+    assert budget.inl_ui(with_ck({5: STEP, 6: -STEP})) == pytest.approx(0.125)
+
+
+@pytest.mark.parametrize("moves", [{3: 10e-12, 9: -14e-12}, {3: -14e-12, 9: 10e-12}])
+def test_inl_takes_the_largest_of_either_sign(moves):
+    assert budget.inl_ui(with_ck(moves)) == pytest.approx(14e-12 / UI)
+
+
+def test_inl_counts_code_15_modulo_a_period():
+    assert budget.inl_ui(with_ck({15: -2 * UI})) == pytest.approx(0, abs=1e-12)
 
 
 def test_slicing_beyond_the_pulse_fails():

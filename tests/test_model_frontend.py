@@ -117,10 +117,25 @@ def test_rx_delay_by_direction_and_overdrive():
     assert np.allclose(delay[~rising], 300e-12, atol=0.1e-12)
 
 
-def test_rx_offset_moves_rising_crossings_later():
+def test_rx_offset_counts_once_through_the_delay_tables():
     slice = Slice.nominal()
     plain = FrontEnd(slice, BITS, seed=1)
-    high = FrontEnd(dataclasses.replace(slice, rx_offset_v=0.2), BITS, seed=1)
+    offset = FrontEnd(dataclasses.replace(slice, rx_offset_v=0.02), BITS, seed=1)
+    assert offset.threshold_v == plain.threshold_v
+    assert np.array_equal(offset.taps["e"][0], plain.taps["e"][0])
+    # a table measured with the offset moves rising edges later and falling ones earlier, once
+    tables = dataclasses.replace(slice, rx_offset_v=0.02, rx_delay_rise_s=[125e-12] * 3, rx_delay_fall_s=[115e-12] * 3)
+    shift = FrontEnd(tables, BITS, seed=1).taps["e"][0] - plain.taps["e"][0]
+    rising = plain.taps["e"][1] == 1
+    assert np.allclose(shift[rising], 5e-12, atol=1e-15)
+    assert np.allclose(shift[~rising], -5e-12, atol=1e-15)
+
+
+def test_vref_moves_rising_crossings_later():
+    slice = Slice.nominal()
+    plain = FrontEnd(slice, BITS, seed=1)
+    levels = [level + 0.2 for level in slice.vref_levels_v]
+    high = FrontEnd(dataclasses.replace(slice, vref_code=33, vref_levels_v=levels), BITS, seed=1)
     assert high.threshold_v == pytest.approx(plain.threshold_v + 0.2)
     shift = high.pad - plain.pad
     assert np.all(shift[plain.rising] > 5e-12)
@@ -179,8 +194,9 @@ def test_bad_bits_fail(bits):
         FrontEnd(Slice.nominal(), np.array(bits), seed=1)
 
 
-def test_parameters_round_trip(tmp_path):
-    slice = dataclasses.replace(Slice.nominal(), vref_code=30, odt_code=73)
+@pytest.mark.parametrize("depth", [None, 1, 3])
+def test_parameters_round_trip(tmp_path, depth):
+    slice = dataclasses.replace(Slice.nominal(), vref_code=30, odt_code=73, depth=depth)
     slice.to_json(tmp_path / "slice.json")
     assert Slice.from_json(tmp_path / "slice.json") == slice
 
@@ -196,6 +212,11 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda data: data.update(rx_offset_v="0.01"), "rx_offset_v"),
     (lambda data: data.update(vref_levels_v=data["vref_levels_v"][::-1]), "rise"),
     (lambda data: data.update(trim_a=4), "trim_a"),
+    (lambda data: data.pop("depth"), "lacks depth"),
+    (lambda data: data.update(depth=0), "depth is 0"),
+    (lambda data: data.update(depth=4), "depth is 4"),
+    (lambda data: data.update(depth=2.0), "depth is 2.0"),
+    (lambda data: data.update(depth=True), "depth is True"),
     (lambda data: data.update(pulse_pad_v=[float("nan")] * len(data["pulse_pad_v"])), "finite"),
     (lambda data: data.update(extra=1), "unknown"),
 ])

@@ -32,6 +32,17 @@ def test_loop_moves_toward_the_centre_and_holds(move):
     assert result.errors == 0
 
 
+@pytest.mark.parametrize("move", [3, -3])
+def test_first_step_lands_eleven_bits_after_the_update(move):
+    slice = Slice.nominal()
+    start = loop.start_position(FrontEnd(slice, [0, 1] * 8, seed=1)) + move
+    result = loop.run(slice, 100, seed=1, rj_ui=0.0, start=start, depth=1)
+    moved = int(np.flatnonzero(result.positions != start)[0])
+    assert result.positions[moved] == start - np.sign(move)
+    # the update's last bit is the odd bit of ck period 7, bit 15
+    assert 2 * moved - 15 == budget.LOGIC_LATENCY_BITS == 11
+
+
 def test_no_jitter_at_the_centre_never_moves():
     result = loop.run(Slice.nominal(), 400, seed=1, rj_ui=0.0)
     assert (result.positions == result.positions[0]).all()
@@ -70,12 +81,22 @@ def test_pass_needs_no_error_and_a_low_estimate():
 def test_high_frequency_tolerance_of_the_nominal_slice():
     slice = Slice.nominal()
     corners = loop.slicing_corners(dataclasses.replace(slice, vref_code=33), pda.slice_eye(slice))
-    assert corners[0].rx_offset_v == pytest.approx(0.033 + 1.2255319 - 1.224, abs=1e-6)
+    assert corners[0].vref_levels_v[33] == pytest.approx(1.2255319 + 0.033, abs=1e-6)
     found, bound = loop.tolerance(corners[0], 50e6, first_uipp=0.125, limit_uipp=1.0)
     # a 1 UI eye less 7 sigma of 5 ps each side, the step and the loop's dither
     assert 0.5 < found < 0.75 and not bound
     assert loop.passes(loop.run(corners[0], 2000, 1, sj_uipp=found, sj_hz=50e6))
     assert not loop.passes(loop.run(corners[0], 4016, 1, sj_uipp=found + 0.02, sj_hz=50e6))
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01])
+def test_slicing_corners_leave_out_the_offset_in_the_tables(offset):
+    slice = dataclasses.replace(Slice.nominal(), vref_code=33, rx_offset_v=offset)
+    eye = pda.slice_eye(slice)
+    up, down = loop.slicing_corners(slice, eye)
+    assert up.vref_levels_v[33] + offset == pytest.approx(eye.target_v + 0.033, abs=1e-9)
+    assert down.vref_levels_v[33] + offset == pytest.approx(eye.target_v - 0.033, abs=1e-9)
+    assert up.vref_levels_v[10] - slice.vref_levels_v[10] == pytest.approx(up.vref_levels_v[33] - slice.vref_levels_v[33])
 
 
 def test_bad_loop_settings_fail():
