@@ -1,34 +1,47 @@
 .subckt rx_amp inp inn out nbias vdd vss
 
 * first stage
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.5 times the bias diode, about 50 ua
-xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ pair area sets most of the offset
-xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xloadn vdd dn vss sky130_fd_pr__res_high_po w=0.35 l=10  $ poly loads match far better than small pmos loads
-xloadp vdd dp vss sky130_fd_pr__res_high_po w=0.35 l=10
+xfirst_tail first_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ about 110 ua, short so that its drain adds little to the tail node
+xfirst_inp first_n inp first_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 um2 keeps the pair near 3 mv of offset
+xfirst_inn first_p inn first_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfirst_load_n vdd first_n vss sky130_fd_pr__res_high_po w=0.35 l=8  $ about 9 kohm, common mode near 1.3 v for the second pair
+xfirst_load_p vdd first_p vss sky130_fd_pr__res_high_po w=0.35 l=8
+
+* tail bootstrap
+* A dq edge moves the input common mode by half the pad swing. The tail can follow a rising pad through the
+* input device but a falling one only through the tail source, so the falling edge came out about 0.03 ui late.
+* These caps carry the tail with the common mode instead. For the strobe pair the two charges cancel.
+xboost_p inp first_tail sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 ff, sized for equal dq delays at tt, ss and ff
+xboost_n inn first_tail sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * second stage
-xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ about 30 ua
-xina ea dp tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, its offset is divided by the first-stage gain
-xinb eb dn tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloada ea ea vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ short and narrow for a fast mirror pole
-xloadb eb eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsecond_tail second_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3 times the bias diode, about 60 ua
+xsecond_a second_a first_p second_tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ small, a larger pair slows the first stage more than its offset gains
+xsecond_b second_b first_n second_tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsecond_top vdd second_top vss sky130_fd_pr__res_high_po w=0.35 l=9  $ shared drop centres both outputs near the inverter trip
+xsecond_load_a second_top second_a vss sky130_fd_pr__res_high_po w=0.35 l=9  $ 0.6 v swing, low end clear of the pair's triode edge
+xsecond_load_b second_top second_b vss sky130_fd_pr__res_high_po w=0.35 l=9
 
-* The diode loads would drift towards cut-off during long runs and come back late.
-* A small bleed keeps about 5 ua in each, so the first edge after a run is not delayed.
-xbleeda ea nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the bias diode
-xbleedb eb nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* conversion to cmos
+* Each output drives its own inverter, and the two paths are blended at one node. A trip point away from the
+* centre of the swing makes one path early and the other late on each edge, and the blend averages them.
+xinvert_a_n invert_a second_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ wide enough that trip mismatch stays near 10 mv
+xinvert_a_p invert_a second_a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinvert_b_n invert_b second_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinvert_b_p invert_b second_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrestore_b_n restore_b invert_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ turns path b to the polarity of path a
+xrestore_b_p restore_b invert_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpass_n invert_a vdd delayed_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always on, matches the restoring inverter's delay
+xpass_p invert_a vss delayed_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* single-ended output
-xmirp mir eb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the load, doubles the slew current
-xmirn mir mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ longer than the rest, its mismatch skews the output slew
-xsink stage mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsource stage ea vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* blend
+xblend_a_n blend delayed_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal halves, so the node follows the mean of both paths
+xblend_a_p blend delayed_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xblend_b_n blend restore_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xblend_b_p blend restore_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output buffer
-xbufn buf stage vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, keeps the slewing node light
-xbufp buf stage vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ four times the nmos, trips near the middle of the swing
-xoutn out buf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ tap e, about 25 ff
-xoutp out buf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ratio set for equal delays on a prbs at ss
+xout_n out blend vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ tap e, about 30 ff
+xout_p out blend vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ ratio trims the rise and fall delays of the whole chain to equal at tt
 
 .ends rx_amp
