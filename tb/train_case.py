@@ -44,7 +44,8 @@ async def train(dut):
     await harness.write_register(dut, "VREF", vref_code)
     for bit in range(BITS):
         await harness.write_register(dut, "TRIM0", (trim_b << 2) | trim_a, bit)
-    await harness.write_register(dut, "LOOP", (1 << 2) | DEPTH)
+    depth = DEPTH if slice.depth is None else slice.depth
+    await harness.write_register(dut, "LOOP", (1 << 2) | depth)
 
     # bit 0 is the lane's bit: its mission data is the lane's PRBS7
     count = TRAIN_BITS + MISSION_BITS
@@ -112,7 +113,7 @@ async def train(dut):
 
     result = {"pd_code": pd_code, "pu_code": pu_code, "zq_range": zq_range, "zq_timeout": zq_timeout,
               "phase_code": [median % 16 for median in medians], "wraps": [median // 16 for median in medians],
-              "depth": DEPTH, "latency_words": words["latency"]}
+              "depth": depth, "latency_words": words["latency"]}
     record = {"result": result, "failures": failures, "phase_registers": phases, "vref_code": vref_code,
            "trim_a": trim_a, "trim_b": trim_b, "zq_cycles": comparator.strobes, "compared": words["compared"],
            "channel": os.environ.get("TRAIN_CHANNEL")}
