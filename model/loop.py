@@ -124,12 +124,12 @@ def tolerance(slice, sj_hz, seed=1, depth=DEPTH, update_bits=UPDATE_BITS, resolu
 
 
 def slicing_corners(slice, eye, error_v=budget.SLICING_V):
-    """The slice with its threshold error_v above and below the eye's vertical centre, standing for
-    the rx_amp offset and the Vref error together. The Vref levels move, less the rx_amp offset that
-    the delay tables hold already."""
+    """The slice with its Vref level error_v above and below the eye's vertical centre, standing for
+    the rx_amp offset and the Vref error together. The share of the offset that the rx_amp delay
+    tables hold, its time at the rx bench's edge, comes on top."""
     corners = []
     for sign in (1, -1):
-        shift = eye.target_v + sign * error_v - slice.rx_offset_v - slice.vref_levels_v[eye.vref_code]
+        shift = eye.target_v + sign * error_v - slice.vref_levels_v[eye.vref_code]
         levels = [level + shift for level in slice.vref_levels_v]
         corners.append(dataclasses.replace(slice, vref_code=eye.vref_code, vref_levels_v=levels))
     return corners

@@ -90,13 +90,14 @@ def test_high_frequency_tolerance_of_the_nominal_slice():
 
 
 @pytest.mark.parametrize("offset", [0.01, -0.01])
-def test_slicing_corners_leave_out_the_offset_in_the_tables(offset):
+def test_slicing_corners_move_the_vref_level(offset):
     slice = dataclasses.replace(Slice.nominal(), vref_code=33, rx_offset_v=offset)
     eye = pda.slice_eye(slice)
     up, down = loop.slicing_corners(slice, eye)
-    assert up.vref_levels_v[33] + offset == pytest.approx(eye.target_v + 0.033, abs=1e-9)
-    assert down.vref_levels_v[33] + offset == pytest.approx(eye.target_v - 0.033, abs=1e-9)
+    assert up.vref_levels_v[33] == pytest.approx(eye.target_v + 0.033, abs=1e-9)
+    assert down.vref_levels_v[33] == pytest.approx(eye.target_v - 0.033, abs=1e-9)
     assert up.vref_levels_v[10] - slice.vref_levels_v[10] == pytest.approx(up.vref_levels_v[33] - slice.vref_levels_v[33])
+    assert up.rx_offset_v == offset
 
 
 def test_bad_loop_settings_fail():
