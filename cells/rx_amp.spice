@@ -1,17 +1,17 @@
 .subckt rx_amp inp inn out nbias vdd vss
 
 * first stage
-xfirst_tail first_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ about 110 ua, short so that its drain adds little to the tail node
+xfirst_tail first_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ about 85 ua, short so that its drain adds little to the tail node
 xfirst_inp first_n inp first_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 um2 keeps the pair near 3 mv of offset
 xfirst_inn first_p inn first_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfirst_load_n vdd first_n vss sky130_fd_pr__res_high_po w=0.35 l=8  $ about 9 kohm, common mode near 1.3 v for the second pair
+xfirst_load_n vdd first_n vss sky130_fd_pr__res_high_po w=0.35 l=8  $ about 9 kohm, common mode near 1.4 v for the second pair
 xfirst_load_p vdd first_p vss sky130_fd_pr__res_high_po w=0.35 l=8
 
 * tail bootstrap
 * A dq edge moves the input common mode by half the pad swing. The tail can follow a rising pad through the
 * input device but a falling one only through the tail source, so the falling edge came out about 0.03 ui late.
 * These caps carry the tail with the common mode instead. For the strobe pair the two charges cancel.
-xboost_p inp first_tail sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 ff, sized for equal dq delays at tt, ss and ff
+xboost_p inp first_tail sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 ff, larger ones overcorrect at ss
 xboost_n inn first_tail sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * second stage
@@ -19,13 +19,13 @@ xsecond_tail second_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 
 xsecond_a second_a first_p second_tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ small, a larger pair slows the first stage more than its offset gains
 xsecond_b second_b first_n second_tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsecond_top vdd second_top vss sky130_fd_pr__res_high_po w=0.35 l=9  $ shared drop centres both outputs near the inverter trip
-xsecond_load_a second_top second_a vss sky130_fd_pr__res_high_po w=0.35 l=9  $ 0.6 v swing, low end clear of the pair's triode edge
+xsecond_load_a second_top second_a vss sky130_fd_pr__res_high_po w=0.35 l=9  $ 0.6 v swing down from 1.17 v
 xsecond_load_b second_top second_b vss sky130_fd_pr__res_high_po w=0.35 l=9
 
 * conversion to cmos
 * Each output drives its own inverter, and the two paths are blended at one node. A trip point away from the
 * centre of the swing makes one path early and the other late on each edge, and the blend averages them.
-xinvert_a_n invert_a second_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ wide enough that trip mismatch stays near 10 mv
+xinvert_a_n invert_a second_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5 um, a minimum nmos has several times the trip mismatch
 xinvert_a_p invert_a second_a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinvert_b_n invert_b second_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xinvert_b_p invert_b second_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
