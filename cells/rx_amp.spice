@@ -26,7 +26,7 @@ xsecond_load_b second_top second_b vss sky130_fd_pr__res_high_po w=0.35 l=9
 * Each output drives its own inverter, and the two paths are blended at one node. A trip point away from the
 * centre of the swing makes one path early and the other late on each edge, and the blend averages them.
 xinvert_a_n invert_a second_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5 um, a minimum nmos has several times the trip mismatch
-xinvert_a_p invert_a second_a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinvert_a_p invert_a second_a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ twice the nmos, trips near 0.86 v at tt
 xinvert_b_n invert_b second_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xinvert_b_p invert_b second_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrestore_b_n restore_b invert_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ turns path b to the polarity of path a
@@ -41,7 +41,7 @@ xblend_b_n blend restore_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xblend_b_p blend restore_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output buffer
-xout_n out blend vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ tap e, about 30 ff
+xout_n out blend vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives tap e: a delay cell, two slicer inputs and wire
 xout_p out blend vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ ratio trims the rise and fall delays of the whole chain to equal at tt
 
 .ends rx_amp
