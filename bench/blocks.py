@@ -89,8 +89,11 @@ def measure(where, channel):
 
     figures = model_estimates.estimates(slice)
     slice.trim_a, slice.trim_b, slice.vref_code = figures["trim_a"], figures["trim_b"], figures["vref_code"]
+    slice.depth = figures["depth"]
     slice.to_json(where.folder / f"slice_{channel}.json")
     codes = train(where, slice, tables, channel, "train")
+    if codes["depth"] != slice.depth:
+        raise TrainingError(f"the RTL trained at depth {codes['depth']}, the model chose {slice.depth}")
     ohms = zq.driver_ohms(where, codes["pd_code"], codes["pu_code"])
     return slice, figures, codes, ohms, edges
 
@@ -110,6 +113,9 @@ def report(slice, figures, codes, ohms, edges):
         ("jtol_hf_uipp", f"{figures['jtol_hf_uipp']:.3f}"),
         ("jtol_hf_threshold_up_uipp", f"{figures['jtol_hf_threshold_up_uipp']:.3f}"),
         ("jtol_hf_threshold_down_uipp", f"{figures['jtol_hf_threshold_down_uipp']:.3f}"),
+        *[(f"jtol_{band}_d{depth}_uipp", f"{figures[f'jtol_{band}_d{depth}_uipp']:.3f}")
+          for band in ("lf", "hf") for depth in (1, 2, 3)],
+        ("model_tap_c_eye_width_ui", f"{figures['model_tap_c_eye_width_ui']:.4f}"),
         ("budget_hf_uipp", f"{figures['budget_hf_uipp']:.3f}"),
         ("lf_closest_approach_ui", f"{figures['lf_closest_approach_ui']:.4f}"),
         ("phase_inl_ui", f"{edges['inl_ui']:.4f}"), ("phase_skew_ui", f"{edges['skew_ui']:.4f}"),
