@@ -20,8 +20,9 @@ CK_EDGE = 50e-12
 TRIM = 1
 NOMINAL_DELAY = 340e-12
 START = 1e-9
-SWEEP_SPAN = 0.1
-SWEEP_STEP = 0.25e-3
+SWEEP_SPAN = 0.06
+# near the trip every sweep point needs gmin stepping in the kit's compatibility mode, some 30 ms a point at ss
+SWEEP_STEP = 1e-3
 CLOCK_BITS = 16
 PRBS_BITS = link.PERIOD
 LONGEST = 2 * UI
