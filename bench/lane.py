@@ -11,9 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import legs, spice  # noqa: E402
+from bench import spice  # noqa: E402
 from model import link  # noqa: E402
-from model import codes as rules  # noqa: E402
 
 UI = link.UI
 SETTLE_BITS = 32
@@ -22,8 +21,6 @@ START = 3e-9
 EDGE = 80e-12 / 0.6
 PIPELINE = 12e-9
 LANE_BITS = SETTLE_BITS + COMPARED_BITS + int(PIPELINE / UI) + 16
-TRIAL_BITS = 56
-TRIAL_SETTLE = 24
 READ_DELAY = 2.5e-9
 CHANNELS = {"long": "channel_long", "short": "channel_short"}
 PARENTS = ["cells/driver.spice", "cells/delay_line.spice", "cells/rx_slice.spice", "cells/dq_slice.spice"]
@@ -192,36 +189,6 @@ def parse_vref(log):
     return [found[code] for code in range(64)]
 
 
-def choose_codes(where, channel):
-    """The written procedure: ODT from the pull-up leg table, Vref at the pad eye's vertical centre,
-    trims nearest 0.25 UI, and the phase whose ck edge lands nearest the tap C eye centre."""
-    odt = legs.code_for(legs.pullup_table(where), legs.TARGET_OHM)
-
-    count = SETTLE_BITS + 2 * link.PERIOD
-    bits = link.prbs7(count)
-    stop = START + count * UI + 1e-9
-    spice.run(where, "pad_only", pad_deck(where, channel, odt, bits, stop))
-    time, (pad,) = spice.wrdata(where.folder / "pad.txt", 1)
-    start, end, _ = window(count)
-    first = link.eye(time, pad, np.median(pad[(time > start) & (time < end)]), start, end, origin=START)
-    vref = rules.vref_code(vref_table(where), first["middle_v"])
-
-    trim_a, trim_b = trim_codes(where)
-
-    trial = Codes(odt, vref, trim_a, trim_b, 0)
-    waves, time, _, _ = simulate(where, channel, trial, TRIAL_BITS, "lane_phase_trial")
-    start, end, _ = window(TRIAL_BITS, TRIAL_SETTLE)
-    _, centre_phase, _ = link.opening(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, start, end, origin=START)
-    edges, sense = link.crossings(time, waves["v(xdq.xrx.ck)"], where.vdd / 2)
-    edge = edges[(sense > 0) & (edges > start)][0]
-    return Codes(odt, vref, trim_a, trim_b, rules.phase_code(START + centre_phase * UI, edge))
-
-
-def trim_codes(where):
-    from bench import delay
-    return delay.trim_codes(where)
-
-
 def netlist_with(where, behavioural):
     """Development aid: the leaf netlist with some cells swapped for bench/behavioural views."""
     if not behavioural:
@@ -331,6 +298,13 @@ def strobe_energy(where, channel, codes):
     return strobe.run(where, channel, codes.odt, strobe.LANE_UI, "lane_strobe")["energy_j_per_ui"]
 
 
+def agreement_pct(model, lane):
+    """Absolute error of a model figure against the transistor lane's, in percent of the lane's."""
+    if not lane > 0:
+        raise link.MeasureError(f"the lane's figure {lane} is not positive, so no agreement can be taken")
+    return 100 * abs(model - lane) / lane
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("channel", choices=sorted(CHANNELS))
@@ -340,7 +314,14 @@ def main():
     where = spice.corner()
     where = dataclasses.replace(where, netlist=netlist_with(where, [name for name in args.behavioural.split(",") if name]))
 
-    codes = Codes(*[int(word) for word in args.codes.split(",")]) if args.codes else choose_codes(where, args.channel)
+    model = None
+    if args.codes:
+        codes = Codes(*[int(word) for word in args.codes.split(",")])
+    else:
+        from bench import blocks
+        slice, model, trained, ohms, edges = blocks.measure(where, args.channel)
+        blocks.report(slice, model, trained, ohms, edges)
+        codes = Codes(trained["pu_code"], slice.vref_code, slice.trim_a, slice.trim_b, trained["phase_code"][0])
     for name in ("odt", "vref", "trim_a", "trim_b", "phase"):
         print(f"{name}_code = {getattr(codes, name)}")
 
@@ -365,6 +346,10 @@ def main():
         print(f"eye_height_mv = {pad['height_v'] * 1e3:.1f}")
         print(f"eye_width_ui = {pad['width_ui']:.4f}")
         print(f"tap_c_eye_width_ui = {tap['width_ui']:.4f}")
+        if model is not None:
+            height, width = model["model_eye_height_mv"], model["model_eye_width_ui"]
+            print(f"eye_height_error_pct = {agreement_pct(height, pad['height_v'] * 1e3):.2f}")
+            print(f"eye_width_error_pct = {agreement_pct(width, pad['width_ui']):.2f}")
 
         charges = spice.measures(log, ["energy_vdd", "energy_vddq", "energy_odt"])
         reference, strobe = reference_power(where, codes), strobe_energy(where, args.channel, codes)

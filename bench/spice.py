@@ -78,7 +78,7 @@ def measures(text, names):
     """Values of .meas or print lines 'name = value' in a log; a missing or failed one raises."""
     found = {}
     for name in names:
-        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        match = re.search(rf"(?im)^[ \t]*{re.escape(name)}[ \t]*=[ \t]*([-+0-9.eE]+)", text)
         if not match:
             raise SimulationError(f"measure {name} missing or failed")
         found[name] = float(match[1])

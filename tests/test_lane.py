@@ -168,3 +168,15 @@ def test_strobe_stuck_output_fails():
     time, difference, output = columns("strobe_duty.txt", 3)
     with pytest.raises(link.MeasureError):
         strobe.duty_and_spread(time, difference, np.zeros_like(output), 0.9, lane.START, lane.START + 36 * UI)
+
+
+def test_agreement_is_absolute_and_relative_to_the_lane():
+    assert lane.agreement_pct(240.0, 300.0) == pytest.approx(20.0)
+    assert lane.agreement_pct(360.0, 300.0) == pytest.approx(20.0)
+    assert lane.agreement_pct(0.60, 0.50) == pytest.approx(20.0)
+    assert lane.agreement_pct(0.50, 0.60) == pytest.approx(16.6667, abs=1e-3)
+
+
+def test_agreement_needs_an_open_lane_eye():
+    with pytest.raises(lane.link.MeasureError):
+        lane.agreement_pct(200.0, -5.0)

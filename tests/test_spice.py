@@ -42,8 +42,6 @@ def test_measures_garbled_value_raises(text):
         spice.measures(text, ["energy_vdd"])
 
 
-@pytest.mark.xfail(strict=True, reason="spice.measures lets the space after '=' run over a line end, so a "
-                                       "number at the start of the next line is read as the value")
 def test_measures_value_on_the_next_line_is_not_read():
     with pytest.raises(spice.SimulationError):
         spice.measures("energy_vdd =\n  2.5e-3 x\n", ["energy_vdd"])
