@@ -82,8 +82,8 @@ cref ref 0 1p
 
 * line and slicers
 xline tap_e tap_c tap_l t0a t1a t0b t1b line_vdd 0 delay_line
-xeven tap_c ref ck even even_b vdd 0 slicer
-xodd tap_c ref ckb odd odd_b vdd 0 slicer
+xeven tap_c ref ck even even_b even_sn even_sp vdd 0 slicer
+xodd tap_c ref ckb odd odd_b odd_sn odd_sp vdd 0 slicer
 xedge tap_e tap_l ref ck early late vdd 0 slicer_pair
 
 .control

@@ -264,8 +264,8 @@ rrst rst_src rst 1k
 * lane loads on ck and ckb
 * deser4 enters as its clock input devices only, since four whole instances double the run time
 xedge dat dat ref ck early late vdd 0 slicer_pair
-xeven dat ref ck even even_b vdd 0 slicer
-xodd dat ref ckb odd odd_b vdd 0 slicer
+xeven dat ref ck even even_b even_sn even_sp vdd 0 slicer
+xodd dat ref ckb odd odd_b odd_sn odd_sp vdd 0 slicer
 xdiv ck rst rclk vdd 0 div4
 xdes_even ck vdd 0 deser4_ck_input
 xdes_odd ckb vdd 0 deser4_ck_input

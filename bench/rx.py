@@ -138,7 +138,7 @@ def load(where):
 * tap e load
 xcell_a tap_e tap_c t0a t1a vdd 0 delay_cell
 xcell_b tap_c tap_l t0b t1b vdd 0 delay_cell
-xdummy_e tap_e 0 0 dummy_e_p dummy_e_n vdd 0 slicer
+xdummy_e tap_e 0 0 dummy_e_p dummy_e_n dummy_e_sn dummy_e_sp vdd 0 slicer
 xedge tap_e tap_l vmid ck early late vdd 0 slicer_pair
 {static}
 

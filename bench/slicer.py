@@ -64,7 +64,7 @@ vrclk rclk_source 0 0
 rrclk rclk_source rclk 1k
 
 * slicer and its lane load
-xslicer data ref clk outp outn vdd 0 slicer
+xslicer data ref clk outp outn sn sp vdd 0 slicer
 xdes outp des_ck rclk q0 q1 q2 q3 vdd 0 deser4
 cw_outp outp 0 5f
 

@@ -21,6 +21,8 @@ CLOCK_HIGH = 3.8e-9
 CLOCK_EDGE = 50e-12
 CLOCK_SOURCE_OHM = 200
 SAMPLE_LEAD = 50e-12
+# inside the 3.8 ns that the clock stays high
+VALID_WITHIN = 3e-9
 # far beyond the slicer's mismatch offset, so that only a swapped or stuck comparator trips it
 AGREE_MV = 50.0
 NEIGHBOURS = 1
@@ -96,8 +98,9 @@ def _sweep(where, name, steps, rzq_ohm):
 def read_decisions(time, decision, valid, difference, count, vdd):
     """Decisions held just before each following clock edge, and the input difference just before each edge.
 
-    A decision or valid level between 10% and 90% of vdd, valid low, a wave that ends early, or a decision
-    that disagrees with an input difference larger than AGREE_MV fails.
+    A decision level between 10% and 90% of vdd, valid not low just before a clock edge (precharge) or not
+    high before the clock falls again (resolved), a wave that ends early, or a decision that disagrees with an
+    input difference larger than AGREE_MV fails.
     """
     if time[-1] < (count - 1) * PERIOD + CLOCK_RISE + PERIOD - SAMPLE_LEAD:
         raise spice.SimulationError(f"comparator wave ends at {time[-1] * 1e9:.2f} ns, short of {count} cycles")
@@ -106,12 +109,15 @@ def read_decisions(time, decision, valid, difference, count, vdd):
         edge = step * PERIOD + CLOCK_RISE
         held = edge + PERIOD - SAMPLE_LEAD
         level = np.interp(held, time, decision)
-        ready = np.interp(held, time, valid)
+        precharged = np.interp(edge - SAMPLE_LEAD, time, valid)
+        resolved = np.interp(edge + VALID_WITHIN, time, valid)
         before = 1e3 * np.interp(edge - SAMPLE_LEAD / 5, time, difference)
         if 0.1 * vdd < level < 0.9 * vdd:
             raise spice.SimulationError(f"comparator cycle {step}: decision at {level:.3f} V is no logic level")
-        if ready < 0.9 * vdd:
-            raise spice.SimulationError(f"comparator cycle {step}: valid at {ready:.3f} V")
+        if precharged > 0.1 * vdd:
+            raise spice.SimulationError(f"comparator cycle {step}: valid at {precharged:.3f} V in precharge")
+        if resolved < 0.9 * vdd:
+            raise spice.SimulationError(f"comparator cycle {step}: valid at {resolved:.3f} V after the decision")
         bit = int(level > vdd / 2)
         if abs(before) > AGREE_MV and bit != int(before > 0):
             raise spice.SimulationError(f"comparator cycle {step}: decision {bit} against {before:+.2f} mV at its input")

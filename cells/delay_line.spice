@@ -14,10 +14,10 @@ xdummy_end dummy_out dummy_end t0b t1b vdd vss delay_cell
 
 * dummy slicer inputs
 * With its clock and inn tied low, a slicer moves the interval by less than 0.001 ui against a clocked one.
-xdummy_e tap_e vss vss dummy_e_p dummy_e_n vdd vss slicer
-xdummy_l tap_l vss vss dummy_l_p dummy_l_n vdd vss slicer
-xdummy_out_1 dummy_out vss vss dummy_out_1p dummy_out_1n vdd vss slicer
-xdummy_out_2 dummy_out vss vss dummy_out_2p dummy_out_2n vdd vss slicer
+xdummy_e tap_e vss vss dummy_e_p dummy_e_n dummy_e_sn dummy_e_sp vdd vss slicer
+xdummy_l tap_l vss vss dummy_l_p dummy_l_n dummy_l_sn dummy_l_sp vdd vss slicer
+xdummy_out_1 dummy_out vss vss dummy_out_1p dummy_out_1n dummy_out_1sn dummy_out_1sp vdd vss slicer
+xdummy_out_2 dummy_out vss vss dummy_out_2p dummy_out_2n dummy_out_2sn dummy_out_2sp vdd vss slicer
 
 * wire loads
 cw_tap_e tap_e vss 5f  $ wire load, about 40 um of met2 to the slicers

@@ -9,8 +9,8 @@ xrx pad vref tap_e nbias vdd vss rx_amp
 xline tap_e tap_c tap_l t0a t1a t0b t1b vdd vss delay_line
 
 * slicers
-xeven tap_c vmid ck even evenb vdd vss slicer
-xodd tap_c vmid ckb odd oddb vdd vss slicer
+xeven tap_c vmid ck even evenb even_sn even_sp vdd vss slicer
+xodd tap_c vmid ckb odd oddb odd_sn odd_sp vdd vss slicer
 xedge tap_e tap_l vmid ck early late vdd vss slicer_pair
 
 * clocks

@@ -1,4 +1,4 @@
-.subckt slicer inp inn clk outp outn vdd vss
+.subckt slicer inp inn clk outp outn sn sp vdd vss
 * strongarm latch
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.0 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ ss decision at 100 mV around vdd/2
 xinp xa inp tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ lvt for overdrive at vdd/2, about 5 ff

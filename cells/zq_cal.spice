@@ -27,19 +27,44 @@ xopenn vhalfq vss inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xopenp vhalfq vdd inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kickback
-* the slicer kicks its inputs by about 100 mv against their own few ff, and the pad and vhalfq take the
-* charge back at different rates; equal caps behind the gates keep the kick small and common
+* the slicer kicks its own inputs by about 100 mv. the preamplifier passes little of it, and equal caps
+* behind the gates keep the rest common, since the pad and vhalfq take charge back at different rates.
 xcinp inp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcinn inn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* comparator
-xslicer inp inn clk decision decision_b vdd vss slicer
+* preamplifier bias, off while en is low
+xenbn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenbp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xampon amp_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 20 mv across it
+xampref amp_top amp_bias vss sky130_fd_pr__res_high_po w=0.35 l=50  $ about 20 ua at tt, as the bias cell's nbias
+xampdiode amp_bias amp_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xampoff amp_bias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the tail off
 
-* valid, nand of the latch outputs
-xvalidpa valid decision vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvalidpb valid decision_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvalidna valid decision valid_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvalidnb valid_mid decision_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* preamplifier
+* the slicer alone has about 12 mv of mismatch offset, which moves ron by about 3%. a gain near 14 ahead
+* of it leaves the pair's own offset, about 2 mv.
+xamptail amp_tail amp_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the diode, about 40 ua
+xampa amp_n inp amp_tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long and wide for matching
+xampb amp_p inn amp_tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xloada vdd amp_n vss sky130_fd_pr__res_high_po w=0.35 l=40  $ 0.8 v drop tracks the bias resistor, outputs near 1 v
+xloadb vdd amp_p vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* comparator
+xslicer amp_p amp_n clk decision decision_b sn sp vdd vss slicer
+
+* valid, nand of the strongarm nodes
+* equal inverters load sn and sp alike. a nand on them directly would load the two nodes from different
+* places in its stack, which differ in miller charge while the latch resolves.
+xsnbn sn_b sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsnbp sn_b sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xspbn sp_b sp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xspbp sp_b sp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidlepa idle_mid sn_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xidlepb idle sp_b idle_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xidlena idle sn_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidlenb idle sp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvalidn valid idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvalidp valid idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire loads
 cw_zq zq vss 10f $ wire load, pad to its replica and gate

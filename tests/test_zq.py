@@ -101,16 +101,19 @@ def test_search_stops_at_the_range_ends():
     assert zq.search_path([0] * CODES, hit=1)[1] == 127
 
 
-def waves(bits, differences, vdd=1.8, valid=None):
-    """Synthetic comparator waves: each decision settles 0.5 ns after its clock edge."""
+def waves(bits, differences, vdd=1.8):
+    """Synthetic comparator waves: each decision and valid settle 0.5 ns after its clock edge, and valid falls
+    again with the clock."""
     time = np.arange(0, len(bits) * zq.PERIOD + zq.CLOCK_RISE + 1e-12, 10e-12)
     decision = np.zeros_like(time)
+    valid = np.zeros_like(time)
     difference = np.zeros_like(time)
     for step, (bit, mv) in enumerate(zip(bits, differences)):
         edge = step * zq.PERIOD + zq.CLOCK_RISE
         decision[time >= edge + 0.5e-9] = bit * vdd
+        valid[(time >= edge + 0.5e-9) & (time < edge + zq.CLOCK_HIGH + 0.1e-9)] = vdd
         difference[time >= edge - zq.PERIOD + 0.5e-9] = mv * 1e-3
-    return time, decision, np.full_like(time, vdd) if valid is None else valid, difference
+    return time, decision, valid, difference
 
 
 def test_decisions_read_at_each_cycle():
@@ -135,10 +138,25 @@ def test_decision_between_levels_fails():
         zq.read_decisions(time, decision, valid, difference, 3, 1.8)
 
 
-def test_valid_low_fails():
+def test_valid_held_low_fails():
     time, decision, valid, difference = waves([1, 0, 0], [20.0, -9.0, -30.0])
     valid[time > 2 * zq.PERIOD + zq.CLOCK_RISE] = 0.0
-    with pytest.raises(spice.SimulationError, match="cycle 2: valid at 0.000 V"):
+    with pytest.raises(spice.SimulationError, match="cycle 2: valid at 0.000 V after the decision"):
+        zq.read_decisions(time, decision, valid, difference, 3, 1.8)
+
+
+def test_valid_late_fails():
+    time, decision, valid, difference = waves([1, 0, 0], [20.0, -9.0, -30.0])
+    edge = zq.PERIOD + zq.CLOCK_RISE
+    valid[(time > edge) & (time < edge + zq.VALID_WITHIN + 0.1e-9)] = 0.0
+    with pytest.raises(spice.SimulationError, match="cycle 1: valid at 0.000 V after the decision"):
+        zq.read_decisions(time, decision, valid, difference, 3, 1.8)
+
+
+def test_valid_held_high_fails():
+    time, decision, valid, difference = waves([1, 0, 0], [20.0, -9.0, -30.0])
+    valid[time > zq.PERIOD] = 1.8
+    with pytest.raises(spice.SimulationError, match="cycle 1: valid at 1.800 V in precharge"):
         zq.read_decisions(time, decision, valid, difference, 3, 1.8)
 
 

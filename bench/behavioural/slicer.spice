@@ -1,4 +1,4 @@
-.subckt slicer inp inn clk outp outn vdd vss
+.subckt slicer inp inn clk outp outn sn sp vdd vss
 bdiff diff vss v = v(inp, inn) > 0 ? 1 : 0
 adiff [diff clk] [ddiff dclk] adc
 add ddiff dclk null null q qb dff
