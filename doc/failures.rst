@@ -56,11 +56,42 @@ Nonlinear leg with a small enable
    fingers lifts the enable's source towards saturation. Fix: a 70 um low-threshold enable on the
    pull-down with a ballast of over half the leg, and no series enable on the pull-up.
 
+Pull-down leg range off centre
+   At ss the pull-down needed code 102 of 127 for 240 Ohm and reached only 225.6 Ohm at full code,
+   so the crossing lay outside the inner 80% of the range and a leg 6.4% weak had no code left.
+   Cause: the ballast and enable make about 162 Ohm of the leg at ss and leave the code slices only
+   78 Ohm, while ff needed code 40. Fix: eight always-on slices behind the enable, which move the
+   range down by eight codes (94 at ss, 32 at ff) with the same LSB and no added pad capacitance.
+   A ballast about 9 Ohm smaller would also centre the range, but it raises the LSB at ff to about
+   1.44% against 1.31%.
+
+Pull-up leg range high
+   The pull-up needed code 98 at ss and 57 at ff, inside the inner 80% but well above the middle.
+   Four always-on slices centred it but added 7 fF to the pad, because the pull-up has no series
+   enable. Fix: poly units shortened from 4.5 um to 3.0 um (codes 84 at ss and 49 at ff), which
+   also take 2 fF off the pad. The LSB at ff rises from 1.12% to 1.33%.
+
 Leg table not monotonic under mismatch
    One mismatch sample broke monotonicity at code 63 to 64 (pull-up) and 31 to 32 (pull-down).
    Cause: the kit scales a device's mismatch by its mult parameter and not by the instance m, so
    a group of 64 fingers drew the deviation of a single finger. Fix: mult equal to m on every
    multiplied device.
+
+ZQ calibration
+--------------
+
+Comparator offset from kickback
+   The first zq_cal flipped four codes late on the pad at tt without mismatch, an offset of 11 mV.
+   Cause: the slicer kicks its inputs by about 100 mV at the clock edge, the selected input also
+   carried the closed gate of the other node, and the pad and vhalfq take the charge back at
+   different rates. Fix: an open gate on the reference side to match the load, and about 100 fF of
+   MIM capacitance at each slicer input. The comparator now switches within one code step of vhalfq
+   at every corner.
+
+ZQ bench cycle too short
+   A 2 ns comparator cycle read the inner node 2 mV off at pull-up code 64. Cause: a pull-up bit
+   turns off through its 0.42 um idle PMOS, which charges the finger gates over several ns. A 12 ns
+   cycle read within 0.1 mV of a 30 ns cycle. Fix: a 15 ns cycle with 11 ns of settling.
 
 Receiver
 --------
@@ -76,8 +107,23 @@ Offset from small PMOS loads
 
 Offset and duty error from the output mirror
    The second stage's NMOS mirror at 1 um by 0.15 um gave up to 23 mV of offset and 0.15 UI of
-   duty-cycle error under mismatch. A 1.5 um by 0.3 um mirror cut the worst offset to 15.5 mV.
-   The duty-cycle error under mismatch is still open (see the datasheet).
+   duty-cycle error under mismatch. A 1.5 um by 0.3 um mirror cut the worst offset to 15.5 mV but
+   left the duty-cycle error at -0.039 to +0.149 UI in ten samples at tt (standard deviation
+   0.056 UI). Cause: the second stage turned its differential current into one node through a
+   PMOS mirror and a PMOS-to-NMOS mirror of small devices at about 30 uA. That node slewed for about
+   120 ps, and every percent of imbalance between the two mirrored currents moved one edge against
+   the other. Two 0.42 um by 0.15 um NMOS at 20 uA differ by 89 mV rms in Vgs in the kit's mismatch
+   model. Fix: no mirror sets an edge. Resistor-loaded stages feed two inverters whose outputs are
+   blended, and every device that decides an edge is at least 1.5 um wide. Ten samples at tt now
+   span -0.0277 to +0.0287 UI.
+
+Duty error from the input tail
+   Without mismatch the first stage left +0.02 to +0.03 UI of duty-cycle error on DQ and none on the
+   strobe. With an ideal tail current source a candidate read 0.000 UI at tt, and 8 fF on that
+   ideal tail brought back 0.0155 UI. Cause: the tail node's capacitance. A rising pad pulls the
+   tail up through the input device, while a falling pad waits for the tail source. The strobe's two
+   inputs move in opposite directions, so their charges cancel. Fix: two 32 fF MIM capacitors from
+   the inputs to the tail, which carry the tail with the input common mode.
 
 Mismatch that scratch runs did not show
    A sample that gave 22.9 mV of offset under sign-off gave 0.35 mV in a scratch deck. Cause:
@@ -95,6 +141,13 @@ Cell B too slow at ss
 Loads on the inner node only
    At code 3 at tt the falling edge took 0.41 UI and the rising edge 0.24 UI, because an NMOS
    switch passes a high level poorly. Fix: switched loads on both nodes.
+
+Interval read as the mean of two edges
+   The delay bench printed each cell's interval as the mean of its rising and falling delays and
+   chose the trim on that mean, so a rising 0.20 UI with a falling 0.30 UI read as 0.25 UI. No test
+   checked that cell B's table came from cell B's column. Fix: the interval is the worse edge, the
+   one farther from 0.25 UI, and the trim takes the code whose worse edge lies nearest 0.25 UI. The
+   model uses the same rule. At ss cell B now reads 0.2278 UI where the mean read 0.2458 UI.
 
 Cell B's table depends on cell A's code
    Cell A's switched loads reshape the tap C edge and move cell B by up to 0.027 UI. Fix: the
@@ -125,6 +178,25 @@ Skew under mismatch
    edge from the pass gates, at 0.2 ps per mV. Fix: 4 um by 0.3 um and a rebalanced output PMOS
    (worst sample 0.0112 UI).
 
+Edges placed at the nearest code
+   The phase bench took each ck edge's code from the edge's own position, rounded to the nearest
+   step, and removed the mean of the deviations before taking the INL. An edge one step off its
+   code therefore read as the next code with no error. Codes 5 and 6 swapped read 4e-15 UI of INL,
+   and every code one step late read 3e-15 UI. Fix: each edge carries the code that the bench's
+   select schedule applied, edges that the synchroniser may or may not have taken are left out, and
+   each code's position is taken against the code-0 edge plus its code steps, with no mean removed.
+   A swapped pair now reads 0.1346 UI and a one-step slip 0.125 UI. The INL at tt moved from
+   0.0008 UI to 0.0019 UI.
+
+Lock-up at power-up
+   In one of four mismatch samples at ss and 0 C the selector never produced a ck edge. Its
+   operating point held no group enable high, the mux node floated at 0.853 V, and the retime
+   latches, which are clocked only by ck, never opened. Fix: two four-input NOR gates detect the
+   state with no tap and no group enabled, and each drives a minimum NMOS that pulls the ck and ckb
+   mux nodes low only in that state, so the latches open and load a valid code. The same sample now
+   starts on code 0. A static weak pull-down was tried first and dropped, because it added 26 ps to
+   the mux delay at tt and cut the shortest pulse at ss and 0 C to 486.6 ps.
+
 Bench skipped a code
    The phase bench held each code for one ck period, so a select landing in the synchroniser's
    aperture let the mux jump from 13 to 11 and gave a 454 ps pulse. The circuit was not at fault.
@@ -148,6 +220,12 @@ Incomplete precharge
    The StrongARM's output nodes reached only 0.74 VDD before evaluation, because they recharge
    the internal nodes through the latch NMOS. Fix: 0.84 um precharge PMOS.
 
+Slicer bench input impedance
+   With the slicer's reference decoupled through 1 kOhm and 1 pF and the data behind 600 Ohm, clock
+   kickback pulled the data 15 mV below the reference at the sampling instant at ss, and a +10 mV
+   input was decided as a 0. The circuit was not at fault. Fix: both inputs are driven through the
+   same 600 Ohm, so the kickback stays common mode.
+
 deser4 load setup
    The odd deserialiser's load setup window was 124 ps at ff, because the shift flop's output
    fell 70 to 110 ps later than it rose. Fix: a wider slave PMOS, a stronger output inverter and
@@ -162,6 +240,43 @@ Load edge too late in the lean deser4
 Dynamic q disturbed without a load
    A low q with only junction capacitance was pulled to -0.17 V by charge from the slave's inner
    nodes. With the lane's gate load the disturbance stays under 0.1 V. q must drive gates only.
+
+Logic
+-----
+
+Loop frozen before mission mode
+   The first loop held its median code until every bit had aligned. With the data drifting by
+   0.8e-3 UI a bit, the edge crossed the sample during that wait and several bits slipped a whole
+   bit, so the drift_up case delivered no word right. Fix: after the walk to the median the loop
+   tracks again, and the word slip aligns while it does.
+
+Depth-2 filter held on a crossing
+   In the jitter_50mhz case (0.15 UIpp at 50 MHz, a 32-bit period against the 64-bit training
+   frame) one bit started on its crossing, and each 16-bit update saw the same quarter of the frame
+   and the tone. The votes alternated INC and DEC, the depth-2 counter never stepped, and the bit
+   kept about 1% errors and never found its marker twice, so training did not finish. Fix: the loop
+   steps on every vote while it acquires, and the programmed depth applies from the median window
+   on.
+
+Registered vote
+   bbpd registered its vote, so a step reached the select two rclk cycles (19 bits) after the
+   update, above the 16 bits of the tracking budget. Fix: the vote goes straight into the filter's
+   register (one rclk cycle, 11 bits), which the loop_latency case measures.
+
+Vote path too long for rclk
+   With the vote unregistered, a pre-layout timing check (yosys and abc to sky130_fd_sc_hd at
+   ss_100C_1v60, OpenSTA with ideal clocks) gave 11.3 ns from the slicer words to the select
+   against the 5 ns rclk period, through a binary popcount, adders and a 12-bit position increment
+   in series. Fix: the votes are sorted into a thermometer code on their way into bbpd's input
+   register, bbpd compares that code with a one-hot threshold left by the earlier words of the
+   update, the code's neighbours come straight from the code, and the wrap count, median and
+   histogram follow one cycle later. The same check now gives a worst rclk slack of -0.27 ns, which
+   the flow must still close (see the datasheet).
+
+Signed port refused by read_slang
+   read_slang refused an implicit port that joined the unsigned wrap count to word_slip's signed
+   input, which Icarus and Verilator accepted. Fix: the port is signed, and a test elaborates the
+   RTL with read_slang.
 
 Lane
 ----
@@ -191,3 +306,22 @@ Strobe termination legs on a weak enable net
    node stood still, against 2.4 without the strobe path. Fix: each DQS pin carries a whole
    driver in ODT mode, as the silicon will, so its legs' enable is buffered inside the driver
    (4 iterations a point, and a 2 ns stretch fell from 72 s to 10 s).
+
+Eye window past the last bit
+   The pad eye, the tap C eye and the energy measures ran to 1 ns after the last bit sent, and the
+   energy was divided by 294.2 bits where 291 were sent. A clean synthetic eye whose channel delay
+   was 650 ps or less read -600 mV, because the window then held the idle level after the data.
+   Fix: the window ends at the end of the last bit sent, and the energy is divided by the bits sent
+   in it.
+
+Measure read from the next line
+   The measure parser let the space after the equals sign run over a line end, so a measure whose
+   value was missing (energy_vdd followed by a line that starts with a number) read the next
+   line's number. Fix: the pattern allows only spaces and tabs around the equals sign, so it never
+   crosses a line end, and the test that held the case as a listed miss now passes.
+
+make lane on a fresh machine
+   signoff sim exits 1 while any row of the bench has no value, so the plot line after it never
+   ran, and the machine's own python3 has no matplotlib. Fix: the Makefile builds a virtual
+   environment from the pinned requirements, puts it first on PATH for the benches, draws the plot
+   whenever the lane wrote its waveform, and returns signoff's status after it.
