@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan, and who worked concrete cases through it by reading. A second reading of the plan and the
-specification later added cases R1 to R4. Each finding below is kept with the test or run that
-covers it. A test that is not built yet is marked as not run yet, and the part stays on the
-pending list.
+specification later added cases R1 to R4. Work that changed the architecture afterwards was read
+the same way and added cases A1 to A3. Each finding is kept with the test or run that covers it.
+A part of a test that has not been run is named as such, and stays on the pending list.
 
 Findings of the plan's review
 -----------------------------
@@ -25,25 +25,29 @@ Findings of the plan's review
      - serious
      - No bit slip. The word alignment is set once at training, and a four-entry ring buffer
        absorbs rclk's movement against wclk. The wrap count drives the drift flag.
-     - Logic bench drift case, three wraps each way, every word checked by index at a fixed wclk
-       cycle. Not run yet (logic not built).
+     - Logic bench cases drift_up and drift_down (``signoff sim signoff/slice.toml logic``): three
+       wraps each way on every bit, every word checked by index at one wclk cycle,
+       latency_change_words 0. A copy with the slip restored made every mission word of both cases
+       wrong. It is not kept as a fault.
    * - 2
      - With one pull-down replica the pull-up search runs on the ZQ pad, which RZQ holds near
        0.667 VDDQ, so the comparator never flips and ODT keeps its reset code.
      - serious
      - A second pull-down replica under the pull-up replica on an inner node, with the comparator
        steered between pad and inner node.
-     - zq_cal deck at ss and ff, and ron_pd_ohm and odt_ohm on the blocks bench. Not run yet
-       (zq_cal not built).
+     - zq bench at tt, ss and ff (``signoff sim signoff/slice.toml zq --corner C``): one flip in
+       every table, and the comparator switches between the final code and its neighbour. The
+       blocks bench prints ron_pd_ohm and odt_ohm at every corner from the codes that the RTL found.
    * - 3
      - The 50 MHz budget subtracted the sample offset once. An offset closes the near side of the
-       eye, so it costs twice its size; recounted, 0.12 UIpp was left against 0.15.
+       eye, so it costs twice its size. Recounted, 0.12 UIpp was left against 0.15.
      - serious
      - One-sided budget with DNL at most 0.03 UI, rx_amp duty-cycle error and ISI at most
        0.03 UIpp and aperture at most 0.02 UIpp, leaving 0.19 UIpp. Training hands over the
        median code visited after lock.
-     - Model unit test (eye width W with offset d gives W - 2d for both signs of d) and jtol_hf
-       at ss. Not run yet (model not built).
+     - tests/test_model_budget.py, test_offset_costs_twice_its_size_either_way (both signs of the
+       offset). jtol_hf and budget_hf_uipp at ss on the blocks bench
+       (``signoff sim signoff/slice.toml blocks --corner ss``).
    * - 4
      - The odd bits are sampled by ckb, which no early/late slicer watches. The INL row alone
        allows 0.2 UI between the ck and ckb paths, enough to fail the odd bits.
@@ -51,24 +55,28 @@ Findings of the plan's review
      - Matched ck and ckb paths with skew beyond half a period of at most 0.02 UI. The model uses
        the measured ckb edges.
      - Rows phase_skew and phase_skew_mismatch of the phase bench, and the lane's
-       errors_even_long and errors_odd_long, counted apart.
+       errors_even_long and errors_odd_long, counted apart. The fault ckb_taps_one_early moves ckb
+       one tap early and fails jtol_hf on the blocks bench (0.086 UIpp at tt).
    * - 5
      - At M = 16 and D = 3 the loop slews 2.6e-3 UI a bit against a 1.96e-3 UI slope, and with
        the interval at its low limit the edge comes within 0.087 UI of the sample, where 0.10 is
        needed.
      - serious
-     - M stays 16. D is the model's choice, 2 by default, with the slope times (D M + 16) kept
-       0.10 UI inside the interval.
-     - Model sweep of jtol_lf at ss with the interval at 0.2125 and 0.2875 UI for D = 1, 2, 3,
-       and the loop latency measured in the logic bench. Not run yet (model and logic not built).
+     - M stays 16. D is the model's choice at each corner (case A2), with the slope times
+       (D M + 16) kept 0.10 UI inside the interval.
+     - Model sweeps on the blocks bench's ss and tt slices
+       (``python3 model/sweep.py --params SLICE --out doc/plots/jtol_sweep_ss``, and ``_tt``):
+       at 0.2125 UI and 0.5 MHz D = 3 tracks 1.06 UIpp, D = 2 1.42 and D = 1 2.00 at ss.
+       tests/test_model_budget.py, test_tracking_at_the_interval_low_limit. Logic bench case
+       loop_latency: one rclk, 11 bits.
    * - 6
      - A 5-bit ZQ code has an LSB near 4.9% of a leg at ff, and with the pull-up searched against
        a low pull-down, ODT lands near 54 Ohm.
      - serious
      - 7-bit codes with an LSB of at most 1.5% of a leg at ff, and a ZQ budget of 6% in all.
-     - Blocks bench at ff printing odt_ohm and the LSB at the chosen code, and a logic case with
-       RZQ 2.5% high. Not run yet (zq_cal and logic not built). The leg tables of the legs
-       bench part give the LSB at each corner.
+     - Blocks bench at ff (``signoff sim signoff/slice.toml blocks --corner ff``) prints odt_ohm
+       and the LSB at the chosen codes (pd_lsb_pct 1.314, pu_lsb_pct 1.325). Logic bench case
+       zq_rzq_high: RZQ 2.5% high moves the pull-down code from 62 to 59.
    * - 7
      - The select retime path can land the tap switch after 547 ps, where the two taps differ,
        and make a runt pulse that upsets div4. The lane never steps its code, so it can't see this.
@@ -82,22 +90,26 @@ Findings of the plan's review
      - moderate
      - Keep the end code and set zq_range. Size the legs so that the crossing lies in the inner
        80% of the range at ss and ff.
-     - Logic case whose leg table falls 4% short. Not run yet (logic not built).
+     - Logic bench cases zq_legs_short (pull-down code 127 kept, zq_range) and zq_rzq_open (code 0
+       kept, zq_range). zq bench at ss and ff: pull-down at 74.0% and 25.2% of the range, pull-up
+       at 66.1% and 38.6%. The blocks bench prints pd_at_end and pu_at_end.
    * - 9
      - The ZQ time-out could never fire, because range exhaustion always came first.
      - moderate
      - Each step waits for comparator-valid. The time-out guards a comparator that never
        resolves, and ZQ_LIMIT resets above the full search length.
-     - Logic cases with RZQ open and with valid held low, and a logic fault that disables the
-       counter. Not run yet (logic not built).
+     - Logic bench cases zq_rzq_open (range after 130 cycles, no time-out) and zq_no_valid
+       (time-out after 200 cycles, reset codes kept). The fault zq_timeout_counts_decisions fails
+       row zq_timeout.
    * - 10
      - Peak-distortion analysis on the tap C pulse shows a false eye of almost 1 UI, because
        rx_amp clips, and would hand over a phase up to 0.25 UI off centre.
      - moderate
      - Peak-distortion analysis at the pad only. Tap timing is the pad's crossing spread moved by
        rx_amp's delay and duty-cycle tables.
-     - The lane prints tap_c_eye_width_ui beside the pad eye. The model's figure beside it and the
-       margin scan at the trained code plus and minus two steps are not run yet (model not built).
+     - The lane prints tap_c_eye_width_ui, the blocks bench model_tap_c_eye_width_ui, and the lane
+       eye_height_error_pct and eye_width_error_pct against the model. The margin scan at the
+       trained code plus and minus two steps has not been run.
 
 Cases of the second reading
 ---------------------------
@@ -118,8 +130,8 @@ Cases of the second reading
      - serious
      - A read-data-valid input, aligned to the captured bits, freezes the early/late counts, the
        filter and the phase code outside read data.
-     - Logic bench case read, long write, read. Not run yet (logic not built); listed as
-       review_read_valid.
+     - Logic bench case read_write_read: no code moved during 512 write bits half a UI off the
+       read timing, and 149 words after them right at latency 3.
    * - R2
      - A select bit that lands in the retime flop's aperture resolves late, the switch lands after
        the 0.5 ns limit, and a runt pulse makes div4 miscount for good.
@@ -131,14 +143,55 @@ Cases of the second reading
      - rx_amp offset and Vref error (up to 33 mV together) are missing from the timing budget and
        from jtol_hf. Slicing 33 mV off centre in a 100 mV half-eye costs 0.06 to 0.09 UI a side.
      - serious
-     - The timing budget includes the offset, and jtol_hf is computed at the worse of plus and
-       minus 33 mV. A per-bit offset or Vref trim is added if it falls short.
-     - Model budget and jtol_hf at both signs. Not run yet (model not built); listed as
-       review_offset_budget. The rx bench's offset_mv gives the receiver's part.
+     - The timing budget includes the slicing error, and jtol_hf is computed with the Vref level
+       33 mV above and below the eye centre, the worse of the two counting.
+     - tests/test_model_loop.py, test_slicing_corners_move_the_vref_level. The blocks bench prints
+       jtol_hf_threshold_up_uipp and jtol_hf_threshold_down_uipp at every corner. The rx bench's
+       offset_mv gives the receiver's part.
    * - R4
      - Training fixes each bit's offset within a word but not the word, so two DQ bits whose
        dividers start two bits apart deliver words one apart in the same wclk cycle.
      - serious
      - Training also sets each bit's ring pointer in whole words from the known pattern position.
-     - Logic bench with the eight dividers started in different states and one common expected
-       wclk cycle. Not run yet (logic not built); listed as review_word_pointer.
+     - Every link case of the logic bench starts the eight dividers in different states and checks
+       all eight bits at one wclk cycle.
+
+Cases of later changes
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - rx_amp's mirror stage gave -0.039 to +0.149 UI of duty-cycle error in ten samples at tt,
+       against 0.03 UI in the timing budget. The offset row cannot see it, because the mirrors
+       move the offset by under 2 mV a sigma.
+     - serious
+     - A receiver in which no mirror sets an edge: resistor-loaded stages, two inverters blended on
+       one node, and a tail carried with the input common mode by two MIM capacitors. Rows for the
+       duty-cycle error at every corner and under mismatch.
+     - Rows rx_duty and rx_duty_mismatch of the rx bench
+       (``signoff sim signoff/slice.toml rx --corner C``), with a PRBS and the real tap E load.
+   * - A2
+     - With D = 2 the model's 0.5 MHz tolerance on the ss slice falls below 2 UIpp at the
+       trimmed interval, while D = 1 holds it. A fixed depth fails the row at some corner.
+     - serious
+     - D is a trained code. The model runs D = 1, 2 and 3 at each corner and takes the depth whose
+       smaller margin over the two rows is largest. Training programs it into LOOP.
+     - The blocks bench prints jtol at each depth and the chosen depth, and fails when the RTL
+       trained at another depth. tests/test_model_estimates.py,
+       test_depth_takes_the_largest_smaller_margin.
+   * - A3
+     - The logic cannot tell when the DRAM sends the training frame, when the captured bits are
+       read data, or when PRBS is sent, so training can align on other data and the loops track
+       writes (case R1).
+     - serious
+     - Four pins beside the register bus carry what the controller knows: train_start,
+       read_valid (one per bit), pattern_send and pattern_check.
+     - Logic bench cases train_short, train_long and read_write_read.
