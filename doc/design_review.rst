@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan, and who worked concrete cases through it by reading. A second reading of the plan and the
-specification later added cases R1 to R4. Work that changed the architecture afterwards was read
-the same way and added cases A1 to A3. Each finding is kept with the test or run that covers it.
-A part of a test that has not been run is named as such, and stays on the pending list.
+specification later added cases R1 to R4. Changes to the architecture made during design are
+kept in the same form as cases A1 to A3, each with the failing case that led to it. Each finding
+is kept with the test or run that covers it. A part of a test that has not been run is named as
+such, and stays on the pending list.
 
 Findings of the plan's review
 -----------------------------
