@@ -2,204 +2,854 @@ zebra-capture datasheet
 =======================
 
 zebra-capture is the data slice of a DDR4-style memory-controller PHY on SKY130 (sky130A). One
-DQ bit and its strobe run at 1.6 Gb/s (UI = 625 ps). The read path terminates the pad with the
-slice's own pull-up legs, compares the pad with a trained Vref in a continuous-time amplifier
-(rx_amp), and delays the result through a short line of switched-load inverter cells whose taps
-E, C and L feed four StrongARM slicers. A 16:1 phase selector picks one of sixteen 800 MHz DLL
-taps as the slicers' clock ck, and ckb is the tap eight steps on. The centre slicers sample tap C
-on ck (even bits) and ckb (odd bits). The early and late slicers sample taps E and L on ck, so
-they look one delay cell (the detection interval, 0.25 UI) either side of the centre sample. Each
-slicer stream is deserialised 1:4 to rclk at 200 MHz.
+DQ bit and its strobe run at 1.6 Gb/s (UI = 625 ps) in transistors, with ZQ calibration, the
+logic for a byte of eight bits in SystemVerilog, and a Python model.
 
-Every figure below names the run that made it. Figures from transistors come from the schematic
-netlists of cells/ with the kit's device models. No block is drawn yet, and no figure comes from
-an extracted layout or from the model.
+A read bit leaves the DRAM's 34 Ohm driver, crosses a board channel and reaches the pad, where the
+slice terminates it with four of its own pull-up legs (ODT, 60 Ohm). rx_amp compares the pad with
+a trained Vref from the Vref DAC and drives tap E at CMOS levels. Two switched-load delay cells
+follow, so tap C lies one detection interval (0.25 UI) after tap E and tap L one interval after
+tap C. The phase selector picks one of sixteen 800 MHz DLL taps as ck, and ckb is the tap eight
+steps on. The centre slicers sample tap C on ck (even bits) and on ckb (odd bits). The early and
+late slicers sample taps E and L on ck, so they see the data one interval later and one interval
+earlier in the bit than the centre slicer. Each slicer stream is deserialised 1:4 to rclk
+(200 MHz), and the logic completes 16-bit words at 100 MHz (wclk).
+
+The logic runs one bang-bang loop a bit. Every update of 16 bits takes the sign of the late
+count less the early count as one INC or DEC. A filter counter steps the phase code once it
+reaches the depth D, which the model chooses at each corner. The code wraps from 15 to 0 and
+back, and a four-entry ring buffer keeps the read latency constant through every wrap. ZQ
+calibrates the pull-down legs against a 240 Ohm resistor and the pull-up legs against a
+calibrated pull-down replica.
+
+The codes that the lane uses are found the way silicon finds them. At each corner the blocks are
+simulated, their tables feed the model, and the real RTL, run under cocotb with the model
+closing its loops, finds the ZQ codes from the transistor comparator's decisions and trains the
+phase. The model chooses the Vref code, the trims and the depth.
+
+In the benches the sixteen DLL taps are timed from the strobe as the DRAM sends it, not as it
+arrives at the slice. The phase code therefore absorbs the channel and receiver delay at each
+corner. Strobe-to-data drift is exercised by the model and by the logic bench. The lane holds its
+codes still, so it does not exercise drift.
+
+Every figure names the run that made it and says whether it comes from the model, the schematic
+(the netlists of cells/ with the kit's device models) or the RTL. No block is drawn yet, so no
+figure comes from an extracted layout.
 
 Results
 -------
 
-.. list-table::
-   :header-rows: 1
+Figures at the three corners of the specification (tt 1.80 V 27 °C, ss 1.71 V 100 °C with high
+resistors and capacitors, ff 1.89 V 0 °C with low resistors and capacitors). C stands for the
+corner in each run.
 
-   * - Figure
-     - Value
-     - Limit
-     - Run
-   * - PRBS7 errors, long channel, tt
-     - 0 of 272 bits (even 0, odd 0)
-     - 0 errors, 254 bits or more
-     - lane at tt
-   * - PRBS7 errors, short channel, tt
-     - 0 of 272 bits
-     - 0 errors, 254 bits or more
-     - lane_short at tt
-   * - PRBS7 errors, long channel, ss and ff
-     - 0 of 272 bits at each (even 0, odd 0)
-     - 0 errors, 254 bits or more
-     - lane at ss, lane at ff
-   * - Eye at the receiver pad, long channel
-     - 321.3 mV, 0.6895 UI (tt); 302.9 mV, 0.6857 UI (ss); 339.6 mV, 0.6924 UI (ff)
-     - 200 mV, 0.55 UI
-     - lane at each corner
-   * - Eye width at tap C, long channel
-     - 0.6613 UI (tt), 0.6605 UI (ss), 0.6461 UI (ff)
-     - printed
-     - lane at tt
-   * - Receive energy
-     - 1.474 (tt), 1.267 (ss), 1.771 (ff) pJ/bit
-     - 1.0 pJ/bit (stretch)
-     - lane at tt
-   * - Codes chosen, long channel
-     - tt: ODT 73, Vref 33, trims 2 and 1, phase 3; ss: ODT 98, Vref 33, trims 1 and 0, phase 4;
-       ff: ODT 57, Vref 33, trims 3 and 2, phase 3
-     -
-     - lane at each corner
-   * - Codes chosen, short channel, tt
-     - ODT 73, Vref 33, trim A 2, trim B 1, phase 5
-     -
-     - lane_short at tt
-   * - Channel loss at 800 MHz, 40 Ohm ports
-     - 2.9995 dB (short), 7.9996 dB (long)
-     - 2.85 to 3.15 dB, 7.6 to 8.4 dB
-     - channel
-   * - Detection interval after trim
-     - 0.2356 to 0.2611 UI over tt, ss and ff; 0.2301 to 0.2649 UI in 10 mismatch samples at tt
-     - 0.2125 to 0.2875 UI
-     - delay
-   * - Phase selector INL
-     - 0.0017 UI (ss); 0.0068 UI worst of 10 samples
-     - 0.1 UI
-     - phase
-   * - ck/ckb skew beyond half a period
-     - 0.0023 UI (ff); 0.0112 UI worst of 10 samples
-     - 0.02 UI
-     - phase
-   * - Shortest ck or ckb pulse while stepping
-     - 531.7 ps (ss)
-     - 500 ps
-     - phase
-   * - rx_amp offset against Vref
-     - -12.5 to +15.5 mV in 10 samples
-     - plus or minus 25 mV
-     - rx
+.. csv-table::
+   :header: Figure, tt, ss, ff, Limit, Run, Source
+   :widths: 22, 11, 11, 11, 11, 24, 10
 
-The runs are ``signoff sim signoff/slice.toml lane --corner C`` at tt, ss and ff,
-``signoff sim signoff/slice.toml lane_short --corner tt``, and
-``signoff sim signoff/slice.toml channel delay rx phase`` at every corner with the mismatch
-samples that the rows ask for. The eye rows are specified on extracted transistors at ss; no
-block is drawn yet, so every figure here is from the schematic. The ZQ rows, the model's rows, the logic and the flow are not built yet, and the pending list says so.
+   "PRBS7 errors, long channel", 0 of 272, 0 of 272, 0 of 272, "0, 254 bits or more", ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "PRBS7 errors, short channel", 0 of 272, , , "0, 254 bits or more", ``signoff sim signoff/slice.toml lane_short --corner tt``, schematic
+   "Eye height at the pad, long channel", 324.4 mV, 304.7 mV, 339.0 mV, 200 mV, ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "Eye width at the pad, long channel", 0.6947 UI, 0.6901 UI, 0.6926 UI, 0.55 UI, ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "Eye width at tap C, long channel", 0.6621 UI, 0.6408 UI, 0.6426 UI, printed, ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "Model eye height error against the lane", 13.4 %, 11.1 %, 13.7 %, 20 %, "``blocks`` and ``lane`` at C, compared", model
+   "Model eye width error against the lane", 6.9 %, 5.2 %, 7.8 %, 20 %, "``blocks`` and ``lane`` at C, compared", model
+   "Driver pull-down after ZQ", 39.98 Ohm, 40.05 Ohm, 39.94 Ohm, 36 to 44 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
+   "ODT after ZQ", 59.56 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
+   "Detection interval after trim, both cells", 0.2311 to 0.2584 UI, 0.2278 to 0.2563 UI, 0.2383 to 0.2706 UI, 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner C``, schematic
+   "Detection interval, 10 mismatch samples", 0.2226 to 0.2676 UI, , , 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner tt``, schematic
+   "Phase selector INL", 0.0019 UI, 0.0018 UI, 0.0015 UI, 0.1 UI, ``signoff sim signoff/slice.toml phase --corner C``, schematic
+   "Phase selector INL, 10 samples", 0.0115 UI, , , 0.1 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
+   "ck/ckb skew beyond half a period", 0.0018 UI, 0.0027 UI, 0.0037 UI, 0.02 UI, ``signoff sim signoff/slice.toml phase --corner C``, schematic
+   "ck/ckb skew, 10 samples", 0.0131 UI, , , 0.02 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
+   "Shortest ck or ckb pulse while stepping", 540.4 ps, 531.3 ps, 541.3 ps, 500 ps, ``signoff sim signoff/slice.toml phase --corner C``, schematic
+   "rx_amp duty-cycle error", 0.0037 UI, 0.0031 UI, 0.0080 UI, 0.03 UI, ``signoff sim signoff/slice.toml rx --corner C``, schematic
+   "rx_amp duty-cycle error, 10 samples", -0.0277 to 0.0287 UI, , , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
+   "rx_amp offset, 10 samples", -9.5 to 10.5 mV, , , 25 mV, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
+   "Jitter tolerance at 0.5 MHz", 2.734 UIpp, 3.086 UIpp, 3.516 UIpp, 2.0 UIpp, ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
+   "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.266 UIpp, 0.250 UIpp, 0.250 UIpp, "0.15 UIpp (0.25 stretch)", ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
+   "Receive energy", 1.258 pJ/bit, 1.100 pJ/bit, 1.504 pJ/bit, 1.0 pJ/bit (stretch), ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "Channel loss at 800 MHz, short and long", 3.00 and 8.00 dB, , , "2.85 to 3.15, 7.6 to 8.4 dB", ``signoff sim signoff/slice.toml channel --corner tt``, channel model
+   "Logic bench failures and cases", 0 of 14, , , "0 failures, 6 cases or more", ``signoff sim signoff/slice.toml logic``, RTL
+   "Capture latency and its change through rollovers", "4 word clocks, change 0", , , "4, change 0", ``signoff sim signoff/slice.toml logic``, RTL
+   "Rollovers up and down, stalls, unknowns after reset", "3, 3, 0, 0", , , "1, 1, 0, 0", ``signoff sim signoff/slice.toml logic``, RTL
+   "ZQ cases ending in a flagged time-out", 1, , , 1 or more, ``signoff sim signoff/slice.toml logic``, RTL
 
-Known shortfalls, measured and not yet mended: the pad carries about 0.87 pF at tt (the driver's
-legs 635 fF, the clamps and pad plate 200 fF, wire 30 fF), where the channels were specified with
-200 fF at each end; the receive energy is 1.47 pJ/bit against the 1.0 pJ/bit stretch goal, with
-phase_mux at about 1.0 mW of it; rx_amp's duty-cycle error reaches 0.149 UI in one mismatch sample
-against 0.03 UI in the timing budget; and the slicer decides in 157 to 171 ps at ss for a full
-swing input against VDD/2, against a 150 ps target.
+The flow rows (routing, antenna and drive violations, and slack at the slow and fast corners with
+a 5% derate) have no figure, because the logic has not been through the OpenROAD flow. The eye
+rows are specified on extracted transistors at ss, and these figures are from the schematic.
+
+Trained codes
+-------------
+
+The codes that the lane uses at each corner. ZQ pd and pu and the phase code are the RTL's (the
+phase code is bit 0's median after lock). Vref, the trims and D are the model's choice.
+
+.. csv-table::
+   :header: Channel, Corner, ZQ pd, ZQ pu (ODT), Vref, Trim A, Trim B, Phase, D
+   :widths: 10, 8, 8, 10, 8, 8, 8, 8, 6
+
+   long, tt, 50, 63, 33, 2, 1, 2, 1
+   long, ss, 94, 84, 33, 1, 0, 2, 1
+   long, ff, 32, 49, 33, 3, 2, 2, 1
+
+The runs are ``signoff sim signoff/slice.toml blocks --corner C`` (long channel) and
+``signoff sim signoff/slice.toml lane_short --corner tt`` (short channel), which print the same
+codes as the lane at that corner. One circuit serves both channels, and only the codes differ.
+
+Blocks
+------
+
+Each leaf block is one hand-written SPICE subcircuit in cells/. The parents (driver, zq_cal,
+delay_line, rx_slice, dq_slice) are included by the decks.
+
+.. csv-table::
+   :header: Block, Ports, Function
+   :widths: 14, 36, 50
+
+   pad_esd, pad vddq vss, "grounded-gate NMOS and PMOS clamps and pad metal, 200 fF at 0.5 VDDQ"
+   drv_leg_pd, pad on c0..c6 vddq vss, "one 240 Ohm pull-down leg, poly ballast and enable in series with binary code slices"
+   drv_leg_pu, pad on c0..c6 vddq vss, "one 240 Ohm pull-up leg, poly units and binary PMOS code slices gated by NANDs"
+   driver, pad pd_on pu_on odt_on pd0..pd6 pu0..pu6 vddq vss, "six pull-down and six pull-up legs (40 Ohm), ODT on four pull-up legs (60 Ohm)"
+   zq_cal, zq en pd0..pd6 pu0..pu6 sel clk decision valid vhalfq vddq vdd vss, "ZQ replicas and comparator (see Driver and ZQ)"
+   bias, vmid vhalfq nbias vdd vddq vss, "poly dividers for VDD/2 and VDDQ/2 with 1.25 pF each, and the rx_amp bias"
+   vref_dac, vref c0..c5 vddq vss, "64-tap poly ladder from 0.40 to 0.95 VDDQ, about 20 uA"
+   rx_amp, inp inn out nbias vdd vss, "receiver, DQ against Vref and DQS_t against DQS_c"
+   delay_cell, in out t0 t1 vdd vss, "two inverters with switched MOS loads on both nodes, 2-bit trim"
+   delay_line, tap_e tap_c tap_l t0a t1a t0b t1b vdd vss, "cells A and B with dummy loads, so each tap sees one cell input and two slicer inputs"
+   slicer, inp inn clk outp outn vdd vss, "StrongARM latch with NAND SR latch"
+   slicer_pair, ine inl ref clk oute outl vdd vss, "the early and late slicers as one matched block"
+   phase_mux, p0..p15 s0..s3 ck ckb vdd vss, "16:1 selector for ck and ckb, Gray select synchronised and retimed on ck falling"
+   div4, ck rst rclk vdd vss, "divide by four with reset"
+   deser4, d ck rclk q0..q3 vdd vss, "1:4 shift and parallel load on C2MOS flops"
+
+Static codes reach the blocks through 1 kOhm in every bench. Parents carry estimated wire
+capacitance on the pad net, the tap lines, ck and ckb, marked as wire load.
+
+Driver and ZQ
+-------------
+
+Driver legs
+~~~~~~~~~~~
+
+Each leg is a poly ballast in series with binary code slices, so its resistance follows about
+R(n) = A + B / n, where n counts the slices that conduct. A higher code is a stronger leg on both
+legs. The pull-down leg has a ballast of about 130 Ohm, a 70 um low-threshold enable and eight
+always-on slices behind the enable, so an off leg shows the pad nothing new. The pull-up leg has
+no series enable, so its range is set by the length of its poly units (3.0 um, 3.9 kOhm). Both
+ranges put 240 Ohm near the middle of the 7-bit code at ss and ff.
+
+.. csv-table::
+   :header: Port, Function
+   :widths: 20, 80
+
+   pad, the DQ pad (or the ZQ pin in the replicas)
+   on, "leg enable, through the pre-driver on the pull-down and the finger NANDs on the pull-up"
+   c0..c6, "code, binary, a higher code is a stronger leg"
+   "vddq, vss", supplies
+
+Leg resistance at a pad voltage of 0.5 VDDQ, from the leg tables of the zq bench
+(``signoff sim signoff/slice.toml zq --corner C``). Position is the code nearest 240 Ohm as a
+share of 127, and the inner 80% of the range is codes 13 to 114.
+
+.. csv-table::
+   :header: Corner, pd code, Position, LSB, R(127), pu code, Position, LSB, R(127)
+   :widths: 8, 10, 10, 10, 12, 10, 10, 10, 12
+
+   tt, 50, 39.4 %, 0.74 %, 182.6 Ohm, 62, 48.8 %, 0.92 %, 172.1 Ohm
+   ss, 94, 74.0 %, 0.31 %, 222.1 Ohm, 84, 66.1 %, 0.58 %, 200.9 Ohm
+   ff, 32, 25.2 %, 1.31 %, 154.2 Ohm, 49, 38.6 %, 1.33 %, 147.7 Ohm
+
+Code 0 gives 891, 1169 and 737 Ohm on the pull-down (tt, ss, ff) and an open leg on the pull-up.
+At ss a pull-down leg may be 8% weak before the range ends. The driver's pad capacitance with ODT
+on at the ZQ codes is 629.0 fF at tt, 664.1 fF at ss and 591.1 fF at ff (AC at 800 MHz with the
+pad at 0.5 VDDQ, driver_pad_ff of the zq bench). With pad_esd (200 fF) and the pad wire the DQ
+pad carries about 0.83 pF at tt, where the channels were specified with 200 fF at each end.
+
+ZQ calibration
+~~~~~~~~~~~~~~
+
+zq_cal holds a pull-down replica leg on the ZQ pin, which has its own pad_esd and the bench's
+240 Ohm RZQ to VDDQ, and a second pull-down replica under a pull-up replica on an inner node. Both
+pull-down replicas take the same code, so the pull-up is searched against a calibrated pull-down
+and not against RZQ, which would hold the pad above vhalfq at any pull-up code. One slicer
+compares the selected node with vhalfq. Transmission gates choose the pad (sel low) or the inner
+node (sel high). The reference reaches the other slicer input through one conducting and one open
+gate of the same size, so that both inputs see the same source and load. The inner node carries a
+9 um by 9 um MIM capacitor, so it is loaded like the pad (342 fF against 336 fF at tt), and each
+slicer input carries about 100 fF of MIM capacitance to keep the slicer's kickback small and
+common.
+
+.. csv-table::
+   :header: Port, Domain, Function
+   :widths: 14, 10, 76
+
+   zq, VDDQ, "ZQ pin, RZQ 240 Ohm to VDDQ outside the cell"
+   en, VDDQ, "enable of the three replica legs, high while calibrating"
+   pd0..pd6, VDDQ, pull-down code of both pull-down replicas
+   pu0..pu6, VDDQ, pull-up code of the pull-up replica
+   sel, VDD, "comparator input, low for the pad, high for the inner node"
+   clk, VDD, "comparator clock, evaluates on the rising edge"
+   decision, VDD, "1 when the selected node is above vhalfq, held through precharge"
+   valid, VDD, "NAND of the slicer outputs"
+   vhalfq, , 0.5 VDDQ reference from bias
+   "vddq, vdd, vss", , supplies
+
+The search runs in zq_fsm (see Logic). The pull-down ends at its weakest code that pulls the pad
+below vhalfq, and the pull-up, over the second pull-down replica at that code, at its weakest
+code that holds the inner node above vhalfq. The zq bench clocks the transistor comparator once a
+code, 15 ns a cycle with 11 ns of settling, and records the decision tables that the blocks
+bench hands to the RTL. A decision that is no logic level, valid low, or a decision against an
+input difference above 50 mV fails the run.
+
+.. csv-table::
+   :header: Corner, pd code, pu code, ron_pd, odt, Comparator switching point (pd search)
+   :widths: 8, 10, 10, 14, 14, 44
+
+   tt, 50, 63, 39.98 Ohm, 59.56 Ohm, "between -0.60 and +2.81 mV"
+   ss, 94, 84, 40.05 Ohm, 59.83 Ohm, "between +0.19 and +1.53 mV"
+   ff, 32, 49, 39.94 Ohm, 59.86 Ohm, "between -1.18 and +5.13 mV"
+
+Every table has exactly one flip, and the comparator switches between the final code and its
+neighbour at every corner. Runs: ``signoff sim signoff/slice.toml zq --corner C`` for the tables
+and the switching point, and ``signoff sim signoff/slice.toml blocks --corner C`` for the codes
+that the RTL found and the driver's resistance at them.
+
+ZQ accuracy
+~~~~~~~~~~~
+
+The budget for each of Ron and ODT is 6% against the specification's 10%.
+
+.. csv-table::
+   :header: Line, Budget, Found
+   :widths: 40, 14, 46
+
+   "search, one LSB at ff", 1.5 %, "1.31 % (pull-down), 1.33 % (pull-up) at ff"
+   pull-up searched against a calibrated pull-down, 1.5 %, "ODT within -1.7 % and +0.1 % in 8 samples at tt"
+   comparator offset and vhalfq, 2 % (about 9 mV), "offset sigma 11.7 mV in 8 samples at tt, Ron -3.3 % to +3.9 %"
+   replica against leg mismatch, 1 %, not measured
+   total, 6 %, "Ron -3.3 % to +3.9 %, ODT -1.7 % to +0.1 % in 8 samples at tt"
+
+The mismatch figures come from the zq bench at tt with 8 samples (seeds 1 to 8) through a
+configuration that adds a samples row on the ZQ figures, which is not part of the sign-off
+configuration. Ron moves by about 0.23% a mV of comparator offset (4 / VDDQ). ODT stays inside
+its line because the same offset enters both searches and cancels in the pull-up. The comparator
+offset exceeds its 2% line in 5 of the 8 samples.
+
+Receiver
+--------
+
+rx_amp compares the pad with Vref (DQ) or DQS_t with DQS_c (strobe) and drives tap E at CMOS
+levels. The first stage is an NMOS pair (8 um by 0.5 um, about 85 uA tail) with res_high_po
+loads. Two 32 fF MIM capacitors, one from each input to the tail, carry the tail node with the
+input common mode, so a rising and a falling pad edge see the same tail. The second stage is a
+resistor-loaded NMOS pair (about 60 uA) whose shared top resistor centres both outputs on the
+trip point of the following inverters. Each output drives its own inverter. Path B is restored to
+the polarity of path A by a second inverter, path A is delayed by an always-on transmission gate,
+and the two paths are blended on one node that drives the output inverter. The blend averages the
+early and the late path of each edge, so the centring error of the inverters cancels to first
+order and no current mirror sets either edge.
+
+The rx bench drives DQ with 16 bits of clock pattern and one PRBS7 period as a 0.3 V swing around
+0.68 VDDQ with 80 ps ramps behind 40 Ohm, and Vref through 1 kOhm. Tap E carries the real delay
+line load (cell A and cell B, the dummy slicer and the slicer pair clocked through 200 Ohm).
+Duty-cycle error is the mean falling less the mean rising delay from the pad's Vref crossing to
+tap E, the worse of the clock and PRBS figures. A missing, extra or inverted output edge fails the
+run. The offset is found by a DC sweep of plus and minus 60 mV in 1 mV steps.
+
+.. csv-table::
+   :header: Corner, Offset, Duty error, "Delay (rise, fall)", PRBS spread (rise / fall), Power with PRBS
+   :widths: 12, 12, 12, 22, 22, 20
+
+   tt, -0.5 mV, 0.0037 UI, "338.5, 340.9 ps", 4.31 / 2.63 ps, 363.9 uW
+   ss, 3.489 mV, 0.0031 UI, "429.4, 431.3 ps", 7.70 / 3.61 ps, 297.6 uW
+   ff, 0.5 mV, 0.0080 UI, "268.4, 273.0 ps", 2.39 / 4.28 ps, 496.6 uW
+   "tt, 10 samples", -9.5 to 10.5 mV, -0.0277 to 0.0287 UI, 334.95 to 342.73 ps, , 356.6 to 381.7 uW
+
+Runs: ``signoff sim signoff/slice.toml rx --corner C`` (the tt row with its 10 samples). Over 30
+samples at tt (seeds 1 to 3) the duty-cycle error has a mean of 0.0018 UI and a standard
+deviation of 0.0164 UI, and it follows the offset at about -0.0028 UI/mV, so the mismatch row is
+met with little margin.
+
+The model takes rx_amp's delay from the pad's Vref crossing to tap E against the overdrive, for
+rising and falling pad edges (``rx.model_inputs``, run inside the blocks bench):
+
+.. csv-table::
+   :header: Overdrive, 0.05 V, 0.1 V, 0.2 V, 0.3 V, 0.4 V
+   :widths: 20, 16, 16, 16, 16, 16
+
+   "tt, rise / fall (ps)", 367.6 / 370.6, 345.3 / 347.2, 339.2 / 342.3, 338.0 / 343.9, 338.1 / 346.4
+   "ss, rise / fall (ps)", 481.9 / 475.1, 442.7 / 441.3, 433.1 / 431.6, 433.6 / 433.7, 435.4 / 437.4
+   "ff, rise / fall (ps)", 287.3 / 289.4, 272.0 / 276.6, 266.4 / 275.7, 263.1 / 276.5, 261.6 / 278.0
+
+Strobe receiver
+---------------
+
+The strobe bench carries DQS_t and DQS_c from DRAM ends over two long channels into pads with
+ODT at the ZQ pull-up code, and into the strobe rx_amp with its own bias and the DLL's 20 fF
+reference input. It measures 80 UI after 16. Duty-cycle error is the mean falling less the mean
+rising delay from the pads' differential crossing to the output's VDD/2 crossing. Crossing spread
+is the smallest part of a UI that holds every output crossing, folded onto one UI, so it holds the
+duty-cycle error. No row of the specification judges these figures.
+
+.. csv-table::
+   :header: Corner, ODT code, Duty error, Crossing spread, Energy a UI
+   :widths: 16, 16, 22, 22, 24
+
+   tt, 62, -0.0082 UI, 0.0082 UI, 0.298 pJ
+   ss, 84, -0.0133 UI, 0.0133 UI, 0.251 pJ
+   ff, 49, +0.0028 UI, 0.0066 UI, 0.397 pJ
+
+Runs: ``signoff sim signoff/slice.toml strobe --corner C``.
+
+Delay line
+----------
+
+delay_cell is two inverters with switched MOS loads on both nodes and a 2-bit trim. Cell A (tap E
+to tap C) and cell B (tap C to tap L) are identical, and every tap sees one cell input and two
+slicer inputs. The delay bench drives tap E through 600 Ohm with a 60 ps ramp and an 11-bit
+pattern, clocks the slicers through 200 Ohm, and measures each cell from one tap's VDD/2 crossing
+to the next, rising and falling apart, each the mean over three edges. The interval of a cell is
+its worse edge, the one farther from 0.25 UI. Cell A's table is taken at equal codes and cell B's
+behind cell A at A's chosen code, because A's output loads switch with its code and move B. Each
+cell takes the code whose worse edge lies nearest 0.25 UI, the lower code on a tie. The model
+uses the same rule.
+
+.. csv-table::
+   :header: Corner, "Cell A code, rise / fall", "Cell B code, rise / fall", interval_ui, Line power
+   :widths: 14, 24, 24, 22, 16
+
+   tt, "2, 0.2515 / 0.2584 UI", "1, 0.2401 / 0.2311 UI", 0.2311 to 0.2584, 183.6 uW
+   ss, "1, 0.2498 / 0.2563 UI", "0, 0.2638 / 0.2278 UI", 0.2278 to 0.2563, 134.7 uW
+   ff, "3, 0.2516 / 0.2706 UI", "2, 0.2383 / 0.2482 UI", 0.2383 to 0.2706, 248.8 uW
+   "tt, 10 samples", 2 in every sample, 1 in every sample, 0.2226 to 0.2676,
+
+Limit 0.2125 to 0.2875 UI. Runs: ``signoff sim signoff/slice.toml delay --corner C`` (the tt row
+with its 10 samples). Worse-edge tables for codes 0 to 3 are 0.1633, 0.2014, 0.2584 and 0.3046 UI
+for cell A at tt, 0.2110, 0.2563, 0.3145 and 0.3713 UI at ss, and 0.1328, 0.1671, 0.2085 and
+0.2706 UI at ff. Cell B behind A gives 0.1839, 0.2311, 0.2920 and 0.3433 UI at tt, 0.2278, 0.3038,
+0.3699 and 0.4274 UI at ss, and 0.1551, 0.1948, 0.2383 and 0.2941 UI at ff. Cell B's rising delay
+exceeds its falling delay by up to 0.036 UI at ss, because tap C rises in 104 ps and falls in
+63 ps (20 to 80%).
+
+Phase selector
+--------------
+
+phase_mux is a two-level pass-gate tree split on the Gray code, for ck and for ckb with matched
+paths. The select is taken by a synchroniser stage on the selected ck's rising edge and retimed
+on its falling edge, so a step lands while the old and new taps agree. Two four-input NOR gates
+detect the power-up state in which no tap and no group is enabled, and release the mux nodes so
+the retime latches load a valid code.
+
+The phase bench drives the sixteen taps through the bench's DLL part (200 Ohm, smooth edges with
+a 50 ps ramp's slope), loads ck and ckb with the lane's slicers, slicer pair, div4 and four
+deser4, and steps the select up through every code to 0 and back down. Each arrival is five steps
+later against the selected tap than the last, so it takes all sixteen positions in each
+direction. Every ck edge is measured against the code that the bench had applied, and edges the
+synchroniser may or may not have taken are left out. A code's position is the median of its
+edges' deviations from the code-0 edge plus its code steps. INL is the largest position of either
+sign, DNL the largest change between adjacent codes (15 to 0 included), and skew the ckb rising
+edge less half a period after each ck rising edge, worst over the codes. The shortest pulse counts
+every high and low pulse of ck and ckb while stepping.
+
+.. csv-table::
+   :header: Corner, inl_ui, dnl_ui, skew_ui, min_pulse_ps, Mux delay, Mux power
+   :widths: 16, 12, 12, 12, 14, 14, 14
+
+   tt, 0.0019, 0.0023, 0.0018, 540.4, 272.6 ps, 974.5 uW
+   ss, 0.0018, 0.0028, 0.0027, 531.3, 342.7 ps, 869.9 uW
+   ff, 0.0015, 0.0018, 0.0037, 541.3, 217.5 ps, 1102.4 uW
+   "tt, 10 samples", 0.0041 to 0.0115, 0.0038 to 0.0103, 0.0056 to 0.0131, 532.8 to 540.2, 270.4 to 273.0 ps,
+
+Limits: INL 0.1 UI, skew 0.02 UI, shortest pulse 500 ps (DNL 0.03 UI is a design target and no
+row). Runs: ``signoff sim signoff/slice.toml phase --corner C`` (the tt row with its 10 samples).
+
+Slicer
+------
+
+The slicer is a StrongARM latch with low-threshold input pair and latch NMOS and a NAND SR latch
+with direct pull-downs. The slicer bench clocks one slicer at 800 MHz from a 50 ps edge through
+200 Ohm, with a deser4 data input and 5 fF of wire on outp. Both inputs are driven through
+600 Ohm, and the input alternates every cycle: six cycles of full swing (0 or VDD against VDD/2)
+and six of plus or minus 10 mV around VDD/2. Decision time runs from the clock's VDD/2 crossing at
+the slicer to outp's VDD/2 crossing, the slowest over the cycles. A missing or wrong decision
+fails the run.
+
+.. csv-table::
+   :header: Corner, "Full swing, 1 / 0", Full swing, "10 mV, 1 / 0", 10 mV
+   :widths: 16, 24, 18, 24, 18
+
+   tt, 93.9 / 118.7 ps, 118.7 ps, 176.8 / 163.2 ps, 176.8 ps
+   ss, 123.2 / 173.8 ps, 173.8 ps, 245.6 / 228.5 ps, 245.6 ps
+   ff, 74.4 / 83.8 ps, 83.8 ps, 132.7 / 118.2 ps, 132.7 ps
+
+Runs: ``signoff sim signoff/slice.toml slicer --corner C``. The design target of 150 ps at ss is
+met for a 1 and missed for a 0 (173.8 ps), because the falling output waits for the inverter after
+the StrongARM node and the direct pull-down. deser4 latches on ck falling, at least 625 ps after
+the slicer's clock edge, so no row depends on it.
+
+Deserialiser and divider
+------------------------
+
+div4 divides ck by four with a reset and gives rclk. Each deser4 shifts on ck and loads its four
+outputs in parallel on a delayed rclk, so the outputs are valid for one rclk period. They must
+drive gates only, because a low output with only junction capacitance is disturbed by charge from
+the slave's inner nodes. The lane's errors and the logic's input registers depend on them, and no
+bench measures them alone.
+
+Logic
+-----
+
+The logic of the byte is SystemVerilog in rtl/, one module a file. Each bit runs its loop and the
+write side of its word slip on its own rclk (200 MHz, from its div4). The register file, ZQ, the
+sequencer, the PRBS checkers and the read side of the ring buffers run on wclk (100 MHz,
+mesochronous with the rclks).
+
+.. csv-table::
+   :header: Module, Function
+   :widths: 16, 84
+
+   bbpd, "early and late votes of an update (8, 16 or 32 bits) to one INC or DEC, sorted into a thermometer code on their way into the input register, frozen while read_valid is low"
+   loop_filter, "filter counter of depth D, 4-bit phase code, registered Gray select, signed wrap count, hold detection and the median of the codes visited after lock"
+   word_slip, "alignment on the training frame (bit offset and ring pointer), 8-to-16 gearbox, four-entry ring buffer into wclk, drift flag"
+   zq_fsm, "pull-down then pull-up search from code 64, one step per comparator-valid, end code kept with zq_range, time-out after ZQ_LIMIT comparator cycles"
+   prbs7, "x^7 + x^6 + 1 generator and self-synchronising checker on 16-bit words, bit 0 first"
+   regs, "register file on a synchronous bus, 6-bit address and 8-bit data, in wclk"
+   sequencer, "reset, ZQ, code load, training until every loop holds, alignment, mission mode"
+   capture_top, "the byte: input registers, clock-domain crossings, common read pointer, PHASE and STATUS"
+
+Ports of capture_top. Bit b of the byte uses the 4-bit group 4b+3:4b and the 16-bit group
+16b+15:16b.
+
+.. csv-table::
+   :header: Port, Direction, Width, Domain, Function
+   :widths: 26, 10, 8, 10, 46
+
+   wclk, in, 1, , word clock
+   reset_n, in, 1, , "asynchronous reset, low active, released in each clock domain through two flops"
+   rclk, in, 8, , "one rclk a bit, from its div4"
+   "even, odd, early, late", in, 32 each, rclk, "slicer words of the centre (ck, ckb), early and late slicers, earliest bit in bit 0 of each group"
+   read_valid, in, 8, rclk, high for rclk words that hold read data
+   select, out, 32, rclk, "Gray phase select of each bit, registered"
+   "vref_code, trim_code", out, "6, 32", wclk, "Vref and trim codes, taken from VREF and TRIM0..7 when training starts"
+   "pd_code, pu_code", out, 7 each, wclk, "leg codes, the search codes while ZQ runs, else ZQ_PD and ZQ_PU"
+   zq_strobe, out, 1, wclk, comparator clock
+   zq_select, out, 1, wclk, "comparator input, 0 for the pad, 1 for the inner node"
+   "zq_compare, zq_valid", in, 1 each, async, "comparator decision (1 above vhalfq) and valid, synchronised"
+   "address, write, write_data", in, "6, 1, 8", wclk, register bus
+   read_data, out, 8, wclk, register read data one wclk after the address
+   train_start, in, 1, wclk, pulse from the controller once the DRAM sends the training frame
+   "pattern_send, pattern_check", in, 1 each, wclk, PRBS7 generator and checker enables
+   pattern, out, 128, wclk, PRBS7 words to send
+   "word, word_valid", out, "128, 1", wclk, "one 16-bit word a bit each wclk, valid from training on"
+   status, out, 8, wclk, STATUS
+
+train_start, read_valid, pattern_send and pattern_check carry what only the controller knows:
+when the DRAM sends the training frame, which bits are read data, and when PRBS is sent.
+
+.. csv-table::
+   :header: Address, Register, Bits, Reset, Contents
+   :widths: 12, 16, 8, 8, 56
+
+   0x00, VREF, 5:0, 32, "Vref DAC code, shared by the byte"
+   0x01 to 0x08, TRIM0 to TRIM7, 3:0, 0x5, "cell A code in 1:0, cell B code in 3:2"
+   0x09, LOOP, 3:0, 0x6, "depth D in 1:0 (0 acts as 1), update period M in 3:2 (0 is 8, 1 is 16, 2 and 3 are 32 bits)"
+   0x0A, ZQ_PD, 6:0, 64, "pull-down code, loaded when ZQ ends, writable for test"
+   0x0B, ZQ_PU, 6:0, 64, "pull-up (ODT) code, loaded when ZQ ends, writable for test"
+   0x0C, ZQ_LIMIT, 7:0, 200, ZQ time-out in comparator cycles
+   0x10 to 0x17, PHASE0 to PHASE7, 7:0, 0, "phase code in 3:0, signed wrap count since training in 7:4 (saturating), read only"
+   0x18, STATUS, 5:0, 0, "zq_done, zq_range, zq_timeout, trained, drift, PRBS error in bits 0 to 5, read only"
+
+VREF and TRIM reach the slice when training starts, so a write in mission mode takes effect at the
+next training.
+
+Operation
+~~~~~~~~~
+
+ZQ starts on its own after reset. A comparator cycle is 16 wclk, eight with the comparator clock
+low for the codes to settle and eight with it high. A code steps only when the synchronised valid
+is high at the end of the cycle. A search that runs to code 0 or 127 keeps that end code and sets
+zq_range. A full search takes at most 130 comparator cycles, so the time-out (ZQ_LIMIT, reset 200)
+fires only on a comparator that never resolves. It sets zq_timeout and leaves the reset codes.
+
+train_start applies the codes and starts training. Every loop acquires with a step on every vote
+and holds when its position has moved by at most three steps in each of two consecutive windows
+of 16 updates. Once all eight hold, each loop records the codes of its next 32 updates, walks one
+step an update to their median and tracks from there at the programmed depth. The training frame
+is bits 0 to 63 of the PRBS7 sequence started from state 122, repeated, and its first word
+(0x9238, bit 0 first) is the marker. Each bit finds the marker twice, one frame apart, which fixes
+its bit offset (0 to 15) and puts word n in ring slot n mod 4 whatever state its div4 started in.
+The common read pointer is then loaded from bit 0's Gray write pointer, sampled on a falling and
+then a rising wclk edge, which places each read 15 to 25 ns after its write. The wrap count
+restarts at zero and mission mode begins.
+
+In mission mode the loops track with the programmed D and M (16). read_valid low freezes the
+counts, the filter and the code. No bit is slipped on a wrap. The ring buffer absorbs rclk's
+movement against wclk, and the drift flag is raised once a bit's wrap count passes four either
+way.
+
+Latency
+~~~~~~~
+
+Capture latency is counted in wclk edges from the end of a word's last bit at tap C to the edge
+that presents the word. In the logic bench it is 24.3 to 33.1 ns over seven placements of wclk
+against the data (0 to 8.75 ns), so 3 or 4 word clocks, and it did not change through three wraps
+each way on every bit (latency_change_words = 0). By construction it stays below 35.5 ns (input
+register 5 ns, word completion up to 5 ns, read 15 to 25 ns after the write), inside 4 word clocks
+at any wclk phase.
+
+The loop latency, from the rclk edge that latches the last word of an update to the select
+change, is one rclk. With the last bit one bit before that edge and two bits for phase_mux's
+retime, a step reaches the slicers 11 bits after the update ends, inside the 16 bits of the
+tracking budget. The input registers take the slicer words on the rclk edge at which deser4 loads
+them, so the two are one stage. Registering deser4's outputs again would make the loop latency
+19 bits.
+
+Logic bench
+~~~~~~~~~~~
+
+The logic bench builds the RTL with Icarus (-g2012) and runs its cases under cocotb. In every link
+case the eight bits have their own model front end (on the nominal slice or a single-pole slice,
+skewed by 0 to 0.85 UI between bits), with rclk at every fourth ck edge of the front end and the
+div4s started in different states (0, 1, 2, 3, 3, 2, 1, 0 ck periods). The bench unwraps the
+select code as the phase selector would, so rclk moves by a quarter period on a wrap. Every output
+word is compared by index with the sent word of each bit at one latency for the whole byte, and
+the RTL's PRBS checker runs on the mission words as well. The ZQ comparator answers from tables
+made from analytic legs R(n) = 140 + 6200/n Ohm. The short and long channels are single-pole
+slices with poles of 198 and 458 ps, which lose 3.0 and 8.0 dB at 800 MHz.
+
+.. csv-table::
+   :header: Case, What it does, Result
+   :widths: 16, 44, 40
+
+   reset, "outputs before, during and after reset", 0 unknown
+   loop_latency, "four late votes, an update every rclk word, depth 1", "select moves 1 rclk later, 11 bits"
+   zq_pass, "nominal legs, RZQ 240 Ohm", "pd 62, pu 63, 7 cycles, no flag"
+   zq_rzq_open, RZQ open, "pd 0 kept, zq_range, 130 cycles, no time-out"
+   zq_no_valid, valid held low, "zq_timeout after 200 cycles, codes 64 and 64"
+   zq_legs_short, strongest code 4% above 240 Ohm, "pd 127 kept, zq_range"
+   zq_rzq_high, RZQ 2.5% high, "pd 59 (62 nominal), pu 60, no flag"
+   train_short, "3 dB channel, 6,144 bits", "trained 103 word clocks after the first bit, 120 words right, latency 3"
+   train_long, "8 dB channel, 6,144 bits, wclk 2.5 ns later", "trained 106 word clocks after the first bit, 120 words right, latency 3"
+   drift_up, "0.8e-3 UI a bit later, 10,240 bits", "376 words right, 3 wraps forward on every bit, latency 4, no change"
+   drift_down, "0.8e-3 UI a bit earlier, 10,240 bits", "376 words right, 3 wraps back on every bit, latency 4, no change"
+   loop_m32_d3, "M = 32, D = 3, 0.5e-3 UI a bit later, 8,192 bits", "trained 207 word clocks after the first bit, 248 words right, latency 3"
+   jitter_50mhz, "0.15 UIpp at 50 MHz and 5 ps rms, 8,192 bits", "248 words right, latency 3"
+   read_write_read, "512 write bits half a UI off the read timing, read_valid low", "no code moved, 149 words right, latency 3"
+
+Run: ``signoff sim signoff/slice.toml logic``, which printed failures = 0, cases = 14,
+zq_timeouts = 1, latency_words = 4, latency_change_words = 0, rollovers_up = 3, rollovers_down =
+3, stall_words = 0 and reset_unknowns = 0, about 19 CPU seconds. A case that crashes or leaves no
+result makes the bench exit non-zero, and a failing case stays in and is counted. Unit benches in
+the pytest run check bbpd's vote against a count of random words, the loop filter, word_slip's
+alignment and drift flag, prbs7 against the model's sequence, and that the RTL elaborates under
+read_slang. The drift flag beyond four wraps is checked by the unit bench and not by a logic
+bench case.
+
+The fault zq_timeout_counts_decisions moves the time-out count into the branch that takes a
+decision, so a comparator that never resolves never times out. On a patched copy the logic bench
+gave zq_timeouts = 0 and failures = 1, missing rows zq_timeout and logic_failures.
+
+Training for the blocks bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 tb/train.py --params SLICE.json --zq ZQ.json --out CODES.json`` runs the same RTL on one
+corner's blocks: reset, ZQ on the transistor comparator's decision tables, VREF and TRIM written
+with the model's codes, LOOP with the model's depth and M = 16, training on eight front ends at the
+slice's parameters, and 2,048 bits of mission data checked by index. The phase codes and wrap
+counts handed over are the medians after lock. It exits non-zero on an unreadable input, a table
+without the searched code, a training that does not finish or a wrong mission word.
+
+Timing before the flow
+~~~~~~~~~~~~~~~~~~~~~~
+
+The logic has not been through the OpenROAD flow. Yosys (read_slang) maps it to about 15,000
+generic cells, about 3,000 of them flip-flops. A pre-layout check (yosys and abc to
+sky130_fd_sc_hd at ss_100C_1v60, OpenSTA with ideal clocks, 1 ns input delay on the slicer words,
+no wires and no derate) gives a worst rclk slack of -0.27 ns, on the histogram increment, the
+vote-to-select path (-0.23 ns) and word_slip's write pointer. Nine clocks are constrained: wclk
+(10 ns) and eight rclks (5 ns, any phase against wclk and each other). A slot of the ring buffer is
+read 15 to 25 ns after its write, so that crossing needs a maximum delay of about 5 ns and no
+synchroniser.
+
+Model
+-----
+
+The model is Python in model/, one module for each part. It takes its inputs from the block
+simulations of one corner, held in a slice (the pad's one-bit pulse and settled levels, the
+Vref DAC levels, rx_amp's delay tables and offset, both delay cells' tables, and the sixteen ck
+and ckb edge times), and it never runs a simulator itself. The blocks bench makes the slice at its
+corner.
+
+Pad waveform
+   The pad voltage of a bit sequence is the low level plus the simulated one-bit pulse (above the
+   low level) shifted to every 1 bit and summed. The driver, ODT and channel are taken as linear
+   about the pad levels.
+
+Eye by peak distortion
+   At a sampling time the worst one is the low level plus the main cursor plus every negative
+   cursor, and the worst zero is the low level plus every positive cursor. The Vref target is the
+   midpoint of the two at the time of the tallest opening, and the Vref code is the DAC code
+   nearest it. The eye width is the run of sampling times, scanned at T/512, in which the worst one
+   lies above Vref and the worst zero below it. The eye height is twice the smaller of the two
+   margins to Vref at the middle of that run, as the lane measures its pad eye. The analysis runs
+   at the pad only, because rx_amp clips.
+
+Front end
+   The pad waveform's crossings of the Vref level are found on a T/64 grid and refined by three
+   secant steps. Tap E follows each crossing by rx_amp's delay for its direction at its overdrive
+   (the pad's distance from Vref half a UI after the crossing). rx_amp's tables are measured from
+   the pad's Vref crossing, so its offset is in them once. Tap C follows tap E by cell A's delay
+   at its trim and direction, and tap L follows tap C by cell B's. The ck edge of period p at
+   position 16w + c is ck_s[c] + (p + w) x 1.25 ns, and likewise for ckb, so a wrap moves the
+   sampled bits by two and rclk by a quarter period, as in the transistors. A slicer decides the
+   state of its tap after the last edge before its clock edge.
+
+Jitter
+   Every crossing at the boundary that opens bit n moves by (A/2) T sin(2 pi f n T) for sinusoidal
+   jitter of A UIpp at f, by the drift times n T, and by Gaussian random jitter of 5 ps rms from a
+   seeded generator. All jitter is on the data, and the clock edges carry none.
+
+Loop
+   Every 16 bits the sign of the late count less the early count is added to a filter counter.
+   Once its magnitude reaches D the position steps by one and the counter clears. A step reaches
+   the ck edge 11 bits after the last bit of its update, the RTL's loop latency.
+
+Error rate
+   The error rate is a Q-function estimate, not a count. It is the mean over the compared samples
+   of Q(m1/sigma) + Q(m2/sigma), where m1 and m2 are the times from the sample to the tap C edges
+   that open and close its bit without the random jitter, and sigma is 5 ps. The simulated bits
+   also carry the random jitter, and a run passes when none of them is wrong and the estimate is at
+   most 1e-12.
+
+Jitter tolerance
+   The tolerance at a frequency is the largest sinusoidal amplitude that passes. The search doubles
+   the amplitude until a run fails and then bisects to 0.01 UIpp, with seed 1, which assumes that
+   pass and fail part at one amplitude. jtol_lf_uipp runs at 0.5 MHz over 4,016 ck periods (8,032
+   bits) at the slice's own threshold. jtol_hf_uipp runs at 50 MHz over the same length with the
+   Vref level 33 mV above and then 33 mV below the eye's vertical centre, standing for the rx_amp
+   offset and the Vref error together, and the worse of the two is given.
+
+Filter depth
+   D is a trained code, chosen at each corner. The model finds both tolerances at D = 1, 2 and 3 and
+   takes the depth whose smaller margin (tolerance over its row, 2.0 UIpp at 0.5 MHz and 0.15 UIpp
+   at 50 MHz) is largest, D = 2 on a tie. The blocks bench writes it to the slice, training
+   programs it into LOOP, and the bench fails if the RTL trained at another depth.
+
+Codes
+   The Vref code is the DAC code nearest the eye's vertical centre. Each trim is the code whose
+   worse edge lies nearest 0.25 UI, as in the delay bench.
+
+Timing budget
+   The budget is one-sided. An offset d of the sample from the eye centre closes the near side, so
+   the sinusoidal jitter left is W - 2|d| less twice the other one-sided costs. Its lines are half
+   the pad eye width, half the largest step between ck edges (code 15 to code 0 counted a ck
+   period on), half the spread of rx_amp's delay over both directions and the overdrives, half of
+   cell A's rising less falling delay, the largest ck/ckb skew beyond half a period, 7.03 sigma of
+   5 ps (Q(7.03) = 1e-12), 0.01 UI for slicer aperture and setup, which no model input measures,
+   and the slicing error, the largest shift of the pulse's crossing when the threshold moves 33 mV
+   either way. The low-frequency check compares the jitter's steepest slope, pi A f T a bit, with
+   the loop's slew, step / (D M) a bit, and gives the closest approach of an edge to the sample,
+   the shorter delay-cell edge less slope x (D M + 16).
+
+Every tolerance and error rate from the model is an estimate under these assumptions: a linear
+pad, 5 ps rms random jitter on the data alone, clean clock edges, the Q-function tail, and one
+seeded run at each amplitude. A short run proves no low error rate by itself. The model's eye is
+the worst case over every pattern, so for a linear pad it is no larger than a PRBS7 eye.
+
+Model figures at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. csv-table::
+   :header: Figure, tt, ss, ff
+   :widths: 40, 20, 20, 20
+
+   "pad eye, height and width", "281.0 mV, 0.6465 UI", "271.0 mV, 0.6543 UI", "292.7 mV, 0.6387 UI"
+   tap C eye width, 0.6847 UI, 0.6643 UI, 0.6581 UI
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.734, 0.266 UIpp", "3.086, 0.250 UIpp", "3.516, 0.250 UIpp"
+   "jtol at D = 2", "2.711, 0.328 UIpp", "2.172, 0.258 UIpp", "2.164, 0.297 UIpp"
+   "jtol at D = 3", "1.898, 0.297 UIpp", "1.711, 0.312 UIpp", "2.016, 0.312 UIpp"
+   chosen D, 1, 1, 1
+   budget at 50 MHz, 0.250 UIpp, 0.249 UIpp, 0.222 UIpp
+   "closest approach at 2 UIpp, D = 1", 0.168 UI, 0.165 UI, 0.176 UI
+   phase INL from the slice's ck table, 0.0017 UI, 0.0023 UI, 0.0011 UI
+
+Runs: ``signoff sim signoff/slice.toml blocks --corner C``. The jtol figures are estimates.
+
+Sweeps
+~~~~~~
+
+``python3 model/sweep.py --params SLICE --out doc/plots/jtol_sweep_ss`` runs every interval, M and
+D at 0.5 and 50 MHz on one corner's slice, and the tolerance against frequency at an interval of
+0.25 UI and M = 16. Every point is the worse of the Vref level 33 mV above and below the eye
+centre, so its 0.5 MHz figures are harsher than jtol_lf_uipp. The CSV and the plot name the
+command, the commit and the corner. Tolerance in UIpp at M = 16 on the blocks bench's ss slice:
+
+.. csv-table::
+   :header: Interval, "0.5 MHz, D = 1", D = 2, D = 3, "50 MHz, D = 1", D = 2, D = 3
+   :widths: 16, 14, 14, 14, 14, 14, 14
+
+   0.15 UI, 0.94, 0.68, 0.49, 0.38, 0.38, 0.38
+   0.2125 UI, 2.00, 1.42, 1.06, 0.30, 0.30, 0.34
+   0.25 UI, 2.06, 1.84, 1.17, 0.25, 0.24, 0.30
+   0.2875 UI, 2.88, 2.41, 1.84, 0.17, 0.27, 0.40
+   0.35 UI, 2.41, 3.31, 2.12, 0.13, 0.29, 0.29
+
+Over the trimmed window at ss with a 33 mV threshold error, D = 1 is the only depth that reaches
+2 UIpp at 0.5 MHz, and only just at the low end. The same sweep on the tt slice gives 1.91 UIpp
+for D = 1 at 0.2125 UI and 3.09 UIpp at 0.25 UI. At the slices' own thresholds D = 1 gives 2.73
+(tt) and 3.09 UIpp (ss), so the margin of the 0.5 MHz row depends on the rx_amp offset and the
+Vref error staying well inside 33 mV. Against frequency at tt, D = 1 dips to 0.148 UIpp at 20 MHz,
+between the two specified frequencies. The sweep at ff has not been run. Each sweep takes about
+300 CPU seconds.
+
+Lane
+----
+
+The lane bench first runs the blocks bench's procedure at its corner (block tables, the model and
+the RTL's training) and then simulates the whole DQ path in transistors with the codes found. The
+DRAM end (34 Ohm behind a source between VSS and VDDQ, 80 ps 20 to 80% edges, 200 fF) sends PRBS7
+(x^7 + x^6 + 1, seed all ones) at 1.6 Gb/s from 3 ns into the run, over the long or the short
+channel into pad_esd and the driver with ODT on. The sixteen DLL taps cross mid-swing at the data's
+launch time plus k x 78.125 ps plus 25 ps, behind 200 Ohm, with smooth edges of a 50 ps ramp's
+slope and no breakpoints. The strobe pins run in the strobe bench. Static codes reach the slice
+through 1 kOhm.
+
+The lane simulates 323 bits. The first 32 are settling bits. The deserialiser outputs are read
+once an rclk period, 2.5 ns after each rising rclk edge, from 32 UI plus 12 ns after the first bit
+on, so that every compared bit was sent after the settling bits. Each read gives eight bits in
+time order (even q0, odd q0, even q1 and so on). The compared bits are aligned once to the PRBS7
+sequence at the offset with the fewest errors, and every mismatch after that is an error. Errors
+on even (ck) and odd (ckb) bits are counted apart. At least 254 bits, two full PRBS7 periods, are
+compared, and the count is printed.
+
+The eye window runs from the end of the settling bits to the end of the last bit sent (291 bits).
+The pad eye is taken around the Vref DAC's output voltage. Its width is one UI less the spread of
+the pad's Vref crossings, folded onto one UI. Its height is the tallest window centred on Vref that
+no sample enters at the middle of the open part, twice the smaller of the lowest sent one above
+Vref and the highest sent zero below it, with the samples aligned to the PRBS7 sequence. The tap C
+eye width is taken the same way around VDD/2. eye_height_error_pct and eye_width_error_pct are the
+model's pad eye against the lane's, in percent of the lane's figure.
+
+Energy
+~~~~~~
+
+.. csv-table::
+   :header: Figure, Definition
+   :widths: 26, 74
+
+   rx_energy_pj_per_bit, "Energy drawn from VDD and from the read path's VDDQ (bias and Vref DAC) over the bits sent in the eye window, divided by those bits, with the strobe receiver, the bias and the Vref DAC, which a byte of eight bits shares, counted at one eighth. Termination is not included."
+   rx_energy_one_bit_pj_per_bit, "The same energy with every block counted for one bit, the slice's energy a bit plus the strobe receiver's energy a UI."
+   odt_energy_pj_per_bit, "Energy drawn from VDDQ by the DQ pad's driver held in termination, with the pad clamp, over the bits sent, divided by those bits. It is reported apart, and the strobe pins' termination is in neither figure."
+
+The bias and Vref DAC part is the static power of the two blocks alone at the lane's Vref code
+times one UI. The strobe receiver's part is its VDD energy over 32 UI of the strobe deck at the
+same corner and ODT code, a UI. So rx_energy_pj_per_bit is the slice's energy a bit less the
+reference a UI plus one eighth of the reference and strobe receiver a UI.
+
+.. csv-table::
+   :header: Figure, tt, ss, ff
+   :widths: 40, 20, 20, 20
+
+   rx_energy_pj_per_bit (stretch goal 1.0), 1.258, 1.100, 1.504
+   rx_energy_one_bit_pj_per_bit, 1.589, 1.374, 1.941
+   "bias and Vref DAC, a UI", 0.0799 pJ, 0.0623 pJ, 0.1023 pJ
+   "strobe receiver, a UI", 0.2979 pJ, 0.2505 pJ, 0.3970 pJ
+   odt_energy_pj_per_bit, 10.501, 9.492, 11.629
+
+Runs: ``signoff sim signoff/slice.toml lane --corner C``. The stretch goal is missed at every
+corner. The shared blocks are only 0.039 to 0.062 pJ/bit of the figure, so a saving must come
+from the blocks that each bit has, of which phase_mux (about 0.97 mW at tt) is the largest.
+
+Lane simulation cost
+~~~~~~~~~~~~~~~~~~~~
+
+The lane prints lane_cpu_s_per_bit and lane_points_per_bit from ngspice's rusage lines of its
+transient (transient CPU seconds and accepted time points, divided by the 323 bits simulated). A
+missing or repeated rusage line fails the bench.
+
+.. csv-table::
+   :header: Corner, Time points a bit, CPU seconds a bit
+   :widths: 30, 35, 35
+
+   tt, 67.0, 0.94
+   ss, 67.0, 0.94
+   ff, 67.0, 1.14
+
+Runs: ``signoff sim signoff/slice.toml lane --corner C``, on a machine loaded by about three other
+simulations. CPU seconds of one deck varied by a factor of 2.7 with the machine's load, while time
+points and Newton iterations did not vary from run to run. The first lane, with the strobe pins
+in it and sixteen pulse sources for the taps, took 95.0 time points and 321 Newton iterations a
+bit on a 115-bit copy, against 69.8 and 250 for the present deck, and about twice the CPU time.
+Against a run at reltol = 1e-3 the lane's settings move tap C's crossings by at most 0.24 ps and
+the pad eye by 0.1 mV.
 
 Simulation settings
 ~~~~~~~~~~~~~~~~~~~
 
 Lane decks use Gear integration, the KLU solver, reltol = 5e-3, abstol = 1e-10 A and
-vntol = 10 uV, with a 20 ps largest step. With the default tolerances the lane needed 7 to 14
-Newton iterations a time point once data moved, and would not fit in a CI run. Block benches use
-their own settings, written in each bench.
+vntol = 10 uV, with a 10 ps largest step. With the default tolerances the lane needed 7 to 14
+Newton iterations a time point once data moved. Block benches use their own settings, written in
+each bench. Every run sets num_threads=1.
 
-Blocks
-------
+Area
+----
 
-.. list-table::
-   :header-rows: 1
+No block is drawn yet, so no analog area is given. The design targets are 150 um² for
+delay_cell and 400 um² for the slicer pair. The synthesised logic (yosys and abc to
+sky130_fd_sc_hd, before the flow) comes to 0.155 mm² of cells against a target of 0.15 mm².
 
-   * - Block
-     - Ports
-     - Function
-   * - pad_esd
-     - pad vddq vss
-     - ESD diodes to both rails and pad metal, 200 fF at 0.5 VDDQ
-   * - drv_leg_pd, drv_leg_pu
-     - pad on c0..c6 vddq vss
-     - one 240 Ohm leg, poly resistor and seven binary MOS fingers with their gates
-   * - driver
-     - see cells/driver.spice
-     - six pull-down and six pull-up legs; ODT is four pull-up legs (60 Ohm)
-   * - bias
-     - vmid vhalfq nbias vdd vddq vss
-     - VDD/2 and VDDQ/2 references and the rx_amp bias
-   * - vref_dac
-     - vref c0..c5 vddq vss
-     - 64-tap poly ladder, 0.40 to 0.95 VDDQ
-   * - rx_amp
-     - inp inn out nbias vdd vss
-     - NMOS-input receiver, DQ against Vref and DQS_t against DQS_c
-   * - delay_cell
-     - in out t0 t1 vdd vss
-     - two inverters with switched MOS loads, 2-bit trim
-   * - delay_line
-     - see cells/delay_line.spice
-     - taps E, C, L with dummy loads
-   * - slicer, slicer_pair
-     - inp inn clk outp outn vdd vss; ine inl ref clk oute outl vdd vss
-     - StrongARM latch with NAND SR latch
-   * - phase_mux
-     - p0..p15 s0..s3 ck ckb vdd vss
-     - 16:1 selector for ck and ckb, Gray select retimed on ck
-   * - div4
-     - ck rst rclk vdd vss
-     - divide by four with reset
-   * - deser4
-     - d ck rclk q0..q3 vdd vss
-     - 1:4 shift and parallel load
-   * - rx_slice, dq_slice
-     - see cells/
-     - the receive path, and the DQ pad with driver, termination and receive path
+Crossed corners
+---------------
 
-Measurements
-------------
+The corners of the specification pair slow transistors with hot and low supply and high poly,
+and fast transistors with cold and high supply and low poly. Each block bench was also run at
+ss with 0 °C, at ff with 100 °C and 1.71 V, and with the passives crossed against the transistors
+(process ss with low resistors and capacitors, process ff with high ones). These runs are outside
+the sign-off configuration. The first two are ``signoff sim signoff/slice.toml BENCH --corner ss
+--at temp=0`` and ``signoff sim signoff/slice.toml BENCH --corner ff --at temp=100 --at vdd=1.71
+--at vddq=1.71``. The passive crossings ran from a copy of the configuration that names those two
+corners. The lane, the strobe bench and the blocks bench were not run at crossed corners.
 
-Lane
-~~~~
+.. csv-table::
+   :header: Bench, "ss, 0 °C", "ff, 100 °C, 1.71 V", "ss transistors, low passives", "ff transistors, high passives"
+   :widths: 16, 21, 21, 21, 21
 
-The lane bench (bench/lane.py) drives the DRAM end (34 Ohm behind a PWL source between VSS and
-VDDQ, 80 ps 20-80% edges, 200 fF) with PRBS7 (x^7 + x^6 + 1, seed all ones) at 1.6 Gb/s, starting
-3 ns into the run. The DQS pair toggles every UI with edges aligned to the data, each on its own
-channel, pad, ODT and rx_amp. The sixteen DLL taps (bench part dll_taps) rise at the DQS timebase
-plus k x 78.125 ps, behind 200 Ohm with 50 ps edges. Static codes reach the slice through 1 kOhm.
+   rx (duty error / offset), 0.0599 UI / -6.6 mV (missed), 0.0093 UI / 4.0 mV, 0.0230 UI / -0.5 mV, 0.0213 UI / 2.3 mV
+   "rx, 10 samples", "-0.0097 to 0.1375 UI, 7 outside (missed)", , ,
+   delay (interval_ui), 0.2267 to 0.2639, 0.2359 to 0.2712, as ss, as ff
+   phase (inl / skew / min pulse), "0.0020 / 0.0016 UI / 514.6 ps", "0.0018 / 0.0038 UI / 540.1 ps", as ss, as ff
+   "phase, 4 samples", "skew up to 0.0172 UI, min pulse 506.3 ps", , ,
+   slicer (full swing / 10 mV), 185.7 / 249.8 ps, 109.6 / 164.9 ps, as ss, as ff
+   "zq (pd, pu, ron_pd, odt)", "70, 81, 39.86, 59.56 Ohm", "44, 54, 39.76, 59.19 Ohm", "54, 60, 39.80, 59.58 Ohm", "60, 70, 39.84, 59.68 Ohm"
 
-The first 32 bits are settling bits. The deserialiser outputs are read once an rclk period,
-2.5 ns after each rising rclk edge, and only reads later than 32 UI plus 12 ns after the first
-bit count, so that every compared bit was sent after the settling bits. Each read gives eight
-bits in time order: even q0, odd q0, even q1, odd q1 and so on. The compared bits are aligned once
-to the PRBS7 sequence at the offset with the fewest errors, and every mismatch after that is an
-error. Errors on even (ck) and odd (ckb) bits are counted apart. The lane compares at least 254
-bits, two full PRBS7 periods, and prints the count it compared.
+The delay, phase and slicer benches hold no kit resistor or capacitor, so their passive crossings
+equal the ss and ff figures. Every ZQ crossing lands in the inner 80% of both code ranges with one
+flip in every table.
 
-The eye at the receiver pad is measured from the settling bits' end to 1 ns before the end of the
-run, around the Vref DAC's output voltage. Its width is one UI less the spread of the pad's
-crossings of Vref, folded onto one UI. Its height is taken at the middle of the open part, as the
-tallest window centred on Vref that no sample enters: twice the smaller of the lowest sent one
-above Vref and the highest sent zero below it, with the samples aligned once to the PRBS7
-sequence by correlation. The tap C eye width is measured the same way around VDD/2.
+What was mended at the crossed corners: the phase selector locked up at power-up in one of four
+mismatch samples at ss and 0 °C, and now starts on code 0 in every sample (see Phase selector).
 
-rx_energy_pj_per_bit is the energy drawn from the receive path's own VDD and VDDQ supplies (bias,
-vref_dac, both rx_amp, the delay line, the four slicers, phase_mux, div4 and four deser4) from the
-end of the settling bits to the end of the run, per bit sent in that time. Termination and the
-DRAM end are excluded.
+What is listed and not mended: rx_amp's duty-cycle error at ss and 0 °C (0.0599 UI, and 7 of 10
+samples outside 0.03 UI), because cold ss pulls the inverters' trip point 55 mV below the
+resistor-set centre of the second stage, which the blend cannot average. The shortest ck pulse at
+ss and 0 °C under mismatch is 506.3 ps, 6.3 ps above its limit.
 
-Codes
-~~~~~
+Known shortfalls
+----------------
 
-The lane chooses its codes at its own corner before the PRBS run, by this procedure:
+These are measured and not mended:
 
-1. ODT: the pull-up leg table (resistance at 0.5 VDDQ against code, simulated) gives the code
-   nearest 240 Ohm, so four legs give 60 Ohm.
-2. Vref: the DQ pad alone (DRAM end, channel, pad_esd, driver with ODT on) carries 32 settling
-   bits and two PRBS7 periods. At the centre of the pad eye, the level midway between the lowest
-   one and the highest zero is the target, and the Vref DAC table (simulated, code against
-   output) gives the nearest code.
-3. Trims: each delay cell takes the code whose interval is nearest 0.25 UI.
-4. Phase: a short lane run at phase code 0 gives the tap C eye centre and a ck rising edge. The
-   code whose ck edge lands nearest the eye centre, modulo one UI, is taken, the lower of two
-   equal codes.
-
-The lane also accepts codes from outside (``--codes odt,vref,trim_a,trim_b,phase``) without
-edits, which is how the model and the logic will hand over trained codes.
+* rx_energy_pj_per_bit is 1.10 to 1.50 pJ/bit against the 1.0 pJ/bit stretch goal.
+* rx_amp's duty-cycle error at ss and 0 °C is 0.0599 UI, outside 0.03 UI.
+* The ZQ comparator's mismatch offset (sigma 11.7 mV at tt) exceeds its 2% line of the ZQ budget,
+  so Ron spans -3.3% to +3.9% in 8 samples.
+* The slicer decides a 0 in 173.8 ps at ss, above the 150 ps design target.
+* Cell B sits at code 0 at ss and cell A at code 3 at ff, so neither has a code to spare there.
+* The DQ pad carries about 0.83 pF, where the channels were specified with 200 fF at each end.
+* With a 33 mV threshold error the 0.5 MHz tolerance has little margin at the low end of the
+  trimmed interval window (1.91 UIpp at tt, 2.00 UIpp at ss in the sweeps).
+* The logic's rclk paths show -0.27 ns of slack in a pre-layout check at the slow corner, and the
+  flow has not been run.
+* No block is drawn, so the eye rows, which are specified on extracted transistors at ss, are
+  reported from the schematic.
