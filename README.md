@@ -1,76 +1,97 @@
 # zebra-capture
 
-zebra-capture is the data slice of a DDR4-style memory-controller PHY on SKY130 (sky130A): one
-DQ bit with its strobe at 1.6 Gb/s, in transistors, with ZQ calibration and logic for a byte of
-eight bits to follow. It recovers read data by bang-bang phase selection over sixteen DLL taps,
-with a detection interval made of the slice's own delay cells, and it takes the interval's spread
-and the phase quantisation from its own transistors.
+zebra-capture is the data slice of a DDR4-style memory-controller PHY on SKY130 (sky130A): one DQ
+bit with its strobe at 1.6 Gb/s in transistors, ZQ calibration, SystemVerilog for a byte of eight
+bits, and a Python model. It recovers read data by bang-bang phase selection over sixteen DLL
+taps, with a detection interval made of the slice's own delay cells, and it takes the interval's
+spread and the phase quantisation from its own transistors.
 
 ```
+ lane bench
  PRBS7 -> dram_drv 34R --[channel]-- pad_esd + driver (ODT 60R) -> rx_amp (vs vref_dac) -> tap E -+- delay_cell -> tap C -+- delay_cell -> tap L
                                                                                                  |                      |                      |
- dqs_t/c -> dram_drv --[channel x2]-- pad_esd x2 + ODT -> rx_amp (diff) -> DLL reference load    early slicer    even/odd slicers          late slicer
- DLL taps p0..p15, 800 MHz -------------------------> phase_mux (Gray select) -> ck, ckb ---------+----------------+----------------------+
-                                                                              div4 -> rclk, deser4 x4 -> 16 bits at 200 MHz
+                                                                                            early slicer      even/odd slicers         late slicer
+ DLL taps p0..p15, 800 MHz, 200R --------------------> phase_mux (Gray select) -> ck, ckb --------+----------------------+----------------------+
+                                                                                 div4 -> rclk, deser4 x4 -> 16 bits at 200 MHz -> logic (RTL)
+
+ strobe bench
+ dqs_t/c -> dram_drv --[channel x2]-- pad_esd x2 + ODT -> rx_amp (diff) -> DLL reference load
+
+ blocks bench
+ block tables at the corner -> model (Vref, trims, depth) -> RTL under cocotb on the model -> ZQ and phase codes for the lane
+ RZQ 240R -- zq pad_esd -- zq_cal (replicas, comparator) -----^
 ```
+
+The lane's DLL taps are timed from the strobe as the DRAM sends it, so the trained phase code
+absorbs the channel delay at each corner. Strobe-to-data drift is exercised by the model and the
+logic bench.
 
 ## Results
 
-Each figure names the run that made it. All figures come from schematic netlists (no block is
-drawn yet) with the kit's models, through `signoff sim` or `signoff run` on
-signoff/slice.toml.
+Each figure names the run that made it, where C is the corner. Transistor figures come from the
+schematic netlists with the kit's models (no block is drawn, so nothing is extracted), the
+jitter tolerances are estimates of the model, and the logic figures come from the RTL.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| PRBS7 errors, long channel, tt | 0 of 272 bits (even 0, odd 0) | 0, at least 254 bits | lane, tt |
-| PRBS7 errors, short channel, tt | 0 of 272 bits | 0, at least 254 bits | lane_short, tt |
-| PRBS7 errors, long channel, ss and ff | 0 of 272 bits at each | 0, at least 254 bits | lane, ss and ff |
-| eye at the receiver pad, long channel | 321 mV, 0.690 UI (tt); 303 mV, 0.686 UI (ss); 340 mV, 0.692 UI (ff) | 200 mV, 0.55 UI | lane, each corner |
-| eye at tap C, long channel, tt | 0.661 UI | printed | lane, tt |
-| receive energy (VDD and the receive path's VDDQ) | 1.47 (tt), 1.27 (ss), 1.77 (ff) pJ/bit | 1.0 (stretch) | lane, each corner |
-| trained codes, long channel, tt | ODT 73, Vref 33, trims 2 and 1, phase 3 | | lane, tt |
-| channel loss at 800 MHz | 3.00 dB short, 8.00 dB long | 2.85-3.15, 7.6-8.4 | channel |
-| detection interval after trim | 0.2356 to 0.2611 UI over tt, ss, ff; 0.2301 to 0.2649 UI in 10 mismatch samples | 0.2125-0.2875 | delay |
-| phase selector INL | 0.0017 UI worst corner; 0.0068 UI worst of 10 samples | 0.1 | phase |
-| ck/ckb skew | 0.0023 UI worst corner; 0.0112 UI worst of 10 samples | 0.02 | phase |
-| shortest ck/ckb pulse while stepping | 531.7 ps (ss) | 500 | phase |
-| rx_amp offset | -12.5 to +15.5 mV in 10 samples | 25 | rx |
+| figure | tt | ss | ff | limit | run | source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, long channel | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 254 bits | `signoff sim signoff/slice.toml lane --corner C` | schematic |
+| PRBS7 errors, short channel | 0 of 272 | | | 0, at least 254 bits | `signoff sim signoff/slice.toml lane_short --corner tt` | schematic |
+| eye at the pad, long channel | 324.4 mV, 0.6947 UI | 304.7 mV, 0.6901 UI | 339.0 mV, 0.6926 UI | 200 mV, 0.55 UI | `signoff sim signoff/slice.toml lane --corner C` | schematic |
+| model eye error against the lane, height and width | 13.4 %, 6.9 % | 11.1 %, 5.2 % | 13.7 %, 7.8 % | 20 % | blocks and lane at C, compared | model |
+| driver pull-down after ZQ | 39.98 Ω | 40.05 Ω | 39.94 Ω | 36 to 44 Ω | `signoff sim signoff/slice.toml blocks --corner C` | schematic |
+| ODT after ZQ | 59.56 Ω | 59.83 Ω | 59.86 Ω | 54 to 66 Ω | `signoff sim signoff/slice.toml blocks --corner C` | schematic |
+| detection interval after trim | 0.2311 to 0.2584 UI | 0.2278 to 0.2563 UI | 0.2383 to 0.2706 UI | 0.2125 to 0.2875 UI | `signoff sim signoff/slice.toml delay --corner C` | schematic |
+| phase selector INL | 0.0019 UI | 0.0018 UI | 0.0015 UI | 0.1 UI | `signoff sim signoff/slice.toml phase --corner C` | schematic |
+| ck/ckb skew | 0.0018 UI | 0.0027 UI | 0.0037 UI | 0.02 UI | `signoff sim signoff/slice.toml phase --corner C` | schematic |
+| shortest ck/ckb pulse while stepping | 540.4 ps | 531.3 ps | 541.3 ps | 500 ps | `signoff sim signoff/slice.toml phase --corner C` | schematic |
+| rx_amp duty-cycle error | 0.0037 UI | 0.0031 UI | 0.0080 UI | 0.03 UI | `signoff sim signoff/slice.toml rx --corner C` | schematic |
+| jitter tolerance at 0.5 MHz | 2.734 UIpp | 3.086 UIpp | 3.516 UIpp | 2.0 UIpp | `signoff sim signoff/slice.toml blocks --corner C` | model estimate |
+| jitter tolerance at 50 MHz | 0.266 UIpp | 0.250 UIpp | 0.250 UIpp | 0.15 UIpp | `signoff sim signoff/slice.toml blocks --corner C` | model estimate |
+| receive energy | 1.258 pJ/bit | 1.100 pJ/bit | 1.504 pJ/bit | 1.0 (stretch) | `signoff sim signoff/slice.toml lane --corner C` | schematic |
+| capture latency, change through rollovers | 4 word clocks, 0 | | | 4, 0 | `signoff sim signoff/slice.toml logic` | RTL |
 
-The runs: `signoff sim signoff/slice.toml lane --corner C` for C = tt, ss, ff, and
-`signoff sim signoff/slice.toml lane_short --corner tt`; the block rows come from
-`signoff sim signoff/slice.toml channel delay rx phase` (every corner, and 10 mismatch samples at
-tt where a row asks for them). `make test` repeats all of them in `signoff run`.
-The eye rows are specified on extracted transistors at ss; no block is drawn yet, so these
-figures are from the schematic, and the layouts are open in signoff/pending.
-
-Rows that are not met, and every part of the specification that is not built yet, are listed in
-signoff/pending with their reasons.
+Mismatch samples (10 at tt), the trained codes, the logic bench's cases, energy, the lane's
+simulation cost and the crossed corners are in the datasheet. Rows that are not met, and every
+part of the specification that is not built yet, are listed in signoff/pending with their
+reasons. The flow rows have no figure, because the logic has not been through the OpenROAD flow.
 
 ## Use
 
 ```
-make lane     # long-channel transistor lane at typical: errors, bits, eye; writes doc/plots/eye_tt.png
-make test     # pytest, then signoff run on every configuration in signoff/
+make lane          # long-channel transistor lane at typical; writes doc/plots/eye_tt.png
+make lane-short    # short-channel lane at typical
+make test          # pytest, then signoff run on every configuration in signoff/
+make channel-plot  # redraws the channel loss plot
 ```
 
-`make lane-short` runs the short channel, and `make channel-plot` redraws the channel loss plot.
+`make lane` draws the eye plot whenever the lane wrote its waveform and then returns signoff's
+status, which is non-zero while any row of the bench is missed. The jitter tolerance sweeps are
+run by `python3 model/sweep.py` (about 300 CPU seconds each), and their CSV and plot in doc/plots
+name the command and the commit that made them.
 
 ## Tools
 
-The project needs ngspice (45), the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages
-pinned in requirements.txt, and `signoff`, the sign-off command installed on this kind of
-machine, which runs the benches at every corner and judges each figure against the locked
-limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is on the pending list. `.ci/run` installs the Python packages
-in a virtual environment, prints the pending list and runs `make test`.
+| tool | use |
+|---|---|
+| ngspice 45 | every transistor bench, one thread a run |
+| sky130A PDK under `$PDK_ROOT` | device models, resistors and capacitors |
+| Python 3 with the packages pinned in requirements.txt (numpy, pytest, matplotlib, cocotb) | benches, model, tests and plots, in a virtual environment that `make` builds in build/venv |
+| Icarus Verilog | the logic bench and the training under cocotb; `.ci/run` installs it from Debian's packages when it is missing |
+| signoff | the sign-off command installed on this kind of machine, which runs the benches at every corner and judges each figure against the locked limits |
 
-## Layout of the repository
+The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` checks the
+tools and the PDK, builds the virtual environment, prints the pending list and runs `make test`.
+
+## Repository layout
 
 | folder | contents |
 |---|---|
-| cells/ | leaf subcircuits (one block a file) and the parents driver, delay_line, rx_slice, dq_slice |
-| bench/ | command benches, the channel deck, bench parts (channels, DRAM end, DLL taps) and behavioural views for debugging |
-| model/ | code-choice rules (trim, Vref, phase) |
+| cells/ | leaf subcircuits (one block a file) and the parents driver, zq_cal, delay_line, rx_slice, dq_slice |
+| bench/ | command benches (blocks, lane, strobe, rx, delay, phase, slicer, zq), the channel deck, bench parts (channels, DRAM end, DLL taps) and behavioural views for debugging |
+| rtl/ | SystemVerilog of the byte's logic, one module a file |
+| tb/ | the cocotb logic bench, its unit benches and the training entry that the blocks bench runs |
+| model/ | peak distortion, front end, timing budget, bit-by-bit loop, code and depth choice, sweeps |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
-| tests/ | pytest cases (cases/ written here) |
+| tests/ | pytest cases, with cases/ (inputs written here) and faults/ (deliberate test bugs as patches) |
 | doc/ | datasheet, design review, design failures, plots |
