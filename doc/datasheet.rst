@@ -286,7 +286,7 @@ Strobe receiver
 ---------------
 
 The strobe bench carries DQS_t and DQS_c from DRAM ends over two long channels into pads with
-ODT at the ZQ pull-up code, and into the strobe rx_amp with its own bias and the DLL's 20 fF
+ODT at the pull-up leg table's code nearest 240 Ohm, and into the strobe rx_amp with its own bias and the DLL's 20 fF
 reference input. It measures 80 UI after 16. Duty-cycle error is the mean falling less the mean
 rising delay from the pads' differential crossing to the output's VDD/2 crossing. Crossing spread
 is the smallest part of a UI that holds every output crossing, folded onto one UI, so it holds the
@@ -827,11 +827,11 @@ The delay, phase and slicer benches hold no kit resistor or capacitor, so their 
 equal the ss and ff figures. Every ZQ crossing lands in the inner 80% of both code ranges with one
 flip in every table.
 
-What was mended at the crossed corners: the phase selector locked up at power-up in one of four
-mismatch samples at ss and 0 °C, and now starts on code 0 in every sample (see Phase selector).
+The phase selector locked up at power-up in one of four mismatch samples at ss and 0 °C. It was
+mended by the start-up release (see Phase selector), and every sample now starts on code 0.
 
-What is listed and not mended: rx_amp's duty-cycle error at ss and 0 °C (0.0599 UI, and 7 of 10
-samples outside 0.03 UI), because cold ss pulls the inverters' trip point 55 mV below the
+rx_amp's duty-cycle error at ss and 0 °C (0.0599 UI, and 7 of 10 samples outside 0.03 UI) is not
+mended and stands on the pending list. Cold ss pulls the inverters' trip point 55 mV below the
 resistor-set centre of the second stage, which the blend cannot average. The shortest ck pulse at
 ss and 0 °C under mismatch is 506.3 ps, 6.3 ps above its limit.
 

@@ -58,7 +58,7 @@ reasons. The flow rows have no figure, because the logic has not been through th
 ## Use
 
 ```
-make lane          # long-channel transistor lane at typical; writes doc/plots/eye_tt.png
+make lane          # long-channel transistor lane at typical, draws doc/plots/eye_tt.png
 make lane-short    # short-channel lane at typical
 make test          # pytest, then signoff run on every configuration in signoff/
 make channel-plot  # redraws the channel loss plot
@@ -76,7 +76,7 @@ name the command and the commit that made them.
 | ngspice 45 | every transistor bench, one thread a run |
 | sky130A PDK under `$PDK_ROOT` | device models, resistors and capacitors |
 | Python 3 with the packages pinned in requirements.txt (numpy, pytest, matplotlib, cocotb) | benches, model, tests and plots, in a virtual environment that `make` builds in build/venv |
-| Icarus Verilog | the logic bench and the training under cocotb; `.ci/run` installs it from Debian's packages when it is missing |
+| Icarus Verilog | the logic bench and the training under cocotb, installed by `.ci/run` from Debian's packages when it is missing |
 | signoff | the sign-off command installed on this kind of machine, which runs the benches at every corner and judges each figure against the locked limits |
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
