@@ -41,12 +41,12 @@ xampdiode amp_bias amp_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1
 xampoff amp_bias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the tail off
 
 * preamplifier
-* the slicer alone has about 12 mv of mismatch offset, which moves ron by about 3%. a gain near 14 ahead
-* of it leaves the pair's own offset, about 2 mv.
-xamptail amp_tail amp_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the diode, about 40 ua
+* the slicer alone has about 12 mv of mismatch offset, which moves ron by about 3%. a gain of 9 to 11
+* ahead of it leaves about 2.5 mv, mostly the pair's own.
+xamptail amp_tail amp_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the diode, about 36 ua at tt
 xampa amp_n inp amp_tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long and wide for matching
 xampb amp_p inn amp_tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xloada vdd amp_n vss sky130_fd_pr__res_high_po w=0.35 l=40  $ 0.8 v drop tracks the bias resistor, outputs near 1 v
+xloada vdd amp_n vss sky130_fd_pr__res_high_po w=0.35 l=40  $ 0.7 v drop tracks the bias resistor, outputs near 1.1 v
 xloadb vdd amp_p vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * comparator
