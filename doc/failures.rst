@@ -88,6 +88,23 @@ Comparator offset from kickback
    MIM capacitance at each slicer input. The comparator now switches within one code step of vhalfq
    at every corner.
 
+Comparator offset under mismatch
+   With the slicer alone as comparator, 8 mismatch samples at tt gave an offset sigma of 11.7 mV,
+   which moved Ron by -3.3% to +3.9% and exceeded the budget's 2% line for comparator offset and
+   vhalfq in 5 of them. A 3 sigma offset would take Ron about 8% off. Fix: a resistor-loaded NMOS
+   preamplifier (pair 10 um by 1 um, gain 8.6 to 10.9) between the input steering and the slicer,
+   with its own bias switched off by en. Ten samples at tt now give an offset sigma of 2.55 mV and
+   Ron within -0.9% and +1.4%.
+
+Comparator valid always high
+   zq_cal took valid as the NAND of the slicer's outputs. Those come from a NAND SR latch, so they
+   are complementary from the first decision on and hold through precharge, and valid stayed high
+   in every cycle. It did not mark a fresh decision, and a comparator that stopped clocking would
+   keep it high, so zq_fsm's time-out could not see a stuck comparator. Fix: the slicer brings out
+   its StrongARM nodes sn and sp, and valid is their NAND through a matched pair of inverters, a NOR
+   and an inverter, so both nodes see the same load. valid is now low in precharge and rises 0.21
+   to 0.30 ns after each clock edge at tt, and the zq bench fails any cycle that breaks this.
+
 ZQ bench cycle too short
    A 2 ns comparator cycle read the inner node 2 mV off at pull-up code 64. Cause: a pull-up bit
    turns off through its 0.42 um idle PMOS, which charges the finger gates over several ns. A 12 ns
@@ -124,6 +141,26 @@ Duty error from the input tail
    tail up through the input device, while a falling pad waits for the tail source. The strobe's two
    inputs move in opposite directions, so their charges cancel. Fix: two 32 fF MIM capacitors from
    the inputs to the tail, which carry the tail with the input common mode.
+
+Second stage centred off the trip point at cold ss
+   At ss and 0 °C the receiver's duty-cycle error reached 0.0599 UI (0.0346 UI on the strobe
+   receiver), and 7 of 10 mismatch samples fell outside 0.03 UI. Cause: the second stage set its
+   output centre with resistors alone, so the centre followed the tail current and the resistors
+   and not the inverters that read it. The converting inverter trips at 0.798 V there while the
+   outputs centred at 0.849 V, and the blend averages the two paths only while the gap is small.
+   Fix: each output is tied through a resistor equal to its load to a replica of the converting
+   inverters (two stacked, input tied to output), so half of the centre tracks the trip. The gap at
+   ss and 0 °C fell to +14 mV and the duty-cycle error to 0.0224 UI. A follower driven by the
+   replica had no headroom below the top node, and stronger tracking pulled the soft replica node
+   up at cold ss, so both were dropped.
+
+Mismatch draws follow the netlist order
+   The same receiver with the replica placed before the conversion stage missed the duty-cycle
+   mismatch row at tt (0.0339 UI in one sample), while the committed order met it. Cause: ngspice
+   draws each device's mismatch in netlist order, so a device inserted in the middle of a
+   subcircuit changes the draws of every device after it. The new devices stand at the end of the
+   subcircuit, so the old devices keep their draws and the samples compare one to one. This makes
+   the comparison fair and the row no safer.
 
 Mismatch that scratch runs did not show
    A sample that gave 22.9 mV of offset under sign-off gave 0.35 mV in a scratch deck. Cause:
