@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan, and who worked concrete cases through it by reading. A second reading of the plan and the
 specification later added cases R1 to R4. Changes to the architecture made during design are
-kept in the same form as cases A1 to A3, each with the failing case that led to it. Each finding
+kept in the same form as cases A1 to A4, each with the failing case that led to it. Each finding
 is kept with the test or run that covers it. A part of a test that has not been run is named as
 such, and stays on the pending list.
 
@@ -101,7 +101,8 @@ Findings of the plan's review
        resolves, and ZQ_LIMIT resets above the full search length.
      - Logic bench cases zq_rzq_open (range after 130 cycles, no time-out) and zq_no_valid
        (time-out after 200 cycles, reset codes kept). The fault zq_timeout_counts_decisions fails
-       row zq_timeout.
+       row zq_timeout. In transistors valid is low in precharge and high after each decision
+       (case A4), which the zq bench checks at every cycle.
    * - 10
      - Peak-distortion analysis on the tap C pulse shows a false eye of almost 1 UI, because
        rx_amp clips, and would hand over a phase up to 0.25 UI off centre.
@@ -175,10 +176,12 @@ Cases of later changes
        move the offset by under 2 mV a sigma.
      - serious
      - A receiver in which no mirror sets an edge: resistor-loaded stages, two inverters blended on
-       one node, and a tail carried with the input common mode by two MIM capacitors. Rows for the
-       duty-cycle error at every corner and under mismatch.
+       one node, a tail carried with the input common mode by two MIM capacitors, and a second
+       stage centred halfway on a replica of the converting inverters. Rows for the duty-cycle
+       error at every corner and under mismatch.
      - Rows rx_duty and rx_duty_mismatch of the rx bench
-       (``signoff sim signoff/slice.toml rx --corner C``), with a PRBS and the real tap E load.
+       (``signoff sim signoff/slice.toml rx --corner C``), with a PRBS and the real tap E load, and
+       the same bench at ss and 0 °C (``--corner ss --at temp=0``).
    * - A2
      - With D = 2 the model's 0.5 MHz tolerance on the ss slice falls below 2 UIpp at the
        trimmed interval, while D = 1 holds it. A fixed depth fails the row at some corner.
@@ -196,3 +199,16 @@ Cases of later changes
      - Four pins beside the register bus carry what the controller knows: train_start,
        read_valid (one per bit), pattern_send and pattern_check.
      - Logic bench cases train_short, train_long and read_write_read.
+   * - A4
+     - The slicer alone as ZQ comparator has a mismatch offset of sigma 11.7 mV (8 samples at tt),
+       which moved Ron by -3.3% to +3.9% and exceeded the 2% line for comparator offset and vhalfq
+       in 5 of 8 samples. A 3 sigma offset would take Ron about 8% off, near the 10% row once the
+       LSB is added.
+     - serious
+     - A resistor-loaded NMOS preamplifier (pair 10 um by 1 um, gain 8.6 to 10.9, bias switched
+       off by en) between the input steering and the slicer. valid is taken from the StrongARM
+       nodes, which the slicer now brings out as ports sn and sp.
+     - zq bench at tt with 10 mismatch samples from a configuration that adds a samples row on the
+       ZQ figures: offset sigma 2.55 mV, Ron -0.9% to +1.4%, ODT -1.7% to -0.6%. zq bench at tt,
+       ss and ff (``signoff sim signoff/slice.toml zq --corner C``), which fails a cycle whose valid
+       is high in precharge or low after the decision.
