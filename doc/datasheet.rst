@@ -54,7 +54,7 @@ corner in each run.
    "Eye width at tap C, long channel", 0.6621 UI, 0.6408 UI, 0.6426 UI, printed, ``signoff sim signoff/slice.toml lane --corner C``, schematic
    "Model eye height error against the lane", 13.4 %, 11.1 %, 13.7 %, 20 %, "``blocks`` and ``lane`` at C, compared", model
    "Model eye width error against the lane", 6.9 %, 5.2 %, 7.8 %, 20 %, "``blocks`` and ``lane`` at C, compared", model
-   "Driver pull-down after ZQ", 39.98 Ohm, 40.05 Ohm, 39.94 Ohm, 36 to 44 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
+   "Driver pull-down after ZQ", 39.98 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
    "ODT after ZQ", 59.56 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
    "Detection interval after trim, both cells", 0.2311 to 0.2584 UI, 0.2278 to 0.2563 UI, 0.2383 to 0.2706 UI, 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner C``, schematic
    "Detection interval, 10 mismatch samples", 0.2226 to 0.2676 UI, , , 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner tt``, schematic
@@ -63,9 +63,9 @@ corner in each run.
    "ck/ckb skew beyond half a period", 0.0018 UI, 0.0027 UI, 0.0037 UI, 0.02 UI, ``signoff sim signoff/slice.toml phase --corner C``, schematic
    "ck/ckb skew, 10 samples", 0.0131 UI, , , 0.02 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
    "Shortest ck or ckb pulse while stepping", 540.4 ps, 531.3 ps, 541.3 ps, 500 ps, ``signoff sim signoff/slice.toml phase --corner C``, schematic
-   "rx_amp duty-cycle error", 0.0037 UI, 0.0031 UI, 0.0080 UI, 0.03 UI, ``signoff sim signoff/slice.toml rx --corner C``, schematic
-   "rx_amp duty-cycle error, 10 samples", -0.0277 to 0.0287 UI, , , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
-   "rx_amp offset, 10 samples", -9.5 to 10.5 mV, , , 25 mV, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
+   "rx_amp duty-cycle error", 0.0012 UI, 0.0044 UI, 0.0071 UI, 0.03 UI, ``signoff sim signoff/slice.toml rx --corner C``, schematic
+   "rx_amp duty-cycle error, 10 samples", -0.0299 to 0.0258 UI, , , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
+   "rx_amp offset, 10 samples", -8.5 to 10.5 mV, , , 25 mV, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
    "Jitter tolerance at 0.5 MHz", 2.734 UIpp, 3.086 UIpp, 3.516 UIpp, 2.0 UIpp, ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
    "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.266 UIpp, 0.250 UIpp, 0.250 UIpp, "0.15 UIpp (0.25 stretch)", ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
    "Receive energy", 1.258 pJ/bit, 1.100 pJ/bit, 1.504 pJ/bit, 1.0 pJ/bit (stretch), ``signoff sim signoff/slice.toml lane --corner C``, schematic
@@ -111,13 +111,13 @@ delay_line, rx_slice, dq_slice) are included by the decks.
    drv_leg_pd, pad on c0..c6 vddq vss, "one 240 Ohm pull-down leg, poly ballast and enable in series with binary code slices"
    drv_leg_pu, pad on c0..c6 vddq vss, "one 240 Ohm pull-up leg, poly units and binary PMOS code slices gated by NANDs"
    driver, pad pd_on pu_on odt_on pd0..pd6 pu0..pu6 vddq vss, "six pull-down and six pull-up legs (40 Ohm), ODT on four pull-up legs (60 Ohm)"
-   zq_cal, zq en pd0..pd6 pu0..pu6 sel clk decision valid vhalfq vddq vdd vss, "ZQ replicas and comparator (see Driver and ZQ)"
+   zq_cal, zq en pd0..pd6 pu0..pu6 sel clk decision valid vhalfq vddq vdd vss, "ZQ replicas, preamplifier and slicer comparator (see Driver and ZQ)"
    bias, vmid vhalfq nbias vdd vddq vss, "poly dividers for VDD/2 and VDDQ/2 with 1.25 pF each, and the rx_amp bias"
    vref_dac, vref c0..c5 vddq vss, "64-tap poly ladder from 0.40 to 0.95 VDDQ, about 20 uA"
    rx_amp, inp inn out nbias vdd vss, "receiver, DQ against Vref and DQS_t against DQS_c"
    delay_cell, in out t0 t1 vdd vss, "two inverters with switched MOS loads on both nodes, 2-bit trim"
    delay_line, tap_e tap_c tap_l t0a t1a t0b t1b vdd vss, "cells A and B with dummy loads, so each tap sees one cell input and two slicer inputs"
-   slicer, inp inn clk outp outn vdd vss, "StrongARM latch with NAND SR latch"
+   slicer, inp inn clk outp outn sn sp vdd vss, "StrongARM latch with NAND SR latch, StrongARM nodes brought out"
    slicer_pair, ine inl ref clk oute outl vdd vss, "the early and late slicers as one matched block"
    phase_mux, p0..p15 s0..s3 ck ckb vdd vss, "16:1 selector for ck and ckb, Gray select synchronised and retimed on ck falling"
    div4, ck rst rclk vdd vss, "divide by four with reset"
@@ -172,26 +172,33 @@ ZQ calibration
 zq_cal holds a pull-down replica leg on the ZQ pin, which has its own pad_esd and the bench's
 240 Ohm RZQ to VDDQ, and a second pull-down replica under a pull-up replica on an inner node. Both
 pull-down replicas take the same code, so the pull-up is searched against a calibrated pull-down
-and not against RZQ, which would hold the pad above vhalfq at any pull-up code. One slicer
-compares the selected node with vhalfq. Transmission gates choose the pad (sel low) or the inner
-node (sel high). The reference reaches the other slicer input through one conducting and one open
-gate of the same size, so that both inputs see the same source and load. The inner node carries a
-9 um by 9 um MIM capacitor, so it is loaded like the pad (342 fF against 336 fF at tt), and each
-slicer input carries about 100 fF of MIM capacitance to keep the slicer's kickback small and
-common.
+and not against RZQ, which would hold the pad above vhalfq at any pull-up code. Transmission gates
+steer the pad (sel low) or the inner node (sel high) onto one comparator input. vhalfq reaches the
+other input through one conducting and one open gate of the same size, so that both inputs see
+the same source and load. The inner node carries a 9 um by 9 um MIM capacitor, so it is loaded
+like the pad (342 fF against 336 fF at tt), and each input carries about 100 fF of MIM capacitance
+to keep the slicer's kickback small and common.
+
+The comparator is a preamplifier followed by a slicer. The preamplifier is an NMOS pair of 10 um
+by 1 um with 40 kOhm res_high_po loads and a mirrored tail of about 40 uA at tt, with a gain of 8.6
+to 10.9. Its bias is its own branch, a res_high_po into a diode like the bias cell's nbias, so the
+load drop follows the bias resistor across the resistor corners. While en is low the bias branch
+is open and the tail is held off, and the preamplifier draws nothing. valid is the NAND of the
+slicer's StrongARM nodes sn and sp, taken through a matched pair of inverters. It is low while the
+clock is low and until the latch resolves, and high after each decision.
 
 .. csv-table::
    :header: Port, Domain, Function
    :widths: 14, 10, 76
 
    zq, VDDQ, "ZQ pin, RZQ 240 Ohm to VDDQ outside the cell"
-   en, VDDQ, "enable of the three replica legs, high while calibrating"
+   en, VDDQ, "enable of the three replica legs and the preamplifier, high while calibrating"
    pd0..pd6, VDDQ, pull-down code of both pull-down replicas
    pu0..pu6, VDDQ, pull-up code of the pull-up replica
    sel, VDD, "comparator input, low for the pad, high for the inner node"
    clk, VDD, "comparator clock, evaluates on the rising edge"
    decision, VDD, "1 when the selected node is above vhalfq, held through precharge"
-   valid, VDD, "NAND of the slicer outputs"
+   valid, VDD, "low in precharge and until the latch resolves, high after each decision"
    vhalfq, , 0.5 VDDQ reference from bias
    "vddq, vdd, vss", , supplies
 
@@ -199,21 +206,24 @@ The search runs in zq_fsm (see Logic). The pull-down ends at its weakest code th
 below vhalfq, and the pull-up, over the second pull-down replica at that code, at its weakest
 code that holds the inner node above vhalfq. The zq bench clocks the transistor comparator once a
 code, 15 ns a cycle with 11 ns of settling, and records the decision tables that the blocks
-bench hands to the RTL. A decision that is no logic level, valid low, or a decision against an
-input difference above 50 mV fails the run.
+bench hands to the RTL. A decision that is no logic level, a decision against an input difference
+above 50 mV, or a valid that is high 50 ps before the clock edge or low 3 ns after it fails the
+run. The bench also replays the logic's search from code 64 on the comparator's own decisions.
 
 .. csv-table::
-   :header: Corner, pd code, pu code, ron_pd, odt, Comparator switching point (pd search)
-   :widths: 8, 10, 10, 14, 14, 44
+   :header: Corner, Table flips (pd / pu), "Search codes (pd / pu)", ron_pd, odt, "pd input at flip, below"
+   :widths: 8, 18, 18, 14, 14, 28
 
-   tt, 50, 63, 39.98 Ohm, 59.56 Ohm, "between -0.60 and +2.81 mV"
-   ss, 94, 84, 40.05 Ohm, 59.83 Ohm, "between +0.19 and +1.53 mV"
-   ff, 32, 49, 39.94 Ohm, 59.86 Ohm, "between -1.18 and +5.13 mV"
+   tt, 51 / 64, 50 / 63, 39.98 Ohm, 59.56 Ohm, "-3.26, +0.06 mV"
+   ss, 95 / 84, 95 / 84, 39.93 Ohm, 59.83 Ohm, "-0.68, +0.64 mV"
+   ff, 32 / 49, 32 / 49, 39.94 Ohm, 59.86 Ohm, "-0.29, +6.04 mV"
 
 Every table has exactly one flip, and the comparator switches between the final code and its
-neighbour at every corner. Runs: ``signoff sim signoff/slice.toml zq --corner C`` for the tables
-and the switching point, and ``signoff sim signoff/slice.toml blocks --corner C`` for the codes
-that the RTL found and the driver's resistance at them.
+neighbour at every corner, within one code step of vhalfq. At tt pull-down code 50 sits 0.06 mV
+above vhalfq, where the ascending table and the descending search part by one code. Runs:
+``signoff sim signoff/slice.toml zq --corner C`` for the tables, the search and the input
+differences, and ``signoff sim signoff/slice.toml blocks --corner C`` for ron_pd and odt at the
+codes that the RTL found.
 
 ZQ accuracy
 ~~~~~~~~~~~
@@ -225,16 +235,19 @@ The budget for each of Ron and ODT is 6% against the specification's 10%.
    :widths: 40, 14, 46
 
    "search, one LSB at ff", 1.5 %, "1.31 % (pull-down), 1.33 % (pull-up) at ff"
-   pull-up searched against a calibrated pull-down, 1.5 %, "ODT within -1.7 % and +0.1 % in 8 samples at tt"
-   comparator offset and vhalfq, 2 % (about 9 mV), "offset sigma 11.7 mV in 8 samples at tt, Ron -3.3 % to +3.9 %"
+   pull-up searched against a calibrated pull-down, 1.5 %, "ODT -1.7 % to -0.6 % in 10 samples at tt"
+   comparator offset and vhalfq, 2 % (about 9 mV), "offset sigma 2.55 mV in 10 samples at tt, Ron -0.9 % to +1.4 %"
    replica against leg mismatch, 1 %, not measured
-   total, 6 %, "Ron -3.3 % to +3.9 %, ODT -1.7 % to +0.1 % in 8 samples at tt"
+   total, 6 %, "Ron -0.9 % to +1.4 %, ODT -1.7 % to -0.6 % in 10 samples at tt"
 
-The mismatch figures come from the zq bench at tt with 8 samples (seeds 1 to 8) through a
-configuration that adds a samples row on the ZQ figures, which is not part of the sign-off
-configuration. Ron moves by about 0.23% a mV of comparator offset (4 / VDDQ). ODT stays inside
-its line because the same offset enters both searches and cancels in the pull-up. The comparator
-offset exceeds its 2% line in 5 of the 8 samples.
+The mismatch figures come from the zq bench at tt with 10 samples through a configuration that
+adds a samples row on the ZQ figures, which the sign-off configuration does not have. Ron moves by
+about 0.23% a mV of comparator offset (4 / VDDQ), and the offset carries up to half a code step
+(about 1.7 mV at tt) of quantisation. ODT stays inside its line because the same offset enters
+both searches and cancels in the pull-up. With the slicer alone as comparator the offset sigma was
+11.7 mV in 8 samples and Ron spanned -3.3% to +3.9%. A 3 sigma offset with the preamplifier would
+move Ron about 1.8%, but 10 samples do not show the tail of the spread. The preamplifier's tail
+node sits at 0.16 to 0.20 V, near the edge of saturation.
 
 Receiver
 --------
@@ -242,9 +255,13 @@ Receiver
 rx_amp compares the pad with Vref (DQ) or DQS_t with DQS_c (strobe) and drives tap E at CMOS
 levels. The first stage is an NMOS pair (8 um by 0.5 um, about 85 uA tail) with res_high_po
 loads. Two 32 fF MIM capacitors, one from each input to the tail, carry the tail node with the
-input common mode, so a rising and a falling pad edge see the same tail. The second stage is a
-resistor-loaded NMOS pair (about 60 uA) whose shared top resistor centres both outputs on the
-trip point of the following inverters. Each output drives its own inverter. Path B is restored to
+input common mode, so a rising and a falling pad edge see the same tail. The first-stage loads
+are 0.7 um wide to halve their mismatch. The second stage is a resistor-loaded NMOS pair (about
+60 uA). Each of its outputs has two resistors of equal value, one to a shared top resistor and one
+to a replica of the converting inverters (two stacked, input tied to output). Each output
+therefore centres halfway between a resistor-set level and the inverters' own trip point, which
+moves with process, supply and temperature. A differential signal sends equal and opposite
+currents into the replica, so its node stays put. Each output drives its own inverter. Path B is restored to
 the polarity of path A by a second inverter, path A is delayed by an always-on transmission gate,
 and the two paths are blended on one node that drives the output inverter. The blend averages the
 early and the late path of each edge, so the centring error of the inverters cancels to first
@@ -258,18 +275,21 @@ tap E, the worse of the clock and PRBS figures. A missing, extra or inverted out
 run. The offset is found by a DC sweep of plus and minus 60 mV in 1 mV steps.
 
 .. csv-table::
-   :header: Corner, Offset, Duty error, "Delay (rise, fall)", PRBS spread (rise / fall), Power with PRBS
-   :widths: 12, 12, 12, 22, 22, 20
+   :header: Corner, Offset, Duty error, "Delay (rise, fall)", Power with PRBS, Strobe duty error
+   :widths: 14, 14, 16, 22, 16, 18
 
-   tt, -0.5 mV, 0.0037 UI, "338.5, 340.9 ps", 4.31 / 2.63 ps, 363.9 uW
-   ss, 3.489 mV, 0.0031 UI, "429.4, 431.3 ps", 7.70 / 3.61 ps, 297.6 uW
-   ff, 0.5 mV, 0.0080 UI, "268.4, 273.0 ps", 2.39 / 4.28 ps, 496.6 uW
-   "tt, 10 samples", -9.5 to 10.5 mV, -0.0277 to 0.0287 UI, 334.95 to 342.73 ps, , 356.6 to 381.7 uW
+   tt, 1.713 mV, 0.0012 UI, "339.11, 339.55 ps", 395.0 uW, -0.0089 UI
+   ss, 3.623 mV, 0.0044 UI, "430.66, 433.43 ps", 318.1 uW, -0.0070 UI
+   ff, 2.497 mV, 0.0071 UI, "262.68, 267.11 ps", 561.1 uW, 0.0011 UI
+   "tt, 10 samples", -8.5 to 10.5 mV, -0.0299 to 0.0258 UI, , ,
 
-Runs: ``signoff sim signoff/slice.toml rx --corner C`` (the tt row with its 10 samples). Over 30
-samples at tt (seeds 1 to 3) the duty-cycle error has a mean of 0.0018 UI and a standard
-deviation of 0.0164 UI, and it follows the offset at about -0.0028 UI/mV, so the mismatch row is
-met with little margin.
+Runs: ``signoff sim signoff/slice.toml rx --corner C`` (the tt row with its 10 samples). The duty
+error follows the input offset at about -0.003 UI/mV, with a standard deviation of 0.013 to
+0.018 UI in three draws of ten at tt (seeds 1 to 3), so the mismatch row is met with little
+margin. At balance the second-stage outputs sit between 28 mV below and 14 mV above the
+inverters' trip point at tt, ss, ff, ss at 0 °C and ff at 100 °C, against 27 mV below to 51 mV
+above with a resistor-set centre. Two receivers, the bias and the Vref ladder draw roughly
+0.91 mW at tt against the 1 mW budget, and more at ff.
 
 The model takes rx_amp's delay from the pad's Vref crossing to tap E against the overdrive, for
 rising and falling pad edges (``rx.model_inputs``, run inside the blocks bench):
@@ -368,7 +388,24 @@ Slicer
 ------
 
 The slicer is a StrongARM latch with low-threshold input pair and latch NMOS and a NAND SR latch
-with direct pull-downs. The slicer bench clocks one slicer at 800 MHz from a 50 ps edge through
+with direct pull-downs. It serves as the centre slicers and as the ZQ comparator, and the early and
+late slicers are the same latch in slicer_pair.
+
+.. csv-table::
+   :header: Port, Function
+   :widths: 20, 80
+
+   "inp, inn", "inputs, outp goes high when inp is above inn"
+   clk, "evaluates on the rising edge, precharges while low"
+   "outp, outn", "NAND SR latch outputs, held through precharge"
+   "sn, sp", "StrongARM nodes, both precharged high while clk is low, sn falls when inp wins and sp when inn wins"
+   "vdd, vss", supplies
+
+Only zq_cal uses sn and sp. Elsewhere they sit on named nets that nothing loads, and the slicer
+and phase benches at tt gave the same figures to the printed digit before and after the ports
+were brought out.
+
+The slicer bench clocks one slicer at 800 MHz from a 50 ps edge through
 200 Ohm, with a deser4 data input and 5 fF of wire on outp. Both inputs are driven through
 600 Ohm, and the input alternates every cycle: six cycles of full swing (0 or VDD against VDD/2)
 and six of plus or minus 10 mV around VDD/2. Decision time runs from the clock's VDD/2 crossing at
@@ -815,25 +852,28 @@ corners. The lane, the strobe bench and the blocks bench were not run at crossed
    :header: Bench, "ss, 0 °C", "ff, 100 °C, 1.71 V", "ss transistors, low passives", "ff transistors, high passives"
    :widths: 16, 21, 21, 21, 21
 
-   rx (duty error / offset), 0.0599 UI / -6.6 mV (missed), 0.0093 UI / 4.0 mV, 0.0230 UI / -0.5 mV, 0.0213 UI / 2.3 mV
-   "rx, 10 samples", "-0.0097 to 0.1375 UI, 7 outside (missed)", , ,
+   rx (duty error / offset), 0.0224 UI / -1.55 mV, 0.0083 UI / 4.46 mV, not run with the present receiver, not run with the present receiver
+   "rx, 10 samples", "-0.0291 to 0.0717 UI, 3 outside (missed)", , ,
    delay (interval_ui), 0.2267 to 0.2639, 0.2359 to 0.2712, as ss, as ff
    phase (inl / skew / min pulse), "0.0020 / 0.0016 UI / 514.6 ps", "0.0018 / 0.0038 UI / 540.1 ps", as ss, as ff
    "phase, 4 samples", "skew up to 0.0172 UI, min pulse 506.3 ps", , ,
    slicer (full swing / 10 mV), 185.7 / 249.8 ps, 109.6 / 164.9 ps, as ss, as ff
-   "zq (pd, pu, ron_pd, odt)", "70, 81, 39.86, 59.56 Ohm", "44, 54, 39.76, 59.19 Ohm", "54, 60, 39.80, 59.58 Ohm", "60, 70, 39.84, 59.68 Ohm"
+   "zq (pd, pu, ron_pd, odt)", "70, 82, 39.86, 59.20 Ohm", "44, 54, 39.76, 59.19 Ohm", "54, 60, 39.80, 59.58 Ohm", "60, 70, 39.84, 59.68 Ohm"
 
 The delay, phase and slicer benches hold no kit resistor or capacitor, so their passive crossings
-equal the ss and ff figures. Every ZQ crossing lands in the inner 80% of both code ranges with one
-flip in every table.
+equal the ss and ff figures. The receiver before its trip replica gave 0.0230 UI (ss transistors,
+low passives) and 0.0213 UI (ff transistors, high passives). Every ZQ crossing lands in the inner
+80% of both code ranges with one flip in every table, and the search ends on the table's codes.
 
 The phase selector locked up at power-up in one of four mismatch samples at ss and 0 °C. It was
 mended by the start-up release (see Phase selector), and every sample now starts on code 0.
 
-rx_amp's duty-cycle error at ss and 0 °C (0.0599 UI, and 7 of 10 samples outside 0.03 UI) is not
-mended and stands on the pending list. Cold ss pulls the inverters' trip point 55 mV below the
-resistor-set centre of the second stage, which the blend cannot average. The shortest ck pulse at
-ss and 0 °C under mismatch is 506.3 ps, 6.3 ps above its limit.
+rx_amp's duty-cycle error at ss and 0 °C was 0.0599 UI, because cold ss pulled the inverters'
+trip point 51 mV below the resistor-set centre of the second stage. The trip replica mended it to
+0.0224 UI. Under mismatch 3 of 10 samples there still fall outside 0.03 UI (-0.0291 to
+0.0717 UI), because the input offset meets a slower chain at cold ss, and this stands on the
+pending list. The shortest ck pulse at ss and 0 °C under mismatch is 506.3 ps, 6.3 ps above its
+limit.
 
 Known shortfalls
 ----------------
@@ -841,9 +881,9 @@ Known shortfalls
 These are measured and not mended:
 
 * rx_energy_pj_per_bit is 1.10 to 1.50 pJ/bit against the 1.0 pJ/bit stretch goal.
-* rx_amp's duty-cycle error at ss and 0 °C is 0.0599 UI, outside 0.03 UI.
-* The ZQ comparator's mismatch offset (sigma 11.7 mV at tt) exceeds its 2% line of the ZQ budget,
-  so Ron spans -3.3% to +3.9% in 8 samples.
+* Under mismatch at ss and 0 °C, 3 of 10 samples of rx_amp's duty-cycle error fall outside
+  0.03 UI (-0.0291 to 0.0717 UI).
+* rx_duty_mismatch at tt is met with little margin (worst 0.0299 UI).
 * The slicer decides a 0 in 173.8 ps at ss, above the 150 ps design target.
 * Cell B sits at code 0 at ss and cell A at code 3 at ff, so neither has a code to spare there.
 * The DQ pad carries about 0.83 pF, where the channels were specified with 200 fF at each end.
