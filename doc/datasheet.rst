@@ -22,10 +22,10 @@ back, and a four-entry ring buffer keeps the read latency constant through every
 calibrates the pull-down legs against a 240 Ohm resistor and the pull-up legs against a
 calibrated pull-down replica.
 
-The codes that the lane uses are found the way silicon finds them. At each corner the blocks are
-simulated, their tables feed the model, and the real RTL, run under cocotb with the model
-closing its loops, finds the ZQ codes from the transistor comparator's decisions and trains the
-phase. The model chooses the Vref code, the trims and the depth.
+The lane's codes are found at its own corner before the PRBS run. The blocks are simulated,
+their tables feed the model, and the RTL, run under cocotb with the model closing its loops, finds
+the ZQ codes from the transistor comparator's decisions and trains the phase. The model chooses
+the Vref code, the trims and the depth.
 
 In the benches the sixteen DLL taps are timed from the strobe as the DRAM sends it, not as it
 arrives at the slice. The phase code therefore absorbs the channel and receiver delay at each
@@ -49,31 +49,38 @@ corner in each run.
 
    "PRBS7 errors, long channel", 0 of 272, 0 of 272, 0 of 272, "0, 254 bits or more", ``signoff sim signoff/slice.toml lane --corner C``, schematic
    "PRBS7 errors, short channel", 0 of 272, , , "0, 254 bits or more", ``signoff sim signoff/slice.toml lane_short --corner tt``, schematic
-   "Eye height at the pad, long channel", 324.4 mV, 304.7 mV, 339.0 mV, 200 mV, ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "Eye width at the pad, long channel", 0.6947 UI, 0.6901 UI, 0.6926 UI, 0.55 UI, ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "Eye width at tap C, long channel", 0.6621 UI, 0.6408 UI, 0.6426 UI, printed, ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "Model eye height error against the lane", 13.4 %, 11.1 %, 13.7 %, 20 %, "``blocks`` and ``lane`` at C, compared", model
-   "Model eye width error against the lane", 6.9 %, 5.2 %, 7.8 %, 20 %, "``blocks`` and ``lane`` at C, compared", model
-   "Driver pull-down after ZQ", 39.98 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
-   "ODT after ZQ", 59.56 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
+   "Eye height at the pad, long channel", 315.6 mV, 304.7 mV, 339.0 mV, 200 mV, ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "Eye width at the pad, long channel", 0.6855 UI, 0.6901 UI, 0.6927 UI, 0.55 UI, ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "Eye width at tap C, long channel", 0.6642 UI, 0.6453 UI, 0.6547 UI, printed, ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "Model eye height error against the lane", 12.37 %, 11.06 %, 13.66 %, 20 %, ``signoff sim signoff/slice.toml lane --corner C``, "model, schematic"
+   "Model eye width error against the lane", 6.27 %, 5.19 %, 7.80 %, 20 %, ``signoff sim signoff/slice.toml lane --corner C``, "model, schematic"
+   "Driver pull-down after ZQ", 39.70 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
+   "ODT after ZQ", 59.04 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
    "Detection interval after trim, both cells", 0.2311 to 0.2584 UI, 0.2278 to 0.2563 UI, 0.2383 to 0.2706 UI, 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner C``, schematic
    "Detection interval, 10 mismatch samples", 0.2226 to 0.2676 UI, , , 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner tt``, schematic
    "Phase selector INL", 0.0019 UI, 0.0018 UI, 0.0015 UI, 0.1 UI, ``signoff sim signoff/slice.toml phase --corner C``, schematic
-   "Phase selector INL, 10 samples", 0.0115 UI, , , 0.1 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
+   "Phase selector INL, 10 samples", 0.0041 to 0.0115 UI, , , 0.1 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
    "ck/ckb skew beyond half a period", 0.0018 UI, 0.0027 UI, 0.0037 UI, 0.02 UI, ``signoff sim signoff/slice.toml phase --corner C``, schematic
-   "ck/ckb skew, 10 samples", 0.0131 UI, , , 0.02 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
+   "ck/ckb skew, 10 samples", 0.0056 to 0.0131 UI, , , 0.02 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
    "Shortest ck or ckb pulse while stepping", 540.4 ps, 531.3 ps, 541.3 ps, 500 ps, ``signoff sim signoff/slice.toml phase --corner C``, schematic
    "rx_amp duty-cycle error", 0.0012 UI, 0.0044 UI, 0.0071 UI, 0.03 UI, ``signoff sim signoff/slice.toml rx --corner C``, schematic
    "rx_amp duty-cycle error, 10 samples", -0.0299 to 0.0258 UI, , , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
    "rx_amp offset, 10 samples", -8.5 to 10.5 mV, , , 25 mV, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
-   "Jitter tolerance at 0.5 MHz", 2.734 UIpp, 3.086 UIpp, 3.516 UIpp, 2.0 UIpp, ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
-   "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.266 UIpp, 0.250 UIpp, 0.250 UIpp, "0.15 UIpp (0.25 stretch)", ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
-   "Receive energy", 1.258 pJ/bit, 1.100 pJ/bit, 1.504 pJ/bit, 1.0 pJ/bit (stretch), ``signoff sim signoff/slice.toml lane --corner C``, schematic
+   "Jitter tolerance at 0.5 MHz", 2.742 UIpp, 3.070 UIpp, 2.953 UIpp, 2.0 UIpp, ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
+   "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.273 UIpp, 0.227 UIpp, 0.234 UIpp, "0.15 UIpp (0.25 stretch)", ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
+   "Receive energy", 1.280 pJ/bit, 1.113 pJ/bit, 1.549 pJ/bit, 1.0 pJ/bit (stretch), ``signoff sim signoff/slice.toml lane --corner C``, schematic
    "Channel loss at 800 MHz, short and long", 3.00 and 8.00 dB, , , "2.85 to 3.15, 7.6 to 8.4 dB", ``signoff sim signoff/slice.toml channel --corner tt``, channel model
    "Logic bench failures and cases", 0 of 14, , , "0 failures, 6 cases or more", ``signoff sim signoff/slice.toml logic``, RTL
    "Capture latency and its change through rollovers", "4 word clocks, change 0", , , "4, change 0", ``signoff sim signoff/slice.toml logic``, RTL
    "Rollovers up and down, stalls, unknowns after reset", "3, 3, 0, 0", , , "1, 1, 0, 0", ``signoff sim signoff/slice.toml logic``, RTL
    "ZQ cases ending in a flagged time-out", 1, , , 1 or more, ``signoff sim signoff/slice.toml logic``, RTL
+
+Every row of the specification that has a figure is met at every corner. Two stretch rows, which
+gate nothing, are missed. The receive energy misses 1.0 pJ/bit at every corner, and the 50 MHz
+tolerance misses 0.25 UIpp at ss and ff. The lane compares 272 bits at each corner (even and odd
+errors 0 and 0). A run of 272 bits proves no low error rate by itself, and the error rates behind
+the tolerances are the model's estimates. The model's error figures compare its pad eye from the
+block tables with the lane's pad eye at the same corner.
 
 The flow rows (routing, antenna and drive violations, and slack at the slow and fast corners with
 a 5% derate) have no figure, because the logic has not been through the OpenROAD flow. The eye
@@ -82,20 +89,23 @@ rows are specified on extracted transistors at ss, and these figures are from th
 Trained codes
 -------------
 
-The codes that the lane uses at each corner. ZQ pd and pu and the phase code are the RTL's (the
+The codes that the lane used at each corner. ZQ pd and pu and the phase code are the RTL's (the
 phase code is bit 0's median after lock). Vref, the trims and D are the model's choice.
 
 .. csv-table::
    :header: Channel, Corner, ZQ pd, ZQ pu (ODT), Vref, Trim A, Trim B, Phase, D
    :widths: 10, 8, 8, 10, 8, 8, 8, 8, 6
 
-   long, tt, 50, 63, 33, 2, 1, 2, 1
-   long, ss, 94, 84, 33, 1, 0, 2, 1
+   long, tt, 51, 64, 33, 2, 1, 2, 1
+   long, ss, 95, 84, 33, 1, 0, 2, 1
    long, ff, 32, 49, 33, 3, 2, 2, 1
+   short, tt, 51, 64, 33, 2, 1, 13, 1
 
-The runs are ``signoff sim signoff/slice.toml blocks --corner C`` (long channel) and
-``signoff sim signoff/slice.toml lane_short --corner tt`` (short channel), which print the same
-codes as the lane at that corner. One circuit serves both channels, and only the codes differ.
+Runs: ``signoff sim signoff/slice.toml lane --corner C`` and
+``signoff sim signoff/slice.toml lane_short --corner tt``. The blocks bench at each corner printed
+the same long-channel codes. One circuit serves both channels, and only the codes differ. The
+phase code differs between the channels because the DLL taps follow the sent strobe, so the code
+absorbs the channel's delay.
 
 Blocks
 ------
@@ -162,7 +172,7 @@ share of 127, and the inner 80% of the range is codes 13 to 114.
 
 Code 0 gives 891, 1169 and 737 Ohm on the pull-down (tt, ss, ff) and an open leg on the pull-up.
 At ss a pull-down leg may be 8% weak before the range ends. The driver's pad capacitance with ODT
-on at the ZQ codes is 629.0 fF at tt, 664.1 fF at ss and 591.1 fF at ff (AC at 800 MHz with the
+on at the replayed search codes is 629.0 fF at tt, 664.1 fF at ss and 593.4 fF at ff (AC at 800 MHz with the
 pad at 0.5 VDDQ, driver_pad_ff of the zq bench). With pad_esd (200 fF) and the pad wire the DQ
 pad carries about 0.83 pF at tt, where the channels were specified with 200 fF at each end.
 
@@ -211,19 +221,21 @@ above 50 mV, or a valid that is high 50 ps before the clock edge or low 3 ns aft
 run. The bench also replays the logic's search from code 64 on the comparator's own decisions.
 
 .. csv-table::
-   :header: Corner, Table flips (pd / pu), "Search codes (pd / pu)", ron_pd, odt, "pd input at flip, below"
-   :widths: 8, 18, 18, 14, 14, 28
+   :header: Corner, "ZQ codes (pd / pu)", Position, ron_pd, odt, "pd input at flip, below", Replayed search
+   :widths: 8, 14, 14, 12, 12, 20, 20
 
-   tt, 51 / 64, 50 / 63, 39.98 Ohm, 59.56 Ohm, "-3.26, +0.06 mV"
-   ss, 95 / 84, 95 / 84, 39.93 Ohm, 59.83 Ohm, "-0.68, +0.64 mV"
-   ff, 32 / 49, 32 / 49, 39.94 Ohm, 59.86 Ohm, "-0.29, +6.04 mV"
+   tt, 51 / 64, 40.2 % / 50.4 %, 39.70 Ohm, 59.04 Ohm, "-3.26, +0.06 mV", "50 / 63, 39.98 and 59.56 Ohm"
+   ss, 95 / 84, 74.8 % / 66.1 %, 39.93 Ohm, 59.83 Ohm, "-0.68, +0.64 mV", same codes
+   ff, 32 / 49, 25.2 % / 38.6 %, 39.94 Ohm, 59.86 Ohm, "-0.29, +6.04 mV", same codes
 
-Every table has exactly one flip, and the comparator switches between the final code and its
-neighbour at every corner, within one code step of vhalfq. At tt pull-down code 50 sits 0.06 mV
-above vhalfq, where the ascending table and the descending search part by one code. Runs:
-``signoff sim signoff/slice.toml zq --corner C`` for the tables, the search and the input
-differences, and ``signoff sim signoff/slice.toml blocks --corner C`` for ron_pd and odt at the
-codes that the RTL found.
+The ZQ codes are the first changed decision of each table, where the RTL's search ends, and the
+ones the blocks bench found. Every table has exactly one flip, and the comparator switches between
+the final code and its neighbour at every corner, within one code step of vhalfq. The replayed
+search follows the comparator's own decisions from code 64. At tt pull-down code 50 sits 0.06 mV
+above vhalfq, where the ascending table and the descending search part by one code, and either
+code meets the rows. Runs: ``signoff sim signoff/slice.toml zq --corner C`` for the tables, the
+input differences and the replay, and ``signoff sim signoff/slice.toml blocks --corner C`` for
+the codes that the RTL found and ron_pd and odt at them.
 
 ZQ accuracy
 ~~~~~~~~~~~
@@ -275,13 +287,13 @@ tap E, the worse of the clock and PRBS figures. A missing, extra or inverted out
 run. The offset is found by a DC sweep of plus and minus 60 mV in 1 mV steps.
 
 .. csv-table::
-   :header: Corner, Offset, Duty error, "Delay (rise, fall)", Power with PRBS, Strobe duty error
-   :widths: 14, 14, 16, 22, 16, 18
+   :header: Corner, Offset, Duty error, "Delay (rise, fall)", "PRBS spread (rise, fall)", Power with PRBS
+   :widths: 14, 16, 18, 20, 18, 14
 
-   tt, 1.713 mV, 0.0012 UI, "339.11, 339.55 ps", 395.0 uW, -0.0089 UI
-   ss, 3.623 mV, 0.0044 UI, "430.66, 433.43 ps", 318.1 uW, -0.0070 UI
-   ff, 2.497 mV, 0.0071 UI, "262.68, 267.11 ps", 561.1 uW, 0.0011 UI
-   "tt, 10 samples", -8.5 to 10.5 mV, -0.0299 to 0.0258 UI, , ,
+   tt, 1.713 mV, 0.0012 UI, "339.11, 339.55 ps", "1.85, 1.01 ps", 395.0 uW
+   ss, 3.623 mV, 0.0044 UI, "430.66, 433.43 ps", "4.24, 1.08 ps", 318.1 uW
+   ff, 2.497 mV, 0.0071 UI, "262.68, 267.11 ps", "1.41, 2.55 ps", 561.1 uW
+   "tt, 10 samples", -8.5 to 10.5 mV, -0.0299 to 0.0258 UI, "328.07 to 348.94, 330.24 to 347.35 ps", , 385.9 to 403.4 uW
 
 Runs: ``signoff sim signoff/slice.toml rx --corner C`` (the tt row with its 10 samples). The duty
 error follows the input offset at about -0.003 UI/mV, with a standard deviation of 0.013 to
@@ -291,16 +303,18 @@ inverters' trip point at tt, ss, ff, ss at 0 °C and ff at 100 °C, against 27 m
 above with a resistor-set centre. Two receivers, the bias and the Vref ladder draw roughly
 0.91 mW at tt against the 1 mW budget, and more at ff.
 
+PRBS spread is the peak-to-peak spread of the delay over one PRBS7 period, the receiver's own ISI.
 The model takes rx_amp's delay from the pad's Vref crossing to tap E against the overdrive, for
-rising and falling pad edges (``rx.model_inputs``, run inside the blocks bench):
+rising and falling pad edges, from the blocks bench at each corner (``signoff sim
+signoff/slice.toml blocks --corner C``):
 
 .. csv-table::
    :header: Overdrive, 0.05 V, 0.1 V, 0.2 V, 0.3 V, 0.4 V
    :widths: 20, 16, 16, 16, 16, 16
 
-   "tt, rise / fall (ps)", 367.6 / 370.6, 345.3 / 347.2, 339.2 / 342.3, 338.0 / 343.9, 338.1 / 346.4
-   "ss, rise / fall (ps)", 481.9 / 475.1, 442.7 / 441.3, 433.1 / 431.6, 433.6 / 433.7, 435.4 / 437.4
-   "ff, rise / fall (ps)", 287.3 / 289.4, 272.0 / 276.6, 266.4 / 275.7, 263.1 / 276.5, 261.6 / 278.0
+   "tt, rise / fall (ps)", 373.0 / 370.8, 345.7 / 346.0, 335.8 / 338.6, 332.7 / 338.8, 332.2 / 341.0
+   "ss, rise / fall (ps)", 488.6 / 480.7, 443.9 / 443.6, 429.1 / 430.3, 427.5 / 430.8, 428.4 / 434.2
+   "ff, rise / fall (ps)", 287.2 / 286.7, 267.3 / 271.1, 258.2 / 267.0, 254.1 / 266.8, 252.2 / 267.7
 
 Strobe receiver
 ---------------
@@ -316,9 +330,9 @@ duty-cycle error. No row of the specification judges these figures.
    :header: Corner, ODT code, Duty error, Crossing spread, Energy a UI
    :widths: 16, 16, 22, 22, 24
 
-   tt, 62, -0.0082 UI, 0.0082 UI, 0.298 pJ
-   ss, 84, -0.0133 UI, 0.0133 UI, 0.251 pJ
-   ff, 49, +0.0028 UI, 0.0066 UI, 0.397 pJ
+   tt, 62, -0.0105 UI, 0.0105 UI, 0.318 pJ
+   ss, 84, -0.0102 UI, 0.0103 UI, 0.261 pJ
+   ff, 49, +0.0020 UI, 0.0056 UI, 0.439 pJ
 
 Runs: ``signoff sim signoff/slice.toml strobe --corner C``.
 
@@ -701,17 +715,23 @@ Model figures at each corner
    :header: Figure, tt, ss, ff
    :widths: 40, 20, 20, 20
 
-   "pad eye, height and width", "281.0 mV, 0.6465 UI", "271.0 mV, 0.6543 UI", "292.7 mV, 0.6387 UI"
-   tap C eye width, 0.6847 UI, 0.6643 UI, 0.6581 UI
-   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.734, 0.266 UIpp", "3.086, 0.250 UIpp", "3.516, 0.250 UIpp"
-   "jtol at D = 2", "2.711, 0.328 UIpp", "2.172, 0.258 UIpp", "2.164, 0.297 UIpp"
-   "jtol at D = 3", "1.898, 0.297 UIpp", "1.711, 0.312 UIpp", "2.016, 0.312 UIpp"
+   "pad eye, height and width", "276.6 mV, 0.6426 UI", "271.0 mV, 0.6543 UI", "292.7 mV, 0.6387 UI"
+   tap C eye width, 0.6815 UI, 0.6597 UI, 0.6580 UI
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.742, 0.273 UIpp", "3.070, 0.227 UIpp", "2.953, 0.234 UIpp"
+   "jtol at D = 2", "2.711, 0.312 UIpp", "1.836, 0.242 UIpp", "2.336, 0.328 UIpp"
+   "jtol at D = 3", "1.734, 0.312 UIpp", "1.758, 0.242 UIpp", "1.469, 0.344 UIpp"
+   "50 MHz at D = 1, Vref 33 mV up and down", "0.273, 0.305 UIpp", "0.289, 0.227 UIpp", "0.281, 0.234 UIpp"
    chosen D, 1, 1, 1
-   budget at 50 MHz, 0.250 UIpp, 0.249 UIpp, 0.222 UIpp
-   "closest approach at 2 UIpp, D = 1", 0.168 UI, 0.165 UI, 0.176 UI
-   phase INL from the slice's ck table, 0.0017 UI, 0.0023 UI, 0.0011 UI
+   budget at 50 MHz, 0.243 UIpp, 0.243 UIpp, 0.221 UIpp
+   "closest approach at 2 UIpp, D = 1", 0.1683 UI, 0.1649 UI, 0.1755 UI
+   "phase INL and skew from the slice's edges", "0.0017, 0.0016 UI", "0.0023, 0.0028 UI", "0.0011, 0.0033 UI"
 
-Runs: ``signoff sim signoff/slice.toml blocks --corner C``. The jtol figures are estimates.
+Runs: ``signoff sim signoff/slice.toml blocks --corner C``. The jtol figures are estimates. D = 1
+has the largest smaller margin at every corner (1.37 against 1.36 for D = 2 at tt, 1.51 against
+0.92 at ss, 1.48 against 1.17 at ff). D = 3 misses 2 UIpp at 0.5 MHz at every corner and D = 2
+misses it at ss, as the tracking budget predicts for the longer time to a step. On the short
+channel at tt the model gives a pad eye of 765.8 mV and 0.9609 UI and tolerances of 5.930 and
+0.531 UIpp at D = 1 (``signoff sim signoff/slice.toml lane_short --corner tt``).
 
 Sweeps
 ~~~~~~
@@ -720,7 +740,8 @@ Sweeps
 D at 0.5 and 50 MHz on one corner's slice, and the tolerance against frequency at an interval of
 0.25 UI and M = 16. Every point is the worse of the Vref level 33 mV above and below the eye
 centre, so its 0.5 MHz figures are harsher than jtol_lf_uipp. The CSV and the plot name the
-command, the commit and the corner. Tolerance in UIpp at M = 16 on the blocks bench's ss slice:
+command, the commit and the corner. Tolerance in UIpp at M = 16 on the blocks bench's ss slice,
+made with the receiver before its trip replica:
 
 .. csv-table::
    :header: Interval, "0.5 MHz, D = 1", D = 2, D = 3, "50 MHz, D = 1", D = 2, D = 3
@@ -788,15 +809,16 @@ reference a UI plus one eighth of the reference and strobe receiver a UI.
    :header: Figure, tt, ss, ff
    :widths: 40, 20, 20, 20
 
-   rx_energy_pj_per_bit (stretch goal 1.0), 1.258, 1.100, 1.504
-   rx_energy_one_bit_pj_per_bit, 1.589, 1.374, 1.941
+   rx_energy_pj_per_bit (stretch goal 1.0), 1.280, 1.113, 1.549
+   rx_energy_one_bit_pj_per_bit, 1.628, 1.396, 2.023
    "bias and Vref DAC, a UI", 0.0799 pJ, 0.0623 pJ, 0.1023 pJ
-   "strobe receiver, a UI", 0.2979 pJ, 0.2505 pJ, 0.3970 pJ
-   odt_energy_pj_per_bit, 10.501, 9.492, 11.629
+   "strobe receiver, a UI", 0.3179 pJ, 0.2611 pJ, 0.4390 pJ
+   odt_energy_pj_per_bit, 10.618, 9.492, 11.629
 
 Runs: ``signoff sim signoff/slice.toml lane --corner C``. The stretch goal is missed at every
-corner. The shared blocks are only 0.039 to 0.062 pJ/bit of the figure, so a saving must come
-from the blocks that each bit has, of which phase_mux (about 0.97 mW at tt) is the largest.
+corner, by 0.11 to 0.55 pJ/bit. The shared blocks are only 0.040 to 0.068 pJ/bit of the figure,
+so a saving must come from the blocks that each bit has, of which phase_mux (about 0.97 mW at tt)
+is the largest.
 
 Lane simulation cost
 ~~~~~~~~~~~~~~~~~~~~
@@ -806,20 +828,28 @@ transient (transient CPU seconds and accepted time points, divided by the 323 bi
 missing or repeated rusage line fails the bench.
 
 .. csv-table::
-   :header: Corner, Time points a bit, CPU seconds a bit
+   :header: Lane, Time points a bit, CPU seconds a bit
    :widths: 30, 35, 35
 
-   tt, 67.0, 0.94
-   ss, 67.0, 0.94
-   ff, 67.0, 1.14
+   "long channel, tt", 67.0, 1.736
+   "long channel, ss", 67.0, 1.682
+   "long channel, ff", 67.0, 1.719
+   "short channel, tt", 67.0, 1.685
 
-Runs: ``signoff sim signoff/slice.toml lane --corner C``, on a machine loaded by about three other
-simulations. CPU seconds of one deck varied by a factor of 2.7 with the machine's load, while time
-points and Newton iterations did not vary from run to run. The first lane, with the strobe pins
-in it and sixteen pulse sources for the taps, took 95.0 time points and 321 Newton iterations a
-bit on a 115-bit copy, against 69.8 and 250 for the present deck, and about twice the CPU time.
-Against a run at reltol = 1e-3 the lane's settings move tap C's crossings by at most 0.24 ps and
-the pad eye by 0.1 mV.
+Runs: ``signoff sim signoff/slice.toml lane --corner C`` and
+``signoff sim signoff/slice.toml lane_short --corner tt``, started together with the other benches
+at up to seven simulations at once on an 8-core machine. CPU seconds of one deck varied by a
+factor of 2.7 with the machine's load in earlier runs (0.94 CPU s a bit at tt with about three
+other simulations running), while time points and Newton iterations did not vary from run to
+run. The first lane, with the strobe pins in it and sixteen pulse sources for the taps, took 95.0
+time points and 321 Newton iterations a bit on a 115-bit copy, against 69.8 and 250 for the
+present deck, and about twice the CPU time. Against a run at reltol = 1e-3 the lane's settings
+move tap C's crossings by at most 0.24 ps and the pad eye by 0.1 mV.
+
+Every bench of the sign-off configuration at every corner, with the mismatch samples and without
+the faults, took 4,060 CPU seconds and 11.6 minutes on the 8-core machine
+(``signoff sim -j 7 signoff/slice.toml blocks lane lane_short strobe rx delay phase slicer zq
+logic channel``).
 
 Simulation settings
 ~~~~~~~~~~~~~~~~~~~
@@ -880,7 +910,9 @@ Known shortfalls
 
 These are measured and not mended:
 
-* rx_energy_pj_per_bit is 1.10 to 1.50 pJ/bit against the 1.0 pJ/bit stretch goal.
+* rx_energy_pj_per_bit is 1.113 to 1.549 pJ/bit against the 1.0 pJ/bit stretch goal.
+* The 50 MHz tolerance is 0.227 UIpp at ss and 0.234 UIpp at ff against the 0.25 UIpp stretch
+  goal, with the Vref level 33 mV from the eye centre.
 * Under mismatch at ss and 0 °C, 3 of 10 samples of rx_amp's duty-cycle error fall outside
   0.03 UI (-0.0291 to 0.0717 UI).
 * rx_duty_mismatch at tt is met with little margin (worst 0.0299 UI).
