@@ -68,6 +68,8 @@ corner in each run.
    "rx_amp offset, 10 samples", -8.5 to 10.5 mV, , , 25 mV, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
    "Jitter tolerance at 0.5 MHz", 2.742 UIpp, 3.070 UIpp, 2.953 UIpp, 2.0 UIpp, ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
    "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.273 UIpp, 0.227 UIpp, 0.234 UIpp, "0.15 UIpp (0.25 stretch)", ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
+   "rx_amp duty-cycle error at 0 °C (project row)", , 0.0224 UI, , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner ss``, schematic
+   "Shortest ck or ckb pulse at 0 °C (project row)", , 514.6 ps, , 500 ps, ``signoff sim signoff/slice.toml phase --corner ss``, schematic
    "Receive energy", 1.280 pJ/bit, 1.113 pJ/bit, 1.549 pJ/bit, 1.0 pJ/bit (stretch), ``signoff sim signoff/slice.toml lane --corner C``, schematic
    "Channel loss at 800 MHz, short and long", 3.00 and 8.00 dB, , , "2.85 to 3.15, 7.6 to 8.4 dB", ``signoff sim signoff/slice.toml channel --corner tt``, channel model
    "Logic bench failures and cases", 0 of 14, , , "0 failures, 6 cases or more", ``signoff sim signoff/slice.toml logic``, RTL
@@ -838,7 +840,7 @@ missing or repeated rusage line fails the bench.
 
 Runs: ``signoff sim signoff/slice.toml lane --corner C`` and
 ``signoff sim signoff/slice.toml lane_short --corner tt``, started together with the other benches
-at up to seven simulations at once on an 8-core machine. CPU seconds of one deck varied by a
+at up to seven simulations at once on 7 cores. CPU seconds of one deck varied by a
 factor of 2.7 with the machine's load in earlier runs (0.94 CPU s a bit at tt with about three
 other simulations running), while time points and Newton iterations did not vary from run to
 run. The first lane, with the strobe pins in it and sixteen pulse sources for the taps, took 95.0
@@ -847,7 +849,7 @@ present deck, and about twice the CPU time. Against a run at reltol = 1e-3 the l
 move tap C's crossings by at most 0.24 ps and the pad eye by 0.1 mV.
 
 Every bench of the sign-off configuration at every corner, with the mismatch samples and without
-the faults, took 4,060 CPU seconds and 11.6 minutes on the 8-core machine
+the faults, took 4,060 CPU seconds and 11.6 minutes on 7 cores
 (``signoff sim -j 7 signoff/slice.toml blocks lane lane_short strobe rx delay phase slicer zq
 logic channel``).
 
@@ -877,6 +879,11 @@ the sign-off configuration. The first two are ``signoff sim signoff/slice.toml B
 --at temp=0`` and ``signoff sim signoff/slice.toml BENCH --corner ff --at temp=100 --at vdd=1.71
 --at vddq=1.71``. The passive crossings ran from a copy of the configuration that names those two
 corners. The lane, the strobe bench and the blocks bench were not run at crossed corners.
+
+Two rows of the project's own hold the weakest crossed-corner figures in the sign-off
+configuration at ss and 0 °C: rx_duty_cold (0.0224 UI against 0.03 UI) and phase_glitch_cold
+(514.6 ps against 500 ps). Both are met, from ``signoff sim signoff/slice.toml rx --corner ss`` and
+``signoff sim signoff/slice.toml phase --corner ss``, which run the cold point beside the corner.
 
 .. csv-table::
    :header: Bench, "ss, 0 °C", "ff, 100 °C, 1.71 V", "ss transistors, low passives", "ff transistors, high passives"
