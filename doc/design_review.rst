@@ -38,7 +38,8 @@ Findings of the plan's review
        steered between pad and inner node.
      - zq bench at tt, ss and ff (``signoff sim signoff/slice.toml zq --corner C``): one flip in
        every table, and the comparator switches between the final code and its neighbour. The
-       blocks bench prints ron_pd_ohm and odt_ohm at every corner from the codes that the RTL found.
+       blocks bench prints ron_pd_ohm and odt_ohm at every corner from the codes that the RTL found
+       (39.70 to 39.94 Ohm and 59.04 to 59.86 Ohm).
    * - 3
      - The 50 MHz budget subtracted the sample offset once. An offset closes the near side of the
        eye, so it costs twice its size. Recounted, 0.12 UIpp was left against 0.15.
@@ -47,8 +48,8 @@ Findings of the plan's review
        0.03 UIpp and aperture at most 0.02 UIpp, leaving 0.19 UIpp. Training hands over the
        median code visited after lock.
      - tests/test_model_budget.py, test_offset_costs_twice_its_size_either_way (both signs of the
-       offset). jtol_hf and budget_hf_uipp at ss on the blocks bench
-       (``signoff sim signoff/slice.toml blocks --corner ss``).
+       offset). Blocks bench at ss (``signoff sim signoff/slice.toml blocks --corner ss``):
+       jtol_hf 0.227 UIpp, budget_hf_uipp 0.243 UIpp.
    * - 4
      - The odd bits are sampled by ckb, which no early/late slicer watches. The INL row alone
        allows 0.2 UI between the ck and ckb paths, enough to fail the odd bits.
@@ -57,7 +58,8 @@ Findings of the plan's review
        the measured ckb edges.
      - Rows phase_skew and phase_skew_mismatch of the phase bench, and the lane's
        errors_even_long and errors_odd_long, counted apart. The fault ckb_taps_one_early moves ckb
-       one tap early and fails jtol_hf on the blocks bench (0.086 UIpp at tt).
+       one tap early and fails jtol_hf on the blocks bench (0.086 UIpp at tt against 0.15, from
+       ``signoff sim signoff/slice.toml blocks --corner tt`` on a patched copy).
    * - 5
      - At M = 16 and D = 3 the loop slews 2.6e-3 UI a bit against a 1.96e-3 UI slope, and with
        the interval at its low limit the edge comes within 0.087 UI of the sample, where 0.10 is
@@ -92,8 +94,8 @@ Findings of the plan's review
      - Keep the end code and set zq_range. Size the legs so that the crossing lies in the inner
        80% of the range at ss and ff.
      - Logic bench cases zq_legs_short (pull-down code 127 kept, zq_range) and zq_rzq_open (code 0
-       kept, zq_range). zq bench at ss and ff: pull-down at 74.0% and 25.2% of the range, pull-up
-       at 66.1% and 38.6%. The blocks bench prints pd_at_end and pu_at_end.
+       kept, zq_range). zq bench at ss and ff: pull-down at 74.8% and 25.2% of the range, pull-up
+       at 66.1% and 38.6%. The blocks bench prints pd_at_end and pu_at_end (0 at every corner).
    * - 9
      - The ZQ time-out could never fire, because range exhaustion always came first.
      - moderate
@@ -109,9 +111,10 @@ Findings of the plan's review
      - moderate
      - Peak-distortion analysis at the pad only. Tap timing is the pad's crossing spread moved by
        rx_amp's delay and duty-cycle tables.
-     - The lane prints tap_c_eye_width_ui, the blocks bench model_tap_c_eye_width_ui, and the lane
-       eye_height_error_pct and eye_width_error_pct against the model. The margin scan at the
-       trained code plus and minus two steps has not been run.
+     - The lane (``signoff sim signoff/slice.toml lane --corner C``) prints tap_c_eye_width_ui
+       beside the model's model_tap_c_eye_width_ui (0.6642 against 0.6815 UI at tt), and
+       eye_height_error_pct and eye_width_error_pct (at most 13.66 % and 7.80 % over the corners).
+       The margin scan at the trained code plus and minus two steps has not been run.
 
 Cases of the second reading
 ---------------------------
@@ -184,13 +187,14 @@ Cases of later changes
        the same bench at ss and 0 °C (``--corner ss --at temp=0``).
    * - A2
      - With D = 2 the model's 0.5 MHz tolerance on the ss slice falls below 2 UIpp at the
-       trimmed interval, while D = 1 holds it. A fixed depth fails the row at some corner.
+       trimmed interval (1.836 UIpp), while D = 1 holds it (3.070 UIpp). A fixed depth fails the
+       row at some corner.
      - serious
      - D is a trained code. The model runs D = 1, 2 and 3 at each corner and takes the depth whose
        smaller margin over the two rows is largest. Training programs it into LOOP.
-     - The blocks bench prints jtol at each depth and the chosen depth, and fails when the RTL
-       trained at another depth. tests/test_model_estimates.py,
-       test_depth_takes_the_largest_smaller_margin.
+     - The blocks bench (``signoff sim signoff/slice.toml blocks --corner C``) prints jtol at each
+       depth and the chosen depth (D = 1 at tt, ss and ff), and fails when the RTL trained at
+       another depth. tests/test_model_estimates.py, test_depth_takes_the_largest_smaller_margin.
    * - A3
      - The logic cannot tell when the DRAM sends the training frame, when the captured bits are
        read data, or when PRBS is sent, so training can align on other data and the loops track
