@@ -71,7 +71,7 @@ make channel-plot  # redraws the channel loss plot
 
 On a fresh clone `make lane` builds the virtual environment, runs the lane at tt (about 700 CPU
 seconds, 0 errors of 272 bits), draws the eye plot whenever the lane wrote its waveform, and then
-returns signoff's status, which is non-zero while any row of the bench is missed. The jitter tolerance sweeps are
+returns signoff's status, which is non-zero when a row that gates is missed or has no value. The jitter tolerance sweeps are
 run by `python3 model/sweep.py` (about 300 CPU seconds each), and their CSV and plot in doc/plots
 name the command and the commit that made them.
 
