@@ -874,11 +874,13 @@ Crossed corners
 The corners of the specification pair slow transistors with hot and low supply and high poly,
 and fast transistors with cold and high supply and low poly. Each block bench was also run at
 ss with 0 °C, at ff with 100 °C and 1.71 V, and with the passives crossed against the transistors
-(process ss with low resistors and capacitors, process ff with high ones). These runs are outside
-the sign-off configuration. The first two are ``signoff sim signoff/slice.toml BENCH --corner ss
---at temp=0`` and ``signoff sim signoff/slice.toml BENCH --corner ff --at temp=100 --at vdd=1.71
---at vddq=1.71``. The passive crossings ran from a copy of the configuration that names those two
-corners. The lane, the strobe bench and the blocks bench were not run at crossed corners.
+(process ss with low resistors and capacitors, process ff with high ones). The runs are
+``signoff sim signoff/slice.toml BENCH --corner ss --at temp=0`` and
+``signoff sim signoff/slice.toml BENCH --corner ff --at temp=100 --at vdd=1.71``, with
+``--at vddq=1.71`` as well for the rx and zq benches, which use VDDQ. The passive crossings ran
+from a copy of the configuration that names those two corners. Apart from the two rows below,
+these runs are outside the sign-off configuration. The lane, the strobe bench and the blocks
+bench were not run at crossed corners.
 
 Two rows of the project's own hold the weakest crossed-corner figures in the sign-off
 configuration at ss and 0 °C: rx_duty_cold (0.0224 UI against 0.03 UI) and phase_glitch_cold
