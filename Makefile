@@ -9,7 +9,7 @@ LANE_WAVES := $(LANE_DIR)/lane_long.txt
 # benches run by signoff call python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv lane lane-short test pytest signoff plots channel-plot pending
+.PHONY: venv lane lane-short test pytest signoff plots channel-plot sweep pending
 
 venv: $(VENV)/installed
 
@@ -39,6 +39,10 @@ signoff: venv
 
 channel-plot: venv
 	$(PYTHON) doc/plots/channel_loss.py
+
+# not in CI: about 300 CPU seconds; PARAMS names a slice that the blocks bench wrote
+sweep: venv
+	$(PYTHON) model/sweep.py $(if $(PARAMS),--params $(PARAMS))
 
 plots: lane channel-plot
 

@@ -67,12 +67,13 @@ make lane          # long-channel transistor lane at typical, draws doc/plots/ey
 make lane-short    # short-channel lane at typical
 make test          # pytest, then signoff run on every configuration in signoff/
 make channel-plot  # redraws the channel loss plot
+make sweep         # the model's jitter tolerance sweeps on the nominal slice (PARAMS=SLICE.json for a corner's)
 ```
 
 On a fresh clone `make lane` builds the virtual environment, runs the lane at tt (about 700 CPU
 seconds, 0 errors of 272 bits), draws the eye plot whenever the lane wrote its waveform, and then
-returns signoff's status, which is non-zero when a row that gates is missed or has no value. The jitter tolerance sweeps are
-run by `python3 model/sweep.py` (about 300 CPU seconds each), and their CSV and plot in doc/plots
+returns signoff's status, which is non-zero when a row that gates is missed or has no value. The jitter tolerance sweeps
+(`make sweep`, about 300 CPU seconds each) are not part of CI, and their CSV and plot in doc/plots
 name the command and the commit that made them.
 
 ## Tools
