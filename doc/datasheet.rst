@@ -326,7 +326,9 @@ ODT at the pull-up leg table's code nearest 240 Ohm, and into the strobe rx_amp 
 reference input. It measures 80 UI after 16. Duty-cycle error is the mean falling less the mean
 rising delay from the pads' differential crossing to the output's VDD/2 crossing. Crossing spread
 is the smallest part of a UI that holds every output crossing, folded onto one UI, so it holds the
-duty-cycle error. No row of the specification judges these figures.
+duty-cycle error. No row of the specification judges these figures, so the project holds the
+duty-cycle error to the DQ receiver's limit of plus or minus 0.03 UI in a row of its own
+(strobe_duty), which makes the strobe bench run at every corner in sign-off.
 
 .. csv-table::
    :header: Corner, ODT code, Duty error, Crossing spread, Energy a UI
