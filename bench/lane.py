@@ -128,18 +128,31 @@ wrdata {data} {" ".join(saves)}
 
 
 def pad_deck(where, channel, odt, bits, stop):
-    """The DQ pad alone (DRAM end, channel, pad, driver with ODT on) for the Vref choice."""
+    """The DQ pad (DRAM end, channel, pad, driver with ODT on) with the slice's own loads on it: the pad
+    wire, rx_amp against a Vref through 1 kOhm, and the delay line on rx_amp's output."""
+    from bench import rx
     levels = Codes(odt=odt).nodes()
     wanted = {node: value for node, value in levels.items() if node[:2] in ("pd", "pu", "od")}
+    trims = {node: 0 for node in ("t0a", "t1a", "t0b", "t1b")}
     return f"""
-{spice.include("cells/driver.spice", *PARTS)}
+{spice.include("cells/driver.spice", "cells/delay_line.spice", *PARTS)}
 vddq vddq 0 {where.vddq}
+vdd_rx vdd_rx 0 {where.vdd}
 vdata dq_src 0 PWL({data_pwl(bits, 0, where.vddq)})
 xdram dq_src dq_dram 0 dram_drv
 xch dq_dram pad 0 {CHANNELS[channel]}
 xesd pad vddq 0 pad_esd
 xdrv pad pd_on pu_on odt_on {" ".join(f"pd{k}" for k in range(7))} {" ".join(f"pu{k}" for k in range(7))} vddq 0 driver
 {static_sources(wanted, where.vddq)}
+
+* the slice's loads on the pad
+cw_pad pad 0 30f
+xbias vmid vhalfq nbias vdd_rx vddq 0 bias
+vvref vref_src 0 {rx.vref_level(where):.4f}
+rvref vref_src vref 1k
+xrx pad vref tap_e nbias vdd_rx 0 rx_amp
+xline tap_e tap_c tap_l t0a t1a t0b t1b vdd_rx 0 delay_line
+{static_sources(trims, where.vdd)}
 .options method=gear klu rshunt=1e9 reltol=5e-3 abstol=1e-10 vntol=1e-5
 
 .control
