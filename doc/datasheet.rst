@@ -52,8 +52,8 @@ corner in each run.
    "Eye height at the pad, long channel", 315.6 mV, 304.7 mV, 339.0 mV, 200 mV, ``signoff sim signoff/slice.toml lane --corner C``, schematic
    "Eye width at the pad, long channel", 0.6855 UI, 0.6901 UI, 0.6927 UI, 0.55 UI, ``signoff sim signoff/slice.toml lane --corner C``, schematic
    "Eye width at tap C, long channel", 0.6642 UI, 0.6453 UI, 0.6547 UI, printed, ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "Model eye height error against the lane", 12.37 %, 11.06 %, 13.66 %, 20 %, ``signoff sim signoff/slice.toml lane --corner C``, "model, schematic"
-   "Model eye width error against the lane", 6.27 %, 5.19 %, 7.80 %, 20 %, ``signoff sim signoff/slice.toml lane --corner C``, "model, schematic"
+   "Model eye height error against the lane", 12.96 %, 11.57 %, 14.21 %, 20 %, ``signoff sim signoff/slice.toml lane --corner C``, "model, schematic"
+   "Model eye width error against the lane", 6.84 %, 5.47 %, 8.36 %, 20 %, ``signoff sim signoff/slice.toml lane --corner C``, "model, schematic"
    "Driver pull-down after ZQ", 39.70 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
    "ODT after ZQ", 59.04 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
    "Detection interval after trim, both cells", 0.2311 to 0.2584 UI, 0.2278 to 0.2563 UI, 0.2383 to 0.2706 UI, 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner C``, schematic
@@ -66,8 +66,8 @@ corner in each run.
    "rx_amp duty-cycle error", 0.0012 UI, 0.0044 UI, 0.0071 UI, 0.03 UI, ``signoff sim signoff/slice.toml rx --corner C``, schematic
    "rx_amp duty-cycle error, 10 samples", -0.0299 to 0.0258 UI, , , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
    "rx_amp offset, 10 samples", -8.5 to 10.5 mV, , , 25 mV, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
-   "Jitter tolerance at 0.5 MHz", 2.742 UIpp, 3.070 UIpp, 2.953 UIpp, 2.0 UIpp, ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
-   "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.273 UIpp, 0.227 UIpp, 0.234 UIpp, "0.15 UIpp (0.25 stretch)", ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
+   "Jitter tolerance at 0.5 MHz", 2.727 UIpp, 3.086 UIpp, 2.836 UIpp, 2.0 UIpp, ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
+   "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.312 UIpp, 0.227 UIpp, 0.227 UIpp, "0.15 UIpp (0.25 stretch)", ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
    "rx_amp duty-cycle error at 0 °C (project row)", , 0.0224 UI, , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner ss``, schematic
    "Shortest ck or ckb pulse at 0 °C (project row)", , 514.6 ps, , 500 ps, ``signoff sim signoff/slice.toml phase --corner ss``, schematic
    "Receive energy", 1.280 pJ/bit, 1.113 pJ/bit, 1.549 pJ/bit, 1.0 pJ/bit (stretch), ``signoff sim signoff/slice.toml lane --corner C``, schematic
@@ -98,7 +98,7 @@ phase code is bit 0's median after lock). Vref, the trims and D are the model's 
    :header: Channel, Corner, ZQ pd, ZQ pu (ODT), Vref, Trim A, Trim B, Phase, D
    :widths: 10, 8, 8, 10, 8, 8, 8, 8, 6
 
-   long, tt, 51, 64, 33, 2, 1, 2, 1
+   long, tt, 51, 64, 33, 2, 1, 2, 2
    long, ss, 95, 84, 33, 1, 0, 2, 1
    long, ff, 32, 49, 33, 3, 2, 2, 1
    short, tt, 51, 64, 33, 2, 1, 13, 1
@@ -719,23 +719,24 @@ Model figures at each corner
    :header: Figure, tt, ss, ff
    :widths: 40, 20, 20, 20
 
-   "pad eye, height and width", "276.6 mV, 0.6426 UI", "271.0 mV, 0.6543 UI", "292.7 mV, 0.6387 UI"
-   tap C eye width, 0.6815 UI, 0.6597 UI, 0.6580 UI
-   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.742, 0.273 UIpp", "3.070, 0.227 UIpp", "2.953, 0.234 UIpp"
-   "jtol at D = 2", "2.711, 0.312 UIpp", "1.836, 0.242 UIpp", "2.336, 0.328 UIpp"
-   "jtol at D = 3", "1.734, 0.312 UIpp", "1.758, 0.242 UIpp", "1.469, 0.344 UIpp"
-   "50 MHz at D = 1, Vref 33 mV up and down", "0.273, 0.305 UIpp", "0.289, 0.227 UIpp", "0.281, 0.234 UIpp"
-   chosen D, 1, 1, 1
-   budget at 50 MHz, 0.243 UIpp, 0.243 UIpp, 0.221 UIpp
-   "closest approach at 2 UIpp, D = 1", 0.1683 UI, 0.1649 UI, 0.1755 UI
-   "phase INL and skew from the slice's edges", "0.0017, 0.0016 UI", "0.0023, 0.0028 UI", "0.0011, 0.0033 UI"
+   "pad eye, height and width", "274.7 mV, 0.6387 UI", "269.4 mV, 0.6523 UI", "290.9 mV, 0.6348 UI"
+   tap C eye width, 0.6792 UI, 0.6569 UI, 0.6562 UI
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.727, 0.273 UIpp", "3.086, 0.227 UIpp", "2.836, 0.227 UIpp"
+   "jtol at D = 2", "2.727, 0.312 UIpp", "2.188, 0.250 UIpp", "2.320, 0.328 UIpp"
+   "jtol at D = 3", "1.906, 0.305 UIpp", "1.727, 0.281 UIpp", "2.008, 0.336 UIpp"
+   "50 MHz at the chosen D, Vref 33 mV up and down", "0.344, 0.312 UIpp", "0.281, 0.227 UIpp", "0.289, 0.227 UIpp"
+   chosen D, 2, 1, 1
+   budget at 50 MHz, 0.239 UIpp, 0.241 UIpp, 0.217 UIpp
+   "closest approach at 2 UIpp, chosen D", 0.1369 UI, 0.1649 UI, 0.1755 UI
 
-Runs: ``signoff sim signoff/slice.toml blocks --corner C``. The jtol figures are estimates. D = 1
-has the largest smaller margin at every corner (1.37 against 1.36 for D = 2 at tt, 1.51 against
-0.92 at ss, 1.48 against 1.17 at ff). D = 3 misses 2 UIpp at 0.5 MHz at every corner and D = 2
-misses it at ss, as the tracking budget predicts for the longer time to a step. On the short
-channel at tt the model gives a pad eye of 765.8 mV and 0.9609 UI and tolerances of 5.930 and
-0.531 UIpp at D = 1 (``signoff sim signoff/slice.toml lane_short --corner tt``).
+Runs: ``signoff sim signoff/slice.toml blocks --corner C``, repeated by ``signoff run
+signoff/slice.toml`` in CI at the same commit with the same figures. The jtol figures are
+estimates. At tt D = 1 and D = 2 tie on the smaller margin (1.36, the 0.5 MHz tolerance being
+2.727 UIpp at both), so D = 2 is kept. At ss D = 1 has 1.51 against 1.09 for D = 2, and at ff 1.42
+against 1.16. D = 3 misses 2 UIpp at 0.5 MHz at tt and ss, as the tracking budget predicts for the
+longer time to a step. On the short channel at tt the model gives a pad eye of 764.3 mV and
+0.9609 UI and tolerances of 5.938 and 0.523 UIpp at D = 1
+(``signoff sim signoff/slice.toml lane_short --corner tt``).
 
 Sweeps
 ~~~~~~
@@ -922,7 +923,7 @@ Known shortfalls
 These are measured and not mended:
 
 * rx_energy_pj_per_bit is 1.113 to 1.549 pJ/bit against the 1.0 pJ/bit stretch goal.
-* The 50 MHz tolerance is 0.227 UIpp at ss and 0.234 UIpp at ff against the 0.25 UIpp stretch
+* The 50 MHz tolerance is 0.227 UIpp at ss and at ff against the 0.25 UIpp stretch
   goal, with the Vref level 33 mV from the eye centre.
 * Under mismatch at ss and 0 °C, 3 of 10 samples of rx_amp's duty-cycle error fall outside
   0.03 UI (-0.0291 to 0.0717 UI).

@@ -112,8 +112,8 @@ Findings of the plan's review
      - Peak-distortion analysis at the pad only. Tap timing is the pad's crossing spread moved by
        rx_amp's delay and duty-cycle tables.
      - The lane (``signoff sim signoff/slice.toml lane --corner C``) prints tap_c_eye_width_ui
-       beside the model's model_tap_c_eye_width_ui (0.6642 against 0.6815 UI at tt), and
-       eye_height_error_pct and eye_width_error_pct (at most 13.66 % and 7.80 % over the corners).
+       beside the model's model_tap_c_eye_width_ui (0.6642 against 0.6792 UI at tt), and
+       eye_height_error_pct and eye_width_error_pct (at most 14.21 % and 8.36 % over the corners).
        The margin scan at the trained code plus and minus two steps has not been run.
 
 Cases of the second reading
@@ -187,13 +187,13 @@ Cases of later changes
        the same bench at ss and 0 °C (``--corner ss --at temp=0``).
    * - A2
      - With D = 2 the model's 0.5 MHz tolerance on the ss slice falls below 2 UIpp at the
-       trimmed interval (1.836 UIpp), while D = 1 holds it (3.070 UIpp). A fixed depth fails the
+       trimmed interval (1.836 UIpp in one run), while D = 1 holds it (3.086 UIpp). A fixed depth fails the
        row at some corner.
      - serious
      - D is a trained code. The model runs D = 1, 2 and 3 at each corner and takes the depth whose
        smaller margin over the two rows is largest. Training programs it into LOOP.
      - The blocks bench (``signoff sim signoff/slice.toml blocks --corner C``) prints jtol at each
-       depth and the chosen depth (D = 1 at tt, ss and ff), and fails when the RTL trained at
+       depth and the chosen depth (D = 2 at tt, D = 1 at ss and ff), and fails when the RTL trained at
        another depth. tests/test_model_estimates.py, test_depth_takes_the_largest_smaller_margin.
    * - A3
      - The logic cannot tell when the DRAM sends the training frame, when the captured bits are

@@ -362,3 +362,11 @@ make lane on a fresh machine
    ran, and the machine's own python3 has no matplotlib. Fix: the Makefile builds a virtual
    environment from the pinned requirements, puts it first on PATH for the benches, draws the plot
    whenever the lane wrote its waveform, and returns signoff's status after it.
+
+Model pulse without the slice's pad loads
+   The deck that simulates the one-bit pulse for the model held the DRAM end, the channel, the pad
+   clamps and the driver, but not the pad wire, rx_amp's input or the delay line behind it, which
+   the lane carries on the same pad. The model's eye was therefore taken on a lighter pad than the
+   lane's. Fix: the pulse deck carries the 30 fF pad wire, rx_amp against a Vref through 1 kOhm with
+   its bias, and the delay line on rx_amp's output. At tt the model's eye moved from 281.0 mV,
+   0.6465 UI to 274.7 mV, 0.6387 UI.

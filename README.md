@@ -37,7 +37,7 @@ jitter tolerances are estimates of the model, and the logic figures come from th
 | PRBS7 errors, long channel | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 254 bits | `signoff sim signoff/slice.toml lane --corner C` | schematic |
 | PRBS7 errors, short channel | 0 of 272 | | | 0, at least 254 bits | `signoff sim signoff/slice.toml lane_short --corner tt` | schematic |
 | eye at the pad, long channel | 315.6 mV, 0.6855 UI | 304.7 mV, 0.6901 UI | 339.0 mV, 0.6927 UI | 200 mV, 0.55 UI | `signoff sim signoff/slice.toml lane --corner C` | schematic |
-| model eye error against the lane, height and width | 12.37 %, 6.27 % | 11.06 %, 5.19 % | 13.66 %, 7.80 % | 20 % | `signoff sim signoff/slice.toml lane --corner C` | model, schematic |
+| model eye error against the lane, height and width | 12.96 %, 6.84 % | 11.57 %, 5.47 % | 14.21 %, 8.36 % | 20 % | `signoff sim signoff/slice.toml lane --corner C` | model, schematic |
 | driver pull-down after ZQ | 39.70 Ω | 39.93 Ω | 39.94 Ω | 36 to 44 Ω | `signoff sim signoff/slice.toml blocks --corner C` | schematic |
 | ODT after ZQ | 59.04 Ω | 59.83 Ω | 59.86 Ω | 54 to 66 Ω | `signoff sim signoff/slice.toml blocks --corner C` | schematic |
 | detection interval after trim | 0.2311 to 0.2584 UI | 0.2278 to 0.2563 UI | 0.2383 to 0.2706 UI | 0.2125 to 0.2875 UI | `signoff sim signoff/slice.toml delay --corner C` | schematic |
@@ -45,10 +45,10 @@ jitter tolerances are estimates of the model, and the logic figures come from th
 | ck/ckb skew | 0.0018 UI | 0.0027 UI | 0.0037 UI | 0.02 UI | `signoff sim signoff/slice.toml phase --corner C` | schematic |
 | shortest ck/ckb pulse while stepping | 540.4 ps | 531.3 ps | 541.3 ps | 500 ps | `signoff sim signoff/slice.toml phase --corner C` | schematic |
 | rx_amp duty-cycle error | 0.0012 UI | 0.0044 UI | 0.0071 UI | 0.03 UI | `signoff sim signoff/slice.toml rx --corner C` | schematic |
-| jitter tolerance at 0.5 MHz | 2.742 UIpp | 3.070 UIpp | 2.953 UIpp | 2.0 UIpp | `signoff sim signoff/slice.toml blocks --corner C` | model estimate |
-| jitter tolerance at 50 MHz | 0.273 UIpp | 0.227 UIpp | 0.234 UIpp | 0.15 UIpp (0.25 stretch) | `signoff sim signoff/slice.toml blocks --corner C` | model estimate |
+| jitter tolerance at 0.5 MHz | 2.727 UIpp | 3.086 UIpp | 2.836 UIpp | 2.0 UIpp | `signoff sim signoff/slice.toml blocks --corner C` | model estimate |
+| jitter tolerance at 50 MHz | 0.312 UIpp | 0.227 UIpp | 0.227 UIpp | 0.15 UIpp (0.25 stretch) | `signoff sim signoff/slice.toml blocks --corner C` | model estimate |
 | receive energy | 1.280 pJ/bit | 1.113 pJ/bit | 1.549 pJ/bit | 1.0 (stretch) | `signoff sim signoff/slice.toml lane --corner C` | schematic |
-| trained codes (ZQ pd, pu, Vref, trims, phase, D) | 51, 64, 33, 2 and 1, 2, 1 | 95, 84, 33, 1 and 0, 2, 1 | 32, 49, 33, 3 and 2, 2, 1 | | `signoff sim signoff/slice.toml lane --corner C` | RTL and model |
+| trained codes (ZQ pd, pu, Vref, trims, phase, D) | 51, 64, 33, 2 and 1, 2, 2 | 95, 84, 33, 1 and 0, 2, 1 | 32, 49, 33, 3 and 2, 2, 1 | | `signoff sim signoff/slice.toml lane --corner C` | RTL and model |
 | capture latency, change through rollovers | 4 word clocks, 0 | | | 4, 0 | `signoff sim signoff/slice.toml logic` | RTL |
 
 Every row of the specification that has a figure is met at every corner. The stretch rows for
