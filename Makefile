@@ -8,11 +8,12 @@ LANE_WAVES := $(LANE_DIR)/lane_long.txt
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # benches run by signoff call python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv layout lane lane-short test pytest signoff plots channel-plot sweep pending
+.PHONY: venv layout layout-plots lane lane-short test pytest signoff plots channel-plot sweep pending
 
 venv: $(VENV)/installed
 
@@ -57,7 +58,14 @@ channel-plot: venv
 sweep: venv
 	$(PYTHON) model/sweep.py $(if $(PARAMS),--params $(PARAMS))
 
-plots: lane channel-plot
+# klayout's python draws each built layout with the kit's layer colours
+layout-plots: layout
+	@for gds in $(LAYOUTS); do \
+	  name=$$(basename $$gds .gds); \
+	  $(PYTHON_EXE) doc/plots/layout.py $$gds doc/plots/layout_$$name.png || exit 1; \
+	done
+
+plots: lane channel-plot layout-plots
 
 pending:
 	@cat signoff/pending
