@@ -1,8 +1,8 @@
 .subckt slicer_pair ine inl ref clk oute outl vdd vss
 * early slicer, same sizes as slicer
 xtail_e tail_e clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.0 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xinp_e xa_e ine tail_e vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn_e xb_e ref tail_e vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinp_e xa_e ine tail_e vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ two units each side, placed b a a b around one centroid
+xinn_e xb_e ref tail_e vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlatch_na_e sn_e sp_e xa_e vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.71 nf=1 ad=0.2059 as=0.2059 pd=2 ps=2
 xlatch_nb_e sp_e sn_e xb_e vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.71 nf=1 ad=0.2059 as=0.2059 pd=2 ps=2
 xlatch_pa_e sn_e sp_e vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -32,8 +32,8 @@ xpull_b_e oute spb_e vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.85 nf=1 ad=0.246
 
 * late slicer, same sizes as slicer
 xtail_l tail_l clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.0 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xinp_l xa_l inl tail_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn_l xb_l ref tail_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinp_l xa_l inl tail_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ two units each side, placed b a a b around one centroid
+xinn_l xb_l ref tail_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlatch_na_l sn_l sp_l xa_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.71 nf=1 ad=0.2059 as=0.2059 pd=2 ps=2
 xlatch_nb_l sp_l sn_l xb_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.71 nf=1 ad=0.2059 as=0.2059 pd=2 ps=2
 xlatch_pa_l sn_l sp_l vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
