@@ -13,7 +13,8 @@ xdummy_cell tap_l dummy_out t0b t1b vdd vss delay_cell
 xdummy_end dummy_out dummy_end t0b t1b vdd vss delay_cell
 
 * dummy slicer inputs
-* With its clock and inn tied low, a slicer moves the interval by less than 0.001 ui against a clocked one.
+* With its clock and inn tied low, a slicer loads a tap less than a clocked one (about 0.008 ui of interval
+* each), so taps c and l differ a little and the two cells' own trims take it up.
 xdummy_e tap_e vss vss dummy_e_p dummy_e_n dummy_e_sn dummy_e_sp vdd vss slicer
 xdummy_l tap_l vss vss dummy_l_p dummy_l_n dummy_l_sn dummy_l_sp vdd vss slicer
 xdummy_out_1 dummy_out vss vss dummy_out_1p dummy_out_1n dummy_out_1sn dummy_out_1sp vdd vss slicer
