@@ -370,3 +370,50 @@ Model pulse without the slice's pad loads
    lane's. Fix: the pulse deck carries the 30 fF pad wire, rx_amp against a Vref through 1 kOhm with
    its bias, and the delay line on rx_amp's output. At tt the model's eye moved from 281.0 mV,
    0.6465 UI to 274.7 mV, 0.6387 UI.
+
+Drawn blocks
+------------
+
+Poly contacts too close in the delay cell
+   The second inverter's nmos and pmos poly contacts were 0.15 um apart (poly.2 in Magic's full
+   rules). Both belong to the inner node, so they are joined in poly.
+
+Extracted delay cell too slow at ss
+   With the schematic sizes, the first drawn delay cell gave 0.308 UI at code 0 at ss, so no code
+   could meet its interval row. Cause: 2.7 fF of wiring on the inner node (the metal2 bus, the
+   switch drains and coupling to the switch-to-capacitor wires). Fix: both inverters mirrored so
+   that their drains face the switches, the inner bus shortened and lowered onto the switches, and
+   the first inverter widened from 0.5/1.1 um to 0.94/1.98 um.
+
+Delay cell rise and fall apart at high codes
+   An nmos switch lets its load follow a node up from low but hardly down from high, so the inner
+   loads slow the falling output and the out loads the rising one. With out loads 1.25 times the
+   inner ones, the rising edge at code 3 was 0.05 UI slower than the falling edge and the typical
+   corner fell between two codes. Fix: out loads 0.65 times the inner ones, and bit 1 at 1.6 times
+   bit 0. Rise less fall is now 0.006 to 0.014 UI at tt and at most 0.024 UI at ss.
+
+Unclocked slicers as tap loads
+   A slicer with its clock held low loads a tap less than a clocked one, about 0.008 UI of interval
+   each. The first block bench for the drawn delay cell held its four slicers unclocked, which moved
+   cell A's code 3 by 0.030 UI at tt against the slice's delay bench. The block bench now clocks
+   them. The dummy slicers of the delay line stay unclocked, so tap C is a little heavier than taps
+   E and L, and the two cells' own trims take it up.
+
+Slicer pair poly spacing and open gate
+   The input units' gate extensions came 0.04 um from the latch nmos poly above them, and a gate
+   bridge drawn between x = 3.22 and 3.78 um instead of between the gate contacts at 3.0 and 4.0 um
+   left one input unit's gate open (lvs) with two metal1 slivers. Fix: the nmos row raised by
+   0.2 um and the bridge drawn between the contacts. The n-tap diffusion's enclosure of its contacts
+   was widened from 0.1 to 0.12 um at the ends.
+
+Slicer pair offset from unequal latch wiring
+   The first drawn slicer carried about -42 mV of static offset against the schematic at tt
+   (scratch script, not kept), because the two latch nodes ran on tracks of different length and
+   neighbours. A fifth track and routes of equal length brought it to -17 mV, the same in both
+   slicers, at 14 um2 more area. The remaining offset is about 0.6 ps on the taps' edges.
+
+Skew bench refused an undecided run
+   On the extracted pair at tt a data edge within about 0.1 ps of the sampling instant left the
+   latch undecided for the whole clock-high phase, and the first skew bench refused the run. The
+   bench now reads the output at the falling clock edge, where deser4 takes it, and decides on
+   VDD/2; only a level outside the rails fails.
