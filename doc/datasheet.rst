@@ -32,61 +32,82 @@ arrives at the slice. The phase code therefore absorbs the channel and receiver 
 corner. Strobe-to-data drift is exercised by the model and by the logic bench. The lane holds its
 codes still, so it does not exercise drift.
 
-Every figure names the run that made it and says whether it comes from the model, the schematic
-(the netlists of cells/ with the kit's device models) or the RTL. No block is drawn yet, so no
-figure comes from an extracted layout.
+Two blocks are drawn in Magic, delay_cell and slicer_pair (see Layout). The lane, lane_short,
+blocks, delay, phase and rx benches simulate both from their extracted netlists, with wiring
+capacitance and no resistance, and every other block stays schematic. Every figure names the run
+that made it and says where it comes from. The sources are the model, the schematic (the netlists
+of cells/ with the kit's device models), the schematic with the two drawn blocks extracted
+(marked *extracted blocks* in the tables), a block configuration (one drawn block alone, extracted,
+in its own bench) and the RTL.
 
 Results
 -------
 
 Figures at the three corners of the specification (tt 1.80 V 27 °C, ss 1.71 V 100 °C with high
-resistors and capacitors, ff 1.89 V 0 °C with low resistors and capacitors). C stands for the
-corner in each run.
+resistors and capacitors, ff 1.89 V 0 °C with low resistors and capacitors). The slice's figures
+come from ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5, the first commit at which
+both drawn blocks are in the slice, and the Bench column names the bench of that run that printed
+each one. ``signoff sim signoff/slice.toml BENCH --corner C`` runs one bench alone, where C stands
+for the corner. The two rows of the drawn blocks alone come from their own configurations (see
+Layout).
 
 .. csv-table::
-   :header: Figure, tt, ss, ff, Limit, Run, Source
-   :widths: 22, 11, 11, 11, 11, 24, 10
+   :header: Figure, tt, ss, ff, Limit, Bench, Source
+   :widths: 22, 11, 11, 11, 11, 14, 20
 
-   "PRBS7 errors, long channel", 0 of 272, 0 of 272, 0 of 272, "0, 254 bits or more", ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "PRBS7 errors, short channel", 0 of 272, , , "0, 254 bits or more", ``signoff sim signoff/slice.toml lane_short --corner tt``, schematic
-   "Eye height at the pad, long channel", 315.6 mV, 304.7 mV, 339.0 mV, 200 mV, ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "Eye width at the pad, long channel", 0.6855 UI, 0.6901 UI, 0.6927 UI, 0.55 UI, ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "Eye width at tap C, long channel", 0.6642 UI, 0.6453 UI, 0.6547 UI, printed, ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "Model eye height error against the lane", 12.96 %, 11.57 %, 14.21 %, 20 %, ``signoff sim signoff/slice.toml lane --corner C``, "model, schematic"
-   "Model eye width error against the lane", 6.84 %, 5.47 %, 8.36 %, 20 %, ``signoff sim signoff/slice.toml lane --corner C``, "model, schematic"
-   "Driver pull-down after ZQ", 39.70 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
-   "ODT after ZQ", 59.04 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, ``signoff sim signoff/slice.toml blocks --corner C``, schematic
-   "Detection interval after trim, both cells", 0.2311 to 0.2584 UI, 0.2278 to 0.2563 UI, 0.2383 to 0.2706 UI, 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner C``, schematic
-   "Detection interval, 10 mismatch samples", 0.2226 to 0.2676 UI, , , 0.2125 to 0.2875 UI, ``signoff sim signoff/slice.toml delay --corner tt``, schematic
-   "Phase selector INL", 0.0019 UI, 0.0018 UI, 0.0015 UI, 0.1 UI, ``signoff sim signoff/slice.toml phase --corner C``, schematic
-   "Phase selector INL, 10 samples", 0.0041 to 0.0115 UI, , , 0.1 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
-   "ck/ckb skew beyond half a period", 0.0018 UI, 0.0027 UI, 0.0037 UI, 0.02 UI, ``signoff sim signoff/slice.toml phase --corner C``, schematic
-   "ck/ckb skew, 10 samples", 0.0056 to 0.0131 UI, , , 0.02 UI, ``signoff sim signoff/slice.toml phase --corner tt``, schematic
-   "Shortest ck or ckb pulse while stepping", 540.4 ps, 531.3 ps, 541.3 ps, 500 ps, ``signoff sim signoff/slice.toml phase --corner C``, schematic
-   "rx_amp duty-cycle error", 0.0012 UI, 0.0044 UI, 0.0071 UI, 0.03 UI, ``signoff sim signoff/slice.toml rx --corner C``, schematic
-   "rx_amp duty-cycle error, 10 samples", -0.0299 to 0.0258 UI, , , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
-   "rx_amp offset, 10 samples", -8.5 to 10.5 mV, , , 25 mV, ``signoff sim signoff/slice.toml rx --corner tt``, schematic
-   "Jitter tolerance at 0.5 MHz", 2.727 UIpp, 3.086 UIpp, 2.836 UIpp, 2.0 UIpp, ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
-   "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.312 UIpp, 0.227 UIpp, 0.227 UIpp, "0.15 UIpp (0.25 stretch)", ``signoff sim signoff/slice.toml blocks --corner C``, model estimate
-   "rx_amp duty-cycle error at 0 °C (project row)", , 0.0224 UI, , 0.03 UI, ``signoff sim signoff/slice.toml rx --corner ss``, schematic
-   "Shortest ck or ckb pulse at 0 °C (project row)", , 514.6 ps, , 500 ps, ``signoff sim signoff/slice.toml phase --corner ss``, schematic
-   "Receive energy", 1.280 pJ/bit, 1.113 pJ/bit, 1.549 pJ/bit, 1.0 pJ/bit (stretch), ``signoff sim signoff/slice.toml lane --corner C``, schematic
-   "Channel loss at 800 MHz, short and long", 3.00 and 8.00 dB, , , "2.85 to 3.15, 7.6 to 8.4 dB", ``signoff sim signoff/slice.toml channel --corner tt``, channel model
-   "Logic bench failures and cases", 0 of 14, , , "0 failures, 6 cases or more", ``signoff sim signoff/slice.toml logic``, RTL
-   "Capture latency and its change through rollovers", "4 word clocks, change 0", , , "4, change 0", ``signoff sim signoff/slice.toml logic``, RTL
-   "Rollovers up and down, stalls, unknowns after reset", "3, 3, 0, 0", , , "1, 1, 0, 0", ``signoff sim signoff/slice.toml logic``, RTL
-   "ZQ cases ending in a flagged time-out", 1, , , 1 or more, ``signoff sim signoff/slice.toml logic``, RTL
+   "PRBS7 errors, long channel", 0 of 272, 0 of 272, 0 of 272, "0, 254 bits or more", lane, extracted blocks
+   "PRBS7 errors, short channel", 0 of 272, , , "0, 254 bits or more", "lane_short, tt", extracted blocks
+   "Eye height at the pad, long channel", 315.6 mV, 304.7 mV, 339.0 mV, 200 mV, lane, extracted blocks
+   "Eye width at the pad, long channel", 0.6855 UI, 0.6901 UI, 0.6927 UI, 0.55 UI, lane, extracted blocks
+   "Eye width at tap C, long channel", 0.6621 UI, 0.6268 UI, 0.6590 UI, printed, lane, extracted blocks
+   "Model eye height error against the lane", 12.96 %, 11.57 %, 14.20 %, 20 %, lane, "model, extracted blocks"
+   "Model eye width error against the lane", 6.84 %, 5.47 %, 8.36 %, 20 %, lane, "model, extracted blocks"
+   "Driver pull-down after ZQ", 39.70 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, blocks, schematic
+   "ODT after ZQ", 59.04 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, blocks, schematic
+   "Detection interval after trim, both cells", 0.2410 to 0.2441 UI, 0.2387 to 0.2732 UI, 0.2455 to 0.2615 UI, 0.2125 to 0.2875 UI, delay, extracted blocks
+   "Detection interval, 10 mismatch samples", 0.2341 to 0.2568 UI, , , 0.2125 to 0.2875 UI, "delay, tt", extracted blocks
+   "Drawn delay_cell alone, interval at its trim (project row)", 0.2358 UI, 0.2642 UI, 0.2375 UI, 0.2125 to 0.2875 UI, delay_block, block configuration
+   "Drawn slicer pair alone, early-to-late skew (project row)", 0.00000 UI, 0.00000 UI, 0.00000 UI, 0.01 UI, skew, block configuration
+   "Phase selector INL", 0.0020 UI, 0.0022 UI, 0.0015 UI, 0.1 UI, phase, extracted blocks
+   "Phase selector INL, 10 samples", 0.0040 to 0.0113 UI, , , 0.1 UI, "phase, tt", extracted blocks
+   "ck/ckb skew beyond half a period", 0.0050 UI, 0.0065 UI, 0.0064 UI, 0.02 UI, phase, extracted blocks
+   "ck/ckb skew, 10 samples", 0.0067 to 0.0163 UI, , , 0.02 UI, "phase, tt", extracted blocks
+   "Shortest ck or ckb pulse while stepping", 540.2 ps, 530.9 ps, 541.3 ps, 500 ps, phase, extracted blocks
+   "rx_amp duty-cycle error", 0.0034 UI, 0.0065 UI, 0.0087 UI, 0.03 UI, rx, extracted blocks
+   "rx_amp duty-cycle error, 10 samples", -0.0276 to 0.0275 UI, , , 0.03 UI, "rx, tt", extracted blocks
+   "rx_amp offset, 10 samples", -8.5 to 10.5 mV, , , 25 mV, "rx, tt", extracted blocks
+   "Jitter tolerance at 0.5 MHz", 2.773 UIpp, 3.148 UIpp, 2.953 UIpp, 2.0 UIpp, blocks, model estimate
+   "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.281 UIpp, 0.195 UIpp, 0.234 UIpp, "0.15 UIpp (0.25 stretch)", blocks, model estimate
+   "rx_amp duty-cycle error at 0 °C (project row)", , 0.0219 UI, , 0.03 UI, "rx, ss", extracted blocks
+   "Shortest ck or ckb pulse at 0 °C (project row)", , 514.6 ps, , 500 ps, "phase, ss", extracted blocks
+   "Receive energy", 1.382 pJ/bit, 1.192 pJ/bit, 1.670 pJ/bit, 1.0 pJ/bit (stretch), lane, extracted blocks
+   "Channel loss at 800 MHz, short and long", 3.00 and 8.00 dB, , , "2.85 to 3.15, 7.6 to 8.4 dB", "channel, tt", channel model
+   "Logic bench failures and cases", 0 of 14, , , "0 failures, 6 cases or more", logic, RTL
+   "Capture latency and its change through rollovers", "4 word clocks, change 0", , , "4, change 0", logic, RTL
+   "Rollovers up and down, stalls, unknowns after reset", "3, 3, 0, 0", , , "1, 1, 0, 0", logic, RTL
+   "ZQ cases ending in a flagged time-out", 1, , , 1 or more, logic, RTL
 
-Every row of the specification that has a figure is met at every corner. Two stretch rows, which
-gate nothing, are missed. The receive energy misses 1.0 pJ/bit at every corner, and the 50 MHz
-tolerance misses 0.25 UIpp at ss and ff. The lane compares 272 bits at each corner (even and odd
-errors 0 and 0). A run of 272 bits proves no low error rate by itself, and the error rates behind
-the tolerances are the model's estimates. The model's error figures compare its pad eye from the
-block tables with the lane's pad eye at the same corner.
+The run ended SIGNOFF OPEN, with 37 of 45 rows passed and both faults caught. The eight rows open
+are the flow rows, which stand on the pending list. Every row of the specification that has a
+figure is met at every corner. Two stretch rows, which gate nothing, are missed. The receive
+energy misses 1.0 pJ/bit at every corner, and the 50 MHz tolerance misses 0.25 UIpp at ss and ff.
+The lane compares 272 bits at each corner (even and odd errors 0 and 0). A run of 272 bits proves
+no low error rate by itself, and the error rates behind the tolerances are the model's estimates.
+The model's error figures compare its pad eye from the block tables with the lane's pad eye at
+the same corner. The drawn blocks' rows come from ``signoff run signoff/delay_cell.toml`` at
+commit 5df9fac and ``signoff run signoff/slicer_pair.toml`` at commit 535b381, which both ended
+SIGNOFF PASS.
 
 The flow rows (routing, antenna and drive violations, and slack at the slow and fast corners with
 a 5% derate) have no figure, because the logic has not been through the OpenROAD flow. The eye
-rows are specified on extracted transistors at ss, and these figures are from the schematic.
+rows are specified on extracted transistors at ss. Their figures come from the lane with
+delay_cell and slicer_pair extracted, while the other blocks, among them pad_esd, the driver legs
+and rx_amp at the pad, are schematic. The pad eye equals that of the run before the blocks were
+drawn to the printed digit. signoff's own table reports these rows as met on the schematic, and
+its notes name the blocks simulated without a layout.
+
+The sign-off run does not run the slicer and zq benches, because no row uses them. Neither holds
+a drawn block, and their figures in the sections below come from the runs named there.
 
 Trained codes
 -------------
@@ -98,22 +119,25 @@ phase code is bit 0's median after lock). Vref, the trims and D are the model's 
    :header: Channel, Corner, ZQ pd, ZQ pu (ODT), Vref, Trim A, Trim B, Phase, D
    :widths: 10, 8, 8, 10, 8, 8, 8, 8, 6
 
-   long, tt, 51, 64, 33, 2, 1, 2, 2
-   long, ss, 95, 84, 33, 1, 0, 2, 1
+   long, tt, 51, 64, 33, 2, 1, 2, 1
+   long, ss, 95, 84, 33, 1, 0, 3, 1
    long, ff, 32, 49, 33, 3, 2, 2, 1
    short, tt, 51, 64, 33, 2, 1, 13, 1
 
-Runs: ``signoff sim signoff/slice.toml lane --corner C`` and
-``signoff sim signoff/slice.toml lane_short --corner tt``. The blocks bench at each corner printed
-the same long-channel codes. One circuit serves both channels, and only the codes differ. The
-phase code differs between the channels because the DLL taps follow the sent strobe, so the code
-absorbs the channel's delay.
+Runs: the lane and lane_short benches of ``signoff run -j 6 signoff/slice.toml`` at commit
+2fe1da5, with delay_cell and slicer_pair extracted. The blocks bench at each corner printed the
+same long-channel codes. One circuit serves both channels, and only the codes differ. The phase
+code differs between the channels because the DLL taps follow the sent strobe, so the code
+absorbs the channel's delay. The model chose D = 1 at every corner, tt included (see Model figures
+at each corner).
 
 Blocks
 ------
 
 Each leaf block is one hand-written SPICE subcircuit in cells/. The parents (driver, zq_cal,
-delay_line, rx_slice, dq_slice) are included by the decks.
+delay_line, rx_slice, dq_slice) are included by the decks. delay_cell and slicer_pair are also
+drawn, and the benches that hold them take their extracted netlists in place of the subcircuits
+(see Layout).
 
 .. csv-table::
    :header: Block, Ports, Function
@@ -127,10 +151,10 @@ delay_line, rx_slice, dq_slice) are included by the decks.
    bias, vmid vhalfq nbias vdd vddq vss, "poly dividers for VDD/2 and VDDQ/2 with 1.25 pF each, and the rx_amp bias"
    vref_dac, vref c0..c5 vddq vss, "64-tap poly ladder from 0.40 to 0.95 VDDQ, about 20 uA"
    rx_amp, inp inn out nbias vdd vss, "receiver, DQ against Vref and DQS_t against DQS_c"
-   delay_cell, in out t0 t1 vdd vss, "two inverters with switched MOS loads on both nodes, 2-bit trim"
+   delay_cell, in out t0 t1 vdd vss, "two inverters with switched MOS loads on both nodes, 2-bit trim, drawn"
    delay_line, tap_e tap_c tap_l t0a t1a t0b t1b vdd vss, "cells A and B with dummy loads, so each tap sees one cell input and two slicer inputs"
    slicer, inp inn clk outp outn sn sp vdd vss, "StrongARM latch with NAND SR latch, StrongARM nodes brought out"
-   slicer_pair, ine inl ref clk oute outl vdd vss, "the early and late slicers as one matched block"
+   slicer_pair, ine inl ref clk oute outl vdd vss, "the early and late slicers as one matched block, drawn as one mirrored cell"
    phase_mux, p0..p15 s0..s3 ck ckb vdd vss, "16:1 selector for ck and ckb, Gray select synchronised and retimed on ck falling"
    div4, ck rst rclk vdd vss, "divide by four with reset"
    deser4, d ck rclk q0..q3 vdd vss, "1:4 shift and parallel load on C2MOS flops"
@@ -283,7 +307,8 @@ order and no current mirror sets either edge.
 
 The rx bench drives DQ with 16 bits of clock pattern and one PRBS7 period as a 0.3 V swing around
 0.68 VDDQ with 80 ps ramps behind 40 Ohm, and Vref through 1 kOhm. Tap E carries the real delay
-line load (cell A and cell B, the dummy slicer and the slicer pair clocked through 200 Ohm).
+line load (cell A and cell B, the dummy slicer and the slicer pair clocked through 200 Ohm), with
+delay_cell and slicer_pair extracted.
 Duty-cycle error is the mean falling less the mean rising delay from the pad's Vref crossing to
 tap E, the worse of the clock and PRBS figures. A missing, extra or inverted output edge fails the
 run. The offset is found by a DC sweep of plus and minus 60 mV in 1 mV steps.
@@ -292,31 +317,32 @@ run. The offset is found by a DC sweep of plus and minus 60 mV in 1 mV steps.
    :header: Corner, Offset, Duty error, "Delay (rise, fall)", "PRBS spread (rise, fall)", Power with PRBS
    :widths: 14, 16, 18, 20, 18, 14
 
-   tt, 1.713 mV, 0.0012 UI, "339.11, 339.55 ps", "1.85, 1.01 ps", 395.0 uW
-   ss, 3.623 mV, 0.0044 UI, "430.66, 433.43 ps", "4.24, 1.08 ps", 318.1 uW
-   ff, 2.497 mV, 0.0071 UI, "262.68, 267.11 ps", "1.41, 2.55 ps", 561.1 uW
-   "tt, 10 samples", -8.5 to 10.5 mV, -0.0299 to 0.0258 UI, "328.07 to 348.94, 330.24 to 347.35 ps", , 385.9 to 403.4 uW
+   tt, 1.713 mV, 0.0034 UI, "343.72, 345.67 ps", "1.74, 1.36 ps", 401.1 uW
+   ss, 3.623 mV, 0.0065 UI, "436.44, 440.51 ps", "3.98, 1.93 ps", 323.8 uW
+   ff, 2.497 mV, 0.0087 UI, "266.78, 272.22 ps", "1.22, 2.79 ps", 567.7 uW
+   "tt, 10 samples", -8.5 to 10.5 mV, -0.0276 to 0.0275 UI, "332.48 to 353.64, 336.40 to 353.32 ps", , 392.0 to 409.5 uW
 
-Runs: ``signoff sim signoff/slice.toml rx --corner C`` (the tt row with its 10 samples). The duty
-error follows the input offset at about -0.003 UI/mV, with a standard deviation of 0.013 to
-0.018 UI in three draws of ten at tt (seeds 1 to 3), so the mismatch row is met with little
-margin. At balance the second-stage outputs sit between 28 mV below and 14 mV above the
-inverters' trip point at tt, ss, ff, ss at 0 °C and ff at 100 °C, against 27 mV below to 51 mV
-above with a resistor-set centre. Two receivers, the bias and the Vref ladder draw roughly
-0.91 mW at tt against the 1 mW budget, and more at ff.
+Runs: the rx bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5 (the tt row with
+its 10 samples). The duty error follows the input offset at about -0.003 UI/mV. Before the blocks
+were drawn, its standard deviation was 0.013 to 0.018 UI in three draws of ten at tt (seeds 1 to
+3), so the mismatch row is met with little margin. At balance the second-stage outputs sat between
+28 mV below and 14 mV above the inverters' trip point at tt, ss, ff, ss at 0 °C and ff at 100 °C,
+against 27 mV below to 51 mV above with a resistor-set centre, in runs before the blocks were
+drawn. Two receivers, the bias and the Vref ladder drew roughly 0.91 mW at tt against the 1 mW
+budget in those runs, and more at ff.
 
 PRBS spread is the peak-to-peak spread of the delay over one PRBS7 period, the receiver's own ISI.
 The model takes rx_amp's delay from the pad's Vref crossing to tap E against the overdrive, for
-rising and falling pad edges, from the blocks bench at each corner (``signoff sim
-signoff/slice.toml blocks --corner C``):
+rising and falling pad edges, from the blocks bench at each corner of ``signoff run -j 6
+signoff/slice.toml`` at commit 2fe1da5, with tap E loaded by the extracted blocks:
 
 .. csv-table::
    :header: Overdrive, 0.05 V, 0.1 V, 0.2 V, 0.3 V, 0.4 V
    :widths: 20, 16, 16, 16, 16, 16
 
-   "tt, rise / fall (ps)", 373.0 / 370.8, 345.7 / 346.0, 335.8 / 338.6, 332.7 / 338.8, 332.2 / 341.0
-   "ss, rise / fall (ps)", 488.6 / 480.7, 443.9 / 443.6, 429.1 / 430.3, 427.5 / 430.8, 428.4 / 434.2
-   "ff, rise / fall (ps)", 287.2 / 286.7, 267.3 / 271.1, 258.2 / 267.0, 254.1 / 266.8, 252.2 / 267.7
+   "tt, rise / fall (ps)", 378.1 / 377.3, 350.4 / 352.3, 340.5 / 344.9, 337.7 / 345.1, 337.2 / 347.2
+   "ss, rise / fall (ps)", 494.4 / 490.0, 449.7 / 452.4, 434.9 / 439.0, 433.1 / 439.6, 434.2 / 443.0
+   "ff, rise / fall (ps)", 291.0 / 291.9, 271.2 / 276.2, 262.2 / 272.0, 258.2 / 271.8, 256.6 / 272.8
 
 Strobe receiver
 ---------------
@@ -338,37 +364,96 @@ duty-cycle error to the DQ receiver's limit of plus or minus 0.03 UI in a row of
    ss, 84, -0.0102 UI, 0.0103 UI, 0.261 pJ
    ff, 49, +0.0020 UI, 0.0056 UI, 0.439 pJ
 
-Runs: ``signoff sim signoff/slice.toml strobe --corner C``.
+Runs: the strobe bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5. The strobe
+bench holds no drawn block, so these figures come from the schematic.
 
 Delay line
 ----------
 
-delay_cell is two inverters with switched MOS loads on both nodes and a 2-bit trim. Cell A (tap E
-to tap C) and cell B (tap C to tap L) are identical, and every tap sees one cell input and two
-slicer inputs. The delay bench drives tap E through 600 Ohm with a 60 ps ramp and an 11-bit
-pattern, clocks the slicers through 200 Ohm, and measures each cell from one tap's VDD/2 crossing
-to the next, rising and falling apart, each the mean over three edges. The interval of a cell is
-its worse edge, the one farther from 0.25 UI. Cell A's table is taken at equal codes and cell B's
-behind cell A at A's chosen code, because A's output loads switch with its code and move B. Each
-cell takes the code whose worse edge lies nearest 0.25 UI, the lower code on a tie. The model
-uses the same rule.
+delay_cell is two inverters with switched MOS loads on both nodes and a 2-bit trim. Each load is
+a PMOS gate capacitor behind an NMOS switch, and t0 and t1 switch the bit 0 and bit 1 loads on
+both nodes at once.
+
+.. csv-table::
+   :header: Devices, Function, W / L (um)
+   :widths: 30, 40, 30
+
+   "xfirst_n, xfirst_p", first inverter, "0.94 / 0.15, 1.98 / 0.15"
+   "xsecond_n, xsecond_p", second inverter, "1.2 / 0.15, 2.4 / 0.15"
+   "xswitch_inner0, xswitch_out0", "bit 0 switches on inner and out, gates on t0", 0.42 / 0.15
+   "xswitch_inner1, xswitch_out1", "bit 1 switches on inner and out, gates on t1", 0.84 / 0.15
+   "xcap_inner0, xcap_inner1", "bit 0 and bit 1 loads on inner", "1.84 / 1, 2.92 / 1"
+   "xcap_out0, xcap_out1", "bit 0 and bit 1 loads on out", "1.19 / 1, 1.9 / 1"
+
+An NMOS switch passes a low level well and a high level poorly, so its load follows the node up
+from low and hardly down from high. The inner loads therefore slow the falling output edge and the
+out loads the rising one. The out loads are 0.65 times the inner ones, which keeps the two edges
+of a code together at the high codes, and each bit 1 load is 1.6 times its bit 0 load, because
+the narrower bit 0 switch charges less of its load within an edge. The first inverter is 0.94 and
+1.98 um wide, against 0.5 and 1.1 um before the cell was drawn, so that the drawn wiring on inner
+(about 2.5 fF) leaves code 0 at ss below 0.27 UI. Design failures, section Drawn blocks, gives
+the cases that led to these sizes.
+
+Cell A (tap E to tap C) and cell B (tap C to tap L) are identical, and every tap sees one cell
+input and two slicer inputs. A dummy cell on tap L takes cell B's code, and dummy slicers make up
+the slicer inputs on taps E and L and on the dummy cell's output. The dummy slicers have their
+clock and inn tied low, and such a slicer loads a tap less than a clocked one, by about 0.008 UI
+of interval each (four unclocked slicers in place of clocked ones moved cell A's code 3 by 0.030 UI at
+tt in the block bench). Tap C, with its two clocked centre slicers, is therefore a little heavier than
+taps E and L, and the two cells' own trims take the difference up.
+
+The delay bench drives tap E through 600 Ohm with a 60 ps ramp and an 11-bit pattern, clocks the
+slicers through 200 Ohm, and measures each cell from one tap's VDD/2 crossing to the next, rising
+and falling apart, each the mean over three edges. The interval of a cell is its worse edge, the
+one farther from 0.25 UI. Cell A's table is taken at equal codes and cell B's behind cell A at A's
+chosen code, because A's output loads switch with its code and move B. Each cell takes the code
+whose worse edge lies nearest 0.25 UI, the lower code on a tie. The model uses the same rule.
 
 .. csv-table::
    :header: Corner, "Cell A code, rise / fall", "Cell B code, rise / fall", interval_ui, Line power
    :widths: 14, 24, 24, 22, 16
 
-   tt, "2, 0.2515 / 0.2584 UI", "1, 0.2401 / 0.2311 UI", 0.2311 to 0.2584, 183.6 uW
-   ss, "1, 0.2498 / 0.2563 UI", "0, 0.2638 / 0.2278 UI", 0.2278 to 0.2563, 134.7 uW
-   ff, "3, 0.2516 / 0.2706 UI", "2, 0.2383 / 0.2482 UI", 0.2383 to 0.2706, 248.8 uW
-   "tt, 10 samples", 2 in every sample, 1 in every sample, 0.2226 to 0.2676,
+   tt, "2, 0.2410 / 0.2484 UI", "1, 0.2501 / 0.2441 UI", 0.2410 to 0.2441, 257.1 uW
+   ss, "1, 0.2387 / 0.2543 UI", "0, 0.2732 / 0.2504 UI", 0.2387 to 0.2732, 182.9 uW
+   ff, "3, 0.2470 / 0.2615 UI", "2, 0.2455 / 0.2488 UI", 0.2455 to 0.2615, 340.8 uW
+   "tt, 10 samples", 2 in every sample, 1 in every sample, 0.2341 to 0.2568,
 
-Limit 0.2125 to 0.2875 UI. Runs: ``signoff sim signoff/slice.toml delay --corner C`` (the tt row
-with its 10 samples). Worse-edge tables for codes 0 to 3 are 0.1633, 0.2014, 0.2584 and 0.3046 UI
-for cell A at tt, 0.2110, 0.2563, 0.3145 and 0.3713 UI at ss, and 0.1328, 0.1671, 0.2085 and
-0.2706 UI at ff. Cell B behind A gives 0.1839, 0.2311, 0.2920 and 0.3433 UI at tt, 0.2278, 0.3038,
-0.3699 and 0.4274 UI at ss, and 0.1551, 0.1948, 0.2383 and 0.2941 UI at ff. Cell B's rising delay
-exceeds its falling delay by up to 0.036 UI at ss, because tap C rises in 104 ps and falls in
-63 ps (20 to 80%).
+Limit 0.2125 to 0.2875 UI. Runs: the delay bench of ``signoff run -j 6 signoff/slice.toml`` at
+commit 2fe1da5 (the tt row with its 10 samples), with delay_cell and slicer_pair extracted.
+Worse-edge tables for codes 0 to 3 are 0.1669, 0.2006, 0.2410 and 0.2965 UI for cell A at tt,
+0.2070, 0.2387, 0.2983 and 0.3455 UI at ss, and 0.1406, 0.1722, 0.2053 and 0.2615 UI at ff.
+Cell B behind A gives 0.1999, 0.2441, 0.2923 and 0.3415 UI at tt, 0.2732, 0.3077, 0.3605 and
+0.4115 UI at ss, and 0.1661, 0.2098, 0.2455 and 0.2977 UI at ff. A code step is 0.032 to
+0.060 UI. Cell B's rising delay exceeds its falling delay by 0.006 to 0.014 UI at tt and by up to
+0.023 UI at ss. Cell B at code 0 at ss, 0.2732 UI, is the figure nearest a limit, 0.0143 UI
+inside it.
+
+Block bench
+~~~~~~~~~~~
+
+The drawn cell has a configuration of its own, signoff/delay_cell.toml, with one bench,
+delay_block, and one row of the project's own, delay_cell_interval. The row holds the drawn cell
+to the specification's interval window, 0.2125 to 0.2875 UI, at each corner without mismatch
+samples. delay_block simulates the line with delay_cell extracted, driven as the delay bench
+drives it (600 Ohm behind a 60 ps ramp, the same 11-bit pattern, codes through 1 kOhm). It adds
+four schematic slicers clocked through 200 Ohm as the slice's are, early on tap E, even and odd on
+tap C and late on tap L. It finds the codes with the delay bench's search and trim rule and prints
+cell B's worse edge at its trimmed code as interval_ui, with cell B's table and cell A's code and
+interval.
+
+.. csv-table::
+   :header: Corner, Cell B code, interval_ui, "Cell B worse edge, codes 0 to 3", "Cell A code, interval"
+   :widths: 12, 14, 16, 36, 22
+
+   tt, 1, 0.2358 UI, "0.1923, 0.2358, 0.2840, 0.3330 UI", "2, 0.2399 UI"
+   ss, 0, 0.2642 UI, "0.2642, 0.2971, 0.3497, 0.4005 UI", "1, 0.2378 UI"
+   ff, 2, 0.2375 UI, "0.1600, 0.2022, 0.2375, 0.2907 UI", "3, 0.2606 UI"
+
+Runs: ``signoff run signoff/delay_cell.toml`` at commit 5df9fac, SIGNOFF PASS, and for the code
+tables the same bench in ``signoff sim signoff/delay_cell.toml delay_block --corner tt,ss,ff``.
+The block bench and the slice's delay bench differ in the early and late slicers, which are
+schematic in the block bench and the extracted slicer pair in the slice. Cell B at its code lies
+0.008 to 0.009 UI lower in the block bench (0.2642 against 0.2732 UI at ss).
 
 Phase selector
 --------------
@@ -380,8 +465,8 @@ detect the power-up state in which no tap and no group is enabled, and release t
 the retime latches load a valid code.
 
 The phase bench drives the sixteen taps through the bench's DLL part (200 Ohm, smooth edges with
-a 50 ps ramp's slope), loads ck and ckb with the lane's slicers, slicer pair, div4 and four
-deser4, and steps the select up through every code to 0 and back down. Each arrival is five steps
+a 50 ps ramp's slope), loads ck and ckb with the lane's slicers, the extracted slicer pair, div4
+and four deser4, and steps the select up through every code to 0 and back down. Each arrival is five steps
 later against the selected tap than the last, so it takes all sixteen positions in each
 direction. Every ck edge is measured against the code that the bench had applied, and edges the
 synchroniser may or may not have taken are left out. A code's position is the median of its
@@ -394,13 +479,18 @@ every high and low pulse of ck and ckb while stepping.
    :header: Corner, inl_ui, dnl_ui, skew_ui, min_pulse_ps, Mux delay, Mux power
    :widths: 16, 12, 12, 12, 14, 14, 14
 
-   tt, 0.0019, 0.0023, 0.0018, 540.4, 272.6 ps, 974.5 uW
-   ss, 0.0018, 0.0028, 0.0027, 531.3, 342.7 ps, 869.9 uW
-   ff, 0.0015, 0.0018, 0.0037, 541.3, 217.5 ps, 1102.4 uW
-   "tt, 10 samples", 0.0041 to 0.0115, 0.0038 to 0.0103, 0.0056 to 0.0131, 532.8 to 540.2, 270.4 to 273.0 ps,
+   tt, 0.0020, 0.0023, 0.0050, 540.2, 274.6 ps, 989.9 uW
+   ss, 0.0022, 0.0030, 0.0065, 530.9, 345.1 ps, 883.6 uW
+   ff, 0.0015, 0.0018, 0.0064, 541.3, 219.2 ps, 1119.6 uW
+   "tt, 10 samples", 0.0040 to 0.0113, 0.0038 to 0.0102, 0.0067 to 0.0163, 532.7 to 540.0, 272.3 to 275.0 ps,
 
 Limits: INL 0.1 UI, skew 0.02 UI, shortest pulse 500 ps (DNL 0.03 UI is a design target and no
-row). Runs: ``signoff sim signoff/slice.toml phase --corner C`` (the tt row with its 10 samples).
+row). Runs: the phase bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5 (the tt
+row with its 10 samples). The skew is larger than in the runs before the blocks were drawn
+(0.0018 to 0.0037 UI, and up to 0.0131 UI in the samples). A gate load on ckb in phase_mux stands
+for the clock pins that only ck drives, the slicer pair's among them, and was sized for zero skew
+at tt on the schematic. The extracted pair's clock wiring on ck has no counterpart on ckb, and no
+run has measured its share of the skew apart.
 
 Slicer
 ------
@@ -441,7 +531,60 @@ fails the run.
 Runs: ``signoff sim signoff/slice.toml slicer --corner C``. The design target of 150 ps at ss is
 met for a 1 and missed for a 0 (173.8 ps), because the falling output waits for the inverter after
 the StrongARM node and the direct pull-down. deser4 latches on ck falling, at least 625 ps after
-the slicer's clock edge, so no row depends on it.
+the slicer's clock edge, so no row depends on it. The slicer bench holds no drawn block, and these
+figures come from the schematic in runs before the blocks were drawn.
+
+Slicer pair
+~~~~~~~~~~~
+
+slicer_pair holds the early and the late slicer with the slicer's sizes, one clock and one
+reference input (ref, which the slice ties to the receivers' reference). Each 3 um input device is
+written as two 1.5 um units in parallel (m = 2), as it is drawn (see Layout).
+
+.. csv-table::
+   :header: Port, Function
+   :widths: 20, 80
+
+   "ine, inl", "data inputs of the early slicer (tap E) and the late slicer (tap L)"
+   ref, "common reference input of both slicers"
+   clk, "ck, both slicers evaluate on its rising edge"
+   "oute, outl", "outputs of the early and late slicers, held through precharge"
+   "vdd, vss", supplies
+
+The drawn pair has a configuration of its own, signoff/slicer_pair.toml, with one bench, skew,
+and one row of the project's own, slicer_pair_skew, which holds the early slicer's sampling
+instant to within 0.01 UI of the late one's. The bench drives ine and inl from one data source
+with 60 ps edges through 600 Ohm each, takes ref from the slice's own bias cell, and clocks the
+pair with a 60 ps pulse through 200 Ohm. Each output carries the data input devices of deser4. A
+first clock edge sets the old state and a trial edge one period later samples the new data. The
+output is read at the trial clock's falling edge, where the deserialiser takes it, as 1 above
+VDD/2, and a level outside -0.2 to 1.2 VDD fails the run. For a rising and a falling data edge
+apart, the bench finds by bisection over -150 to +150 ps in 13 steps (0.037 ps) the data-edge
+offset from the clock edge at which each slicer's decision flips. skew_ui is the larger
+early-to-late difference of the two edges, and a corner takes about 32 ngspice runs.
+
+.. csv-table::
+   :header: Corner, "Sampling instant, rising data", "Sampling instant, falling data", skew_ui
+   :widths: 16, 28, 28, 28
+
+   tt, 36.383 ps, 41.693 ps, 0.00000
+   ss, 63.666 ps, 44.586 ps, 0.00000
+   ff, 19.244 ps, 35.944 ps, 0.00000
+
+The instants are the same for both slicers to the printed digit, on the extracted netlist. Run:
+``signoff run signoff/slicer_pair.toml`` at commit 535b381, SIGNOFF PASS. On the schematic the
+bench gives 23.126 and 31.549 ps at tt (``signoff sim -j 1 signoff/slicer_pair.toml skew --corner
+tt --schematic``), so the drawn wiring delays both slicers alike, by about 13 ps for a rising and
+10 ps for a falling edge. The two slicers are one cell, and an extraction of capacitance alone sees
+the shared nets alike from both. A scratch run that is not kept added 2 fF from the late slicer's
+tail node to vss in the extracted netlist at tt and gave 0.00076 UI, so the bench resolves
+differences far below the limit.
+
+A static check, also a scratch run that is not kept, held ine and inl at VDD/2 plus an offset
+with ref from the bias cell and bisected the offset at tt. It gave +15.2 mV on the schematic,
+which is the bench's own kickback (the inputs through 600 Ohm against ref on 1.25 pF), and -1.9 mV
+on the extracted pair. The layout thus adds about -17 mV of static offset, the same in both
+slicers, which is about 0.6 ps on the taps' edges (about 30 mV/ps). No row holds it.
 
 Deserialiser and divider
 ------------------------
@@ -451,6 +594,128 @@ outputs in parallel on a delayed rclk, so the outputs are valid for one rclk per
 drive gates only, because a low output with only junction capacitance is disturbed by charge from
 the slave's inner nodes. The lane's errors and the logic's input registers depend on them, and no
 bench measures them alone.
+
+Layout
+------
+
+delay_cell and slicer_pair are drawn in Magic. The other blocks have no layout yet. Each drawn
+block is one Tcl script in layout/ that places the kit's device generators (magic::gencell, one
+finger, no guard ring, with the schematic's widths and lengths) and draws the wiring by hand at
+fixed coordinates. ``make layout`` runs every script in Magic with the kit's start-up file and
+writes build/layout/NAME.gds, and the sign-off and lane targets of the Makefile run it first.
+signoff makes the checks itself. DRC runs Magic's full rules and the kit's KLayout deck, LVS
+extracts the flattened layout in Magic and matches it against the cell's schematic in cells/ in
+Netgen, and extraction writes the netlist that the benches simulate, with wiring capacitance and
+no resistance.
+
+Each drawn block has an analog configuration of its own with the specification's three corners,
+one bench and one row of the project's own. The slice's configuration names both layouts, so the
+lane, lane_short, blocks, delay, phase and rx benches simulate the two blocks from their extracted
+netlists.
+
+.. csv-table::
+   :header: Block, DRC, LVS, Area, Design target, Wiring, Row
+   :widths: 14, 12, 18, 12, 12, 10, 22
+
+   delay_cell, no error, "12 devices, 6 ports match", 72.226 um², 150 um², 16.83 fF, "delay_cell_interval, met at every corner"
+   slicer_pair, no error, "46 devices, 8 ports match", 299.05 um², 400 um², 68.9 fF, "slicer_pair_skew, met at every corner"
+
+Runs: ``signoff run signoff/delay_cell.toml`` at commit 5df9fac and ``signoff run
+signoff/slicer_pair.toml`` at commit 535b381, both SIGNOFF PASS. Area is signoff's
+CELL.area_um2 and wiring its CELL.wiring_fF, the capacitance that extraction adds. The rows and
+their benches are described in Delay line (Block bench) and Slicer (Slicer pair).
+
+delay_cell
+~~~~~~~~~~
+
+The cell has two rows, the NMOS devices at the bottom and the PMOS devices at the top, in six
+columns. From the left they are the first inverter, the bit 0 and bit 1 loads on inner, the
+second inverter, and the bit 0 and bit 1 loads on out, with each load capacitor above its switch.
+Both inverters are mirrored so that their drains face the switches, which keeps the inner bus
+short. A p-tap row under the vss rail and an n-tap row in one n-well under the vdd rail run the
+full width and serve every device in place of guard rings. t0 and t1 run in metal1 under the NMOS
+row. The bit 0 switches' gate contacts lie on t0, and the bit 1 switches reach t1 in local
+interconnect. The inner bus runs in metal2 just above the switches and the out bus in metal2
+above it. The second inverter's two poly contacts sit closer than the poly spacing allows, so
+they are joined in poly.
+
+.. csv-table::
+   :header: Port, Layer, Place
+   :widths: 20, 20, 60
+
+   in, metal1, "first inverter's gate, left"
+   out, metal2, "end of the out bus, right"
+   "t0, t1", metal1, "trim lines under the NMOS row, full width"
+   "vdd, vss", metal1, "rails at the top and bottom, full width"
+
+.. figure:: plots/layout_delay_cell.png
+   :width: 90%
+
+   delay_cell as drawn, from build/layout/delay_cell.gds, by ``make layout-plots``.
+
+slicer_pair
+~~~~~~~~~~~
+
+One slicer is drawn as the cell slicer_pair_half, and slicer_pair places it twice, the early one
+mirrored about the clock axis at x = 0, so every wire inside a slicer is the same in both. Each
+slicer is a row of NMOS devices, a channel of five metal2 tracks and a row of PMOS devices, with
+the gate contacts facing the channel. The tail device (7 um) stands upright beside the axis, and
+the two tails sit side by side at plus and minus 0.6 um. The input pair lies under the latch.
+Each 3 um input device is two 1.5 um units, placed B A A B (inn, inp, inp, inn) in one row so that
+both devices share one centroid. LVS merges the parallel units, and the schematic writes them as
+m = 2.
+
+One metal2 clock bar crosses the axis, and each half of it feeds both precharge gates and a riser
+to its tail gate. ref joins the two slicers' inn units on one metal2 bar at the axis in the same
+way. Inside each slicer the two latch sides are balanced by wire. sn and sp run the same length on
+neighbouring tracks, each beside one output track, set_pa's drain lane reaches as deep as
+set_pb's, and xa and xb each run one metal2 line across the input pair on either side of the tail
+line. Extraction gives sn 5.5 fF, sp 6.0 fF, xa 2.0 fF and xb 2.0 fF of wire. The taps run the
+full width under the rails, with one n-well for each slicer, and there are no guard rings.
+
+.. csv-table::
+   :header: Port, Layer, Place
+   :widths: 20, 20, 60
+
+   "clk, ref", metal2, "on the axis, clk at the centre of the block and ref near the bottom"
+   "ine, oute", metal2, left edge
+   "inl, outl", metal2, right edge
+   "vdd, vss", metal1, "rails at the top and bottom, full width"
+
+The layout adds about -17 mV of static offset to each slicer against the schematic, the same in
+both, which is about 0.6 ps on the taps' edges (see Slicer pair). No row holds it.
+
+.. figure:: plots/layout_slicer_pair.png
+   :width: 100%
+
+   slicer_pair as drawn, from build/layout/slicer_pair.gds, by ``make layout-plots``.
+
+Layout pictures
+~~~~~~~~~~~~~~~
+
+``make layout-plots`` draws each built layout with doc/plots/layout.py, which opens the GDS in
+KLayout's Python module with the kit's layer colours and writes doc/plots/layout_NAME.png. The
+two pictures above show the layouts that the block runs checked, which have not changed since.
+
+Faults
+------
+
+Three [[fault]] entries stand, each a slip that a designer could make, written as a patch in
+tests/faults/. signoff plants each one in a copy of the project, and its faults check passes when
+the named check fails on the copy and passes without the fault.
+
+.. csv-table::
+   :header: Fault, Configuration, Part, Slip, Caught by
+   :widths: 20, 14, 12, 34, 20
+
+   ckb_taps_one_early, slice, circuit, "phase_mux's ckb tap table shifted by one, so ckb takes tap k + 7 and the odd bits are sampled one step early", "row jtol_hf, a model row"
+   zq_timeout_counts_decisions, slice, logic, "the ZQ time-out counts comparator decisions instead of cycles, so a comparator that never resolves never times out", row zq_timeout
+   slicer_pair_ref_via, slicer_pair, layout, "the ref via of the outer inn unit drawn on the inp unit beside it, which shorts ref to the data input and leaves the inn unit's gate open", lvs
+
+Runs: ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5 (faults 2 of 2) and ``signoff run
+signoff/slicer_pair.toml`` at commit 535b381. For the layout fault lvs reported the ports ine and
+inl shorted, and ine and ref shorted. A second circuit fault has not been built and stands on the
+pending list.
 
 Logic
 -----
@@ -720,23 +985,26 @@ Model figures at each corner
    :widths: 40, 20, 20, 20
 
    "pad eye, height and width", "274.7 mV, 0.6387 UI", "269.4 mV, 0.6523 UI", "290.9 mV, 0.6348 UI"
-   tap C eye width, 0.6792 UI, 0.6569 UI, 0.6562 UI
-   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.727, 0.273 UIpp", "3.086, 0.227 UIpp", "2.836, 0.227 UIpp"
-   "jtol at D = 2", "2.727, 0.312 UIpp", "2.188, 0.250 UIpp", "2.320, 0.328 UIpp"
-   "jtol at D = 3", "1.906, 0.305 UIpp", "1.727, 0.281 UIpp", "2.008, 0.336 UIpp"
-   "50 MHz at the chosen D, Vref 33 mV up and down", "0.344, 0.312 UIpp", "0.281, 0.227 UIpp", "0.289, 0.227 UIpp"
-   chosen D, 2, 1, 1
-   budget at 50 MHz, 0.239 UIpp, 0.241 UIpp, 0.217 UIpp
-   "closest approach at 2 UIpp, chosen D", 0.1369 UI, 0.1649 UI, 0.1755 UI
+   tap C eye width, 0.6797 UI, 0.6706 UI, 0.6593 UI
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.773, 0.281 UIpp", "3.148, 0.195 UIpp", "2.953, 0.234 UIpp"
+   "jtol at D = 2", "2.539, 0.320 UIpp", "2.422, 0.227 UIpp", "2.320, 0.336 UIpp"
+   "jtol at D = 3", "1.641, 0.312 UIpp", "1.906, 0.320 UIpp", "1.469, 0.344 UIpp"
+   "50 MHz at the chosen D, Vref 33 mV up and down", "0.281, 0.281 UIpp", "0.195, 0.234 UIpp", "0.281, 0.234 UIpp"
+   chosen D, 1, 1, 1
+   budget at 50 MHz, 0.230 UIpp, 0.219 UIpp, 0.215 UIpp
+   "closest approach at 2 UIpp, chosen D", 0.1781 UI, 0.1759 UI, 0.1827 UI
 
-Runs: ``signoff sim signoff/slice.toml blocks --corner C``, repeated by ``signoff run
-signoff/slice.toml`` in CI at the same commit with the same figures. The jtol figures are
-estimates. At tt D = 1 and D = 2 tie on the smaller margin (1.36, the 0.5 MHz tolerance being
-2.727 UIpp at both), so D = 2 is kept. At ss D = 1 has 1.51 against 1.09 for D = 2, and at ff 1.42
-against 1.16. D = 3 misses 2 UIpp at 0.5 MHz at tt and ss, as the tracking budget predicts for the
-longer time to a step. On the short channel at tt the model gives a pad eye of 764.3 mV and
-0.9609 UI and tolerances of 5.938 and 0.523 UIpp at D = 1
-(``signoff sim signoff/slice.toml lane_short --corner tt``).
+Runs: the blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5, whose block
+tables hold delay_cell and slicer_pair extracted. The lane at the same corner printed the same
+figures. The jtol figures are estimates. D = 1 has the largest smaller margin at every corner, 1.39
+against 1.27 for D = 2 at tt, 1.30 against 1.21 at ss and 1.48 against 1.16 at ff. At tt D = 1 is
+limited by its 0.5 MHz tolerance (2.773 UIpp) and D = 2 by its own (2.539 UIpp), so the two do not
+tie. In the run before the blocks were drawn they tied at tt and D = 2 was kept. D = 3 misses
+2 UIpp at 0.5 MHz at every corner, as the tracking budget predicts for the longer time to a step.
+At ss the 50 MHz figure of D = 1 is set by the Vref level 33 mV above the eye centre (0.195 UIpp
+against 0.234 UIpp below). On the short channel at tt the model gives a pad eye of 764.3 mV and
+0.9609 UI and tolerances of 6.555 and 0.539 UIpp at D = 1 (the lane_short bench of the same
+run).
 
 Sweeps
 ~~~~~~
@@ -760,9 +1028,10 @@ made with the receiver before its trip replica:
 
 Over the trimmed window at ss with a 33 mV threshold error, D = 1 is the only depth that reaches
 2 UIpp at 0.5 MHz, and only just at the low end. The same sweep on the tt slice gives 1.91 UIpp
-for D = 1 at 0.2125 UI and 3.09 UIpp at 0.25 UI. At the slices' own thresholds D = 1 gives 2.73
-(tt) and 3.09 UIpp (ss), so the margin of the 0.5 MHz row depends on the rx_amp offset and the
-Vref error staying well inside 33 mV. Against frequency at tt, D = 1 dips to 0.148 UIpp at 20 MHz,
+for D = 1 at 0.2125 UI and 3.09 UIpp at 0.25 UI. At the slices' own thresholds the blocks bench
+gives 2.773 (tt) and 3.148 UIpp (ss) for D = 1 in ``signoff run -j 6 signoff/slice.toml`` at
+commit 2fe1da5, so the margin of the 0.5 MHz row depends on the rx_amp offset and the Vref error
+staying well inside 33 mV. Against frequency at tt, D = 1 dips to 0.148 UIpp at 20 MHz,
 between the two specified frequencies. The sweep at ff has not been run. Each sweep takes about
 300 CPU seconds.
 
@@ -770,8 +1039,8 @@ Lane
 ----
 
 The lane bench first runs the blocks bench's procedure at its corner (block tables, the model and
-the RTL's training) and then simulates the whole DQ path in transistors with the codes found. The
-DRAM end (34 Ohm behind a source between VSS and VDDQ, 80 ps 20 to 80% edges, 200 fF) sends PRBS7
+the RTL's training) and then simulates the whole DQ path in transistors with the codes found,
+with delay_cell and slicer_pair from their extracted netlists. The DRAM end (34 Ohm behind a source between VSS and VDDQ, 80 ps 20 to 80% edges, 200 fF) sends PRBS7
 (x^7 + x^6 + 1, seed all ones) at 1.6 Gb/s from 3 ns into the run, over the long or the short
 channel into pad_esd and the driver with ODT on. The sixteen DLL taps cross mid-swing at the data's
 launch time plus k x 78.125 ps plus 25 ps, behind 200 Ohm, with smooth edges of a 50 ps ramp's
@@ -814,16 +1083,19 @@ reference a UI plus one eighth of the reference and strobe receiver a UI.
    :header: Figure, tt, ss, ff
    :widths: 40, 20, 20, 20
 
-   rx_energy_pj_per_bit (stretch goal 1.0), 1.280, 1.113, 1.549
-   rx_energy_one_bit_pj_per_bit, 1.628, 1.396, 2.023
+   rx_energy_pj_per_bit (stretch goal 1.0), 1.382, 1.192, 1.670
+   rx_energy_one_bit_pj_per_bit, 1.730, 1.475, 2.144
    "bias and Vref DAC, a UI", 0.0799 pJ, 0.0623 pJ, 0.1023 pJ
    "strobe receiver, a UI", 0.3179 pJ, 0.2611 pJ, 0.4390 pJ
    odt_energy_pj_per_bit, 10.618, 9.492, 11.629
 
-Runs: ``signoff sim signoff/slice.toml lane --corner C``. The stretch goal is missed at every
-corner, by 0.11 to 0.55 pJ/bit. The shared blocks are only 0.040 to 0.068 pJ/bit of the figure,
-so a saving must come from the blocks that each bit has, of which phase_mux (about 0.97 mW at tt)
-is the largest.
+Runs: the lane bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5. The stretch
+goal is missed at every corner, by 0.19 to 0.67 pJ/bit. The shared blocks are only 0.040 to
+0.068 pJ/bit of the figure, so a saving must come from the blocks that each bit has, of which
+phase_mux (about 0.99 mW at tt) is the largest. Against the run before the blocks were drawn the
+figure rose by 0.08 to 0.12 pJ/bit, while the shared parts and the termination did not move. The
+rise came with the resized delay cell and the extracted wiring together, and no run has separated
+the two.
 
 Lane simulation cost
 ~~~~~~~~~~~~~~~~~~~~
@@ -836,25 +1108,26 @@ missing or repeated rusage line fails the bench.
    :header: Lane, Time points a bit, CPU seconds a bit
    :widths: 30, 35, 35
 
-   "long channel, tt", 67.0, 1.736
-   "long channel, ss", 67.0, 1.682
-   "long channel, ff", 67.0, 1.719
-   "short channel, tt", 67.0, 1.685
+   "long channel, tt", 67.0, 2.519
+   "long channel, ss", 67.0, 2.490
+   "long channel, ff", 67.0, 2.427
+   "short channel, tt", 67.0, 2.494
 
-Runs: ``signoff sim signoff/slice.toml lane --corner C`` and
-``signoff sim signoff/slice.toml lane_short --corner tt``, started together with the other benches
-at up to seven simulations at once on 7 cores. CPU seconds of one deck varied by a
-factor of 2.7 with the machine's load in earlier runs (0.94 CPU s a bit at tt with about three
+Runs: the lane and lane_short benches of ``signoff run -j 6 signoff/slice.toml`` at commit
+2fe1da5, which ran up to six simulations at once. The run before the blocks were drawn gave the
+same 67.0 time points a bit and 1.68 to 1.74 CPU seconds a bit at up to seven simulations at once.
+No run has separated the share of the extracted netlists from that of the machine's load. CPU seconds of one deck varied
+by a factor of 2.7 with the machine's load in earlier runs (0.94 CPU s a bit at tt with about three
 other simulations running), while time points and Newton iterations did not vary from run to
 run. The first lane, with the strobe pins in it and sixteen pulse sources for the taps, took 95.0
 time points and 321 Newton iterations a bit on a 115-bit copy, against 69.8 and 250 for the
 present deck, and about twice the CPU time. Against a run at reltol = 1e-3 the lane's settings
 move tap C's crossings by at most 0.24 ps and the pad eye by 0.1 mV.
 
-Every bench of the sign-off configuration at every corner, with the mismatch samples and without
-the faults, took 4,060 CPU seconds and 11.6 minutes on 7 cores
-(``signoff sim -j 7 signoff/slice.toml blocks lane lane_short strobe rx delay phase slicer zq
-logic channel``).
+The whole sign-off run, ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5, took 18 min
+53 s on 6 jobs and 100 CPU minutes of user time, both lanes included. It runs every bench that
+holds a row at every corner, with the mismatch samples and the cold points, and the two faults. It
+does not run the slicer and zq benches, which hold no row.
 
 Simulation settings
 ~~~~~~~~~~~~~~~~~~~
@@ -867,9 +1140,15 @@ each bench. Every run sets num_threads=1.
 Area
 ----
 
-No block is drawn yet, so no analog area is given. The design targets are 150 um² for
-delay_cell and 400 um² for the slicer pair. The synthesised logic (yosys and abc to
-sky130_fd_sc_hd, before the flow) comes to 0.155 mm² of cells against a target of 0.15 mm².
+.. csv-table::
+   :header: Block, Area, Design target, Source
+   :widths: 20, 20, 20, 40
+
+   delay_cell, 72.226 um², 150 um², "drawn, ``signoff run signoff/delay_cell.toml`` at commit 5df9fac"
+   slicer_pair, 299.05 um², 400 um², "drawn, ``signoff run signoff/slicer_pair.toml`` at commit 535b381"
+   logic, 0.155 mm² of cells, 0.15 mm², "yosys and abc to sky130_fd_sc_hd, before the flow"
+
+Only delay_cell and slicer_pair are drawn, so no area of the whole slice is given.
 
 Crossed corners
 ---------------
@@ -885,19 +1164,25 @@ from a copy of the configuration that names those two corners. Apart from the tw
 these runs are outside the sign-off configuration. The lane, the strobe bench and the blocks
 bench were not run at crossed corners.
 
+The rx and phase figures at ss and 0 °C without mismatch samples come from ``signoff run -j 6
+signoff/slice.toml`` at commit 2fe1da5, with delay_cell and slicer_pair extracted. Every other
+figure in the table below
+comes from runs before the blocks were drawn and the delay cell resized, on the schematic. The
+delay row is not given for the present cell, which has not been run at crossed corners.
+
 Two rows of the project's own hold the weakest crossed-corner figures in the sign-off
-configuration at ss and 0 °C: rx_duty_cold (0.0224 UI against 0.03 UI) and phase_glitch_cold
-(514.6 ps against 500 ps). Both are met, from ``signoff sim signoff/slice.toml rx --corner ss`` and
-``signoff sim signoff/slice.toml phase --corner ss``, which run the cold point beside the corner.
+configuration at ss and 0 °C: rx_duty_cold (0.0219 UI against 0.03 UI) and phase_glitch_cold
+(514.6 ps against 500 ps). Both are met, from the rx and phase benches at ss, which run the cold
+point beside the corner.
 
 .. csv-table::
    :header: Bench, "ss, 0 °C", "ff, 100 °C, 1.71 V", "ss transistors, low passives", "ff transistors, high passives"
    :widths: 16, 21, 21, 21, 21
 
-   rx (duty error / offset), 0.0224 UI / -1.55 mV, 0.0083 UI / 4.46 mV, not run with the present receiver, not run with the present receiver
+   rx (duty error / offset), 0.0219 UI / -1.55 mV, 0.0083 UI / 4.46 mV, not run with the present receiver, not run with the present receiver
    "rx, 10 samples", "-0.0291 to 0.0717 UI, 3 outside (missed)", , ,
-   delay (interval_ui), 0.2267 to 0.2639, 0.2359 to 0.2712, as ss, as ff
-   phase (inl / skew / min pulse), "0.0020 / 0.0016 UI / 514.6 ps", "0.0018 / 0.0038 UI / 540.1 ps", as ss, as ff
+   delay (interval_ui), not run with the present cell, not run with the present cell, as ss, as ff
+   phase (inl / skew / min pulse), "0.0019 / 0.0049 UI / 514.6 ps", "0.0018 / 0.0038 UI / 540.1 ps", as ss, as ff
    "phase, 4 samples", "skew up to 0.0172 UI, min pulse 506.3 ps", , ,
    slicer (full swing / 10 mV), 185.7 / 249.8 ps, 109.6 / 164.9 ps, as ss, as ff
    "zq (pd, pu, ron_pd, odt)", "70, 82, 39.86, 59.20 Ohm", "44, 54, 39.76, 59.19 Ohm", "54, 60, 39.80, 59.58 Ohm", "60, 70, 39.84, 59.68 Ohm"
@@ -912,22 +1197,22 @@ mended by the start-up release (see Phase selector), and every sample now starts
 
 rx_amp's duty-cycle error at ss and 0 °C was 0.0599 UI, because cold ss pulled the inverters'
 trip point 51 mV below the resistor-set centre of the second stage. The trip replica mended it to
-0.0224 UI. Under mismatch 3 of 10 samples there still fall outside 0.03 UI (-0.0291 to
-0.0717 UI), because the input offset meets a slower chain at cold ss, and this stands on the
-pending list. The shortest ck pulse at ss and 0 °C under mismatch is 506.3 ps, 6.3 ps above its
-limit.
+0.0224 UI, and the run at 2fe1da5 gives 0.0219 UI. Under mismatch 3 of 10 samples there still
+fell outside 0.03 UI (-0.0291 to 0.0717 UI) in the run before the blocks were drawn, because the
+input offset meets a slower chain at cold ss, and this stands on the pending list. The shortest ck
+pulse at ss and 0 °C under mismatch was 506.3 ps in that run, 6.3 ps above its limit.
 
 Known shortfalls
 ----------------
 
 These are measured and not mended:
 
-* rx_energy_pj_per_bit is 1.113 to 1.549 pJ/bit against the 1.0 pJ/bit stretch goal.
-* The 50 MHz tolerance is 0.227 UIpp at ss and at ff against the 0.25 UIpp stretch
+* rx_energy_pj_per_bit is 1.192 to 1.670 pJ/bit against the 1.0 pJ/bit stretch goal.
+* The 50 MHz tolerance is 0.195 UIpp at ss and 0.234 UIpp at ff against the 0.25 UIpp stretch
   goal, with the Vref level 33 mV from the eye centre.
-* Under mismatch at ss and 0 °C, 3 of 10 samples of rx_amp's duty-cycle error fall outside
-  0.03 UI (-0.0291 to 0.0717 UI).
-* rx_duty_mismatch at tt is met with little margin (worst 0.0299 UI).
+* Under mismatch at ss and 0 °C, 3 of 10 samples of rx_amp's duty-cycle error fell outside
+  0.03 UI (-0.0291 to 0.0717 UI) in the run before the blocks were drawn.
+* rx_duty_mismatch at tt is met with little margin (worst -0.0276 UI).
 * The slicer decides a 0 in 173.8 ps at ss, above the 150 ps design target.
 * Cell B sits at code 0 at ss and cell A at code 3 at ff, so neither has a code to spare there.
 * The DQ pad carries about 0.83 pF, where the channels were specified with 200 fF at each end.
@@ -935,5 +1220,7 @@ These are measured and not mended:
   trimmed interval window (1.91 UIpp at tt, 2.00 UIpp at ss in the sweeps).
 * The logic's rclk paths show -0.27 ns of slack in a pre-layout check at the slow corner, and the
   flow has not been run.
-* No block is drawn, so the eye rows, which are specified on extracted transistors at ss, are
-  reported from the schematic.
+* Only delay_cell and slicer_pair are drawn, so the eye rows, which are specified on extracted
+  transistors at ss, are reported from the schematic with those two blocks extracted.
+* The drawn slicer pair adds about -17 mV of static offset to each slicer against the schematic,
+  about 0.6 ps on the taps' edges, and no row holds it.

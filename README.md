@@ -28,36 +28,51 @@ logic bench.
 
 ## Results
 
-Each figure names the run that made it, where C is the corner. Transistor figures come from the
-schematic netlists with the kit's models (no block is drawn, so nothing is extracted), the
-jitter tolerances are estimates of the model, and the logic figures come from the RTL.
+The slice's figures come from `signoff run -j 6 signoff/slice.toml` at commit 2fe1da5, the first
+commit at which both drawn blocks are in the slice. It ended SIGNOFF OPEN with 37 of 45 rows
+passed (the eight open are the flow rows on the pending list) and both faults caught, in 18 min
+53 s on 6 jobs. The bench column names the bench of that run that printed each figure, and
+`signoff sim signoff/slice.toml BENCH --corner C` runs one bench alone, where C is the corner.
+delay_cell and slicer_pair are drawn in Magic, and the lane, lane_short, blocks, delay, phase and
+rx benches simulate them from their extracted netlists (wiring capacitance only). The other blocks
+are the schematic netlists with the kit's models. Figures marked extracted blocks come from the
+schematic with those two blocks extracted, and figures marked block configuration from a drawn
+block alone in its own configuration. The jitter tolerances are estimates of the model, and the
+logic figures come from the RTL.
 
-| figure | tt | ss | ff | limit | run | source |
+| figure | tt | ss | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 254 bits | `signoff sim signoff/slice.toml lane --corner C` | schematic |
-| PRBS7 errors, short channel | 0 of 272 | | | 0, at least 254 bits | `signoff sim signoff/slice.toml lane_short --corner tt` | schematic |
-| eye at the pad, long channel | 315.6 mV, 0.6855 UI | 304.7 mV, 0.6901 UI | 339.0 mV, 0.6927 UI | 200 mV, 0.55 UI | `signoff sim signoff/slice.toml lane --corner C` | schematic |
-| model eye error against the lane, height and width | 12.96 %, 6.84 % | 11.57 %, 5.47 % | 14.21 %, 8.36 % | 20 % | `signoff sim signoff/slice.toml lane --corner C` | model, schematic |
-| driver pull-down after ZQ | 39.70 Ω | 39.93 Ω | 39.94 Ω | 36 to 44 Ω | `signoff sim signoff/slice.toml blocks --corner C` | schematic |
-| ODT after ZQ | 59.04 Ω | 59.83 Ω | 59.86 Ω | 54 to 66 Ω | `signoff sim signoff/slice.toml blocks --corner C` | schematic |
-| detection interval after trim | 0.2311 to 0.2584 UI | 0.2278 to 0.2563 UI | 0.2383 to 0.2706 UI | 0.2125 to 0.2875 UI | `signoff sim signoff/slice.toml delay --corner C` | schematic |
-| phase selector INL | 0.0019 UI | 0.0018 UI | 0.0015 UI | 0.1 UI | `signoff sim signoff/slice.toml phase --corner C` | schematic |
-| ck/ckb skew | 0.0018 UI | 0.0027 UI | 0.0037 UI | 0.02 UI | `signoff sim signoff/slice.toml phase --corner C` | schematic |
-| shortest ck/ckb pulse while stepping | 540.4 ps | 531.3 ps | 541.3 ps | 500 ps | `signoff sim signoff/slice.toml phase --corner C` | schematic |
-| rx_amp duty-cycle error | 0.0012 UI | 0.0044 UI | 0.0071 UI | 0.03 UI | `signoff sim signoff/slice.toml rx --corner C` | schematic |
-| jitter tolerance at 0.5 MHz | 2.727 UIpp | 3.086 UIpp | 2.836 UIpp | 2.0 UIpp | `signoff sim signoff/slice.toml blocks --corner C` | model estimate |
-| jitter tolerance at 50 MHz | 0.312 UIpp | 0.227 UIpp | 0.227 UIpp | 0.15 UIpp (0.25 stretch) | `signoff sim signoff/slice.toml blocks --corner C` | model estimate |
-| receive energy | 1.280 pJ/bit | 1.113 pJ/bit | 1.549 pJ/bit | 1.0 (stretch) | `signoff sim signoff/slice.toml lane --corner C` | schematic |
-| trained codes (ZQ pd, pu, Vref, trims, phase, D) | 51, 64, 33, 2 and 1, 2, 2 | 95, 84, 33, 1 and 0, 2, 1 | 32, 49, 33, 3 and 2, 2, 1 | | `signoff sim signoff/slice.toml lane --corner C` | RTL and model |
-| capture latency, change through rollovers | 4 word clocks, 0 | | | 4, 0 | `signoff sim signoff/slice.toml logic` | RTL |
+| PRBS7 errors, long channel | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 254 bits | lane | extracted blocks |
+| PRBS7 errors, short channel | 0 of 272 | | | 0, at least 254 bits | lane_short at tt | extracted blocks |
+| eye at the pad, long channel | 315.6 mV, 0.6855 UI | 304.7 mV, 0.6901 UI | 339.0 mV, 0.6927 UI | 200 mV, 0.55 UI | lane | extracted blocks |
+| model eye error against the lane, height and width | 12.96 %, 6.84 % | 11.57 %, 5.47 % | 14.20 %, 8.36 % | 20 % | lane | model, extracted blocks |
+| driver pull-down after ZQ | 39.70 Ω | 39.93 Ω | 39.94 Ω | 36 to 44 Ω | blocks | schematic |
+| ODT after ZQ | 59.04 Ω | 59.83 Ω | 59.86 Ω | 54 to 66 Ω | blocks | schematic |
+| detection interval after trim | 0.2410 to 0.2441 UI | 0.2387 to 0.2732 UI | 0.2455 to 0.2615 UI | 0.2125 to 0.2875 UI | delay | extracted blocks |
+| phase selector INL | 0.0020 UI | 0.0022 UI | 0.0015 UI | 0.1 UI | phase | extracted blocks |
+| ck/ckb skew | 0.0050 UI | 0.0065 UI | 0.0064 UI | 0.02 UI | phase | extracted blocks |
+| shortest ck/ckb pulse while stepping | 540.2 ps | 530.9 ps | 541.3 ps | 500 ps | phase | extracted blocks |
+| rx_amp duty-cycle error | 0.0034 UI | 0.0065 UI | 0.0087 UI | 0.03 UI | rx | extracted blocks |
+| jitter tolerance at 0.5 MHz | 2.773 UIpp | 3.148 UIpp | 2.953 UIpp | 2.0 UIpp | blocks | model estimate |
+| jitter tolerance at 50 MHz | 0.281 UIpp | 0.195 UIpp | 0.234 UIpp | 0.15 UIpp (0.25 stretch) | blocks | model estimate |
+| receive energy | 1.382 pJ/bit | 1.192 pJ/bit | 1.670 pJ/bit | 1.0 (stretch) | lane | extracted blocks |
+| trained codes (ZQ pd, pu, Vref, trims, phase, D) | 51, 64, 33, 2 and 1, 2, 1 | 95, 84, 33, 1 and 0, 3, 1 | 32, 49, 33, 3 and 2, 2, 1 | | lane | RTL and model |
+| capture latency, change through rollovers | 4 word clocks, 0 | | | 4, 0 | logic | RTL |
+| drawn delay_cell alone, interval at its trim (project row) | 0.2358 UI | 0.2642 UI | 0.2375 UI | 0.2125 to 0.2875 UI | `signoff run signoff/delay_cell.toml` at 5df9fac | block configuration |
+| drawn slicer pair alone, early-to-late skew (project row) | 0.00000 UI | 0.00000 UI | 0.00000 UI | 0.01 UI | `signoff run signoff/slicer_pair.toml` at 535b381 | block configuration |
 
 Every row of the specification that has a figure is met at every corner. The stretch rows for
 receive energy (every corner) and 50 MHz tolerance (ss and ff) are missed. The short channel at tt
 trains to the same codes except phase 13.
 
-Mismatch samples (10 at tt), the logic bench's cases, energy, the lane's simulation cost and the
-crossed corners are in the datasheet. Rows that are not met, and every
-part of the specification that is not built yet, are listed in signoff/pending with their
+Both drawn blocks pass their own configurations (SIGNOFF PASS) with no DRC error in Magic's full
+rules and the kit's KLayout deck, and LVS matches (12 devices and 6 ports for delay_cell, 46
+devices and 8 ports for slicer_pair). delay_cell takes 72.226 µm² against a target of 150 µm², and
+slicer_pair 299.05 µm² against 400 µm². The layout fault slicer_pair_ref_via is caught by LVS.
+
+Mismatch samples (10 at tt), the logic bench's cases, energy, the lane's simulation cost, the
+layouts and their pictures, and the crossed corners are in the datasheet. Rows that are not met,
+and every part of the specification that is not built yet, are listed in signoff/pending with their
 reasons. The flow rows have no figure, because the logic has not been through the OpenROAD flow.
 
 ## Use
@@ -70,8 +85,14 @@ make channel-plot  # redraws the channel loss plot
 make sweep         # the model's jitter tolerance sweeps on the nominal slice (PARAMS=SLICE.json for a corner's)
 ```
 
-On a fresh clone `make lane` builds the virtual environment, runs the lane at tt (about 700 CPU
-seconds, 0 errors of 272 bits), draws the eye plot whenever the lane wrote its waveform, and then
+After pytest, `make test` runs signoff on every configuration in signoff/ but the limits file,
+that is signoff/slice.toml and the two drawn blocks' signoff/delay_cell.toml and
+signoff/slicer_pair.toml, once `make layout` has drawn the blocks in Magic (build/layout/NAME.gds). `make layout-plots`
+redraws the layout pictures in doc/plots with KLayout.
+
+On a fresh clone `make lane` builds the virtual environment, draws the two blocks, runs the lane
+at tt (0 errors of 272 bits, with a transient of about 2.5 CPU seconds a bit over 323 bits in the
+run at 2fe1da5), draws the eye plot whenever the lane wrote its waveform, and then
 returns signoff's status, which is non-zero when a row that gates is missed or has no value. The jitter tolerance sweeps
 (`make sweep`, about 300 CPU seconds each) are not part of CI, and their CSV and plot in doc/plots
 name the command and the commit that made them.
@@ -81,7 +102,8 @@ name the command and the commit that made them.
 | tool | use |
 |---|---|
 | ngspice 45 | every transistor bench, one thread a run |
-| sky130A PDK under `$PDK_ROOT` | device models, resistors and capacitors |
+| sky130A PDK under `$PDK_ROOT` | device models, resistors and capacitors, device generators and rules for Magic, Netgen's setup and the KLayout DRC deck |
+| Magic, Netgen and KLayout | Magic draws the blocks of layout/, signoff runs Magic, Netgen and KLayout for DRC, LVS and extraction, and KLayout's Python draws the layout pictures |
 | Python 3 with the packages pinned in requirements.txt (numpy, pytest, matplotlib, cocotb) | benches, model, tests and plots, in a virtual environment that `make` builds in build/venv |
 | Icarus Verilog | the logic bench and the training under cocotb, installed by `.ci/run` from Debian's packages when it is missing |
 | signoff | the sign-off command installed on this kind of machine, which runs the benches at every corner and judges each figure against the locked limits |
@@ -95,10 +117,11 @@ tools and the PDK, builds the virtual environment, prints the pending list and r
 | folder | contents |
 |---|---|
 | cells/ | leaf subcircuits (one block a file) and the parents driver, zq_cal, delay_line, rx_slice, dq_slice |
-| bench/ | command benches (blocks, lane, strobe, rx, delay, phase, slicer, zq), the channel deck, bench parts (channels, DRAM end, DLL taps) and behavioural views for debugging |
+| bench/ | command benches (blocks, lane, strobe, rx, delay, phase, slicer, zq, and delay_block and slicer_skew for the drawn blocks), the channel deck, bench parts (channels, DRAM end, DLL taps) and behavioural views for debugging |
+| layout/ | Magic scripts of the drawn blocks, delay_cell and slicer_pair |
 | rtl/ | SystemVerilog of the byte's logic, one module a file |
 | tb/ | the cocotb logic bench, its unit benches and the training entry that the blocks bench runs |
 | model/ | peak distortion, front end, timing budget, bit-by-bit loop, code and depth choice, sweeps |
-| signoff/ | sign-off configuration, locked limits copy, pending list |
+| signoff/ | sign-off configurations (the slice and the two drawn blocks), locked limits copy, pending list |
 | tests/ | pytest cases, with cases/ (inputs written here) and faults/ (deliberate test bugs as patches) |
 | doc/ | datasheet, design review, design failures, plots |
