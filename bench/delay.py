@@ -20,6 +20,7 @@ CK_EDGE = 60e-12
 CK_OHM = 200
 STEP = "10p"
 TAPS = ["v(tap_e)", "v(tap_c)", "v(tap_l)"]
+EDGE_SLICERS = "xedge tap_e tap_l ref ck early late vdd 0 slicer_pair"
 
 
 def data_pwl(bits, high):
@@ -40,7 +41,7 @@ def tag(trim_a, trim_b):
     return f"a{trim_a}_b{trim_b}"
 
 
-def deck(where, pairs):
+def deck(where, pairs, edge_slicers=EDGE_SLICERS, parts=("cells/delay_line.spice",)):
     vdd = where.vdd
     stop = START + (len(PATTERN) + 0.5) * UI
     # ck rises half a UI after the data edge reaches tap c, as in a locked lane, so that slicer
@@ -57,7 +58,7 @@ def deck(where, pairs):
                  f"meas tran current_{tag(trim_a, trim_b)} avg i(vline) from={START:.5e} to={stop:.5e}"]
     control = "\n".join(runs)
 
-    return f"""{spice.include("cells/delay_line.spice")}
+    return f"""{spice.include(*parts)}
 
 * supplies
 vdd vdd 0 {{vdd}}
@@ -84,7 +85,7 @@ cref ref 0 1p
 xline tap_e tap_c tap_l t0a t1a t0b t1b line_vdd 0 delay_line
 xeven tap_c ref ck even even_b even_sn even_sp vdd 0 slicer
 xodd tap_c ref ckb odd odd_b odd_sn odd_sp vdd 0 slicer
-xedge tap_e tap_l ref ck early late vdd 0 slicer_pair
+{edge_slicers}
 
 .control
 {control}
@@ -139,22 +140,28 @@ def choose_trim(rising_s, falling_s, target=0.25):
         raise MeasureError(str(error)) from None
 
 
-def simulate(where, name, pairs):
+def measure(folder, pairs, level):
+    """Rising and falling delays of cells a and b, in seconds, for each pair of codes, from the runs' wrdata files."""
+    found = {}
+    for trim_a, trim_b in pairs:
+        time, (tap_e, tap_c, tap_l) = read_taps(pathlib.Path(folder) / f"{tag(trim_a, trim_b)}.txt")
+        found[trim_a, trim_b] = {"a": edge_delays(time, tap_e, tap_c, level),
+                                 "b": edge_delays(time, tap_c, tap_l, level)}
+    return found
+
+
+def simulate(where, name, pairs, make_deck=deck):
     """Rising and falling delays of cells a and b, in seconds, and the line's supply power for each pair of codes.
 
     The pairs run in one ngspice session, with the codes changed by alter, so that a mismatch sample
     keeps its draw from one pair to the next.
     """
-    log = spice.run(where, name, deck(where, pairs))
-    level = where.vdd / 2
-    found = {}
-    for trim_a, trim_b in pairs:
-        label = tag(trim_a, trim_b)
-        time, (tap_e, tap_c, tap_l) = read_taps(where.folder / f"{label}.txt")
+    log = spice.run(where, name, make_deck(where, pairs))
+    found = measure(where.folder, pairs, where.vdd / 2)
+    for pair in pairs:
+        label = tag(*pair)
         current = spice.measures(log, [f"current_{label}"])[f"current_{label}"]
-        found[trim_a, trim_b] = {"a": edge_delays(time, tap_e, tap_c, level),
-                                 "b": edge_delays(time, tap_c, tap_l, level),
-                                 "power": -current * where.vdd}
+        found[pair]["power"] = -current * where.vdd
     return found
 
 

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from bench import delay_block, spice
+from bench import delay, delay_block, spice
 from model.link import MeasureError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "delay"
@@ -19,14 +19,14 @@ def runs(folder, names):
 
 def test_known_delays_of_both_cells(tmp_path):
     runs(tmp_path, {(1, 2): "taps.txt"})
-    found = delay_block.measure(tmp_path, [(1, 2)], LEVEL)
+    found = delay.measure(tmp_path, [(1, 2)], LEVEL)
     assert found[1, 2]["a"] == pytest.approx((150e-12, 170e-12), abs=0.1e-12)
     assert found[1, 2]["b"] == pytest.approx((160e-12, 140e-12), abs=0.1e-12)
 
 
 def test_interval_of_the_cell_under_test_in_ui(tmp_path):
     runs(tmp_path, {(0, 3): "taps.txt"})
-    found = delay_block.measure(tmp_path, [(0, 3)], LEVEL)
+    found = delay.measure(tmp_path, [(0, 3)], LEVEL)
     assert delay_block.interval(found[0, 3]["b"]) == pytest.approx(0.224, abs=1e-4)
     assert delay_block.interval(found[0, 3]["a"]) == pytest.approx(0.272, abs=1e-4)
 
@@ -43,16 +43,27 @@ def test_interval_takes_the_edge_farther_from_a_quarter_ui(rising, falling, expe
 def test_missing_run_fails(tmp_path):
     runs(tmp_path, {(0, 0): "taps.txt"})
     with pytest.raises(spice.SimulationError, match="was not written"):
-        delay_block.measure(tmp_path, [(0, 0), (1, 1)], LEVEL)
+        delay.measure(tmp_path, [(0, 0), (1, 1)], LEVEL)
 
 
 def test_garbled_run_fails(tmp_path):
     runs(tmp_path, {(2, 2): "taps_garbled.txt"})
     with pytest.raises(MeasureError, match="not a numeric wrdata file"):
-        delay_block.measure(tmp_path, [(2, 2)], LEVEL)
+        delay.measure(tmp_path, [(2, 2)], LEVEL)
 
 
 def test_inverted_cell_fails(tmp_path):
     runs(tmp_path, {(2, 1): "taps_inverted.txt"})
     with pytest.raises(MeasureError, match="opposite way"):
-        delay_block.measure(tmp_path, [(2, 1)], LEVEL)
+        delay.measure(tmp_path, [(2, 1)], LEVEL)
+
+
+def test_block_deck_loads_every_tap_with_clocked_schematic_slicers():
+    here = pathlib.Path(".")
+    where = spice.Corner("tt", 1.8, 1.8, 27.0, here, here, here, "")
+    text = delay_block.deck(where, [(0, 0), (1, 1)])
+    slicers = [row.split() for row in text.splitlines() if row.startswith("x") and row.split()[-1] == "slicer"]
+    inputs = sorted((fields[1], fields[3]) for fields in slicers)
+    assert inputs == [("tap_c", "ck"), ("tap_c", "ckb"), ("tap_e", "ck"), ("tap_l", "ck")]
+    assert "slicer_pair" not in text
+    assert "cells/slicer.spice" in text
