@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import os
 import pathlib
 import re
 import sys
@@ -21,6 +22,7 @@ START = 3e-9
 EDGE = 80e-12 / 0.6
 PIPELINE = 12e-9
 LANE_BITS = SETTLE_BITS + COMPARED_BITS + int(PIPELINE / UI) + 16
+PHASE_CODES = 16
 READ_DELAY = 2.5e-9
 CHANNELS = {"long": "channel_long", "short": "channel_short"}
 PARENTS = ["cells/driver.spice", "cells/delay_line.spice", "cells/rx_slice.spice", "cells/dq_slice.spice"]
@@ -234,6 +236,57 @@ def window(count, settle=SETTLE_BITS):
     return START + settle * UI, START + count * UI, count - settle
 
 
+def lane_bits(compared=COMPARED_BITS):
+    """Bits simulated for a lane that compares about `compared` bits after its settling bits."""
+    if compared < 2 * link.PERIOD:
+        raise link.MeasureError(f"{compared} compared bits are fewer than two PRBS7 periods")
+    return SETTLE_BITS + compared + int(PIPELINE / UI) + 16
+
+
+def stepped(phase, steps):
+    """The phase code moved by `steps` taps of 0.125 UI. The sixteen taps span one ck period, so the code wraps."""
+    return (phase + steps) % PHASE_CODES
+
+
+def option(name, default, environment=None):
+    """An integer option from the environment, so that it reaches the bench through signoff; garbled text fails."""
+    text = (os.environ if environment is None else environment).get(name, "").strip()
+    if not text:
+        return default
+    try:
+        return int(text)
+    except ValueError:
+        raise link.MeasureError(f"{name}={text!r} is not an integer") from None
+
+
+def eyes(time, waves, vdd, count):
+    """Pad eye around the mean Vref and tap C eye around VDD/2 over the measured window."""
+    start, end, _ = window(count)
+    vref_level = float(np.mean(waves["v(xdq.xrx.vref)"][time > START]))
+    pad = link.eye(time, waves["v(pad)"], vref_level, start, end, origin=START)
+    tap = link.eye(time, waves["v(xdq.xrx.tap_c)"], vdd / 2, start, end, origin=START)
+    return pad, tap
+
+
+def sampling_margins(time, data, clock, level, start, end, ui=UI):
+    """Least time from a data crossing to a later rising clock edge, and from that edge to the next crossing, in UI.
+
+    Both waves are taken at `level`. Only clock edges from start to end count, and each needs a data
+    crossing on both sides of it.
+    """
+    changes, _ = link.crossings(time, data, level)
+    edges, sense = link.crossings(time, clock, level)
+    edges = edges[(sense > 0) & (edges >= start) & (edges <= end)]
+    before = np.searchsorted(changes, edges)
+    usable = (before > 0) & (before < len(changes))
+    if not usable.any():
+        raise link.MeasureError("no rising clock edge in the window has a data crossing on both sides")
+    edges, before = edges[usable], before[usable]
+    early = float(np.min(edges - changes[before - 1])) / ui
+    late = float(np.min(changes[before] - edges)) / ui
+    return early, late
+
+
 def simulate(where, channel, codes, count, name):
     bits = link.prbs7(count)
     stop = START + count * UI + 2e-9
@@ -323,7 +376,12 @@ def main():
     parser.add_argument("channel", choices=sorted(CHANNELS))
     parser.add_argument("--behavioural", default="", help="development aid: cells swapped for behavioural views")
     parser.add_argument("--codes", default="", help="odt,vref,trim_a,trim_b,phase in place of the chosen codes")
+    parser.add_argument("--phase-steps", type=int, default=option("LANE_PHASE_STEPS", 0),
+                        help="taps of 0.125 UI added to the chosen phase code (default $LANE_PHASE_STEPS or 0)")
+    parser.add_argument("--compared-bits", type=int, default=option("LANE_COMPARED_BITS", COMPARED_BITS),
+                        help=f"bits to compare after settling (default $LANE_COMPARED_BITS or {COMPARED_BITS})")
     args = parser.parse_args()
+    count = lane_bits(args.compared_bits)
     where = spice.corner()
     where = dataclasses.replace(where, netlist=netlist_with(where, [name for name in args.behavioural.split(",") if name]))
 
@@ -335,10 +393,13 @@ def main():
         slice, model, trained, ohms, edges = blocks.measure(where, args.channel)
         blocks.report(slice, model, trained, ohms, edges)
         codes = Codes(trained["pu_code"], slice.vref_code, slice.trim_a, slice.trim_b, trained["phase_code"][0])
+    if args.phase_steps:
+        print(f"chosen_phase_code = {codes.phase}")
+        print(f"phase_steps = {args.phase_steps}")
+        codes.phase = stepped(codes.phase, args.phase_steps)
     for name in ("odt", "vref", "trim_a", "trim_b", "phase"):
         print(f"{name}_code = {getattr(codes, name)}")
 
-    count = LANE_BITS
     waves, time, log, stop = simulate(where, args.channel, codes, count, f"lane_{args.channel}")
     seconds, points = cost(log, count)
     print(f"lane_cpu_s_per_bit = {seconds:.3f}")
@@ -352,10 +413,8 @@ def main():
     if args.channel == "long":
         print(f"errors_even_long = {result['errors_even']}")
         print(f"errors_odd_long = {result['errors_odd']}")
-        start, end, sent = window(count)
-        vref_level = float(np.mean(waves["v(xdq.xrx.vref)"][time > START]))
-        pad = link.eye(time, waves["v(pad)"], vref_level, start, end, origin=START)
-        tap = link.eye(time, waves["v(xdq.xrx.tap_c)"], where.vdd / 2, start, end, origin=START)
+        sent = window(count)[2]
+        pad, tap = eyes(time, waves, where.vdd, count)
         print(f"eye_height_mv = {pad['height_v'] * 1e3:.1f}")
         print(f"eye_width_ui = {pad['width_ui']:.4f}")
         print(f"tap_c_eye_width_ui = {tap['width_ui']:.4f}")

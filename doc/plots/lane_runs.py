@@ -1,0 +1,274 @@
+"""Recorded transistor runs of the lane at tt: the phase margin scan, a long PRBS run and the short channel."""
+
+import argparse
+import csv
+import json
+import os
+import pathlib
+import re
+import shlex
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from bench import lane, spice  # noqa: E402
+from model import link  # noqa: E402
+
+PLOTS = ROOT / "doc" / "plots"
+RUNS = ROOT / "build" / "lane_runs"
+CORNER = "tt"
+SCAN_STEPS = (-2, -1, 0, 1, 2)
+LONG_COMPARED_BITS = 1024
+BENCHES = {"long": "lane", "short": "lane_short"}
+CODES = ("odt_code", "vref_code", "trim_a_code", "trim_b_code", "phase_code")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def revision(root):
+    """Short commit of a tree, with +changes when a tracked file differs from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
+    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--"], cwd=root).returncode != 0
+    return commit.stdout.strip() + ("+changes" if dirty else "")
+
+
+def tree_kind(root):
+    """The project tree itself, or a linked git worktree of it."""
+    def ask(flag):
+        done = subprocess.run(["git", "rev-parse", flag], cwd=root, capture_output=True, text=True, check=True)
+        return (root / done.stdout.strip()).resolve()
+    return "project tree" if ask("--git-dir") == ask("--git-common-dir") else "linked worktree"
+
+
+def figures(text):
+    """{name: value} of the 'name = number' lines of a bench log; a repeated name keeps its last value, as signoff does."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", text):
+        found[name] = float(value)
+    return found
+
+
+def failure(text):
+    """The bench's own failure line, or an empty string."""
+    match = re.search(r"(?m)^(lane failed: .*|blocks failed: .*)$", text)
+    return match[1].strip() if match else ""
+
+
+def need(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{where} lacks {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def run(channel, folder, steps=0, compared=lane.COMPARED_BITS):
+    """One lane through signoff at tt, its output in `folder`, with the options set in its environment."""
+    bench = BENCHES[channel]
+    command = ["signoff", "sim", "signoff/slice.toml", bench, "--corner", CORNER, "--out", str(folder)]
+    options = {}
+    if steps:
+        options["LANE_PHASE_STEPS"] = str(steps)
+    if compared != lane.COMPARED_BITS:
+        options["LANE_COMPARED_BITS"] = str(compared)
+    shown = " ".join([*(f"{key}={value}" for key, value in options.items()), *map(shlex.quote, command)])
+    commit, kind, load = revision(ROOT), tree_kind(ROOT), os.getloadavg()[0]
+    print(f"running {shown} at {commit}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, env=os.environ | options)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.json").write_text(json.dumps({
+        "channel": channel, "bench": bench, "steps": steps, "compared_bits": compared, "command": shown,
+        "commit": commit, "tree": kind, "signoff_exit": done.returncode,
+        "load_before": round(load, 2), "load_after": round(os.getloadavg()[0], 2)}, indent=1))
+    return folder
+
+
+def result(folder):
+    """A run's record: its settings, the lane's printed figures and the figures taken from its waves."""
+    folder = pathlib.Path(folder)
+    if not (folder / "run.json").exists():
+        raise RecordError(f"{folder} holds no run.json, so it was not made by this script's run")
+    settings = json.loads((folder / "run.json").read_text())
+    bench, channel = settings["bench"], settings["channel"]
+    bench_folder = folder / "spec" / bench / CORNER
+    log = bench_folder / "command.log"
+    if not log.exists():
+        return settings | {"status": f"failed: {log} was not written (signoff exit {settings['signoff_exit']})"}
+    text = log.read_text(errors="replace")
+    if failure(text):
+        return settings | {"status": f"failed: {failure(text)}"}
+
+    found = figures(text)
+    record = settings | {"status": "ran"}
+    names = [f"errors_{channel}", f"bits_{channel}", *CODES, "lane_cpu_s_per_bit", "lane_points_per_bit"]
+    if channel == "long":
+        names += ["errors_even_long", "errors_odd_long", "eye_height_mv", "eye_width_ui", "tap_c_eye_width_ui"]
+    record |= dict(zip(names, need(found, names, log)))
+    record["chosen_phase_code"] = found.get("chosen_phase_code", record["phase_code"])
+    record |= waves(bench_folder / f"lane_{channel}.txt", lane.lane_bits(settings["compared_bits"]), found)
+    return record
+
+
+def waves(path, count, found):
+    """Sampling margins of ck and ckb against tap C, and for the short channel its eyes, which its bench does not print."""
+    time, columns = spice.wrdata(path, len(lane.SAVES))
+    data = dict(zip(lane.SAVES, columns))
+    vdd = float(np.max(data["v(rclk)"]))
+    start, end, _ = lane.window(count)
+    taken = {"time": time, "data": data, "count": count}
+    for clock, name in (("v(xdq.xrx.ck)", "even"), ("v(xdq.xrx.ckb)", "odd")):
+        early, late = lane.sampling_margins(time, data["v(xdq.xrx.tap_c)"], data[clock], vdd / 2, start, end)
+        taken[f"{name}_early_margin_ui"], taken[f"{name}_late_margin_ui"] = early, late
+    if "eye_height_mv" not in found:
+        pad, tap = lane.eyes(time, data, vdd, count)
+        taken |= {"eye_height_mv": pad["height_v"] * 1e3, "eye_width_ui": pad["width_ui"], "tap_c_eye_width_ui": tap["width_ui"]}
+    return taken
+
+
+COLUMNS = ["steps", "chosen_phase_code", "phase_code", "errors", "bits", "errors_even", "errors_odd",
+           "even_early_margin_ui", "even_late_margin_ui", "odd_early_margin_ui", "odd_late_margin_ui",
+           "eye_height_mv", "eye_width_ui", "tap_c_eye_width_ui", "odt_code", "vref_code", "trim_a_code", "trim_b_code",
+           "lane_cpu_s_per_bit", "lane_points_per_bit", "status", "tree", "load_before", "load_after", "commit", "command"]
+FORMATS = {"margin_ui": "{:.4f}", "eye_width_ui": "{:.4f}", "eye_height_mv": "{:.1f}", "cpu_s_per_bit": "{:.3f}",
+           "points_per_bit": "{:.1f}"}
+
+
+def row(record):
+    channel = record["channel"]
+    renamed = dict(record) | {key: record.get(f"{key}_{channel}", "") for key in ("errors", "bits", "errors_even", "errors_odd")}
+    line = {}
+    for column in COLUMNS:
+        value = renamed.get(column, "")
+        shape = next((form for ending, form in FORMATS.items() if column.endswith(ending)), None)
+        if isinstance(value, float) and shape is None:
+            value = int(value) if value == int(value) else value
+        line[column] = shape.format(value) if shape and value != "" else value
+    return line
+
+
+def write_csv(records, path):
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, COLUMNS)
+        writer.writeheader()
+        for record in records:
+            writer.writerow(row(record))
+
+
+def caption(records):
+    commands = sorted({record["command"] for record in records})
+    commits = sorted({record["commit"] for record in records})
+    bits = sorted({str(int(record[f"bits_{record['channel']}"])) for record in records if record["status"] == "ran"})
+    lines = [f"run: {command}" for command in commands] if len(commands) <= 2 else [
+        f"run: {len(commands)} lanes, {commands[0]} and the like"]
+    lines.append(f"commit {', '.join(commits)}, {' and '.join(bits) or 'no'} bits compared, {records[0]['tree']}")
+    return "\n".join(lines)
+
+
+def draw_eye(axis, record, name, title):
+    time, data = record["time"], record["data"]
+    start, end, _ = lane.window(record["count"])
+    keep = (time > start) & (time < end)
+    phase = np.mod(time[keep] - lane.START, 2 * link.UI) / link.UI
+    wave = data[name][keep]
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+    for segment_phase, segment_wave in zip(np.split(phase, breaks), np.split(wave, breaks)):
+        axis.plot(segment_phase, segment_wave, color="tab:blue", linewidth=0.4, alpha=0.4)
+    axis.set_xlim(0, 2)
+    axis.set_xlabel("time (UI)")
+    axis.set_ylabel("V")
+    axis.set_title(title)
+    axis.grid(alpha=0.3)
+
+
+def eye_plot(record, path, title):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), dpi=80)
+    draw_eye(axes[0], record, "v(pad)", f"receiver pad, {title}")
+    draw_eye(axes[1], record, "v(xdq.xrx.tap_c)", f"tap C, {title}")
+    figure.text(0.01, 0.01, caption([record]), fontsize=7, va="bottom")
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def scan_plot(records, path):
+    ran = [record for record in records if record["status"] == "ran"]
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), dpi=80)
+    steps = [record["steps"] for record in ran]
+    axes[0].bar(np.array(steps) - 0.15, [record["errors_even_long"] for record in ran], 0.3, label="even (ck)")
+    axes[0].bar(np.array(steps) + 0.15, [record["errors_odd_long"] for record in ran], 0.3, label="odd (ckb)")
+    axes[0].set_ylabel("errors")
+    axes[0].set_title("errors against phase offset")
+    for name, colour in (("even", "tab:blue"), ("odd", "tab:orange")):
+        axes[1].plot(steps, [record[f"{name}_early_margin_ui"] for record in ran], "o-", color=colour, label=f"{name}, data to edge")
+        axes[1].plot(steps, [record[f"{name}_late_margin_ui"] for record in ran], "s--", color=colour, label=f"{name}, edge to data")
+    axes[1].set_ylabel("least margin at tap C (UI)")
+    axes[1].set_title("sampling margins")
+    for axis in axes:
+        axis.set_xlabel("phase offset (steps of 0.125 UI)")
+        axis.set_xticks(list(SCAN_STEPS))
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.text(0.01, 0.01, caption(records), fontsize=7, va="bottom")
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def record_scan(folders):
+    records = sorted((result(folder) for folder in folders), key=lambda record: record["steps"])
+    if sorted(record["steps"] for record in records) != sorted(SCAN_STEPS):
+        raise RecordError(f"the scan needs one run at each of {SCAN_STEPS} steps")
+    write_csv(records, PLOTS / "lane_margin_scan_tt.csv")
+    scan_plot(records, PLOTS / "lane_margin_scan_tt.png")
+
+
+def record_one(folder, name, title):
+    record = result(folder)
+    write_csv([record], PLOTS / f"{name}.csv")
+    if record["status"] == "ran":
+        eye_plot(record, PLOTS / f"{name}.png", title)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("what", choices=["margin", "long", "short", "run", "record-margin", "record-long", "record-short"])
+    parser.add_argument("folders", nargs="*", type=pathlib.Path, help="run folders to record")
+    parser.add_argument("--channel", choices=sorted(BENCHES), default="long")
+    parser.add_argument("--steps", type=int, default=0)
+    parser.add_argument("--compared-bits", type=int, default=lane.COMPARED_BITS)
+    parser.add_argument("--out", type=pathlib.Path)
+    args = parser.parse_args()
+
+    if args.what == "run":
+        run(args.channel, args.out or RUNS / f"{args.channel}_{args.steps}_{args.compared_bits}", args.steps, args.compared_bits)
+    elif args.what == "margin":
+        record_scan([run("long", RUNS / f"margin_{steps}", steps) for steps in SCAN_STEPS])
+    elif args.what == "long":
+        record_one(run("long", RUNS / "prbs_long", 0, LONG_COMPARED_BITS), "lane_prbs_long_tt", "long channel")
+    elif args.what == "short":
+        record_one(run("short", RUNS / "short"), "lane_short_tt", "short channel")
+    elif args.what == "record-margin":
+        record_scan(args.folders)
+    else:
+        if len(args.folders) != 1:
+            raise RecordError(f"{args.what} records one run folder")
+        name, title = ("lane_prbs_long_tt", "long channel") if args.what == "record-long" else ("lane_short_tt", "short channel")
+        record_one(args.folders[0], name, title)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, spice.SimulationError, link.MeasureError, subprocess.CalledProcessError) as error:
+        print(f"lane runs failed: {error}", file=sys.stderr)
+        sys.exit(1)
