@@ -1,6 +1,7 @@
 import argparse
 import csv
 import dataclasses
+import hashlib
 import io
 import pathlib
 import subprocess
@@ -12,18 +13,38 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import frontend, loop, pda  # noqa: E402
-from model.estimates import HF_HZ, LF_HZ  # noqa: E402
+from model.estimates import HF_HZ, HF_ROW_UIPP, LF_HZ, LF_ROW_UIPP  # noqa: E402
 from model.params import Slice  # noqa: E402
 
 INTERVALS_UI = [0.10, 0.15, 0.20, 0.2125, 0.25, 0.2875, 0.30, 0.35, 0.40]
 UPDATES = [8, 16, 32]
 DEPTHS = [1, 2, 3]
-FREQUENCIES_HZ = [0.1e6, 0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6]
-SPECIFIED = [(LF_HZ, 2.0), (HF_HZ, 0.15)]
+# the 1-1.5-2-3-5-7 series is near log spaced and holds both specified frequencies
+FREQUENCIES_HZ = [float(round(mantissa * 10 ** exponent)) for exponent in range(5, 8)
+                  for mantissa in (1, 1.5, 2, 3, 5, 7)] + [1e8]
+ROWS_UIPP = {LF_HZ: LF_ROW_UIPP, HF_HZ: HF_ROW_UIPP}
 STRETCH = (HF_HZ, 0.25)
-RELATIVE = 0.02
+THRESHOLDS = ("own", "up", "down")
 RESOLUTION_UIPP = 0.01
+FIRST_UIPP = 0.125
 LIMIT_UIPP = 64.0
+FIELDS = ["interval_ui", "update_bits", "depth", "threshold", "frequency_hz", "jtol_uipp", "at_limit", "row_uipp",
+          "meets_row", "meets_stretch"]
+
+
+class RevisionError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Point:
+    interval_ui: object
+    update_bits: int
+    depth: int
+    threshold: str
+    frequency_hz: float
+    jtol_uipp: float
+    at_limit: bool
 
 
 def with_interval(slice, interval_ui):
@@ -37,86 +58,197 @@ def with_interval(slice, interval_ui):
     return dataclasses.replace(slice, **changes)
 
 
-def tolerance(corners, frequency, depth, update_bits):
-    """Worse of the threshold corners, and whether the search stopped at its limit."""
-    found = [loop.tolerance(corner, frequency, depth=depth, update_bits=update_bits, resolution=RESOLUTION_UIPP,
-                            relative=RELATIVE, first_uipp=0.125, limit_uipp=LIMIT_UIPP) for corner in corners]
-    return min(value for value, _ in found), any(bound for _, bound in found)
-
-
-def sweep(slice):
+def trimmed(slice):
+    """The slice at its own trims and Vref code, the model's choice where it holds none."""
     trim_a, trim_b, vref_code = frontend.chosen_codes(slice)
-    slice = dataclasses.replace(slice, trim_a=trim_a, trim_b=trim_b, vref_code=vref_code)
-    rows = []
-    for interval in INTERVALS_UI:
-        corners = loop.slicing_corners(with_interval(slice, interval), pda.slice_eye(slice))
-        for update_bits in UPDATES:
-            for depth in DEPTHS:
-                for kind, frequency in (("lf", LF_HZ), ("hf", HF_HZ)):
-                    value, bound = tolerance(corners, frequency, depth, update_bits)
-                    rows.append((kind, interval, update_bits, depth, frequency, value, int(bound)))
-                    print(f"{kind} interval {interval:.4f} M {update_bits} D {depth}: {value:.3f} UIpp", flush=True)
-
-    corners = loop.slicing_corners(with_interval(slice, 0.25), pda.slice_eye(slice))
-    for depth in DEPTHS:
-        for frequency in FREQUENCIES_HZ:
-            value, bound = tolerance(corners, frequency, depth, loop.UPDATE_BITS)
-            rows.append(("frequency", 0.25, loop.UPDATE_BITS, depth, frequency, value, int(bound)))
-            print(f"frequency {frequency / 1e6:g} MHz D {depth}: {value:.3f} UIpp", flush=True)
-    return rows
+    return dataclasses.replace(slice, trim_a=trim_a, trim_b=trim_b, vref_code=vref_code)
 
 
-def plot(rows, path, title):
+def threshold_slices(slice):
+    """The slice at its own Vref level, then 33 mV above and below the eye's vertical centre."""
+    up, down = loop.slicing_corners(slice, pda.slice_eye(slice))
+    return dict(zip(THRESHOLDS, (slice, up, down)))
+
+
+def search(slice, frequency, depth, update_bits):
+    """The model's tolerance search at the blocks bench's settings: the doubling from 0.125 UIpp
+    passes through 0.5 UIpp, so at 0.5 and 50 MHz it finds the bench's own figures."""
+    return loop.tolerance(slice, frequency, depth=depth, update_bits=update_bits, resolution=RESOLUTION_UIPP,
+                          first_uipp=FIRST_UIPP, limit_uipp=LIMIT_UIPP)
+
+
+def judge(frequency, jtol_uipp):
+    """The specification's figure at this frequency, and whether the tolerance meets it and the stretch
+    figure; None where the specification gives no figure."""
+    row = ROWS_UIPP.get(frequency)
+    if row is None:
+        return None, None, None
+    stretch = jtol_uipp >= STRETCH[1] if frequency == STRETCH[0] else None
+    return row, jtol_uipp >= row, stretch
+
+
+def worse(points):
+    """Per setting and frequency, the worse of the thresholds 33 mV up and down, as threshold 'worse'."""
+    found = {}
+    for point in points:
+        if point.threshold not in ("up", "down"):
+            continue
+        key = (point.interval_ui, point.update_bits, point.depth, point.frequency_hz)
+        held = found.get(key)
+        if held is None or point.jtol_uipp < held.jtol_uipp:
+            found[key] = dataclasses.replace(point, threshold="worse")
+    return list(found.values())
+
+
+def frequency_sweep(slice, frequencies=FREQUENCIES_HZ, depths=DEPTHS, update_bits=loop.UPDATE_BITS):
+    points = []
+    for threshold, each in threshold_slices(slice).items():
+        for depth in depths:
+            for frequency in frequencies:
+                value, bound = search(each, frequency, depth, update_bits)
+                points.append(Point("trimmed", update_bits, depth, threshold, frequency, value, bound))
+                print(f"{threshold} D {depth} {frequency / 1e6:g} MHz: {value:.3f} UIpp", flush=True)
+    return points
+
+
+def interval_sweep(slice, intervals=INTERVALS_UI, updates=UPDATES, depths=DEPTHS):
+    points = []
+    for interval in intervals:
+        for threshold, each in threshold_slices(with_interval(slice, interval)).items():
+            for update_bits in updates:
+                for depth in depths:
+                    for frequency in (LF_HZ, HF_HZ):
+                        value, bound = search(each, frequency, depth, update_bits)
+                        points.append(Point(interval, update_bits, depth, threshold, frequency, value, bound))
+                        print(f"interval {interval:.4f} {threshold} M {update_bits} D {depth} "
+                              f"{frequency / 1e6:g} MHz: {value:.3f} UIpp", flush=True)
+    return points
+
+
+def cell(value):
+    if value is None:
+        return ""
+    if isinstance(value, bool):
+        return int(value)
+    if isinstance(value, float):
+        return f"{value:.4f}"
+    return value
+
+
+def write_csv(path, points, notes):
+    with open(path, "w", newline="") as handle:
+        for note in notes:
+            handle.write(f"# {note}\n")
+        writer = csv.writer(handle)
+        writer.writerow(FIELDS)
+        for point in points:
+            row, meets, stretch = judge(point.frequency_hz, point.jtol_uipp)
+            writer.writerow([cell(point.interval_ui), point.update_bits, point.depth, point.threshold,
+                             f"{point.frequency_hz:.4g}", f"{point.jtol_uipp:.4f}", int(point.at_limit), cell(row),
+                             cell(meets), cell(stretch)])
+
+
+def trimmed_intervals(slice):
+    """Cell A's and cell B's rising and falling delays at their trims, in UI."""
+    return {f"{name}_{edge}": getattr(slice, f"delay_{name}_{edge}_s")[trim] / slice.ui_s
+            for name, trim in (("a", slice.trim_a), ("b", slice.trim_b)) for edge in ("rise", "fall")}
+
+
+def plot_frequency(points, path, caption, chosen_depth):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 3, figsize=(12, 3.8), dpi=80)
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=90)
+    colours = {1: "tab:blue", 2: "tab:green", 3: "tab:red"}
+    styles = {"own": "-", "worse": "--"}
+    shown = [point for point in points + worse(points) if point.threshold in styles]
+    for depth in DEPTHS:
+        for threshold, style in styles.items():
+            chosen = sorted((p for p in shown if p.depth == depth and p.threshold == threshold),
+                            key=lambda p: p.frequency_hz)
+            label = f"D {depth}{' (trained)' if depth == chosen_depth else ''}, " + (
+                "own threshold" if threshold == "own" else "Vref 33 mV off, worse side")
+            axes.loglog([p.frequency_hz for p in chosen], [p.jtol_uipp for p in chosen], style, color=colours[depth],
+                        linewidth=2.0 if depth == chosen_depth else 1.0, marker=".", label=label)
+            bounds = [p for p in chosen if p.at_limit]
+            axes.plot([p.frequency_hz for p in bounds], [p.jtol_uipp for p in bounds], "^", color=colours[depth])
+
+    # the specification's rows use the own threshold at 0.5 MHz and the worse side at 50 MHz
+    row_threshold = {LF_HZ: "own", HF_HZ: "worse"}
+    for frequency, threshold in row_threshold.items():
+        for point in shown:
+            if point.frequency_hz == frequency and point.threshold == threshold and point.depth == chosen_depth:
+                _, meets, _ = judge(frequency, point.jtol_uipp)
+                axes.plot(point.frequency_hz, point.jtol_uipp, "o", markersize=11, fillstyle="none",
+                          color="k" if meets else "r")
+                axes.annotate(f"{point.jtol_uipp:.3f}{'' if meets else ' misses'}", (frequency, point.jtol_uipp),
+                              textcoords="offset points", xytext=(8, 6), fontsize=8)
+    axes.plot(list(ROWS_UIPP), list(ROWS_UIPP.values()), "k*", markersize=11, label="specified")
+    axes.plot([STRETCH[0]], [STRETCH[1]], "*", color="0.5", markersize=11, fillstyle="none", label="stretch")
+    axes.set_xlabel("sinusoidal jitter frequency (Hz)")
+    axes.set_ylabel("jitter tolerance (UIpp)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, ncol=2, loc="upper right")
+    figure.text(0.01, 0.01, textwrap.fill(caption, 150), fontsize=6, va="bottom")
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    save(figure, path)
+
+
+def plot_interval(points, path, caption, delays):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 3, figsize=(13, 4.4), dpi=80)
     styles = {8: ":", 16: "-", 32: "--"}
     colours = {1: "tab:blue", 2: "tab:green", 3: "tab:red"}
-    for panel, kind, name in ((0, "lf", "0.5 MHz"), (1, "hf", "50 MHz")):
+    panels = ((LF_HZ, "own", "0.5 MHz, own threshold"), (LF_HZ, "worse", "0.5 MHz, Vref 33 mV off, worse side"),
+              (HF_HZ, "worse", "50 MHz, Vref 33 mV off, worse side"))
+    every = points + worse(points)
+    for axis, (frequency, threshold, name) in zip(axes, panels):
         for update_bits in UPDATES:
             for depth in DEPTHS:
-                chosen = [row for row in rows if row[0] == kind and row[2] == update_bits and row[3] == depth]
-                axes[panel].plot([row[1] for row in chosen], [row[5] for row in chosen], styles[update_bits],
-                                 color=colours[depth], marker=".", label=f"M {update_bits}, D {depth}")
-        axes[panel].set_xlabel("detection interval (UI)")
-        axes[panel].set_ylabel(f"tolerance at {name} (UIpp)")
-        axes[panel].grid(alpha=0.3)
-    axes[0].axhline(2.0, color="k", linewidth=0.8)
-    axes[1].axhline(0.15, color="k", linewidth=0.8)
-    axes[1].axhline(0.25, color="k", linewidth=0.8, linestyle="--")
+                chosen = sorted((p for p in every if p.frequency_hz == frequency and p.threshold == threshold
+                                 and p.update_bits == update_bits and p.depth == depth), key=lambda p: p.interval_ui)
+                axis.plot([p.interval_ui for p in chosen], [p.jtol_uipp for p in chosen], styles[update_bits],
+                          color=colours[depth], marker=".", label=f"M {update_bits}, D {depth}")
+                missed = [p for p in chosen if not judge(frequency, p.jtol_uipp)[1]]
+                axis.plot([p.interval_ui for p in missed], [p.jtol_uipp for p in missed], "x", color=colours[depth])
+        axis.axvspan(min(delays), max(delays), color="0.85", label="slice's own delays")
+        axis.axhline(ROWS_UIPP[frequency], color="k", linewidth=0.8)
+        if frequency == STRETCH[0]:
+            axis.axhline(STRETCH[1], color="k", linewidth=0.8, linestyle="--")
+        axis.set_xlabel("detection interval (UI)")
+        axis.set_ylabel("jitter tolerance (UIpp)")
+        axis.set_title(f"{name}; x misses {ROWS_UIPP[frequency]:g} UIpp", fontsize=8)
+        axis.grid(alpha=0.3)
     axes[0].legend(fontsize=6, ncol=3)
+    figure.text(0.01, 0.01, textwrap.fill(caption, 180), fontsize=6, va="bottom")
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    save(figure, path)
 
-    for depth in DEPTHS:
-        chosen = [row for row in rows if row[0] == "frequency" and row[3] == depth]
-        axes[2].loglog([row[4] for row in chosen], [row[5] for row in chosen], color=colours[depth], marker=".",
-                       label=f"D {depth}")
-    axes[2].plot([point[0] for point in SPECIFIED], [point[1] for point in SPECIFIED], "k^", label="specified")
-    axes[2].plot([STRETCH[0]], [STRETCH[1]], "kv", fillstyle="none", label="stretch")
-    axes[2].set_xlabel("jitter frequency (Hz)")
-    axes[2].set_ylabel("tolerance (UIpp)")
-    axes[2].grid(alpha=0.3, which="both")
-    axes[2].legend(fontsize=7, title="M 16, interval 0.25 UI", title_fontsize=7)
-    figure.suptitle(textwrap.fill(title, 150), fontsize=8)
-    figure.tight_layout(rect=(0, 0, 1, 0.93))
+
+def save(figure, path):
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
     # a palette image keeps the committed plot near 30 kB
     from PIL import Image
 
     buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
+    Image.open(buffer).convert("RGB").quantize(colors=48).save(path, optimize=True)
 
 
-def revision():
-    """The commit, marked dirty when the model's own files differ from it."""
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "model"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode or changed.returncode:
-        return "no commit"
-    return done.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
+def revision(root=ROOT):
+    """The short commit, with +changes when a tracked file differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                             capture_output=True, text=True)
+    if head.returncode or changed.returncode or not head.stdout.strip():
+        raise RevisionError(f"no commit at {root}: {(head.stderr or changed.stderr).strip()}")
+    return head.stdout.strip() + ("+changes" if changed.stdout.strip() else "")
 
 
 def main():
@@ -124,31 +256,54 @@ def main():
     choice = parser.add_mutually_exclusive_group()
     choice.add_argument("--params", help="slice parameters in JSON; the nominal slice without it")
     choice.add_argument("--pole-ps", type=float, help="the nominal slice with its pulse through a single pole")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "jtol_sweep"), help="path stem of the CSV and PNG")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "jtol"),
+                        help="path stem; the sweeps write STEM_frequency and STEM_interval, each a CSV and a PNG")
+    parser.add_argument("--sweep", choices=("frequency", "interval", "both"), default="both")
     args = parser.parse_args()
     if args.params:
         slice = Slice.from_json(args.params)
+        source = f"slice sha256 {hashlib.sha256(pathlib.Path(args.params).read_bytes()).hexdigest()[:12]}"
     elif args.pole_ps:
         slice = Slice.single_pole(args.pole_ps * 1e-12)
+        source = "built-in slice"
     else:
         slice = Slice.nominal()
-
-    started = time.process_time()
-    rows = sweep(slice)
-    seconds = time.process_time() - started
+        source = "built-in slice"
+    slice = trimmed(slice)
+    depth = loop.DEPTH if slice.depth is None else slice.depth
     command = " ".join(["python3 model/sweep.py"] + sys.argv[1:])
-    note = (f"{command} at {revision()}, corner {slice.corner}, 5 ps rms random jitter, pass at an estimated "
-            f"error rate of 1e-12 and the worse of +-33 mV threshold error, {seconds:.0f} CPU s")
-
+    stamp = f"{command} at {revision()}"
+    conditions = (f"corner {slice.corner}, {source}, 5 ps rms random jitter, pass with no error in the run and an "
+                  f"estimated error rate of 1e-12 at most, search to {RESOLUTION_UIPP} UIpp up to {LIMIT_UIPP:g}")
+    delays = ", ".join(f"{name} {value:.4f}" for name, value in trimmed_intervals(slice).items())
     stem = pathlib.Path(args.out)
-    with open(stem.with_suffix(".csv"), "w", newline="") as handle:
-        handle.write(f"# {note}\n")
-        writer = csv.writer(handle)
-        writer.writerow(["sweep", "interval_ui", "update_bits", "depth", "frequency_hz", "jtol_uipp", "at_limit"])
-        for row in rows:
-            writer.writerow([row[0], f"{row[1]:.4f}", row[2], row[3], f"{row[4]:.4g}", f"{row[5]:.4f}", row[6]])
-    plot(rows, stem.with_suffix(".png"), note)
-    print(note)
+
+    if args.sweep in ("frequency", "both"):
+        started = time.process_time()
+        points = frequency_sweep(slice)
+        seconds = time.process_time() - started
+        notes = [stamp, f"{conditions}, {seconds:.0f} CPU s",
+                 f"M {loop.UPDATE_BITS}, trims a {slice.trim_a} b {slice.trim_b}, delays at the trims (UI) {delays}, "
+                 f"Vref code {slice.vref_code}, trained depth {depth}",
+                 "threshold own is the slice's Vref code, up and down put Vref 33 mV above and below the eye centre; "
+                 "the 0.5 MHz row is judged at own and the 50 MHz row at the worse of up and down"]
+        path = stem.parent / f"{stem.name}_frequency"
+        write_csv(path.with_suffix(".csv"), points, notes)
+        plot_frequency(points, path.with_suffix(".png"), " ".join(notes), depth)
+        print(notes[0], notes[1], sep="\n")
+
+    if args.sweep in ("interval", "both"):
+        started = time.process_time()
+        points = interval_sweep(slice)
+        seconds = time.process_time() - started
+        notes = [stamp, f"{conditions}, {seconds:.0f} CPU s",
+                 f"both delay cells set to the interval for either edge at trims a {slice.trim_a} b {slice.trim_b}, "
+                 f"Vref code {slice.vref_code}",
+                 "threshold own is the slice's Vref code, up and down put Vref 33 mV above and below the eye centre"]
+        path = stem.parent / f"{stem.name}_interval"
+        write_csv(path.with_suffix(".csv"), points, notes)
+        plot_interval(points, path.with_suffix(".png"), " ".join(notes), list(trimmed_intervals(slice).values()))
+        print(notes[0], notes[1], sep="\n")
 
 
 if __name__ == "__main__":
