@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import pathlib
 
 import numpy as np
@@ -180,3 +182,198 @@ def test_agreement_is_absolute_and_relative_to_the_lane():
 def test_agreement_needs_an_open_lane_eye():
     with pytest.raises(lane.link.MeasureError):
         lane.agreement_pct(200.0, -5.0)
+
+
+def test_lane_bits_for_the_default_and_a_long_run():
+    assert lane.lane_bits() == lane.LANE_BITS == 323
+    assert lane.lane_bits(1024) == 1091
+
+
+def test_lane_bits_below_two_periods_fails():
+    with pytest.raises(link.MeasureError):
+        lane.lane_bits(253)
+
+
+@pytest.mark.parametrize("phase, steps, code", [(2, 2, 4), (2, -2, 0), (4, -1, 3), (15, 2, 1), (1, -2, 15), (7, 0, 7)])
+def test_phase_steps_from_the_chosen_code_wrap_at_sixteen(phase, steps, code):
+    assert lane.stepped(phase, steps) == code
+
+
+@pytest.mark.parametrize("text, value", [(None, 5), ("", 5), ("3", 3), (" -2 ", -2), ("1024", 1024)])
+def test_option_from_the_environment(text, value):
+    environment = {} if text is None else {"LANE_PHASE_STEPS": text}
+    assert lane.option("LANE_PHASE_STEPS", 5, environment) == value
+
+
+@pytest.mark.parametrize("text", ["x", "1.5", "2 steps"])
+def test_garbled_option_fails(text):
+    with pytest.raises(link.MeasureError, match="LANE_PHASE_STEPS"):
+        lane.option("LANE_PHASE_STEPS", 0, {"LANE_PHASE_STEPS": text})
+
+
+def test_eyes_take_the_pad_around_vref_and_tap_c_around_half_vdd():
+    time, pad = columns("eye_delay400.txt", 2)
+    waves = {"v(pad)": pad, "v(xdq.xrx.vref)": np.full_like(time, 1.0), "v(xdq.xrx.tap_c)": pad}
+    found_pad, found_tap = lane.eyes(time, waves, 1.8, 323)
+    # the swing runs from 0.6 to 1.2 V, so Vref at 1.0 V leaves 2 x 0.2 V and VDD/2 leaves 2 x 0.3 V
+    assert found_pad["height_v"] == pytest.approx(0.4, abs=1e-6)
+    assert found_tap["height_v"] == pytest.approx(0.6, abs=1e-6)
+    assert found_tap["width_ui"] == pytest.approx(1.0, abs=1e-6)
+
+
+def square(times, start, stop, step=1e-12):
+    """A 0 to 1 V wave that toggles at each of `times`, with 2 ps edges."""
+    time = np.arange(start, stop, step)
+    level = np.zeros_like(time)
+    for moment in times:
+        level = np.where(time >= moment, 1 - level, level)
+    return time, np.convolve(level, np.ones(2) / 2, mode="same")
+
+
+def margins_case(data_times, clock_times, start=0.0, end=20 * UI):
+    time, data = square(data_times, -UI, 22 * UI)
+    _, clock = square(clock_times, -UI, 22 * UI)
+    return lane.sampling_margins(time, data, clock, 0.5, start, end)
+
+
+DATA_TIMES = [UI * k for k in range(1, 20)]
+
+
+def test_sampling_margins_known_answer():
+    # rising clock edges 0.3 UI after every data crossing, one of them only 0.2 UI after
+    clock = sorted([UI * (k + 0.3) for k in range(2, 18, 2)] + [UI * (k + 0.8) for k in range(2, 18, 2)])
+    clock[4] = UI * (6 + 0.2)
+    early, late = margins_case(DATA_TIMES, clock)
+    assert early == pytest.approx(0.2, abs=0.01)
+    assert late == pytest.approx(0.7, abs=0.01)
+
+
+def test_sampling_margins_late_edge_swaps_the_two():
+    clock = sorted([UI * (k + 0.75) for k in range(2, 18, 2)] + [UI * (k + 1.25) for k in range(2, 18, 2)])
+    early, late = margins_case(DATA_TIMES, clock)
+    assert early == pytest.approx(0.75, abs=0.01)
+    assert late == pytest.approx(0.25, abs=0.01)
+
+
+def test_sampling_margins_count_rising_edges_in_the_window_only():
+    # the falling edges sit 0.05 UI from data, and the one rising edge at 0.1 UI lies before the window
+    clock = [UI * 1.1, UI * 1.6] + sorted([UI * (k + 0.4) for k in range(4, 18, 2)] + [UI * (k + 0.95) for k in range(4, 18, 2)])
+    early, late = margins_case(DATA_TIMES, clock, start=3 * UI)
+    assert early == pytest.approx(0.4, abs=0.01)
+    assert late == pytest.approx(0.6, abs=0.01)
+
+
+def test_sampling_margins_without_data_on_both_sides_fails():
+    with pytest.raises(link.MeasureError):
+        margins_case([UI * 15], [UI * 4.5, UI * 5.5])
+
+
+def test_sampling_margins_of_a_garbled_wave_fail():
+    time, data = square(DATA_TIMES, 0, 21 * UI)
+    data[100] = np.nan
+    with pytest.raises(link.MeasureError):
+        lane.sampling_margins(time, data, data, 0.5, 0, 20 * UI)
+
+
+def load_runs():
+    path = pathlib.Path(__file__).resolve().parent.parent / "doc" / "plots" / "lane_runs.py"
+    spec = importlib.util.spec_from_file_location("lane_runs", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+runs = load_runs()
+
+LOG = """phase_code = 2
+vref_code = 33
+chosen_phase_code = 2
+phase_steps = -2
+odt_code = 64
+vref_code = 33
+trim_a_code = 2
+trim_b_code = 1
+phase_code = 0
+lane_cpu_s_per_bit = 2.519
+lane_points_per_bit = 67.0
+errors_long = 3
+bits_long = 272
+errors_even_long = 0
+errors_odd_long = 3
+eye_height_mv = 151.2
+eye_width_ui = 0.7731
+tap_c_eye_width_ui = 0.8123
+note = text
+"""
+
+
+def test_figures_keep_the_last_value_as_signoff_does():
+    found = runs.figures(LOG)
+    assert found["phase_code"] == 0
+    assert found["chosen_phase_code"] == 2
+    assert found["phase_steps"] == -2
+    assert found["eye_width_ui"] == pytest.approx(0.7731)
+    assert found["errors_odd_long"] == 3 and found["errors_even_long"] == 0
+    assert "note" not in found
+
+
+def test_supply_from_the_header():
+    assert runs.supply(".param vdd=1.8\n.param vddq=1.2\n") == pytest.approx(1.8)
+    assert runs.supply(".PARAM VDD = 1.62\n") == pytest.approx(1.62)
+
+
+@pytest.mark.parametrize("header", [".param vddq=1.2\n", ".param vdd=1.8\n.param vdd=1.6\n", ".param vdd=high\n"])
+def test_supply_missing_or_twice_fails(header):
+    with pytest.raises(runs.RecordError):
+        runs.supply(header)
+
+
+def run_folder(tmp_path, log=None, channel="long"):
+    bench = runs.BENCHES[channel]
+    (tmp_path / "run.json").write_text(json.dumps({
+        "channel": channel, "bench": bench, "steps": -2, "compared_bits": 256, "command": "signoff sim",
+        "commit": "abc1234", "tree": "project tree", "signoff_exit": 1, "load_before": 1.0, "load_after": 1.0}))
+    if log is not None:
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log)
+    return tmp_path
+
+
+def test_result_of_a_lane_that_never_ran_is_a_failure(tmp_path):
+    found = runs.result(run_folder(tmp_path))
+    assert found["status"].startswith("failed:") and "command.log was not written" in found["status"]
+
+
+def test_result_keeps_the_lane_failure(tmp_path):
+    found = runs.result(run_folder(tmp_path, "odt_code = 64\nlane failed: rclk did not run: fewer than two reads\n"))
+    assert found["status"] == "failed: lane failed: rclk did not run: fewer than two reads"
+
+
+def test_result_without_a_figure_fails(tmp_path):
+    log = LOG.replace("errors_odd_long = 3\n", "")
+    with pytest.raises(runs.RecordError, match="errors_odd_long"):
+        runs.result(run_folder(tmp_path, log))
+
+
+def test_result_without_run_settings_fails(tmp_path):
+    with pytest.raises(runs.RecordError, match="run.json"):
+        runs.result(tmp_path)
+
+
+def test_result_without_waves_fails(tmp_path):
+    folder = run_folder(tmp_path, LOG)
+    (folder / "spec" / "lane" / "tt" / "header.spice").write_text(".param vdd=1.8\n")
+    (folder / "spec" / "lane" / "tt" / "lane_long.log").write_text((CASES / "rusage.log").read_text())
+    with pytest.raises(spice.SimulationError, match="lane_long.txt was not written"):
+        runs.result(folder)
+
+
+def test_scan_needs_every_step(tmp_path):
+    with pytest.raises(runs.RecordError, match="each of"):
+        runs.record_scan([run_folder(tmp_path)], "serially")
+
+
+def test_result_without_the_lane_deck_log_fails(tmp_path):
+    with pytest.raises(runs.RecordError, match="lane_long.log was not written"):
+        runs.result(run_folder(tmp_path, LOG))

@@ -65,6 +65,14 @@ def failure(text):
     return match[1].strip() if match else ""
 
 
+def supply(header):
+    """VDD of a corner from the .param line of signoff's header for it."""
+    found = re.findall(rf"(?mi)^\.param\s+vdd\s*=\s*({NUMBER})\s*$", header)
+    if len(found) != 1:
+        raise RecordError(f"the header gives vdd {len(found)} times, expected once")
+    return float(found[0])
+
+
 def need(found, names, where):
     missing = [name for name in names if name not in found]
     if missing:
@@ -115,17 +123,31 @@ def result(folder):
         names += ["errors_even_long", "errors_odd_long", "eye_height_mv", "eye_width_ui", "tap_c_eye_width_ui"]
     record |= dict(zip(names, need(found, names, log)))
     record["chosen_phase_code"] = found.get("chosen_phase_code", record["phase_code"])
-    record |= waves(bench_folder / f"lane_{channel}.txt", lane.lane_bits(settings["compared_bits"]), found)
+    count = lane.lane_bits(settings["compared_bits"])
+    spice_log = bench_folder / f"lane_{channel}.log"
+    if not spice_log.exists():
+        raise RecordError(f"{spice_log} was not written")
+    seconds, points = lane.cost(spice_log.read_text(errors="replace"), 1)
+    record |= {"bits_simulated": count, "lane_cpu_s": seconds, "time_points": points}
+    vdd = supply((bench_folder / "header.spice").read_text())
+    record |= waves(bench_folder / f"lane_{channel}.txt", count, vdd, found)
+    again = ["errors", "bits"] + (["errors_even", "errors_odd"] if channel == "long" else [])
+    differ = [key for key in again if record[f"{key}_{channel}"] != record[key]]
+    if differ:
+        raise RecordError(f"{', '.join(differ)} read again from the waves of {folder} differ from the bench's")
     return record
 
 
-def waves(path, count, found):
-    """Sampling margins of ck and ckb against tap C, and for the short channel its eyes, which its bench does not print."""
+def waves(path, count, vdd, found):
+    """Errors read again with their parities, sampling margins of ck and ckb against tap C, and for the short
+    channel its eyes, which its bench does not print."""
     time, columns = spice.wrdata(path, len(lane.SAVES))
     data = dict(zip(lane.SAVES, columns))
-    vdd = float(np.max(data["v(rclk)"]))
     start, end, _ = lane.window(count)
     taken = {"time": time, "data": data, "count": count}
+    received, parity, _ = lane.read_words(time, data, vdd, lane.START + count * lane.UI + 2e-9)
+    compared = link.compare(received, parity)
+    taken |= {key: compared[key] for key in ("errors", "bits", "errors_even", "errors_odd")}
     for clock, name in (("v(xdq.xrx.ck)", "even"), ("v(xdq.xrx.ckb)", "odd")):
         early, late = lane.sampling_margins(time, data["v(xdq.xrx.tap_c)"], data[clock], vdd / 2, start, end)
         taken[f"{name}_early_margin_ui"], taken[f"{name}_late_margin_ui"] = early, late
@@ -138,14 +160,15 @@ def waves(path, count, found):
 COLUMNS = ["steps", "chosen_phase_code", "phase_code", "errors", "bits", "errors_even", "errors_odd",
            "even_early_margin_ui", "even_late_margin_ui", "odd_early_margin_ui", "odd_late_margin_ui",
            "eye_height_mv", "eye_width_ui", "tap_c_eye_width_ui", "odt_code", "vref_code", "trim_a_code", "trim_b_code",
-           "lane_cpu_s_per_bit", "lane_points_per_bit", "status", "tree", "load_before", "load_after", "commit", "command"]
-FORMATS = {"margin_ui": "{:.4f}", "eye_width_ui": "{:.4f}", "eye_height_mv": "{:.1f}", "cpu_s_per_bit": "{:.3f}",
+           "bits_simulated", "lane_cpu_s", "time_points", "lane_cpu_s_per_bit", "lane_points_per_bit", "status", "how", "tree", "load_before", "load_after", "commit",
+           "command"]
+FORMATS = {"lane_cpu_s": "{:.1f}", "margin_ui": "{:.4f}", "eye_width_ui": "{:.4f}", "eye_height_mv": "{:.1f}", "cpu_s_per_bit": "{:.3f}",
            "points_per_bit": "{:.1f}"}
 
 
 def row(record):
     channel = record["channel"]
-    renamed = dict(record) | {key: record.get(f"{key}_{channel}", "") for key in ("errors", "bits", "errors_even", "errors_odd")}
+    renamed = dict(record) | {key: record.get(f"{key}_{channel}", record.get(key, "")) for key in ("errors", "bits")}
     line = {}
     for column in COLUMNS:
         value = renamed.get(column, "")
@@ -165,12 +188,14 @@ def write_csv(records, path):
 
 
 def caption(records):
-    commands = sorted({record["command"] for record in records})
     commits = sorted({record["commit"] for record in records})
     bits = sorted({str(int(record[f"bits_{record['channel']}"])) for record in records if record["status"] == "ran"})
-    lines = [f"run: {command}" for command in commands] if len(commands) <= 2 else [
-        f"run: {len(commands)} lanes, {commands[0]} and the like"]
-    lines.append(f"commit {', '.join(commits)}, {' and '.join(bits) or 'no'} bits compared, {records[0]['tree']}")
+    if len(records) == 1:
+        lines = [f"run: {records[0]['command']}"]
+    else:
+        steps = ", ".join(str(record["steps"]) for record in records)
+        lines = [f"run: LANE_PHASE_STEPS=N signoff sim signoff/slice.toml lane --corner {CORNER} for N = {steps}"]
+    lines.append(f"commit {', '.join(commits)}, {' and '.join(bits) or 'no'} bits compared, {records[0]['how']}")
     return "\n".join(lines)
 
 
@@ -224,19 +249,29 @@ def scan_plot(records, path):
     plt.close(figure)
 
 
-def record_scan(folders):
-    records = sorted((result(folder) for folder in folders), key=lambda record: record["steps"])
+def failed(records):
+    """Failed runs are written down first, and then fail the recording."""
+    bad = [record for record in records if record["status"] != "ran"]
+    for record in bad:
+        print(f"{record['command']}: {record['status']}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+def record_scan(folders, how):
+    records = sorted((result(folder) | {"how": how} for folder in folders), key=lambda record: record["steps"])
     if sorted(record["steps"] for record in records) != sorted(SCAN_STEPS):
         raise RecordError(f"the scan needs one run at each of {SCAN_STEPS} steps")
     write_csv(records, PLOTS / "lane_margin_scan_tt.csv")
     scan_plot(records, PLOTS / "lane_margin_scan_tt.png")
+    return failed(records)
 
 
-def record_one(folder, name, title):
-    record = result(folder)
+def record_one(folder, name, title, how):
+    record = result(folder) | {"how": how}
     write_csv([record], PLOTS / f"{name}.csv")
     if record["status"] == "ran":
         eye_plot(record, PLOTS / f"{name}.png", title)
+    return failed([record])
 
 
 def main():
@@ -247,28 +282,33 @@ def main():
     parser.add_argument("--steps", type=int, default=0)
     parser.add_argument("--compared-bits", type=int, default=lane.COMPARED_BITS)
     parser.add_argument("--out", type=pathlib.Path)
+    parser.add_argument("--how", help="how the recorded runs were made, for the records (default: this script's own way)")
     args = parser.parse_args()
+    serial = args.how or f"serially in the {tree_kind(ROOT)} by lane_runs.py {args.what}"
 
     if args.what == "run":
         run(args.channel, args.out or RUNS / f"{args.channel}_{args.steps}_{args.compared_bits}", args.steps, args.compared_bits)
-    elif args.what == "margin":
-        record_scan([run("long", RUNS / f"margin_{steps}", steps) for steps in SCAN_STEPS])
-    elif args.what == "long":
-        record_one(run("long", RUNS / "prbs_long", 0, LONG_COMPARED_BITS), "lane_prbs_long_tt", "long channel")
-    elif args.what == "short":
-        record_one(run("short", RUNS / "short"), "lane_short_tt", "short channel")
-    elif args.what == "record-margin":
-        record_scan(args.folders)
-    else:
-        if len(args.folders) != 1:
-            raise RecordError(f"{args.what} records one run folder")
-        name, title = ("lane_prbs_long_tt", "long channel") if args.what == "record-long" else ("lane_short_tt", "short channel")
-        record_one(args.folders[0], name, title)
+        return 0
+    if args.what == "margin":
+        return record_scan([run("long", RUNS / f"margin_{steps}", steps) for steps in SCAN_STEPS], serial)
+    if args.what == "long":
+        return record_one(run("long", RUNS / "prbs_long", 0, LONG_COMPARED_BITS), "lane_prbs_long_tt", "long channel",
+                          serial)
+    if args.what == "short":
+        return record_one(run("short", RUNS / "short"), "lane_short_tt", "short channel", serial)
+    if args.what == "record-margin":
+        if not args.how:
+            raise RecordError("record-margin needs --how, the way its runs were made")
+        return record_scan(args.folders, args.how)
+    if len(args.folders) != 1 or not args.how:
+        raise RecordError(f"{args.what} records one run folder and needs --how, the way it was made")
+    name, title = ("lane_prbs_long_tt", "long channel") if args.what == "record-long" else ("lane_short_tt", "short channel")
+    return record_one(args.folders[0], name, title, args.how)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (RecordError, spice.SimulationError, link.MeasureError, subprocess.CalledProcessError) as error:
         print(f"lane runs failed: {error}", file=sys.stderr)
         sys.exit(1)
