@@ -700,7 +700,7 @@ two pictures above show the layouts that the block runs checked, which have not 
 Faults
 ------
 
-Three [[fault]] entries stand, each a slip that a designer could make, written as a patch in
+Four [[fault]] entries stand, each a slip that a designer could make, written as a patch in
 tests/faults/. signoff plants each one in a copy of the project, and its faults check passes when
 the named check fails on the copy and passes without the fault.
 
@@ -710,12 +710,16 @@ the named check fails on the copy and passes without the fault.
 
    ckb_taps_one_early, slice, circuit, "phase_mux's ckb tap table shifted by one, so ckb takes tap k + 7 and the odd bits are sampled one step early", "row jtol_hf, a model row"
    zq_timeout_counts_decisions, slice, logic, "the ZQ time-out counts comparator decisions instead of cycles, so a comparator that never resolves never times out", row zq_timeout
+   rx_boost_both_on_inn, slice, circuit, "rx_amp's first tail bootstrap capacitor tied to inn instead of inp, so the DQ receiver's tail no longer follows the pad and the falling edge comes out late", "row rx_duty: 0.0671 UI at tt with the fault against 0.0034 without, 0.1208 against 0.0065 at ss, 0.0434 against 0.0087 at ff"
    slicer_pair_ref_via, slicer_pair, layout, "the ref via of the outer inn unit drawn on the inp unit beside it, which shorts ref to the data input and leaves the inn unit's gate open", lvs
 
 Runs: ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5 (faults 2 of 2) and ``signoff run
 signoff/slicer_pair.toml`` at commit 535b381. For the layout fault lvs reported the ports ine and
-inl shorted, and ine and ref shorted. A second circuit fault has not been built and stands on the
-pending list.
+inl shorted, and ine and ref shorted. The figures of rx_boost_both_on_inn come from
+``signoff sim -j 1 --samples 0 signoff/slice.toml rx --corner C`` at commit 4f93b0f, once with the
+patch applied and once without, at each corner. The slip is in a capacitor, so the receiver's input
+offset does not move, and the same runs put rx_duty_cold (ss at 0 °C) at 0.1685 UI against
+0.0219 UI.
 
 Logic
 -----
