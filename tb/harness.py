@@ -23,6 +23,8 @@ REGISTER = {"VREF": 0x00, "TRIM0": 0x01, "LOOP": 0x09, "ZQ_PD": 0x0A, "ZQ_PU": 0
 STATUS = {"zq_done": 0, "zq_range": 1, "zq_timeout": 2, "trained": 3, "drift": 4, "prbs_error": 5}
 INPUTS = ("reset_n", "rclk", "even", "odd", "early", "late", "read_valid", "zq_compare", "zq_valid", "address",
           "write", "write_data", "train_start", "pattern_send", "pattern_check")
+MODES = {0: "idle", 1: "lock", 3: "train", 2: "mission"}
+TRACE_FIELDS = ("bit_time_ui", "lane", "code", "position", "wraps", "mode")
 OUTPUTS = ("select", "vref_code", "trim_code", "pd_code", "pu_code", "zq_strobe", "zq_select", "read_data",
            "pattern", "word", "word_valid", "status")
 
@@ -216,7 +218,7 @@ class Lane:
     """
 
     def __init__(self, dut, bit, frontend, start_ps, divider, periods, shared, read=None, write=None,
-                 write_offset=4):
+                 write_offset=4, trace=False):
         self.dut = dut
         self.bit = bit
         self.frontend = frontend
@@ -233,6 +235,7 @@ class Lane:
         self.jumps = 0
         self.write_votes = []
         self.done = False
+        self.trace = [] if trace else None
 
     def period(self):
         read = self.frontend.period(self.position)
@@ -271,6 +274,18 @@ class Lane:
         if step:
             self.moves.append((int(get_sim_time("ps")), self.position))
         self.code = code
+        if self.trace is not None:
+            self.sample()
+
+    def sample(self, last=False):
+        """The code, the unwrapped position and the loop filter's wrap count and mode, kept when one of them
+        changes. Reading the filter's own nets drives nothing, so the case runs as it does untraced."""
+        block = self.dut.capture.lane[self.bit]
+        wraps, mode = block.filter.wraps.value, block.mode_rclk.value
+        state = (self.code, self.position, wraps.signed_integer if wraps.is_resolvable else None,
+                 MODES.get(int(mode)) if mode.is_resolvable else None)
+        if last or not self.trace or self.trace[-1][1:] != state:
+            self.trace.append((int(get_sim_time("ps")) - self.start_ps, *state))
 
     async def run(self):
         shared = self.shared
@@ -292,6 +307,8 @@ class Lane:
             word = [self.period() for _ in range(4)]
             await self.until(word[0].time_s)
             shared["rclk"].put(self.bit, 1, 1)
+        if self.trace is not None:
+            self.sample(last=True)
         self.done = True
 
     def wraps(self, after_ps, before_ps):
@@ -314,6 +331,15 @@ class Lane:
                 break
             position = value
         return position
+
+
+def write_trace(path, lanes, notes):
+    """Every lane's trace as CSV, time in UI after bit 0 leaves the DRAM end; an unknown net is left empty."""
+    rows = sorted((time, lane.bit, *state) for lane in lanes for time, *state in lane.trace)
+    lines = [f"# {note}" for note in notes] + [",".join(TRACE_FIELDS)]
+    for time, bit, code, position, wraps, mode in rows:
+        lines.append(f"{time / UI_PS:.3f},{bit},{code},{position},{'' if wraps is None else wraps},{mode or ''}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 class Monitor:

@@ -30,6 +30,10 @@ def pole_s(loss_db):
     return np.sqrt(10 ** (loss_db / 10) - 1) / (2 * np.pi * 800e6)
 
 
+def trace_notes(jitter):
+    return [f"{key} {value}" for key, value in sorted(jitter.items())]
+
+
 def skewed(base):
     ui = base.ui_s
     return [dataclasses.replace(base, launch_s=base.launch_s - skew * ui) for skew in SKEWS_UI]
@@ -115,8 +119,9 @@ async def link_case(dut, name, slices, count, seed, phase_ps=0, jitter=None, wri
 
     periods = (count - 64) // 2
     shared = {key: harness.Shared(getattr(dut, key)) for key in ("rclk", "even", "odd", "early", "late", "read_valid")}
+    trace = os.environ.get("LOGIC_TRACE")
     lanes = [harness.Lane(dut, bit, frontends[bit], start_ps, DIVIDERS[bit], periods, shared, read=read,
-                          write=write_frontends[bit]) for bit in range(BITS)]
+                          write=write_frontends[bit], trace=bool(trace)) for bit in range(BITS)]
     monitor = harness.Monitor(dut, start_ps, frontends)
     for lane in lanes:
         cocotb.start_soon(lane.run())
@@ -130,6 +135,8 @@ async def link_case(dut, name, slices, count, seed, phase_ps=0, jitter=None, wri
     waited = await harness.wait_status(dut, "trained", TRAIN_BITS // WORD - 32)
     if waited is None:
         record(name, [f"not trained within {TRAIN_BITS // WORD - 32} word clocks"])
+        if trace:
+            harness.write_trace(pathlib.Path(trace) / f"{name}.csv", lanes, [f"case {name}, not trained", *trace_notes(jitter)])
         return
     trained_ps = int(get_sim_time("ps"))
     phases = await harness.read_phases(dut)
@@ -196,6 +203,10 @@ async def link_case(dut, name, slices, count, seed, phase_ps=0, jitter=None, wri
         if pushes < 2 * DEPTH:
             reasons.append(f"the write data would move a free loop by only {pushes} updates")
 
+    if trace:
+        notes = [f"case {name}", *trace_notes(jitter), f"trained at bit {(trained_ps - start_ps) / UI_PS:.3f}",
+                 f"PHASE0..7 at training as (code, wraps) {phases}"]
+        harness.write_trace(pathlib.Path(trace) / f"{name}.csv", lanes, notes)
     record(name, reasons, latency=words["latency"], latency_ns=harness.latency_ns(monitor, words["first"]), change=words["change"], stalls=words["stalls"],
            compared=words["compared"], errors=words["errors"], wrong=words["wrong"], rollovers_up=forward, rollovers_down=backward,
            phases=phases, trained_cycle=(trained_ps - start_ps) // WCLK_PS)
