@@ -231,7 +231,13 @@ def scan_plot(records, path):
     steps = [record["steps"] for record in ran]
     axes[0].bar(np.array(steps) - 0.15, [record["errors_even_long"] for record in ran], 0.3, label="even (ck)")
     axes[0].bar(np.array(steps) + 0.15, [record["errors_odd_long"] for record in ran], 0.3, label="odd (ckb)")
-    axes[0].set_ylabel("errors")
+    for record in ran:
+        axes[0].annotate(f"{record['errors_long']:g}/{record['bits_long']:g}", (record["steps"], 0), textcoords="offset points",
+                         xytext=(0, 4), ha="center", fontsize=7)
+    highest = max([1] + [record[f"errors_{parity}_long"] for record in ran for parity in ("even", "odd")])
+    axes[0].set_ylim(0, 1.25 * highest)
+    axes[0].yaxis.get_major_locator().set_params(integer=True)
+    axes[0].set_ylabel("errors (labels: errors/bits)")
     axes[0].set_title("errors against phase offset")
     for name, colour in (("even", "tab:blue"), ("odd", "tab:orange")):
         axes[1].plot(steps, [record[f"{name}_early_margin_ui"] for record in ran], "o-", color=colour, label=f"{name}, data to edge")
