@@ -329,6 +329,7 @@ def test_supply_missing_or_twice_fails(header):
 
 
 def run_folder(tmp_path, log=None, channel="long"):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     bench = runs.BENCHES[channel]
     (tmp_path / "run.json").write_text(json.dumps({
         "channel": channel, "bench": bench, "steps": -2, "compared_bits": 256, "command": "signoff sim",
@@ -377,3 +378,14 @@ def test_scan_needs_every_step(tmp_path):
 def test_result_without_the_lane_deck_log_fails(tmp_path):
     with pytest.raises(runs.RecordError, match="lane_long.log was not written"):
         runs.result(run_folder(tmp_path, LOG))
+
+
+def test_scan_with_a_step_twice_fails(tmp_path):
+    folders = []
+    for index, steps in enumerate([-2, -1, 0, 1, 2, 2]):
+        folder = run_folder(tmp_path / str(index))
+        settings = json.loads((folder / "run.json").read_text())
+        (folder / "run.json").write_text(json.dumps(settings | {"steps": steps}))
+        folders.append(folder)
+    with pytest.raises(runs.RecordError, match="each of"):
+        runs.record_scan(folders, "serially")

@@ -9,6 +9,7 @@ import re
 import shlex
 import subprocess
 import sys
+import textwrap
 
 import matplotlib
 
@@ -144,7 +145,7 @@ def waves(path, count, vdd, found):
     time, columns = spice.wrdata(path, len(lane.SAVES))
     data = dict(zip(lane.SAVES, columns))
     start, end, _ = lane.window(count)
-    taken = {"time": time, "data": data, "count": count}
+    taken = {"time": time, "data": data, "count": count, "vdd": vdd}
     received, parity, _ = lane.read_words(time, data, vdd, lane.START + count * lane.UI + 2e-9)
     compared = link.compare(received, parity)
     taken |= {key: compared[key] for key in ("errors", "bits", "errors_even", "errors_odd")}
@@ -196,7 +197,16 @@ def caption(records):
         steps = ", ".join(str(record["steps"]) for record in records)
         lines = [f"run: LANE_PHASE_STEPS=N signoff sim signoff/slice.toml lane --corner {CORNER} for N = {steps}"]
     lines.append(f"commit {', '.join(commits)}, {' and '.join(bits) or 'no'} bits compared, {records[0]['how']}")
-    return "\n".join(lines)
+    return "\n".join(textwrap.fill(line, 125) for line in lines)
+
+
+def finish(figure, text, path):
+    """Caption under the plots, then the file."""
+    height = 0.05 * (text.count("\n") + 1) + 0.02
+    figure.text(0.01, 0.01, text, fontsize=7, va="bottom")
+    figure.tight_layout(rect=(0, height, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def draw_eye(axis, record, name, title):
@@ -216,18 +226,22 @@ def draw_eye(axis, record, name, title):
 
 
 def eye_plot(record, path, title):
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), dpi=80)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=80)
     draw_eye(axes[0], record, "v(pad)", f"receiver pad, {title}")
     draw_eye(axes[1], record, "v(xdq.xrx.tap_c)", f"tap C, {title}")
-    figure.text(0.01, 0.01, caption([record]), fontsize=7, va="bottom")
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
+    start, end, _ = lane.window(record["count"])
+    for clock, colour in (("v(xdq.xrx.ck)", "tab:red"), ("v(xdq.xrx.ckb)", "tab:green")):
+        edges, sense = link.crossings(record["time"], record["data"][clock], record["vdd"] / 2)
+        edges = edges[(sense > 0) & (edges > start) & (edges < end)]
+        moment = float(np.median(np.mod(edges - lane.START, 2 * link.UI))) / link.UI
+        axes[1].axvline(moment, color=colour, linestyle="--", linewidth=1, label=f"{clock[10:-1]} rising, mid-swing")
+    axes[1].legend(fontsize=7, loc="center right")
+    finish(figure, caption([record]), path)
 
 
 def scan_plot(records, path):
     ran = [record for record in records if record["status"] == "ran"]
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), dpi=80)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=80)
     steps = [record["steps"] for record in ran]
     axes[0].bar(np.array(steps) - 0.15, [record["errors_even_long"] for record in ran], 0.3, label="even (ck)")
     axes[0].bar(np.array(steps) + 0.15, [record["errors_odd_long"] for record in ran], 0.3, label="odd (ckb)")
@@ -246,13 +260,10 @@ def scan_plot(records, path):
     axes[1].set_title("sampling margins")
     for axis in axes:
         axis.set_xlabel("phase offset (steps of 0.125 UI)")
-        axis.set_xticks(list(SCAN_STEPS))
+        axis.set_xticks(sorted(record["steps"] for record in records))
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, caption(records), fontsize=7, va="bottom")
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, caption(records), path)
 
 
 def failed(records):
@@ -263,12 +274,14 @@ def failed(records):
     return 1 if bad else 0
 
 
-def record_scan(folders, how):
+def record_scan(folders, how, name="lane_margin_scan_tt"):
+    """The scan's runs, one at each of SCAN_STEPS and at most one at any further step."""
     records = sorted((result(folder) | {"how": how} for folder in folders), key=lambda record: record["steps"])
-    if sorted(record["steps"] for record in records) != sorted(SCAN_STEPS):
-        raise RecordError(f"the scan needs one run at each of {SCAN_STEPS} steps")
-    write_csv(records, PLOTS / "lane_margin_scan_tt.csv")
-    scan_plot(records, PLOTS / "lane_margin_scan_tt.png")
+    steps = [record["steps"] for record in records]
+    if len(set(steps)) != len(steps) or not set(SCAN_STEPS) <= set(steps):
+        raise RecordError(f"the scan needs one run at each of {SCAN_STEPS} steps, and has {steps}")
+    write_csv(records, PLOTS / f"{name}.csv")
+    scan_plot(records, PLOTS / f"{name}.png")
     return failed(records)
 
 
@@ -288,6 +301,7 @@ def main():
     parser.add_argument("--steps", type=int, default=0)
     parser.add_argument("--compared-bits", type=int, default=lane.COMPARED_BITS)
     parser.add_argument("--out", type=pathlib.Path)
+    parser.add_argument("--name", default="lane_margin_scan_tt", help="file name of a recorded scan, without .csv or .png")
     parser.add_argument("--how", help="how the recorded runs were made, for the records (default: this script's own way)")
     args = parser.parse_args()
     serial = args.how or f"serially in the {tree_kind(ROOT)} by lane_runs.py {args.what}"
@@ -305,7 +319,7 @@ def main():
     if args.what == "record-margin":
         if not args.how:
             raise RecordError("record-margin needs --how, the way its runs were made")
-        return record_scan(args.folders, args.how)
+        return record_scan(args.folders, args.how, args.name)
     if len(args.folders) != 1 or not args.how:
         raise RecordError(f"{args.what} records one run folder and needs --how, the way it was made")
     name, title = ("lane_prbs_long_tt", "long channel") if args.what == "record-long" else ("lane_short_tt", "short channel")
