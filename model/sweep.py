@@ -154,7 +154,7 @@ def trimmed_intervals(slice):
             for name, trim in (("a", slice.trim_a), ("b", slice.trim_b)) for edge in ("rise", "fall")}
 
 
-def plot_frequency(points, path, caption, chosen_depth):
+def plot_frequency(points, path, caption, chosen_depth, chosen_name):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -168,7 +168,7 @@ def plot_frequency(points, path, caption, chosen_depth):
         for threshold, style in styles.items():
             chosen = sorted((p for p in shown if p.depth == depth and p.threshold == threshold),
                             key=lambda p: p.frequency_hz)
-            label = f"D {depth}{' (trained)' if depth == chosen_depth else ''}, " + (
+            label = f"D {depth}{f' ({chosen_name})' if depth == chosen_depth else ''}, " + (
                 "own threshold" if threshold == "own" else "Vref 33 mV off, worse side")
             axes.loglog([p.frequency_hz for p in chosen], [p.jtol_uipp for p in chosen], style, color=colours[depth],
                         linewidth=2.0 if depth == chosen_depth else 1.0, marker=".", label=label)
@@ -271,6 +271,7 @@ def main():
         source = "built-in slice"
     slice = trimmed(slice)
     depth = loop.DEPTH if slice.depth is None else slice.depth
+    chosen = "default" if slice.depth is None else "trained"
     command = " ".join(["python3 model/sweep.py"] + sys.argv[1:])
     stamp = f"{command} at {revision()}"
     conditions = (f"corner {slice.corner}, {source}, 5 ps rms random jitter, pass with no error in the run and an "
@@ -284,12 +285,12 @@ def main():
         seconds = time.process_time() - started
         notes = [stamp, f"{conditions}, {seconds:.0f} CPU s",
                  f"M {loop.UPDATE_BITS}, trims a {slice.trim_a} b {slice.trim_b}, delays at the trims (UI) {delays}, "
-                 f"Vref code {slice.vref_code}, trained depth {depth}",
+                 f"Vref code {slice.vref_code}, {chosen} depth {depth}",
                  "threshold own is the slice's Vref code, up and down put Vref 33 mV above and below the eye centre; "
                  "the 0.5 MHz row is judged at own and the 50 MHz row at the worse of up and down"]
         path = stem.parent / f"{stem.name}_frequency"
         write_csv(path.with_suffix(".csv"), points, notes)
-        plot_frequency(points, path.with_suffix(".png"), " ".join(notes), depth)
+        plot_frequency(points, path.with_suffix(".png"), " ".join(notes), depth, chosen)
         print(notes[0], notes[1], sep="\n")
 
     if args.sweep in ("interval", "both"):
