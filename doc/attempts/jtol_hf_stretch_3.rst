@@ -6,9 +6,10 @@ What was tried
 
 Of the 33 mV threshold error in the 50 MHz estimate, 25 mV is rx_amp's offset bound (the rx_offset
 row) and 8 mV is half a step of the Vref DAC, whose 64 taps spread from 0.40 to 0.95 VDDQ in steps
-of about 15.7 mV at tt. The trained Vref targets lie between 0.686 and 0.692 VDDQ on both channels
-at every corner, so most of that range is never used. A threshold sweep in the model showed that
-D = 2 at ss reaches about 0.30 UIpp with 29 mV of error, against 0.227 UIpp with 33 mV (attempt 2).
+of about 15.7 mV at tt. The trained Vref targets lie between 0.686 and 0.692 VDDQ (the long
+channel at every corner and the short one at tt), so most of that range is never used. A threshold
+sweep in the model, from a scratch script that was not committed, showed that D = 2 at ss reaches
+about 0.30 UIpp with 29 mV of error, against 0.227 UIpp with 33 mV (attempt 2).
 
 The ladder was therefore narrowed to 0.551 to 0.831 VDDQ with the same 6-bit code, which halves
 the step. It is now 225 equal res_high_po units (w 2.85 um, l 2 um, about 371 Ohm each): 124 below
@@ -44,7 +45,8 @@ Vref table is simulated by the blocks bench at each corner.
    ff, 32, 29.2 mV, 2, "0.438 / 0.328 UIpp", 0.328 UIpp, 0.250 UIpp, 2.516 UIpp
 
 The stretch row is met at every corner in this run, and every row that the blocks bench judges
-(ron_pd, odt, jtol_lf, jtol_hf) stays met. The finer step alone, at D = 1, still misses at ss
+(ron_pd, odt, jtol_lf, jtol_hf) stays met. The same bench at commit 6f0c4c5, which merges the main
+line's later work into the branch, gave the same figures at all three corners. The finer step alone, at D = 1, still misses at ss
 (0.211 UIpp), so both changes are needed.
 
 The estimate uses one random jitter seed. ``python3 model/seeds.py --params SLICE`` at commit
