@@ -124,6 +124,7 @@ def result(folder):
         names += ["errors_even_long", "errors_odd_long", "eye_height_mv", "eye_width_ui", "tap_c_eye_width_ui"]
     record |= dict(zip(names, need(found, names, log)))
     record["chosen_phase_code"] = found.get("chosen_phase_code", record["phase_code"])
+    record |= {name: found[name] for name in ("pd_code", "depth") if name in found}
     count = lane.lane_bits(settings["compared_bits"])
     spice_log = bench_folder / f"lane_{channel}.log"
     if not spice_log.exists():
@@ -160,7 +161,7 @@ def waves(path, count, vdd, found):
 
 COLUMNS = ["steps", "chosen_phase_code", "phase_code", "errors", "bits", "errors_even", "errors_odd",
            "even_early_margin_ui", "even_late_margin_ui", "odd_early_margin_ui", "odd_late_margin_ui",
-           "eye_height_mv", "eye_width_ui", "tap_c_eye_width_ui", "odt_code", "vref_code", "trim_a_code", "trim_b_code",
+           "eye_height_mv", "eye_width_ui", "tap_c_eye_width_ui", "pd_code", "odt_code", "vref_code", "trim_a_code", "trim_b_code", "depth",
            "bits_simulated", "lane_cpu_s", "time_points", "lane_cpu_s_per_bit", "lane_points_per_bit", "status", "how", "tree", "load_before", "load_after", "commit",
            "command"]
 FORMATS = {"lane_cpu_s": "{:.1f}", "margin_ui": "{:.4f}", "eye_width_ui": "{:.4f}", "eye_height_mv": "{:.1f}", "cpu_s_per_bit": "{:.3f}",
