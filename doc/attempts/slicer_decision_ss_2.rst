@@ -27,7 +27,7 @@ cold point:
    :widths: 22, 26, 26, 26
 
    ss, 149.3 / 149.0 ps, 271.3 / 199.3 ps, 123.2 / 173.8 ps
-   "ss, 0 °C", 152.4 / 162.1 ps, 283.4 / 212.9 ps, "185.7 ps, worse edge"
+   "ss, 0 °C", 152.4 / 162.1 ps, 283.4 / 212.9 ps, 120.8 / 185.7 ps
    tt, 113.9 / 102.7 ps, 196.3 / 142.4 ps, 93.9 / 118.7 ps
    ff, 89.6 / 72.1 ps, 152.1 / 101.4 ps, 74.4 / 83.8 ps
 
