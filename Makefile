@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches run by signoff call python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv layout layout-plots lane lane-short test pytest signoff plots channel-plot sweep pending
+.PHONY: venv layout layout-plots lane lane-short lane-margin lane-long lane-short-record test pytest signoff plots channel-plot sweep sweep-ss sweep-tt sweep-ff training-trace pending
 
 venv: $(VENV)/installed
 
@@ -54,9 +54,37 @@ signoff: venv layout
 channel-plot: venv
 	$(PYTHON) doc/plots/channel_loss.py
 
-# not in CI: about 300 CPU seconds; PARAMS names a slice that the blocks bench wrote
+# not in CI: about 800 CPU seconds a slice, on the nominal slice and on its pulse through a 520 ps pole
 sweep: venv
-	$(PYTHON) model/sweep.py $(if $(PARAMS),--params $(PARAMS))
+	$(PYTHON) model/sweep.py --out doc/plots/jtol_nominal
+	$(PYTHON) model/sweep.py --pole-ps 520 --out doc/plots/jtol_pole
+
+# not in CI: the blocks bench at the corner writes the slice, which is kept in build/model because the
+# next blocks run empties the bench's folder; the sweeps run even when a row was missed
+sweep-ss sweep-tt sweep-ff: sweep-%: venv layout
+	rm -f build/signoff/slice.sim.blocks/spec/blocks/$*/slice_long.json
+	status=0; signoff sim signoff/slice.toml blocks --corner $* || status=$$?; \
+	slice=build/signoff/slice.sim.blocks/spec/blocks/$*/slice_long.json; \
+	test -s $$slice || { echo "sweep-$*: $$slice was not written"; exit 1; }; \
+	mkdir -p build/model && cp $$slice build/model/slice_$*_long.json && \
+	$(PYTHON) model/sweep.py --params build/model/slice_$*_long.json --out doc/plots/jtol_$* && exit $$status
+
+# the logic bench's drift cases with their trace, about 40 CPU seconds
+training-trace: venv
+	$(PYTHON) doc/plots/training_trace.py --case drift_up
+	$(PYTHON) doc/plots/training_trace.py --case drift_down
+
+# not in CI: five long-channel lanes at tt one after another, about 75 CPU minutes
+lane-margin: venv layout
+	$(PYTHON) doc/plots/lane_runs.py margin
+
+# not in CI: one long-channel lane of 1,091 bits at tt, about 50 CPU minutes
+lane-long: venv layout
+	$(PYTHON) doc/plots/lane_runs.py long
+
+# not in CI: about 15 CPU minutes
+lane-short-record: venv layout
+	$(PYTHON) doc/plots/lane_runs.py short
 
 # klayout's python draws each built layout with the kit's layer colours
 layout-plots: layout
@@ -65,7 +93,7 @@ layout-plots: layout
 	  $(PYTHON_EXE) doc/plots/layout.py $$gds doc/plots/layout_$$name.png || exit 1; \
 	done
 
-plots: lane channel-plot layout-plots
+plots: lane channel-plot layout-plots training-trace
 
 pending:
 	@cat signoff/pending
