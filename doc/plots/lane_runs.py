@@ -247,10 +247,11 @@ def scan_plot(records, path):
     axes[0].bar(np.array(steps) - 0.15, [record["errors_even_long"] for record in ran], 0.3, label="even (ck)")
     axes[0].bar(np.array(steps) + 0.15, [record["errors_odd_long"] for record in ran], 0.3, label="odd (ckb)")
     for record in ran:
-        axes[0].annotate(f"{record['errors_long']:g}/{record['bits_long']:g}", (record["steps"], 0), textcoords="offset points",
+        top = max(record["errors_even_long"], record["errors_odd_long"])
+        axes[0].annotate(f"{record['errors_long']:g}/{record['bits_long']:g}", (record["steps"], top), textcoords="offset points",
                          xytext=(0, 4), ha="center", fontsize=7)
     highest = max([1] + [record[f"errors_{parity}_long"] for record in ran for parity in ("even", "odd")])
-    axes[0].set_ylim(0, 1.25 * highest)
+    axes[0].set_ylim(0, 1.3 * highest)
     axes[0].yaxis.get_major_locator().set_params(integer=True)
     axes[0].set_ylabel("errors (labels: errors/bits)")
     axes[0].set_title("errors against phase offset")
@@ -304,7 +305,7 @@ def main():
     parser.add_argument("--out", type=pathlib.Path)
     parser.add_argument("--name", default="lane_margin_scan_tt", help="file name of a recorded scan, without .csv or .png")
     parser.add_argument("--how", help="how the recorded runs were made, for the records (default: this script's own way)")
-    args = parser.parse_args()
+    args = parser.parse_intermixed_args()
     serial = args.how or f"serially in the {tree_kind(ROOT)} by lane_runs.py {args.what}"
 
     if args.what == "run":
