@@ -74,7 +74,7 @@ training-trace: venv
 	$(PYTHON) doc/plots/training_trace.py --case drift_up
 	$(PYTHON) doc/plots/training_trace.py --case drift_down
 
-# not in CI: five long-channel lanes at tt one after another, about 75 CPU minutes
+# not in CI: five long-channel lanes at tt one after another, about 85 CPU minutes
 lane-margin: venv layout
 	$(PYTHON) doc/plots/lane_runs.py margin
 
@@ -82,7 +82,7 @@ lane-margin: venv layout
 lane-long: venv layout
 	$(PYTHON) doc/plots/lane_runs.py long
 
-# not in CI: about 15 CPU minutes
+# not in CI: about 17 CPU minutes
 lane-short-record: venv layout
 	$(PYTHON) doc/plots/lane_runs.py short
 
