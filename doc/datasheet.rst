@@ -874,6 +874,34 @@ The fault zq_timeout_counts_decisions moves the time-out count into the branch t
 decision, so a comparator that never resolves never times out. On a patched copy the logic bench
 gave zq_timeouts = 0 and failures = 1, missing rows zq_timeout and logic_failures.
 
+Training trace
+~~~~~~~~~~~~~~
+
+``python3 doc/plots/training_trace.py --case drift_up`` runs the logic bench's drift_up case with a
+trace of every bit's loop. Once an rclk word the bench reads the select code, the unwrapped
+position, the loop filter's wrap count and the mode (idle, lock, train, mission), and it keeps a
+row whenever one of them changes. The script writes the trace as a CSV and draws it, and
+``--case drift_down`` does the same for the mirror case. ``make training-trace`` runs both, about
+20 CPU seconds each. The recorded traces come from both commands at commit 7c685d4. Reading the nets
+drives nothing, and drift_up gave the same case record with and without the trace.
+
+.. figure:: plots/training_trace_drift_up.png
+   :width: 100%
+
+   Select code, wrap count and unwrapped position of the eight bits in drift_up, data drifting
+   0.8e-3 UI a bit later, from ``python3 doc/plots/training_trace.py --case drift_up`` at commit
+   7c685d4.
+
+In drift_up the loops start to acquire between bits 356 and 362, training starts between bits 1172
+and 1179, and the trained flag rises at bit 2040. The wrap count restarts at zero when mission mode
+begins. From then on bit 0 steps one code every 144 to 160 bits (156 on average), the time that
+0.8e-3 UI a bit needs to move by one step of 0.125 UI. Its wrap count reaches 1, 2, 3 and 4 at bits
+2444, 4926, 7424 and 9938, one wrap every 16 steps or about 2,500 bits. In mission mode the wrap
+count of every bit only rises, to 3 on bits 1 to 7 and 4 on bit 0 by the end of the run, and 0 of
+376 words are wrong. drift_down is the mirror image. Its trained flag rises at bit 2036, bit 0
+steps down every 144 to 160 bits and wraps back at bits 3114, 5608 and 8102, every wrap count ends
+at -3, and 0 of 376 words are wrong.
+
 Training for the blocks bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
