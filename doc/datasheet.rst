@@ -1420,24 +1420,124 @@ fell outside 0.03 UI (-0.0291 to 0.0717 UI) in the run before the blocks were dr
 input offset meets a slower chain at cold ss, and this stands on the pending list. The shortest ck
 pulse at ss and 0 °C under mismatch was 506.3 ps in that run, 6.3 ps above its limit.
 
-Known shortfalls
-----------------
+Rows not met
+------------
 
-These are measured and not mended:
+The pending list holds every row and part that is not met or not built, with its reason. The eight
+flow rows and the flow itself wait for the logic to go through the OpenROAD flow (see Timing before
+the flow). The other items stand below, each with its best figure and the attempts recorded on it.
+Each attempt is a record of its own, cited here by its title. No attempt has been merged into the
+design, so every other figure in this datasheet is that of the design without them.
 
-* rx_energy_pj_per_bit is 1.192 to 1.670 pJ/bit against the 1.0 pJ/bit stretch goal.
-* The 50 MHz tolerance is 0.195 UIpp at ss and 0.234 UIpp at ff against the 0.25 UIpp stretch
-  goal, with the Vref level 33 mV from the eye centre.
-* Under mismatch at ss and 0 °C, 3 of 10 samples of rx_amp's duty-cycle error fell outside
-  0.03 UI (-0.0291 to 0.0717 UI) in the run before the blocks were drawn.
+Receive energy stretch row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal at every corner, with 1.192 pJ/bit at ss,
+1.382 at tt and 1.670 at ff (lane bench of ``signoff run -j 6 signoff/slice.toml`` at commit
+2fe1da5). phase_mux, at about 0.99 mW at tt, is the largest part. The drawn blocks with the resized
+delay cell added 0.08 to 0.12 pJ/bit, and no run has separated the two causes. Three attempts are
+recorded so far, *rx_energy, attempt 1: gated retime clock and a ckb driver scaled to its load*,
+*rx_energy, attempt 2: the delay line's end cell, and rx_amp at 0.7 of its current* and *rx_energy,
+attempt 3: the cuts that keep every row*, and the third is still being run, so this entry gives
+their figures once it has ended.
+
+50 MHz tolerance stretch row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the trained depth, D = 1, the model estimates 0.281 UIpp at tt, which meets the 0.25 UIpp
+stretch goal, and 0.195 UIpp at ss and 0.234 UIpp at ff, which miss it (blocks bench of ``signoff
+run -j 6 signoff/slice.toml`` at commit 2fe1da5). The figure is set by the loop's own steps under
+50 MHz jitter, which the loop cannot follow at D = 1, and by the threshold 33 mV off the eye centre,
+which slows rx_amp at small overdrive (see Sweeps).
+
+* *jtol_hf_stretch, attempt 1: Vref at the timing centre of tap C* aimed Vref at the level of the
+  widest PRBS7 eye at tap C and reached 0.266, 0.203 and 0.234 UIpp at tt, ss and ff (blocks bench
+  at commit c86f3f0), which lowered tt and left ss and ff short, so it was reverted.
+* *jtol_hf_stretch, attempt 2: filter depth weighed against the stretch goal* chose, among the
+  depths that meet both specified rows, the one with the largest margin against 0.25 UIpp, which
+  gave D = 2 and 0.320, 0.227 and 0.336 UIpp (blocks bench at commit 9bbf913), and it was not taken
+  because ss stays short and the 0.5 MHz tolerance falls from 2.773, 3.148 and 2.953 UIpp to 2.539,
+  2.422 and 2.320 UIpp.
+* *jtol_hf_stretch, attempt 3: finer Vref DAC step with the depth of attempt 2* narrowed the Vref
+  ladder to 0.551 to 0.831 VDDQ, which halves its step, and reached 0.320, 0.297 and 0.328 UIpp at
+  D = 2 (blocks bench at commit 08dfde7), but it is not taken, because it narrows the Vref range of
+  the architecture, the lanes have not been run at its Vref codes, and at ff the 0.5 MHz tolerance
+  falls to 1.984 UIpp with a second random jitter seed.
+
+DQ receiver at ss and 0 °C under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rx_amp's duty-cycle error at ss and 0 °C is 0.0219 UI without mismatch, inside 0.03 UI, but 3 of
+10 mismatch samples fall outside (-0.0290 to 0.0711 UI, ``signoff sim signoff/slice.toml rx
+--corner ss --at temp=0 --samples 10`` at commit 4f93b0f, with the drawn blocks extracted). At this
+point the input offset meets a slower conversion to CMOS, and no row of the sign-off configuration
+judges mismatch here. The attempts below ran the same command at their commits on branch
+attempt/cold.
+
+* *rx_duty_ss_cold, attempt 1: faster second stage* ran the second stage at twice the current into
+  half the resistance and reached -0.0323 to 0.0580 UI with 4 samples outside, one more than before,
+  at about 98 uW more a receiver (commit 3459d47), so it was not taken.
+* *rx_duty_ss_cold, attempt 2: wider converting inverters* doubled the converting inverters and
+  their replica and reached -0.0304 to 0.0611 UI with 4 samples outside (commit 72fe1ca), and it
+  was not taken, because the largest errors follow the input offset, which it does not touch, and
+  the receiver became 15 ps slower.
+* *rx_duty_ss_cold, attempt 3: faster second stage and wider converters together* reached -0.0268
+  to 0.0425 UI with 2 samples outside (commit 27d6ea9), and it is not offered, because it still
+  misses and its 120 uW more a receiver, about 0.15 pJ/bit, adds to an energy goal already missed.
+
+Holding 0.03 UI here needs the product of offset and offset-to-duty conversion cut by about a fifth
+again, by a faster first stage or an offset trim for each receiver, which the slice does not have.
+
+Slicer decision at ss
+~~~~~~~~~~~~~~~~~~~~~
+
+The slicer decides a full-swing 0 in 173.8 ps at ss and 185.7 ps at ss and 0 °C, against the
+architecture's design target of 150 ps (``signoff sim signoff/slice.toml slicer --corner ss`` at
+commit 4f93b0f, and the same with ``--at temp=0``). No row holds it, since deser4 latches at least
+625 ps after the slicer's clock edge. A 0 leaves only the reference device to pull the tail, and
+the falling output then waits for an inverter and the direct pull-down. The attempts below ran the
+slicer bench at their commits on branch attempt/cold.
+
+* *slicer_decision_ss, attempt 1: stronger direct pull-downs* widened the pull-downs to 1.7 um with
+  2.2 um inverter PMOS and reached 163.7 ps at ss (commit 018df43), still short, because the
+  StrongARM's own 84 to 91 ps for a 0 remains.
+* *slicer_decision_ss, attempt 2: wider tail and lighter set devices* added a 14 um tail and 1 um
+  set PMOS and reached 149.3 and 149.0 ps for a 1 and a 0 at ss but 162.1 ps at ss and 0 °C (commit
+  cae905c), and it is not taken, because it misses at 0 °C, adds 0.049 pJ/bit at tt and leaves the
+  centre slicers unlike the drawn early and late slicers (0.0106 UI apart at ss).
+* *slicer_decision_ss, attempt 3: wider input pair* took the input pair to 4.5 um with the
+  pull-downs of attempt 1 and reached 146.8 ps at ss and 151.0 ps at ss and 0 °C (commit 393146f),
+  and it was not carried further, because the heavier slicer inputs put cell B at ss at 0.2860 UI,
+  0.0015 UI inside the specification's 0.2875 UI, and the centre slicers would again differ from
+  the early and late ones.
+
+Logic timing before the flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pre-layout check at ss_100C_1v60 gives -0.27 ns of rclk slack, on the vote-to-select path
+(-0.23 ns) among others (see Timing before the flow). The flow must close it, or the vote is
+registered, which makes the loop latency 19 bits. No attempt has been made.
+
+Write levelling
+~~~~~~~~~~~~~~~
+
+The write-levelling loop that the specification says would follow is not built, and no attempt has
+been made.
+
+Other shortfalls
+~~~~~~~~~~~~~~~~
+
+None of these misses a row, and none is mended.
+
 * rx_duty_mismatch at tt is met with little margin (worst -0.0276 UI).
-* The slicer decides a 0 in 173.8 ps at ss, above the 150 ps design target.
 * Cell B sits at code 0 at ss and cell A at code 3 at ff, so neither has a code to spare there.
 * The DQ pad carries about 0.83 pF, where the channels were specified with 200 fF at each end.
-* With a 33 mV threshold error the 0.5 MHz tolerance has little margin at the low end of the
-  trimmed interval window (1.91 UIpp at tt, 2.00 UIpp at ss in the sweeps).
-* The logic's rclk paths show -0.27 ns of slack in a pre-layout check at the slow corner, and the
-  flow has not been run.
+* With the Vref level 33 mV off, the 0.5 MHz tolerance of D = 1 at the low end of the interval
+  window is 1.84 UIpp at tt and 1.77 UIpp at ff, and at the top end its 50 MHz tolerance is 0.14
+  UIpp at ss and 0.11 UIpp at ff (see Sweeps). The slices' own trims lie inside these edges.
+* Between 5 and 100 MHz the tolerance of D = 1 with the Vref level 33 mV off falls to 0.102 to
+  0.141 UIpp, below 0.15 UIpp, at every corner (see Sweeps). The specification names only 0.5 and
+  50 MHz.
 * Only delay_cell and slicer_pair are drawn, so the eye rows, which are specified on extracted
   transistors at ss, are reported from the schematic with those two blocks extracted.
 * The drawn slicer pair adds about -17 mV of static offset to each slicer against the schematic,
