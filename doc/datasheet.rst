@@ -1383,9 +1383,10 @@ these runs are outside the sign-off configuration. The lane, the strobe bench an
 bench were not run at crossed corners.
 
 The rx and phase figures at ss and 0 °C without mismatch samples come from ``signoff run -j 6
-signoff/slice.toml`` at commit 2fe1da5, with delay_cell and slicer_pair extracted. Every other
-figure in the table below
-comes from runs before the blocks were drawn and the delay cell resized, on the schematic. The
+signoff/slice.toml`` at commit 2fe1da5, and the rx figures with 10 samples from ``signoff sim
+signoff/slice.toml rx --corner ss --at temp=0 --samples 10`` at commit 4f93b0f, both with delay_cell
+and slicer_pair extracted. Every other figure in the table below comes from runs before the blocks
+were drawn and the delay cell resized, on the schematic. The
 delay row is not given for the present cell, which has not been run at crossed corners.
 
 Two rows of the project's own hold the weakest crossed-corner figures in the sign-off
@@ -1398,7 +1399,7 @@ point beside the corner.
    :widths: 16, 21, 21, 21, 21
 
    rx (duty error / offset), 0.0219 UI / -1.55 mV, 0.0083 UI / 4.46 mV, not run with the present receiver, not run with the present receiver
-   "rx, 10 samples", "-0.0291 to 0.0717 UI, 3 outside (missed)", , ,
+   "rx, 10 samples", "-0.0290 to 0.0711 UI, 3 outside (missed)", , ,
    delay (interval_ui), not run with the present cell, not run with the present cell, as ss, as ff
    phase (inl / skew / min pulse), "0.0019 / 0.0049 UI / 514.6 ps", "0.0018 / 0.0038 UI / 540.1 ps", as ss, as ff
    "phase, 4 samples", "skew up to 0.0172 UI, min pulse 506.3 ps", , ,
@@ -1415,10 +1416,11 @@ mended by the start-up release (see Phase selector), and every sample now starts
 
 rx_amp's duty-cycle error at ss and 0 °C was 0.0599 UI, because cold ss pulled the inverters'
 trip point 51 mV below the resistor-set centre of the second stage. The trip replica mended it to
-0.0224 UI, and the run at 2fe1da5 gives 0.0219 UI. Under mismatch 3 of 10 samples there still
-fell outside 0.03 UI (-0.0291 to 0.0717 UI) in the run before the blocks were drawn, because the
-input offset meets a slower chain at cold ss, and this stands on the pending list. The shortest ck
-pulse at ss and 0 °C under mismatch was 506.3 ps in that run, 6.3 ps above its limit.
+0.0224 UI, and the run at 2fe1da5 gives 0.0219 UI. Under mismatch 3 of 10 samples still fall
+outside 0.03 UI (-0.0290 to 0.0711 UI at 4f93b0f with the drawn blocks, -0.0291 to 0.0717 UI before
+they were drawn), because the input offset meets a slower chain at cold ss (see Rows not met). The
+shortest ck pulse at ss and 0 °C under mismatch was 506.3 ps in the run before the blocks were
+drawn, 6.3 ps above its limit.
 
 Rows not met
 ------------
