@@ -48,8 +48,8 @@ Findings of the plan's review
        0.03 UIpp and aperture at most 0.02 UIpp, leaving 0.19 UIpp. Training hands over the
        median code visited after lock.
      - tests/test_model_budget.py, test_offset_costs_twice_its_size_either_way (both signs of the
-       offset). Blocks bench at ss (``signoff sim signoff/slice.toml blocks --corner ss``):
-       jtol_hf 0.227 UIpp, budget_hf_uipp 0.243 UIpp.
+       offset). Blocks bench at ss in ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5:
+       jtol_hf 0.195 UIpp, budget_hf_uipp 0.219 UIpp.
    * - 4
      - The odd bits are sampled by ckb, which no early/late slicer watches. The INL row alone
        allows 0.2 UI between the ck and ckb paths, enough to fail the odd bits.
@@ -67,9 +67,11 @@ Findings of the plan's review
      - serious
      - M stays 16. D is the model's choice at each corner (case A2), with the slope times
        (D M + 16) kept 0.10 UI inside the interval.
-     - Model sweeps on the blocks bench's ss and tt slices
-       (``python3 model/sweep.py --params SLICE --out doc/plots/jtol_sweep_ss``, and ``_tt``):
-       at 0.2125 UI and 0.5 MHz D = 3 tracks 1.06 UIpp, D = 2 1.42 and D = 1 2.00 at ss.
+     - Model sweeps on the blocks bench's slices at each corner
+       (``python3 model/sweep.py --params build/model/slice_ss_long.json --out doc/plots/jtol_ss``
+       at commit 9d53bd4, run by ``make sweep-ss``, and likewise at tt and ff): at 0.2125 UI, M = 16
+       and 0.5 MHz with the Vref level 33 mV off, D = 3 tracks 1.12 UIpp, D = 2 1.38 and D = 1 2.20
+       at ss (1.63, 1.78 and 2.71 UIpp at the slice's own threshold).
        tests/test_model_budget.py, test_tracking_at_the_interval_low_limit. Logic bench case
        loop_latency: one rclk, 11 bits.
    * - 6
@@ -112,9 +114,13 @@ Findings of the plan's review
      - Peak-distortion analysis at the pad only. Tap timing is the pad's crossing spread moved by
        rx_amp's delay and duty-cycle tables.
      - The lane (``signoff sim signoff/slice.toml lane --corner C``) prints tap_c_eye_width_ui
-       beside the model's model_tap_c_eye_width_ui (0.6642 against 0.6792 UI at tt), and
-       eye_height_error_pct and eye_width_error_pct (at most 14.21 % and 8.36 % over the corners).
-       The margin scan at the trained code plus and minus two steps has not been run.
+       beside the model's model_tap_c_eye_width_ui (0.6621 against 0.6797 UI at tt), and
+       eye_height_error_pct and eye_width_error_pct (at most 14.20 % and 8.36 % over the corners),
+       in ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5. The margin scan of
+       ``make lane-margin`` (``LANE_PHASE_STEPS=N signoff sim signoff/slice.toml lane --corner tt``
+       for N from -2 to +2 at commit 810d90e, recorded by ``doc/plots/lane_runs.py``) gave no errors
+       in 272 bits at every step, on the even and the odd bits, so the trained code has two steps
+       (0.25 UI) of margin on each side. Extra runs at -3 and +3 gave 17 and 2 errors.
 
 Cases of the second reading
 ---------------------------
@@ -193,8 +199,8 @@ Cases of later changes
      - D is a trained code. The model runs D = 1, 2 and 3 at each corner and takes the depth whose
        smaller margin over the two rows is largest. Training programs it into LOOP.
      - The blocks bench (``signoff sim signoff/slice.toml blocks --corner C``) prints jtol at each
-       depth and the chosen depth (D = 2 at tt, D = 1 at ss and ff), and fails when the RTL trained at
-       another depth. tests/test_model_estimates.py, test_depth_takes_the_largest_smaller_margin.
+       depth and the chosen depth (D = 1 at every corner in ``signoff run -j 6 signoff/slice.toml``
+       at commit 2fe1da5), and fails when the RTL trained at another depth. tests/test_model_estimates.py, test_depth_takes_the_largest_smaller_margin.
    * - A3
      - The logic cannot tell when the DRAM sends the training frame, when the captured bits are
        read data, or when PRBS is sent, so training can align on other data and the loops track
