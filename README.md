@@ -78,11 +78,17 @@ reasons. The flow rows have no figure, because the logic has not been through th
 ## Use
 
 ```
-make lane          # long-channel transistor lane at typical, draws doc/plots/eye_tt.png
-make lane-short    # short-channel lane at typical
-make test          # pytest, then signoff run on every configuration in signoff/
-make channel-plot  # redraws the channel loss plot
-make sweep         # the model's jitter tolerance sweeps on the nominal slice (PARAMS=SLICE.json for a corner's)
+make lane               # long-channel transistor lane at typical, draws doc/plots/eye_tt.png
+make lane-short         # short-channel lane at typical
+make test               # pytest, then signoff run on every configuration in signoff/
+make channel-plot       # redraws the channel loss plot
+make plots              # runs the lane, then draws its eye, the channel loss, the layouts and the training trace
+make sweep              # model sweeps on the nominal slice and its pulse through a 520 ps pole, about 800 CPU s each
+make sweep-ss           # blocks bench at ss, then the model sweeps on its slice, about 800 CPU s (also -tt, -ff)
+make training-trace     # logic bench's drift cases with every bit's loop traced, about 40 CPU seconds
+make lane-margin        # long-channel lane at typical with the phase code stepped -2 to +2, about 85 CPU minutes
+make lane-long          # long-channel lane at typical comparing 1,040 bits, about 50 CPU minutes
+make lane-short-record  # short-channel lane at typical with its eyes and sampling margins, about 17 CPU minutes
 ```
 
 After pytest, `make test` runs signoff on every configuration in signoff/ but the limits file,
@@ -94,8 +100,8 @@ On a fresh clone `make lane` builds the virtual environment, draws the two block
 at tt (0 errors of 272 bits, with a transient of about 2.5 CPU seconds a bit over 323 bits in the
 run at 2fe1da5), draws the eye plot whenever the lane wrote its waveform, and then
 returns signoff's status, which is non-zero when a row that gates is missed or has no value. The jitter tolerance sweeps
-(`make sweep`, about 300 CPU seconds each) are not part of CI, and their CSV and plot in doc/plots
-name the command and the commit that made them.
+(`make sweep` and `make sweep-ss`, -tt and -ff, about 800 CPU seconds a corner), the training trace and the recorded lane
+runs are not part of CI, and their CSV and plot in doc/plots name the command and the commit that made them.
 
 ## Tools
 
