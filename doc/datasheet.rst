@@ -1182,14 +1182,15 @@ model's pad eye against the lane's, in percent of the lane's figure.
 Recorded runs
 ~~~~~~~~~~~~~
 
-Three runs of the lane at tt beyond the sign-off run are recorded. The lane bench takes two
-options for them, each as an argument or through the environment, so that it reaches the bench
-through signoff. ``LANE_PHASE_STEPS=N`` (``--phase-steps``) adds N taps of 0.125 UI to the trained
-phase code, modulo 16, and leaves the other codes as trained. ``LANE_COMPARED_BITS=N``
-(``--compared-bits``) compares N + 16 bits and simulates N + 67. The default, 256, gives the
-standard 323 bits simulated and 272 compared. With neither option set the lane prints the same
-figures as before, and the scan's run at the trained code repeated the tt figures of the sign-off
-run at commit 2fe1da5 to the printed digit.
+Three sets of lane runs at tt are recorded beyond the sign-off run, a phase margin scan, a long
+PRBS run and the short channel. The lane bench takes two options for them, each as an argument or
+through the environment, so that it reaches the bench through signoff. ``LANE_PHASE_STEPS=N``
+(``--phase-steps``) adds N taps of 0.125 UI to the trained phase code, modulo 16, and leaves the
+other codes as trained. ``LANE_COMPARED_BITS=N`` (``--compared-bits``) compares N + 16 bits and
+simulates N + 67. The default, 256, gives the standard 323 bits simulated and 272 compared. With
+neither option set the lane prints the same figures as before the options were added, and the
+scan's run at the trained code repeated the tt figures of the sign-off run at commit 2fe1da5 to the
+printed digit.
 
 ``python3 doc/plots/lane_runs.py`` runs the lanes and records them. Each record reads the bench's
 figures, the lane's ngspice log and its waves, counts the errors again from the waves with their
@@ -1201,7 +1202,7 @@ not at the slicer's decision, which comes a little later, so they place the cloc
 eye and are not the slicer's own margin. Their sum is about the tap C eye width. Each CSV and plot
 names the command, the commit, how the runs were made, the bits compared and the CPU seconds.
 
-All three were made at commit 810d90e in linked worktrees, with up to two of these lanes at once
+All were made at commit 810d90e in linked worktrees, with up to two of these lanes at once
 beside other runs on the machine (load 6 to 10 on 8 cores), with delay_cell and slicer_pair
 extracted and the other blocks schematic. The make targets join the same runs and records one after
 the other in the project tree, and have not themselves been run end to end.
