@@ -1186,8 +1186,9 @@ Three sets of lane runs at tt are recorded beyond the sign-off run, a phase marg
 PRBS run and the short channel. The lane bench takes two options for them, each as an argument or
 through the environment, so that it reaches the bench through signoff. ``LANE_PHASE_STEPS=N``
 (``--phase-steps``) adds N taps of 0.125 UI to the trained phase code, modulo 16, and leaves the
-other codes as trained. ``LANE_COMPARED_BITS=N`` (``--compared-bits``) compares N + 16 bits and
-simulates N + 67. The default, 256, gives the standard 323 bits simulated and 272 compared. With
+other codes as trained. ``LANE_COMPARED_BITS=N`` (``--compared-bits``) simulates N + 67 bits, so
+that about N are compared. The default, 256, gives the standard 323 bits simulated and 272
+compared, and 1024 gives 1,091 and 1,040. With
 neither option set the lane prints the same figures as before the options were added, and the
 scan's run at the trained code repeated the tt figures of the sign-off run at commit 2fe1da5 to the
 printed digit.
