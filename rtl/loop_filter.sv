@@ -53,6 +53,7 @@ module loop_filter (
   logic [6:0]        total;
   logic signed [3:0] median;
   logic signed [6:0] aim;
+  logic              walk_armed, walk_up, walk_down;
 
   function automatic logic [11:0] gray(input logic [11:0] value);
     return value ^ (value >> 1);
@@ -72,8 +73,8 @@ module loop_filter (
     walking   = update && mode == TRAIN && train_state == WALK;
     tracking  = update && !walking && mode != IDLE;
     pending   = stepped_up || stepped_down;
-    step_up   = tracking ? up && ready_up : walking && !pending && offset < aim;
-    step_down = tracking ? down && ready_down : walking && !pending && offset > aim;
+    step_up   = tracking ? up && ready_up : walking && walk_armed && !pending && walk_up;
+    step_down = tracking ? down && ready_down : walking && walk_armed && !pending && walk_down;
     above     = code + 4'd1;
     below     = code - 4'd1;
     next      = step_up ? above : step_down ? below : code;
@@ -180,6 +181,9 @@ module loop_filter (
       total       <= '0;
       median      <= '0;
       settled     <= 1'b0;
+      walk_armed  <= 1'b0;
+      walk_up     <= 1'b0;
+      walk_down   <= 1'b0;
     end else if (mode != TRAIN) begin
       train_state <= COLLECT;
       counted     <= '0;
@@ -189,8 +193,19 @@ module loop_filter (
       scan        <= '0;
       total       <= '0;
       settled     <= 1'b0;
+      walk_armed  <= 1'b0;
+      walk_up     <= 1'b0;
+      walk_down   <= 1'b0;
     end else begin
       offset      <= offset_now;
+
+      // the walk compares the offset with the median a cycle ahead, because the compare, the
+      // step and the select in one rclk missed the slow corner; the first cycle of the walk
+      // waits for a compare made against the new median
+      walk_armed  <= train_state == WALK;
+      walk_up     <= offset_now < aim;
+      walk_down   <= offset_now > aim;
+
       counted     <= {counted[0], update};
       counted_bin <= bin;
       case (train_state)
