@@ -49,7 +49,7 @@ Two changes to phase_mux, commit c709127 on branch attempt/rx-energy.
   agrees with the decode a series of four NMOS holds ck_tail low. The gate is driven from ck_high,
   two small inverters behind the mux node, because its input load differs while a step is due. A
   first version on ck_m itself shifted each ck edge by 13 to 26 ps after a step, which the phase
-  bench read as 0.054 UI of skew. The synchroniser clocks still run every period.
+  bench's own measurement, applied to a scratch run, read as 0.054 UI of skew. The synchroniser clocks still run every period.
 * The trim load on ckb is gone. ckb's output stage is 0.6 of ck's (8.4 um and 3 um), and ckb's
   first stage has ck's gate area with longer channels (3.45 um by 0.175 um and 3 um by 0.4 um),
   so the mux nodes keep equal loads and the vt mismatch of the first stage does not grow. The
@@ -97,8 +97,8 @@ Why it fell short
 The gate has no room in the retime path at ss. A scratch run of the bench's ss deck with the
 internal nodes written out showed the new decode line rising 475 to 540 ps after the ck rising edge
 that took the select, the step detect falling about 100 ps later, and ck_tail rising 30 to 130 ps
-after ck fell (647 ps). The enables then switched 170 to 365 ps after the fall, and some steps
-landed on the next tap edge. With the gate held open (ck_tail simply the inverse of ck_high) the
+after ck fell (647 ps). The enables then switched 170 to 365 ps after the fall, and five codes' edges
+read 97 to 101 ps late, more than a code step. With the gate held open (ck_tail simply the inverse of ck_high) the
 same deck gave 0.0216 UI of INL, 0.0179 UI of skew and 525.2 ps, so the two inverters that keep the
 gate's changing input load off the mux node already use most of the margin. Wider step-detect NMOS
 (1.68 um) brought the ss deck only to 0.0967 UI, 0.093 UI and 516.6 ps. The scratch runs were not
