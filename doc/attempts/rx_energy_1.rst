@@ -98,7 +98,7 @@ The gate has no room in the retime path at ss. A scratch run of the bench's ss d
 internal nodes written out showed the new decode line rising 475 to 540 ps after the ck rising edge
 that took the select, the step detect falling about 100 ps later, and ck_tail rising 30 to 130 ps
 after ck fell (647 ps). The enables then switched 170 to 365 ps after the fall, and five codes' edges
-read 97 to 101 ps late, more than a code step. With the gate held open (ck_tail simply the inverse of ck_high) the
+read 92 to 101 ps late, more than a code step. With the gate held open (ck_tail simply the inverse of ck_high) the
 same deck gave 0.0216 UI of INL, 0.0179 UI of skew and 525.2 ps, so the two inverters that keep the
 gate's changing input load off the mux node already use most of the margin. Wider step-detect NMOS
 (1.68 um) brought the ss deck only to 0.0967 UI, 0.093 UI and 516.6 ps. The scratch runs were not
