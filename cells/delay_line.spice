@@ -8,17 +8,16 @@ xcell_a tap_e tap_c t0a t1a vdd vss delay_cell
 xcell_b tap_c tap_l t0b t1b vdd vss delay_cell
 
 * dummy cell on tap l
-* It takes cell b's code so that its input load matches cell b's, and its output is loaded like a tap.
+* It takes cell b's code so that its input load matches cell b's. Its output carries only its wire. A tap's
+* load there (an end cell and two slicer inputs) took a quarter of the line's power and moved none of cell b's
+* intervals at tt.
 xdummy_cell tap_l dummy_out t0b t1b vdd vss delay_cell
-xdummy_end dummy_out dummy_end t0b t1b vdd vss delay_cell
 
 * dummy slicer inputs
 * With its clock and inn tied low, a slicer loads a tap less than a clocked one (about 0.008 ui of interval
 * each), so taps c and l differ a little and the two cells' own trims take it up.
 xdummy_e tap_e vss vss dummy_e_p dummy_e_n dummy_e_sn dummy_e_sp vdd vss slicer
 xdummy_l tap_l vss vss dummy_l_p dummy_l_n dummy_l_sn dummy_l_sp vdd vss slicer
-xdummy_out_1 dummy_out vss vss dummy_out_1p dummy_out_1n dummy_out_1sn dummy_out_1sp vdd vss slicer
-xdummy_out_2 dummy_out vss vss dummy_out_2p dummy_out_2n dummy_out_2sn dummy_out_2sp vdd vss slicer
 
 * wire loads
 cw_tap_e tap_e vss 5f  $ wire load, about 40 um of met2 to the slicers

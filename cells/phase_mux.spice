@@ -95,14 +95,12 @@ xck_out_p ck ck_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=14 nf=1 ad=4.06 as=4.
 xck_out_n ck ck_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ckb driver
-xckb_buf_p ckb_a ckb_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xckb_buf_n ckb_a ckb_m vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xckb_out_p ckb ckb_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xckb_out_n ckb ckb_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* ckb load trim
-xtrim_n vss ckb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ gate load for the slicer_pair, div4 and two deser4 clock pins that only ck drives; sized for zero skew at tt
-xtrim_p vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ckb carries about half of ck's load. The output stage is scaled to it, and the first stage keeps
+* ck's gate area on ckb_m with longer channels, so that ckb leaves as late as ck with no trim load.
+xckb_buf_p ckb_a ckb_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.175 w=3.45 nf=1 ad=1 as=1 pd=7.48 ps=7.48  $ same area as ck_buf_p, slower for the lighter ckb_a
+xckb_buf_n ckb_a ckb_m vss vss sky130_fd_pr__nfet_01v8 l=0.4 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same area as ck_buf_n, so the same vt mismatch
+xckb_out_p ckb ckb_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8.4 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ 0.6 of ck_out, set for zero skew at tt
+xckb_out_n ckb ckb_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * start-up release
 * A power-up state with no tap or no group enabled leaves ck_m floating, and the retime latches,
@@ -138,10 +136,8 @@ xsync_low_p sync_low ck_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 
 xsync_low_n sync_low ck_high vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsync_high_p sync_high sync_low vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsync_high_n sync_high sync_low vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xckb_low_p ckb_low ckb_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same load on ckb_m as on ck_m
-xckb_low_n ckb_low ckb_m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xckb_high_p ckb_high ckb_low vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xckb_high_n ckb_high ckb_low vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xckb_low_p vdd ckb_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ gates of ck_low's size give ckb_m the same load without switching a node
+xckb_low_n vss ckb_m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * synchroniser bit 0
 xs0_in_p s0_n s0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum size, the select is static between steps
