@@ -208,7 +208,10 @@ Duty cycle of ck and ckb
 
 Skew from unequal loads
    ck drives slicer_pair, div4 and two more deserialisers than ckb, which gave 11 to 14 ps of
-   skew at every corner. Fix: a gate-load trim on ckb that matches the lane's loads.
+   skew at every corner. Fix: a gate-load trim on ckb that matches the lane's loads. The trim
+   drew about 0.1 mW at tt, so it was later replaced by a ckb output stage scaled to its own load
+   (0.6 of ck's) behind a first stage of ck's gate area, which gave 0.0034, 0.0015 and 0.0047 UI at
+   tt, ss and ff (phase bench at commit 02a0bfc of the energy attempts).
 
 Skew under mismatch
    One sample reached 0.0212 UI. Cause: the first driver NMOS (2 um by 0.15 um) with a slow input
@@ -417,3 +420,35 @@ Skew bench refused an undecided run
    latch undecided for the whole clock-high phase, and the first skew bench refused the run. The
    bench now reads the output at the falling clock edge, where deser4 takes it, and decides on
    VDD/2; only a level outside the rails fails.
+
+Logic
+-----
+
+Half-adder chains in the counters
+   The flow's half-adder map built the loop filter's histogram increments as ripple chains of
+   half-adder cells, which abc leaves alone, and the path ran 0.82 ns short at the slow corner after
+   the clock tree. Fix: the map is switched off in flow/config.mk, so abc maps the increments with
+   the rest of the logic.
+
+LOOP fields inside the crossing bound
+   Depth and period reach each loop filter straight from the wclk register, so the 5 ns bound of the
+   rclk and wclk crossings covered the whole step logic behind them (-0.24 ns). Fix: a bound of one
+   wclk period from the LOOP register, which changes only on a bus write.
+
+Hold buffers against a guessed input delay
+   A 0.1 ns minimum input delay on the slicer words against a 0.4 ns rclk tree at the fast corner
+   made the repair insert two delay cells of 1.3 ns each at ss, and setup then failed by 0.14 ns.
+   Fix: input delays from deser4's clock-to-output delay at ff and ss (0.26 to 0.51 ns).
+
+Clock tree wires missing from the corner timing
+   The flow names clock buffers after the clock bit (rclk[7]), writes them escaped into its
+   parasitics file and then fails to find them on reading it back, so 552 nets of the rclk trees were
+   timed without wires. Fix: the corner step reads a copy of the parasitics with the names spelled as
+   the database has them.
+
+Training walk at the slow corner
+   After routing, the walk to the median (offset compared with the median, then step, code and select
+   in one rclk) missed the slow corner by 0.19 ns in two lanes. Fix: the comparison is registered a
+   cycle ahead, and the walk waits one cycle after the median is found. The walk runs once an update,
+   so it takes no longer.
+
