@@ -421,8 +421,8 @@ Skew bench refused an undecided run
    bench now reads the output at the falling clock edge, where deser4 takes it, and decides on
    VDD/2; only a level outside the rails fails.
 
-Logic
------
+Logic through the flow
+----------------------
 
 Half-adder chains in the counters
    The flow's half-adder map built the loop filter's histogram increments as ripple chains of
