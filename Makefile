@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches run by signoff call python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv layout layout-plots lane lane-short lane-margin lane-long lane-short-record test pytest signoff plots channel-plot sweep sweep-ss sweep-tt sweep-ff training-trace pending
+.PHONY: venv layout layout-plots lane lane-short lane-margin lane-long lane-short-record test pytest signoff plots channel-plot sweep sweep-ss sweep-tt sweep-ff training-trace flow logic-layout pending
 
 venv: $(VENV)/installed
 
@@ -92,6 +92,15 @@ layout-plots: layout
 	  name=$$(basename $$gds .gds); \
 	  $(PYTHON_EXE) doc/plots/layout.py $$gds doc/plots/layout_$$name.png || exit 1; \
 	done
+
+# the logic through the stock OpenROAD flow into build/flow, about 35 minutes on 4 cores
+flow:
+	bash flow/run.sh build/flow
+
+# the flow's own picture of the routed logic, scaled down
+logic-layout: venv
+	test -s build/flow/results/sky130hd/capture/base/6_final.odb || $(MAKE) flow
+	$(PYTHON) doc/plots/logic_layout.py build/flow doc/plots/layout_logic.png
 
 plots: lane channel-plot layout-plots training-trace
 

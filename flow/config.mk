@@ -25,8 +25,8 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.50
 
 # repair
 export HOLD_SLACK_MARGIN = 0.05

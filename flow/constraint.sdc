@@ -79,3 +79,11 @@ set_false_path -hold -from [get_clocks wclk] -to $rclks
 # The LOOP register's depth and period reach every loop filter without a synchroniser and
 # change only on a bus write, so they are bounded by one wclk period instead.
 set_max_delay -ignore_clock_latency $word_period -from [get_cells registers.loop*] -to $rclks
+
+# The bit offset changes only while the word slip searches for the marker, and the ring is
+# written only once aligned, at least eight rclk cycles after the offset last changed, so the
+# offset's path through the word mux into the ring is given two cycles.
+set slip_offset [get_cells {lane*.slip.offset*}]
+set slip_ring [get_cells {lane*.slip.ring*}]
+set_multicycle_path -setup 2 -from $slip_offset -to $slip_ring
+set_multicycle_path -hold 1 -from $slip_offset -to $slip_ring
