@@ -396,7 +396,9 @@ the cases that led to these sizes.
 
 Cell A (tap E to tap C) and cell B (tap C to tap L) are identical, and every tap sees one cell
 input and two slicer inputs. A dummy cell on tap L takes cell B's code, and dummy slicers make up
-the slicer inputs on taps E and L and on the dummy cell's output. The dummy slicers have their
+the slicer inputs on taps E and L. The dummy cell's output carries only its wire, because a tap's
+load there (an end cell and two slicer inputs) took a quarter of the line's power and moved none of
+cell B's intervals at tt (delay bench at commit 02a0bfc of the energy attempts). The dummy slicers have their
 clock and inn tied low, and such a slicer loads a tap less than a clocked one, by about 0.008 UI
 of interval each (four unclocked slicers in place of clocked ones moved cell A's code 3 by 0.030 UI at
 tt in the block bench). Tap C, with its two clocked centre slicers, is therefore a little heavier than
@@ -785,7 +787,8 @@ when the DRAM sends the training frame, which bits are read data, and when PRBS 
    0x18, STATUS, 5:0, 0, "zq_done, zq_range, zq_timeout, trained, drift, PRBS error in bits 0 to 5, read only"
 
 VREF and TRIM reach the slice when training starts, so a write in mission mode takes effect at the
-next training.
+next training. LOOP reaches the loop filters directly, without a synchroniser, so it must be written
+only before training starts. A write while the loops run can upset a filter for one update.
 
 Operation
 ~~~~~~~~~
