@@ -52,7 +52,8 @@ Why it fell short
 At ss the threshold 33 mV below the eye centre limits D = 2 to 0.227 UIpp, so the row is still
 missed at ss, while tt and ff now clear it by 0.07 and 0.09 UIpp. The cost is margin at 0.5 MHz.
 The datasheet's sweeps (section Sweeps) show that at D = 2 a 33 mV threshold error takes the
-0.5 MHz tolerance at ss below 2 UIpp (1.84 UIpp at an interval of 0.25 UI, with the receiver before
-its trip replica), where D = 1 stays above it. The 0.5 MHz row is judged at the slice's own
+0.5 MHz tolerance at ss below 2 UIpp (1.73 UIpp at an interval of 0.25 UI in the sweep of the
+present receiver at commit 9d53bd4, and 1.84 UIpp in the earlier sweep made before its trip
+replica), where D = 1 stays above it. The 0.5 MHz row is judged at the slice's own
 threshold and stays met, but at D = 2 it depends more on the rx_amp offset and the Vref error
 staying small.
