@@ -25,10 +25,11 @@ $(VENV)/installed: requirements.txt
 # each script in layout/ draws one block and writes build/layout/NAME.gds
 layout: $(LAYOUTS)
 
+# magic crashes when HOME is unset, so it gets the build folder in that case
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+	HOME="$${HOME:-$(CURDIR)/build}" magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
 
