@@ -13,6 +13,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches run by signoff call python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# magic, which draws the blocks and which signoff runs for extraction, crashes when HOME is unset
+export HOME := $(or $(HOME),$(CURDIR)/build)
+
 .PHONY: venv layout layout-plots lane lane-short lane-margin lane-long lane-short-record test pytest signoff plots channel-plot sweep sweep-ss sweep-tt sweep-ff training-trace flow logic-layout pending
 
 venv: $(VENV)/installed
@@ -25,11 +28,10 @@ $(VENV)/installed: requirements.txt
 # each script in layout/ draws one block and writes build/layout/NAME.gds
 layout: $(LAYOUTS)
 
-# magic crashes when HOME is unset, so it gets the build folder in that case
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	HOME="$${HOME:-$(CURDIR)/build}" magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
 
