@@ -60,27 +60,27 @@ Layout).
    "Eye height at the pad, long channel", 315.6 mV, 304.7 mV, 339.0 mV, 200 mV, lane, extracted blocks
    "Eye width at the pad, long channel", 0.6855 UI, 0.6901 UI, 0.6927 UI, 0.55 UI, lane, extracted blocks
    "Eye width at tap C, long channel", 0.6621 UI, 0.6268 UI, 0.6590 UI, printed, lane, extracted blocks
-   "Model eye height error against the lane", 12.96 %, 11.57 %, 14.20 %, 20 %, lane, "model, extracted blocks"
+   "Model eye height error against the lane", 12.96 %, 11.57 %, 14.21 %, 20 %, lane, "model, extracted blocks"
    "Model eye width error against the lane", 6.84 %, 5.47 %, 8.36 %, 20 %, lane, "model, extracted blocks"
    "Driver pull-down after ZQ", 39.70 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, blocks, schematic
    "ODT after ZQ", 59.04 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, blocks, schematic
    "Detection interval after trim, both cells", 0.2410 to 0.2441 UI, 0.2387 to 0.2732 UI, 0.2455 to 0.2615 UI, 0.2125 to 0.2875 UI, delay, extracted blocks
-   "Detection interval, 10 mismatch samples", 0.2341 to 0.2568 UI, , , 0.2125 to 0.2875 UI, "delay, tt", extracted blocks
+   "Detection interval, 10 mismatch samples", 0.2339 to 0.2571 UI, , , 0.2125 to 0.2875 UI, "delay, tt", extracted blocks
    "Drawn delay_cell alone, interval at its trim (project row)", 0.2358 UI, 0.2642 UI, 0.2375 UI, 0.2125 to 0.2875 UI, delay_block, block configuration
    "Drawn slicer pair alone, early-to-late skew (project row)", 0.00000 UI, 0.00000 UI, 0.00000 UI, 0.01 UI, skew, block configuration
    "Phase selector INL", 0.0020 UI, 0.0022 UI, 0.0015 UI, 0.1 UI, phase, extracted blocks
    "Phase selector INL, 10 samples", 0.0040 to 0.0113 UI, , , 0.1 UI, "phase, tt", extracted blocks
-   "ck/ckb skew beyond half a period", 0.0050 UI, 0.0065 UI, 0.0064 UI, 0.02 UI, phase, extracted blocks
-   "ck/ckb skew, 10 samples", 0.0067 to 0.0163 UI, , , 0.02 UI, "phase, tt", extracted blocks
-   "Shortest ck or ckb pulse while stepping", 540.2 ps, 530.9 ps, 541.3 ps, 500 ps, phase, extracted blocks
+   "ck/ckb skew beyond half a period", 0.0034 UI, 0.0015 UI, 0.0047 UI, 0.02 UI, phase, extracted blocks
+   "ck/ckb skew, 10 samples", 0.0065 to 0.0138 UI, , , 0.02 UI, "phase, tt", extracted blocks
+   "Shortest ck or ckb pulse while stepping", 540.3 ps, 530.9 ps, 548.1 ps, 500 ps, phase, extracted blocks
    "rx_amp duty-cycle error", 0.0034 UI, 0.0065 UI, 0.0087 UI, 0.03 UI, rx, extracted blocks
    "rx_amp duty-cycle error, 10 samples", -0.0276 to 0.0275 UI, , , 0.03 UI, "rx, tt", extracted blocks
    "rx_amp offset, 10 samples", -8.5 to 10.5 mV, , , 25 mV, "rx, tt", extracted blocks
    "Jitter tolerance at 0.5 MHz", 2.773 UIpp, 3.148 UIpp, 2.953 UIpp, 2.0 UIpp, blocks, model estimate
    "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.281 UIpp, 0.195 UIpp, 0.234 UIpp, "0.15 UIpp (0.25 stretch)", blocks, model estimate
    "rx_amp duty-cycle error at 0 °C (project row)", , 0.0219 UI, , 0.03 UI, "rx, ss", extracted blocks
-   "Shortest ck or ckb pulse at 0 °C (project row)", , 514.6 ps, , 500 ps, "phase, ss", extracted blocks
-   "Receive energy", 1.382 pJ/bit, 1.192 pJ/bit, 1.670 pJ/bit, 1.0 pJ/bit (stretch), lane, extracted blocks
+   "Shortest ck or ckb pulse at 0 °C (project row)", , 517.0 ps, , 500 ps, "phase, ss", extracted blocks
+   "Receive energy", 1.278 pJ/bit, 1.105 pJ/bit, 1.540 pJ/bit, 1.0 pJ/bit (stretch), lane, extracted blocks
    "Channel loss at 800 MHz, short and long", 3.00 and 8.00 dB, , , "2.85 to 3.15, 7.6 to 8.4 dB", "channel, tt", channel model
    "Logic bench failures and cases", 0 of 14, , , "0 failures, 6 cases or more", logic, RTL
    "Capture latency and its change through rollovers", "4 word clocks, change 0", , , "4, change 0", logic, RTL
@@ -481,18 +481,18 @@ every high and low pulse of ck and ckb while stepping.
    :header: Corner, inl_ui, dnl_ui, skew_ui, min_pulse_ps, Mux delay, Mux power
    :widths: 16, 12, 12, 12, 14, 14, 14
 
-   tt, 0.0020, 0.0023, 0.0050, 540.2, 274.6 ps, 989.9 uW
-   ss, 0.0022, 0.0030, 0.0065, 530.9, 345.1 ps, 883.6 uW
-   ff, 0.0015, 0.0018, 0.0064, 541.3, 219.2 ps, 1119.6 uW
-   "tt, 10 samples", 0.0040 to 0.0113, 0.0038 to 0.0102, 0.0067 to 0.0163, 532.7 to 540.0, 272.3 to 275.0 ps,
+   tt, 0.0020, 0.0023, 0.0034, 540.3, 274.6 ps, 871.7 uW
+   ss, 0.0022, 0.0030, 0.0015, 530.9, 345.1 ps, 774.6 uW
+   ff, 0.0015, 0.0018, 0.0047, 548.1, 219.2 ps, 977.0 uW
+   "tt, 10 samples", 0.0040 to 0.0113, 0.0038 to 0.0102, 0.0065 to 0.0138, 532.5 to 540.2, 272.4 to 275.0 ps,
 
 Limits: INL 0.1 UI, skew 0.02 UI, shortest pulse 500 ps (DNL 0.03 UI is a design target and no
-row). Runs: the phase bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5 (the tt
-row with its 10 samples). The skew is larger than in the runs before the blocks were drawn
-(0.0018 to 0.0037 UI, and up to 0.0131 UI in the samples). A gate load on ckb in phase_mux stands
-for the clock pins that only ck drives, the slicer pair's among them, and was sized for zero skew
-at tt on the schematic. The extracted pair's clock wiring on ck has no counterpart on ckb, and no
-run has measured its share of the skew apart.
+row). Runs: the phase bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone
+of commit 2af525a (the tt row with its 10 samples). ckb carries about half of ck's load, because
+the slicer pair, div4 and two deserialisers sit on ck alone. Its output stage is scaled to that
+load (0.6 of ck's), behind a first stage of ck's gate area with longer channels, so ckb leaves as
+late as ck with no trim load. An earlier gate-load trim on ckb drew about 0.1 mW at tt and left
+0.0050 to 0.0065 UI of skew with the drawn slicer pair's clock wiring on ck.
 
 Slicer
 ------
@@ -1306,19 +1306,45 @@ reference a UI plus one eighth of the reference and strobe receiver a UI.
    :header: Figure, tt, ss, ff
    :widths: 40, 20, 20, 20
 
-   rx_energy_pj_per_bit (stretch goal 1.0), 1.382, 1.192, 1.670
-   rx_energy_one_bit_pj_per_bit, 1.730, 1.475, 2.144
+   rx_energy_pj_per_bit (stretch goal 1.0), 1.278, 1.105, 1.540
+   rx_energy_one_bit_pj_per_bit, 1.626, 1.388, 2.014
    "bias and Vref DAC, a UI", 0.0799 pJ, 0.0623 pJ, 0.1023 pJ
    "strobe receiver, a UI", 0.3179 pJ, 0.2611 pJ, 0.4390 pJ
    odt_energy_pj_per_bit, 10.618, 9.492, 11.629
 
-Runs: the lane bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5. The stretch
-goal is missed at every corner, by 0.19 to 0.67 pJ/bit. The shared blocks are only 0.040 to
-0.068 pJ/bit of the figure, so a saving must come from the blocks that each bit has, of which
-phase_mux (about 0.99 mW at tt) is the largest. Against the run before the blocks were drawn the
-figure rose by 0.08 to 0.12 pJ/bit, while the shared parts and the termination did not move. The
-rise came with the resized delay cell and the extracted wiring together, and no run has separated
-the two.
+Runs: the lane bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of
+commit 2af525a. The stretch goal is missed at every corner, by 0.11 to 0.54 pJ/bit. The shared
+blocks are only 0.040 to 0.068 pJ/bit of the figure, so a saving must come from the blocks that
+each bit has. The ckb driver scaled to its own load and the delay line's dummy cell left with its
+wire alone took 0.09 to 0.13 pJ/bit off the figure of the design before them (1.382, 1.192 and
+1.670 pJ/bit at tt, ss and ff), and Rows not met gives the three attempts.
+
+Power by block
+~~~~~~~~~~~~~~
+
+bench/power_split.py runs the lane deck for 96 bits at the lane's codes with each block of rx_slice
+behind its own zero-volt source from VDD, and checks that the blocks add up to the VDD total within
+1%. The split below was made at tt at commit 02a0bfc of the energy attempts, whose circuits are
+those of the design, with the lane's header and netlist of that commit.
+
+.. csv-table::
+   :header: Block, Power at tt, Share of VDD
+   :widths: 44, 28, 28
+
+   "phase_mux, with the charge of every ck and ckb load", 638.9 uW, 31 %
+   rx_amp, 414.6 uW, 20 %
+   "deser4, four", 385.6 uW, 19 %
+   "delay_line, two cells, the dummy cell and two dummy slicer inputs", 193.5 uW, 9 %
+   "slicer_pair, early and late", 189.4 uW, 9 %
+   "slicers, even and odd", 118.0 uW, 6 %
+   div4, 68.9 uW, 3 %
+   "bias, VDD part", 62.9 uW, 3 %
+   VDD total, "2072.0 uW (1.295 pJ/bit)",
+
+Bias and Vref DAC draw another 67.4 uW from VDDQ. The strobe receiver, in a bench of its own,
+takes 0.318 pJ a UI. The slicers' and deserialisers' clock energy is counted under phase_mux,
+because the mux drives ck and ckb. phase_mux, rx_amp and the four deserialisers take about 70% of
+VDD.
 
 Lane simulation cost
 ~~~~~~~~~~~~~~~~~~~~
@@ -1369,9 +1395,11 @@ Area
 
    delay_cell, 72.226 um², 150 um², "drawn, ``signoff run signoff/delay_cell.toml`` at commit 5df9fac"
    slicer_pair, 299.05 um², 400 um², "drawn, ``signoff run signoff/slicer_pair.toml`` at commit 535b381"
-   logic, 0.155 mm² of cells, 0.15 mm², "yosys and abc to sky130_fd_sc_hd, before the flow"
+   logic, "0.161 mm² of cells after synthesis, 0.399 mm² of core at 40% utilisation", 0.15 mm² of cells, "the flow, ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a"
 
-Only delay_cell and slicer_pair are drawn, so no area of the whole slice is given.
+Only delay_cell and slicer_pair are drawn, so no area of the whole slice is given. The logic's
+cells exceed the design target by 7% after synthesis, and about 3,200 of its 17,078 cells are
+flip-flops. The routed core holds 46.9% cells, filler excluded.
 
 Crossed corners
 ---------------
@@ -1396,8 +1424,9 @@ delay row is not given for the present cell, which has not been run at crossed c
 
 Two rows of the project's own hold the weakest crossed-corner figures in the sign-off
 configuration at ss and 0 °C: rx_duty_cold (0.0219 UI against 0.03 UI) and phase_glitch_cold
-(514.6 ps against 500 ps). Both are met, from the rx and phase benches at ss, which run the cold
-point beside the corner.
+(517.0 ps against 500 ps). Both are met, from the rx and phase benches at ss, which run the cold
+point beside the corner (``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of
+commit 2af525a for the ss and 0 °C column's rx and phase lines).
 
 .. csv-table::
    :header: Bench, "ss, 0 °C", "ff, 100 °C, 1.71 V", "ss transistors, low passives", "ff transistors, high passives"
@@ -1406,7 +1435,7 @@ point beside the corner.
    rx (duty error / offset), 0.0219 UI / -1.55 mV, 0.0083 UI / 4.46 mV, not run with the present receiver, not run with the present receiver
    "rx, 10 samples", "-0.0290 to 0.0711 UI, 3 outside (missed)", , ,
    delay (interval_ui), not run with the present cell, not run with the present cell, as ss, as ff
-   phase (inl / skew / min pulse), "0.0019 / 0.0049 UI / 514.6 ps", "0.0018 / 0.0038 UI / 540.1 ps", as ss, as ff
+   phase (inl / skew / min pulse), "0.0020 / 0.0056 UI / 517.0 ps", "0.0018 / 0.0038 UI / 540.1 ps (before the ckb driver was scaled)", as ss, as ff
    "phase, 4 samples", "skew up to 0.0172 UI, min pulse 506.3 ps", , ,
    slicer (full swing / 10 mV), 185.7 / 249.8 ps, 109.6 / 164.9 ps, as ss, as ff
    "zq (pd, pu, ron_pd, odt)", "70, 82, 39.86, 59.20 Ohm", "44, 54, 39.76, 59.19 Ohm", "54, 60, 39.80, 59.58 Ohm", "60, 70, 39.84, 59.68 Ohm"
@@ -1430,23 +1459,38 @@ drawn, 6.3 ps above its limit.
 Rows not met
 ------------
 
-The pending list holds every row and part that is not met or not built, with its reason. The eight
-flow rows and the flow itself wait for the logic to go through the OpenROAD flow (see Timing before
-the flow). The other items stand below, each with its best figure and the attempts recorded on it.
-Each attempt is a record of its own, cited here by its title. No attempt has been merged into the
-design, so every other figure in this datasheet is that of the design without them.
+The pending list holds every row and part that is not met or not built, with its reason. The items
+stand below, each with its best figure and the attempts recorded on it. Each attempt is a record of
+its own, cited here by its title. Only the third energy attempt has been merged into the design, and
+every figure in this datasheet outside the attempts is that of the design with it.
 
 Receive energy stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal at every corner, with 1.192 pJ/bit at ss,
-1.382 at tt and 1.670 at ff (lane bench of ``signoff run -j 6 signoff/slice.toml`` at commit
-2fe1da5). phase_mux, at about 0.99 mW at tt, is the largest part. The drawn blocks with the resized
-delay cell added 0.08 to 0.12 pJ/bit, and no run has separated the two causes. Three attempts are
-recorded so far, *rx_energy, attempt 1: gated retime clock and a ckb driver scaled to its load*,
-*rx_energy, attempt 2: the delay line's end cell, and rx_amp at 0.7 of its current* and *rx_energy,
-attempt 3: the cuts that keep every row*, and the third is still being run, so this entry gives
-their figures once it has ended.
+rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal at every corner, with 1.278 pJ/bit at tt,
+1.105 at ss and 1.540 at ff (lane bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a
+clean clone of commit 2af525a). phase_mux, rx_amp and the four deserialisers take about 70% of
+VDD (see Power by block). The attempts ran the lane bench at their commits on branch
+attempt/rx-energy.
+
+* *rx_energy, attempt 1: gated retime clock and a ckb driver scaled to its load* clocked phase_mux's
+  retime latches only during a phase step and reached 1.279 pJ/bit at tt (commit c709127), but the
+  step detection came 30 to 130 ps late at ss, so the selection switched up to 365 ps after ck fell
+  and INL, skew and the shortest pulse failed there (0.162 UI, 0.084 UI, 434 ps). The gate was
+  dropped.
+* *rx_energy, attempt 2: the delay line's end cell, and rx_amp at 0.7 of its current* removed the
+  delay line's end cell and its two dummy slicer inputs, which gave 1.248 pJ/bit at tt with every
+  interval unchanged (commit 5110590), and then ran rx_amp at 0.7 of its current, which saved
+  77.5 uW but broke the receiver's duty-cycle row under mismatch (-0.0386 to 0.033 UI, commit
+  a1e3374), so that part was dropped.
+* *rx_energy, attempt 3: the cuts that keep every row* kept the ckb driver scaled to its load
+  without the gate and the delay line's cut, and reached 1.278, 1.105 and 1.540 pJ/bit at tt, ss
+  and ff with no row broken (commit 02a0bfc). It is in the design. The cut is under 8% of the
+  figure. The slicer tails were not narrowed, because the slicer already misses its decision target
+  at ss (see Slicer decision at ss).
+
+The remaining 0.11 to 0.54 pJ/bit would need an architecture change, such as a lower supply for the
+clocks, fewer deserialisers on the full-rate clock or another receiver, and none of those was tried.
 
 50 MHz tolerance stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1517,13 +1561,6 @@ slicer bench at their commits on branch attempt/cold.
   and it was not carried further, because the heavier slicer inputs put cell B at ss at 0.2860 UI,
   0.0015 UI inside the specification's 0.2875 UI, and the centre slicers would again differ from
   the early and late ones.
-
-Logic timing before the flow
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A pre-layout check at ss_100C_1v60 gives -0.27 ns of rclk slack, on the vote-to-select path
-(-0.23 ns) among others (see Timing before the flow). The flow must close it, or the vote is
-registered, which makes the loop latency 19 bits. No attempt has been made.
 
 Write levelling
 ~~~~~~~~~~~~~~~

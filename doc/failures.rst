@@ -452,3 +452,9 @@ Training walk at the slow corner
    cycle ahead, and the walk waits one cycle after the median is found. The walk runs once an update,
    so it takes no longer.
 
+Hold at the slow corner on the slicer words
+   The first CI run of the flow missed hold at the slow corner by 0.010 ns, from a slicer word's
+   input port to its input register. The flow's own repair times the rclk trees without their
+   wires (see Clock tree wires missing from the corner timing), so the 0.05 ns hold margin it kept
+   was eaten by the wires' delay on the clock. Fix: HOLD_SLACK_MARGIN of 0.15 ns.
+
