@@ -45,11 +45,11 @@ Results
 
 Figures at the three corners of the specification (tt 1.80 V 27 °C, ss 1.71 V 100 °C with high
 resistors and capacitors, ff 1.89 V 0 °C with low resistors and capacitors). The slice's figures
-come from ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5, the first commit at which
-both drawn blocks are in the slice, and the Bench column names the bench of that run that printed
-each one. ``signoff sim signoff/slice.toml BENCH --corner C`` runs one bench alone, where C stands
-for the corner. The two rows of the drawn blocks alone come from their own configurations (see
-Layout).
+come from ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a,
+and the Bench column names the bench of that run that printed each one. ``signoff sim
+signoff/slice.toml BENCH --corner C`` runs one bench alone, where C stands for the corner. The two
+rows of the drawn blocks alone come from their own configurations (see Layout), and the last flow
+row from the flow bench run alone with the raised hold margin (see Flow).
 
 .. csv-table::
    :header: Figure, tt, ss, ff, Limit, Bench, Source
@@ -87,9 +87,10 @@ Layout).
    "Rollovers up and down, stalls, unknowns after reset", "3, 3, 0, 0", , , "1, 1, 0, 0", logic, RTL
    "ZQ cases ending in a flagged time-out", 1, , , 1 or more, logic, RTL
 
-The run ended SIGNOFF OPEN, with 37 of 45 rows passed and both faults caught. The eight rows open
-are the flow rows, which stand on the pending list. Every row of the specification that has a
-figure is met at every corner. Two stretch rows, which gate nothing, are missed. The receive
+The run ended SIGNOFF FAIL, with 44 of 45 rows passed and the slice's three faults caught. The row
+missed is the flow's hold slack at the slow corner (-0.010 ns), which the raised hold margin mends
+in the flow bench run alone, and the whole run has not been repeated since. Every other row of the
+specification is met at every corner. Two stretch rows, which gate nothing, are missed. The receive
 energy misses 1.0 pJ/bit at every corner, and the 50 MHz tolerance misses 0.25 UIpp at ss and ff.
 The lane compares 272 bits at each corner (even and odd errors 0 and 0). A run of 272 bits proves
 no low error rate by itself, and the error rates behind the tolerances are the model's estimates.
@@ -98,9 +99,7 @@ the same corner. The drawn blocks' rows come from ``signoff run signoff/delay_ce
 commit 5df9fac and ``signoff run signoff/slicer_pair.toml`` at commit 535b381, which both ended
 SIGNOFF PASS.
 
-The flow rows (routing, antenna and drive violations, and slack at the slow and fast corners with
-a 5% derate) have no figure, because the logic has not been through the OpenROAD flow. The eye
-rows are specified on extracted transistors at ss. Their figures come from the lane with
+The eye rows are specified on extracted transistors at ss. Their figures come from the lane with
 delay_cell and slicer_pair extracted, while the other blocks, among them pad_esd, the driver legs
 and rx_amp at the pad, are schematic. The pad eye equals that of the run before the blocks were
 drawn to the printed digit. signoff's own table reports these rows as met on the schematic, and
@@ -715,8 +714,9 @@ the named check fails on the copy and passes without the fault.
    rx_boost_both_on_inn, slice, circuit, "rx_amp's first tail bootstrap capacitor tied to inn instead of inp, so the DQ receiver's tail no longer follows the pad and the falling edge comes out late", "row rx_duty: 0.0671 UI at tt with the fault against 0.0034 without, 0.1208 against 0.0065 at ss, 0.0434 against 0.0087 at ff"
    slicer_pair_ref_via, slicer_pair, layout, "the ref via of the outer inn unit drawn on the inp unit beside it, which shorts ref to the data input and leaves the inn unit's gate open", lvs
 
-Runs: ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5 (faults 2 of 2) and ``signoff run
-signoff/slicer_pair.toml`` at commit 535b381. For the layout fault lvs reported the ports ine and
+Runs: ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a (faults 3
+of 3, the three of the slice) and ``signoff run signoff/slicer_pair.toml`` at commit 535b381. That CI
+run stopped after the slice's configuration, so it did not run the slicer pair's. For the layout fault lvs reported the ports ine and
 inl shorted, and ine and ref shorted. The figures of rx_boost_both_on_inn come from
 ``signoff sim -j 1 --samples 0 signoff/slice.toml rx --corner C`` at commit 4f93b0f, once with the
 patch applied and once without, at each corner. The slip is in a capacitor, so the receiver's input
