@@ -29,7 +29,7 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.50
 
 # repair
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
