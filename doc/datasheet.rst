@@ -86,6 +86,10 @@ row from the flow bench run alone with the raised hold margin (see Flow).
    "Capture latency and its change through rollovers", "4 word clocks, change 0", , , "4, change 0", logic, RTL
    "Rollovers up and down, stalls, unknowns after reset", "3, 3, 0, 0", , , "1, 1, 0, 0", logic, RTL
    "ZQ cases ending in a flagged time-out", 1, , , 1 or more, logic, RTL
+   "Flow: routing, antenna and drive violations", "0, 0, 0", , , "0, 0, 0", flow, routed logic
+   "Flow: worst setup and hold slack, slow corner, 5% derate", "0.027 ns, -0.010 ns (missed)", , , "0 ns or more", flow, routed logic
+   "Flow: worst setup and hold slack, fast corner, 5% derate", "1.609 ns, 0.087 ns", , , "0 ns or more", flow, routed logic
+   "Flow with the hold margin raised, slack slow (setup, hold) and fast (setup, hold)", "0.025, 0.216, 1.611, 0.148 ns", , , "0 ns or more", "flow, alone at f857362", routed logic
 
 The run ended SIGNOFF FAIL, with 44 of 45 rows passed and the slice's three faults caught. The row
 missed is the flow's hold slack at the slow corner (-0.010 ns), which the raised hold margin mends
@@ -915,17 +919,76 @@ slice's parameters, and 2,048 bits of mission data checked by index. The phase c
 counts handed over are the medians after lock. It exits non-zero on an unreadable input, a table
 without the searched code, a training that does not finish or a wrong mission word.
 
-Timing before the flow
-~~~~~~~~~~~~~~~~~~~~~~
+Flow
+~~~~
 
-The logic has not been through the OpenROAD flow. Yosys (read_slang) maps it to about 15,000
-generic cells, about 3,000 of them flip-flops. A pre-layout check (yosys and abc to
-sky130_fd_sc_hd at ss_100C_1v60, OpenSTA with ideal clocks, 1 ns input delay on the slicer words,
-no wires and no derate) gives a worst rclk slack of -0.27 ns, on the histogram increment, the
-vote-to-select path (-0.23 ns) and word_slip's write pointer. Nine clocks are constrained: wclk
-(10 ns) and eight rclks (5 ns, any phase against wclk and each other). A slot of the ring buffer is
-read 15 to 25 ns after its write, so that crossing needs a maximum delay of about 5 ns and no
-synchroniser.
+The logic goes through the stock OpenROAD flow scripts on sky130hd by flow/run.sh, which the flow
+bench runs and ``make flow`` runs alone. Yosys reads the RTL with read_slang, abc maps it (the
+platform's half-adder map is off, see Design failures, section Logic through the flow), and the
+flow places at 40% core utilisation and a placement density of 0.5. CORNERS is slow and fast, with
+sky130_fd_sc_hd__ss_100C_1v60 as the slow Liberty and sky130_fd_sc_hd__ff_n40C_1v95 as the fast one.
+The slice's ss corner is at 1.71 V and 100 °C, and the nearest slow view at that temperature has a
+lower supply. Its ff corner is at 1.89 V and 0 °C, which the colder, higher-supply fast view covers
+for hold. The derate of 5% (set_timing_derate -early 0.95 -late 1.05 on cells and nets) stands in
+the constraints, so every repair step and report sees it. HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN
+are 0.05 ns. After the flow, flow/corners.tcl times the routed block at each corner with that
+corner's Liberty alone, the constraints that the flow wrote and the flow's parasitics. The flow's
+make lvs is not run.
+
+.. csv-table::
+   :header: Constraint, Value, Reason
+   :widths: 30, 26, 44
+
+   wclk, 10 ns, word clock
+   rclk0 to rclk7, "5 ns, one a bit", each bit's div4 output
+   "slicer words and read_valid, on their rclk", "input delay 0.25 to 0.6 ns", "deser4's clock-to-output delay, 0.26 to 0.30 ns at ff and 0.49 to 0.51 ns at ss"
+   "select, on its rclk", "arrives within 2.5 ns", "phase_mux takes it on a synchroniser clocked by ck, so the loop latency stays at 15 bits or less"
+   "controller ports, on wclk", "2.0 ns each side", a fifth of the period
+   "zq_compare, zq_valid", "5 ns, no hold check", asynchronous into two-flop synchronisers
+   "reset_n into the rclk domains", "5 ns, no hold check", released through each domain's two flops
+   "rclk to wclk, wclk to rclk", "5 ns, no hold check", "mesochronous at a moving phase, crossed by Gray pointers, flag synchronisers and the ring buffer, whose slot is read 10 to 30 ns after its write and rewritten 40 ns after it"
+   "LOOP register to the loop filters", 10 ns, written only before training
+   "word slip's bit offset into the ring", two rclk cycles, "the offset changes only while the slip searches, and the ring is written only once aligned, at least eight cycles later"
+
+No path runs from one rclk to another. The deser4 delays behind the input delays come from a
+simulation of deser4 alone at ss and ff with 15 fF on each output, whose deck is not kept.
+
+.. csv-table::
+   :header: Figure, "HOLD_SLACK_MARGIN 0.05", "HOLD_SLACK_MARGIN 0.15", Limit
+   :widths: 40, 20, 20, 20
+
+   Routing violations, 0, 0, 0
+   Antenna violations, 0, 0, 0
+   "Slew, capacitance and fanout violations, both corners", 0, 0, 0
+   "Worst setup slack, slow corner", 0.027 ns, 0.025 ns, 0 ns or more
+   "Worst hold slack, slow corner", -0.010 ns (missed), 0.216 ns, 0 ns or more
+   "Worst setup slack, fast corner", 1.609 ns, 1.611 ns, 0 ns or more
+   "Worst hold slack, fast corner", 0.087 ns, 0.148 ns, 0 ns or more
+   Derate, 5.0 %, 5.0 %, 5 % or more
+   "Cells, with fill and tap cells", "17,078", 17,093,
+   Core area, "399,423 um²", 399,423 um²,
+   Die area, "403,911 um²", 403,911 um²,
+
+Runs: the first column is the flow bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a
+clean clone of commit 2af525a, which gives the bench one core (NUM_CORES = 1). The flow took 82
+minutes of it, 64 of them in detailed routing with three rounds of antenna repair and 12 in global
+routing. Its slow-corner hold miss is on the slicer words' input ports (odd[25] to bit 6's input
+register, -0.010 ns), where the rclk tree's wires, which the flow's own repair does not see (see
+Design failures, section Logic through the flow), delay the clock by more than the 0.05 ns margin.
+The second column is ``NUM_CORES=8 signoff sim signoff/slice.toml flow --corner tt`` at commit
+f857362, with HOLD_SLACK_MARGIN raised to 0.15 ns, which took 20 minutes 34 seconds and 5,854 CPU seconds on eight cores and met all eight flow rows. The full CI run has not been repeated
+with the higher margin.
+
+The select leaves the logic up to 2.5 ns after its rclk edge at the slow corner, so phase_mux can
+take it one or two ck periods later than the 11 bits of loop latency that the model assumes. The
+loop latency can then reach 13 to 15 bits at the slow corner, inside the 16 bits of the tracking
+budget. No model run has used the longer latency.
+
+.. figure:: plots/layout_logic.png
+   :width: 60%
+
+   The routed logic at commit f857362, from the flow's own picture of the flow bench's run, scaled
+   down by doc/plots/logic_layout.py (``make logic-layout`` draws it from ``make flow``).
 
 Model
 -----
