@@ -965,7 +965,7 @@ simulation of deser4 alone at ss and ff with 15 fF on each output, whose deck is
    "Worst setup slack, fast corner", 1.609 ns, 1.611 ns, 0 ns or more
    "Worst hold slack, fast corner", 0.087 ns, 0.148 ns, 0 ns or more
    Derate, 5.0 %, 5.0 %, 5 % or more
-   "Cells, with fill and tap cells", "17,078", 17,093,
+   "Cells, without fill, decap and tap cells", "17,078", 17,093,
    Core area, "399,423 um²", 399,423 um²,
    Die area, "403,911 um²", 403,911 um²,
 

@@ -60,7 +60,7 @@ routed by the OpenROAD flow.
 | flow: routing, antenna, drive violations | 0, 0, 0 | | | 0, 0, 0 | flow | routed logic |
 | flow: slack slow (setup, hold) and fast (setup, hold), 5% derate | 0.027, -0.010 (missed), 1.609, 0.087 ns | | | 0 ns or more | flow | routed logic |
 | flow with 0.15 ns hold margin, the same slacks | 0.025, 0.216, 1.611, 0.148 ns | | | 0 ns or more | flow bench alone at f857362 | routed logic |
-| logic area | 17,093 cells, 0.161 mm² of cells after synthesis, 0.399 mm² core | | | | flow | routed logic |
+| logic area | 17,093 cells without fill, decap and tap cells, 0.161 mm² of cells after synthesis, 0.399 mm² core | | | | flow | routed logic |
 | drawn delay_cell alone, interval at its trim (project row) | 0.2358 UI | 0.2642 UI | 0.2375 UI | 0.2125 to 0.2875 UI | `signoff run signoff/delay_cell.toml` at 5df9fac | block configuration |
 | drawn slicer pair alone, early-to-late skew (project row) | 0.00000 UI | 0.00000 UI | 0.00000 UI | 0.01 UI | `signoff run signoff/slicer_pair.toml` at 535b381 | block configuration |
 
