@@ -51,8 +51,19 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs even after one fails, and each one's verdict is repeated at the end
 signoff: venv layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build; rm -f build/signoff-verdicts.txt; failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; \
+	  { signoff run $$config; echo $$? >build/signoff-$$name.status; } 2>&1 | tee build/signoff-$$name.log; \
+	  status=$$(cat build/signoff-$$name.status); \
+	  echo "$$config: exit $$status, $$(tail -n 1 build/signoff-$$name.log)" >>build/signoff-verdicts.txt; \
+	  test "$$status" = 0 || failed=1; \
+	done; \
+	echo "signoff verdicts:"; cat build/signoff-verdicts.txt; \
+	test $$failed = 0
 
 channel-plot: venv
 	$(PYTHON) doc/plots/channel_loss.py
