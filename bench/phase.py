@@ -16,7 +16,6 @@ UI = PERIOD / 2
 STEP = PERIOD / 16
 EDGE = 50e-12
 TDLL = 0.2e-9
-SETTLE = 4e-9
 ROTATION = 5
 
 # A select arriving this close to a ck rising edge may or may not be taken at it. The synchroniser's
@@ -24,7 +23,27 @@ ROTATION = 5
 UNSURE_BEFORE = 260e-12
 UNSURE_AFTER = 40e-12
 TAIL = 2.5e-9
-SWEEP_SETTLE = 2
+
+# The lane compares after 16 ck periods of settling bits, and div4 and the deserialisers need two rclk
+# cycles of those before their first whole word, so the selector has at most four periods to start.
+STARTUP_LIMIT = 4
+SETTLED = 3
+SWEEP_SETTLE = STARTUP_LIMIT + SETTLED
+SETTLE = TDLL + (STARTUP_LIMIT + SETTLED) * PERIOD
+RELEASE = 1e-9
+
+# start-up runs as the lane starts, with rst released before the taps run
+STARTUP_TDLL = 3e-9
+STARTUP_RELEASE = 1.5e-9
+
+# latch states of the start-up search: (retime enables on, retime groups on, master code, slave code)
+STATES = {
+    "swapped": ((0,), (3,), 8, 8),
+    "two_taps": ((0, 2), (0, 2), 5, 10),
+    "no_tap": ((), (), 15, 8),
+    "every_tap": ((0, 1, 2, 3), (0, 1, 2, 3), 8, 15),
+    "balanced": (None, None, None, None),
+}
 
 
 class MeasureError(ValueError):
@@ -166,6 +185,39 @@ def skews(ck_edges, codes, ckb_edges):
     return result
 
 
+def settled_edges(ck, ckb, origin):
+    """The ck rising edges from the first one after which every ck edge is in order, as an array.
+
+    An edge is in order when it follows the tap that rose at origin, or a whole number of periods after it,
+    by less than half a period, the next ck edge comes a period later, and exactly one ckb edge lies
+    between them, half a period after it. The last edge has no next one and is not judged.
+    """
+    ck = np.asarray(ck, dtype=float)
+    ckb = np.asarray(ckb, dtype=float)
+    if len(ck) < 2:
+        raise MeasureError(f"{len(ck)} ck edges, too few to judge")
+    good = []
+    for edge, following in zip(ck[:-1], ck[1:]):
+        between = ckb[(ckb > edge) & (ckb < following)]
+        good.append(bool(edge >= origin and (edge - origin) % PERIOD < UI
+                         and abs(following - edge - PERIOD) < STEP / 4
+                         and len(between) == 1 and abs(between[0] - edge - UI) < 2 * STEP))
+    bad = [index for index, ok in enumerate(good) if not ok]
+    first = bad[-1] + 1 if bad else 0
+    if first == len(good):
+        raise MeasureError(f"ck and ckb are not in order at the last judged edge, {ck[-2] * 1e9:.3f} ns")
+    return ck[first:-1]
+
+
+def startup_periods(ck, ckb, origin, count=SETTLED):
+    """Whole ck periods from origin, the selected tap's first rising edge, to the first of at least count
+    ck edges in order up to the end of the waves."""
+    settled = settled_edges(ck, ckb, origin)
+    if len(settled) < count:
+        raise MeasureError(f"only {len(settled)} ck edges in order at the end, {count} needed")
+    return int(np.floor((settled[0] - origin) / PERIOD))
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(list(values), dtype=float)
@@ -225,7 +277,7 @@ def select_sources(arrivals, vdd):
         level = 0
         points = ["0 0", f"{SETTLE:.5e} 0"]
         for time, code in arrivals:
-            new = ((code ^ (code >> 1)) >> bit) & 1
+            new = (gray(code) >> bit) & 1
             if new != level:
                 points += [f"{time:.5e} {level * vdd:g}", f"{time + EDGE:.5e} {new * vdd:g}"]
                 level = new
@@ -234,7 +286,36 @@ def select_sources(arrivals, vdd):
     return "\n".join(lines)
 
 
-def deck(where, arrivals, stop, tdll=TDLL):
+def initial_state(state, vdd):
+    """.ic lines that hold phase_mux's retime latches and synchroniser stages in state at the operating point.
+
+    A state names the enables and groups whose latches are set and the codes held by the synchroniser's
+    master and slave stages; None for all four leaves every node at half the supply.
+    """
+    enables, groups, master, slave = state
+    nodes = {}
+    for kind, chosen in (("en", enables), ("gs", groups)):
+        for k in range(4):
+            on = None if chosen is None else k in chosen
+            nodes[f"{kind}{k}_r"] = vdd / 2 if on is None else 0 if on else vdd
+            nodes[f"{kind}{k}_rb"] = vdd / 2 if on is None else vdd if on else 0
+    for bit in range(4):
+        for stage, code in (("m", master), ("s", slave)):
+            level = None if code is None else (gray(code) >> bit) & 1
+            true = vdd / 2 if level is None else level * vdd
+            false = vdd / 2 if level is None else vdd - true
+            if stage == "m":
+                nodes[f"s{bit}_m"], nodes[f"s{bit}_mb"] = false, true
+            else:
+                nodes[f"s{bit}_s"], nodes[f"s{bit}_sb"] = true, false
+    return "\n".join(f".ic v(xmux.{node})={level:g}" for node, level in nodes.items())
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def deck(where, arrivals, stop, tdll=TDLL, release=RELEASE, state=""):
     deser4 = clock_input(pathlib.Path(where.netlist).read_text(), "deser4", "ck")
     taps = " ".join(f"p{k}" for k in range(16))
     wires = "\n".join(f"cw_p{k} p{k} 0 15f" for k in range(16))
@@ -251,14 +332,14 @@ xtaps {taps} 0 dll_taps tdll={tdll:.6e} vhigh={{vdd}}
 * select from rclk logic
 {select_sources(arrivals, where.vdd)}
 
-xmux {taps} s0 s1 s2 s3 ck ckb vdd_mux 0 phase_mux
+xmux {taps} s0 s1 s2 s3 rst ck ckb vdd_mux 0 phase_mux
 
-* slicer inputs and div4 reset
+* slicer inputs and reset
 vdat dat_src 0 {{vdd / 2 + 0.1}}
 rdat dat_src dat 1k
 vref ref_src 0 {{vdd / 2}}
 rref ref_src ref 1k
-vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+vrst rst_src 0 pwl(0 {{vdd}} {release:.5e} {{vdd}} {release + EDGE:.5e} 0)
 rrst rst_src rst 1k
 
 * lane loads on ck and ckb
@@ -274,6 +355,7 @@ xdes_late ck vdd 0 deser4_ck_input
 cw_ck ck 0 20f
 cw_ckb ckb 0 20f
 cw_rclk rclk 0 20f
+{state}
 
 .control
 option klu
@@ -291,6 +373,33 @@ def sweep(tdll):
     unsure window, so every code from 1 to 15 clocks exactly one ck and one ckb rising edge.
     """
     return [(tdll + (SWEEP_SETTLE + code - 1) * PERIOD + (code - 1) * STEP + UI, code) for code in range(1, 16)]
+
+
+def settled_code_zero(ck, ckb, arrivals, tdll):
+    """The ck edges at code 0 before the first step that are in order, at least SETTLED of them.
+
+    The edge just after the first arrival still carries code 0, so it judges the one before it.
+    """
+    first = arrivals[0][0]
+    settled = settled_edges(ck[ck < first + PERIOD], ckb[ckb < first + PERIOD], tdll + EDGE / 2)
+    settled = settled[settled < first]
+    if len(settled) < SETTLED:
+        raise MeasureError(f"{len(settled)} settled ck edges at code 0 before the first step, {SETTLED} needed")
+    return settled
+
+
+def startup(where):
+    """Worst start-up over STATES, in ck periods from the first tap edge, and each state's figure."""
+    stop = STARTUP_TDLL + (STARTUP_LIMIT + SETTLED + 1) * PERIOD
+    found = {}
+    for name, state in STATES.items():
+        body = deck(where, [], stop, STARTUP_TDLL, STARTUP_RELEASE, initial_state(state, where.vdd))
+        spice.run(where, f"startup_{name}", body.replace("phase.dat", f"startup_{name}.dat"))
+        time, wave = read_waveforms(where.folder / f"startup_{name}.dat", ["ck", "ckb"])
+        level = where.vdd / 2
+        found[name] = startup_periods(crossings(time, wave["ck"], level, True),
+                                      crossings(time, wave["ckb"], level, True), STARTUP_TDLL + EDGE / 2)
+    return max(found.values()), found
 
 
 def model_inputs(where, tdll):
@@ -315,12 +424,11 @@ def edge_table(ck, ckb, arrivals, tdll):
     rises with the code and an edge of a later period is one of these plus whole periods.
     """
     ck = np.asarray(ck, dtype=float)
-    ck = ck[ck > tdll + PERIOD]
-    codes = applied_codes(ck, arrivals)
-    settled = ck[(codes == 0) & (ck < arrivals[0][0])]
-    if len(settled) < 2:
-        raise MeasureError(f"{len(settled)} settled ck edges at code 0 before the first step")
+    ckb = np.asarray(ckb, dtype=float)
+    settled = settled_code_zero(ck, ckb, arrivals, tdll)
     origin = settled[-1]
+    ck = ck[ck >= settled[0]]
+    codes = applied_codes(ck, arrivals)
     position = positions(ck, codes, origin)
     skew = skews(ck, codes, ckb)
     missing = sorted(set(range(16)) - set(skew))
@@ -346,10 +454,7 @@ def main():
 
     ck = crossings(time, wave["ck"], level, True)
     ckb = crossings(time, wave["ckb"], level, True)
-    settled = ck[(ck > SETTLE - PERIOD) & (ck < arrivals[0][0])]
-    if len(settled) < 2 or abs(settled[-1] - settled[-2] - PERIOD) > 1e-12:
-        raise MeasureError("ck is not running steadily on code 0 before the first step")
-    origin = settled[-1]
+    origin = settled_code_zero(ck, ckb, arrivals, TDLL)[-1]
     delay = (origin - TDLL - EDGE / 2) % PERIOD
 
     start = arrivals[0][0] - PERIOD
@@ -368,6 +473,14 @@ def main():
     print(f"min_pulse_ps = {min(pulses) * 1e12:.1f}")
     print(f"mux_delay_ps = {delay * 1e12:.1f}")
     print(f"mux_power_uw = {-current * where.vdd * 1e6:.1f}")
+
+    # mismatch samples are judged on INL and skew only, and the reset leaves the start-up no margin to lose
+    if "MC_MM_SWITCH=1" in where.header.read_text():
+        return
+    periods, found = startup(where)
+    for name, value in found.items():
+        print(f"startup_periods_{name} = {value}")
+    print(f"startup_periods = {periods}")
 
 
 if __name__ == "__main__":

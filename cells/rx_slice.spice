@@ -14,7 +14,7 @@ xodd tap_c vmid ckb odd oddb odd_sn odd_sp vdd vss slicer
 xedge tap_e tap_l vmid ck early late vdd vss slicer_pair
 
 * clocks
-xmux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 s0 s1 s2 s3 ck ckb vdd vss phase_mux
+xmux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 s0 s1 s2 s3 rst ck ckb vdd vss phase_mux
 xdiv ck rst rclk vdd vss div4
 
 * deserialisers

@@ -266,7 +266,7 @@ def test_model_sweep_clocks_one_edge_a_code():
     ck, ckb = ideal_mux([(time - 3e-9 + phase.TDLL, code) for time, code in arrivals], list(range(16)), 100 * PS)
     codes = phase.applied_codes(ck, [(time - 3e-9 + phase.TDLL, code) for time, code in arrivals])
     assert [code for _, code in arrivals] == list(range(1, 16))
-    assert codes.tolist()[:18] == [0, 0, 0] + list(range(1, 16))
+    assert codes.tolist()[:phase.SWEEP_SETTLE + 16] == [0] * (phase.SWEEP_SETTLE + 1) + list(range(1, 16))
     assert [(time - 3e-9) % phase.PERIOD for time, _ in arrivals][:2] == pytest.approx(
         [phase.UI, phase.UI + phase.STEP], abs=1e-15)
 
@@ -306,3 +306,84 @@ def test_clean_clock_has_no_runt():
     time, wave = waves("pulses.txt")
     assert len(phase.runts(time, wave["ck"], 0.36, 0.9, 1.44)) == 0
     assert len(phase.runts(time, wave["ckb"], 0.36, 0.9, 1.44)) == 0
+
+
+def started(bad_periods, periods=10, delay=270 * PS, origin=3025 * PS):
+    """ck and ckb rising edges of a selector on code 0 that starts with ck and ckb swapped for bad_periods."""
+    ck, ckb = [], []
+    for period in range(periods):
+        edge = origin + delay + period * phase.PERIOD
+        if period < bad_periods:
+            ck.append(edge + phase.UI)
+            ckb.append(edge)
+        else:
+            ck.append(edge)
+            ckb.append(edge + phase.UI)
+    return np.array(ck), np.array(ckb)
+
+
+@pytest.mark.parametrize("bad", [0, 1, 2, 4])
+def test_startup_counts_the_swapped_periods(bad):
+    ck, ckb = started(bad)
+    assert phase.startup_periods(ck, ckb, 3025 * PS) == bad
+
+
+def test_startup_of_a_pair_swapped_throughout_fails():
+    ckb, ck = started(0)
+    with pytest.raises(phase.MeasureError, match="not in order"):
+        phase.startup_periods(ck, ckb, 3025 * PS)
+
+
+def test_startup_fails_when_too_few_edges_settle():
+    ck, ckb = started(8)
+    with pytest.raises(phase.MeasureError, match="only 1 ck edges in order"):
+        phase.startup_periods(ck, ckb, 3025 * PS)
+
+
+def test_startup_fails_on_a_clock_that_never_settles():
+    ck, ckb = started(0)
+    ck[1::2] += 3 * phase.STEP
+    with pytest.raises(phase.MeasureError, match="not in order"):
+        phase.startup_periods(ck, ckb, 3025 * PS)
+
+
+def test_extra_ckb_edge_breaks_the_order():
+    ck, ckb = started(0, periods=12)
+    ckb = np.sort(np.append(ckb, ck[6] + 0.3 * phase.UI))
+    assert phase.startup_periods(ck, ckb, 3025 * PS) == 7
+
+
+def test_late_ck_edge_after_its_tap_is_not_in_order():
+    ck, ckb = started(0, delay=700 * PS)
+    with pytest.raises(phase.MeasureError, match="not in order"):
+        phase.startup_periods(ck, ckb, 3025 * PS)
+
+
+def test_settled_edges_keep_the_run_after_the_last_fault():
+    ck, ckb = started(0)
+    ck[3] += 2 * phase.STEP
+    assert phase.settled_edges(ck, ckb, 3025 * PS) == pytest.approx(ck[4:-1])
+
+
+def test_initial_state_of_the_swapped_start():
+    lines = phase.initial_state(phase.STATES["swapped"], 1.8).splitlines()
+    levels = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    assert len(levels) == 32
+    assert [levels[f"xmux.en{k}_r"] for k in range(4)] == [0, 1.8, 1.8, 1.8]
+    assert [levels[f"xmux.gs{k}_r"] for k in range(4)] == [1.8, 1.8, 1.8, 0]
+    assert [levels[f"xmux.gs{k}_rb"] for k in range(4)] == [0, 0, 0, 1.8]
+    assert [levels[f"xmux.s{bit}_s"] for bit in range(4)] == [0, 0, 1.8, 1.8]
+    assert [levels[f"xmux.s{bit}_m"] for bit in range(4)] == [1.8, 1.8, 0, 0]
+
+
+def test_balanced_initial_state_sits_at_half_the_supply():
+    lines = phase.initial_state(phase.STATES["balanced"], 1.8).splitlines()
+    assert len(lines) == 32 and all(line.endswith("=0.9") for line in lines)
+
+
+def test_sweep_waits_for_the_start_up_limit_and_the_settled_edges():
+    ck, ckb = started(phase.STARTUP_LIMIT, periods=phase.SWEEP_SETTLE + 2, origin=3e-9 + phase.EDGE / 2)
+    first = phase.sweep(3e-9)[0]
+    settled = phase.settled_code_zero(ck, ckb, [first], 3e-9)
+    assert len(settled) == phase.SWEEP_SETTLE + 1 - phase.STARTUP_LIMIT >= phase.SETTLED
+    assert settled[0] == pytest.approx(3e-9 + phase.EDGE / 2 + 270 * PS + phase.STARTUP_LIMIT * phase.PERIOD)

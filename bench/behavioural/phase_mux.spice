@@ -1,4 +1,4 @@
-.subckt phase_mux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 s0 s1 s2 s3 ck ckb vdd vss
+.subckt phase_mux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 s0 s1 s2 s3 rst ck ckb vdd vss
 bb3 b3 vss v = v(s3) > 0.9 ? 1 : 0
 bb2 b2 vss v = (v(b3) > 0.5) != (v(s2) > 0.9) ? 1 : 0
 bb1 b1 vss v = (v(b2) > 0.5) != (v(s1) > 0.9) ? 1 : 0
