@@ -158,7 +158,7 @@ drawn, and the benches that hold them take their extracted netlists in place of 
    delay_line, tap_e tap_c tap_l t0a t1a t0b t1b vdd vss, "cells A and B with dummy loads, so each tap sees one cell input and two slicer inputs"
    slicer, inp inn clk outp outn sn sp vdd vss, "StrongARM latch with NAND SR latch, StrongARM nodes brought out"
    slicer_pair, ine inl ref clk oute outl vdd vss, "the early and late slicers as one matched block, drawn as one mirrored cell"
-   phase_mux, p0..p15 s0..s3 ck ckb vdd vss, "16:1 selector for ck and ckb, Gray select synchronised and retimed on ck falling"
+   phase_mux, p0..p15 s0..s3 rst ck ckb vdd vss, "16:1 selector for ck and ckb, Gray select synchronised and retimed on ck falling, passed straight through in reset"
    div4, ck rst rclk vdd vss, "divide by four with reset"
    deser4, d ck rclk q0..q3 vdd vss, "1:4 shift and parallel load on C2MOS flops"
 
@@ -465,37 +465,103 @@ Phase selector
 
 phase_mux is a two-level pass-gate tree split on the Gray code, for ck and for ckb with matched
 paths. The select is taken by a synchroniser stage on the selected ck's rising edge and retimed
-on its falling edge, so a step lands while the old and new taps agree. Two four-input NOR gates
-detect the power-up state in which no tap and no group is enabled, and release the mux nodes so
-the retime latches load a valid code.
-
-The phase bench drives the sixteen taps through the bench's DLL part (200 Ohm, smooth edges with
-a 50 ps ramp's slope), loads ck and ckb with the lane's slicers, the extracted slicer pair, div4
-and four deser4, and steps the select up through every code to 0 and back down. Each arrival is five steps
-later against the selected tap than the last, so it takes all sixteen positions in each
-direction. Every ck edge is measured against the code that the bench had applied, and edges the
-synchroniser may or may not have taken are left out. A code's position is the median of its
-edges' deviations from the code-0 edge plus its code steps. INL is the largest position of either
-sign, DNL the largest change between adjacent codes (15 to 0 included), and skew the ckb rising
-edge less half a period after each ck rising edge, worst over the codes. The shortest pulse counts
-every high and low pulse of ck and ckb while stepping.
+on its falling edge, so a step lands while the old and new taps agree. While rst is high, a
+transmission gate across each synchroniser stage and a second tail device on each retime latch
+pass the select straight to the enables, and the synchroniser keepers are cut from their rails.
+The selector therefore leaves reset on the taps that the select names, whatever its latches held
+at power-up. Two four-input NOR gates detect the state in which no tap and no group is enabled and
+release the mux nodes, so that the retime latches load a valid code even without a reset.
 
 .. csv-table::
-   :header: Corner, inl_ui, dnl_ui, skew_ui, min_pulse_ps, Mux delay, Mux power
-   :widths: 16, 12, 12, 12, 14, 14, 14
+   :header: Port, Function
+   :widths: 16, 84
 
-   tt, 0.0020, 0.0023, 0.0034, 540.3, 274.6 ps, 871.7 uW
-   ss, 0.0022, 0.0030, 0.0015, 530.9, 345.1 ps, 774.6 uW
-   ff, 0.0015, 0.0018, 0.0047, 548.1, 219.2 ps, 977.0 uW
-   "tt, 10 samples", 0.0040 to 0.0113, 0.0038 to 0.0102, 0.0065 to 0.0138, 532.5 to 540.2, 272.4 to 275.0 ps,
+   p0..p15, "DLL taps, tap k at k steps of 78.1 ps"
+   s0..s3, "select, Gray code from the logic, taken on the selected ck's rising edge and switched on its falling edge"
+   rst, "the slice's reset, shared with div4; while high the select passes straight to the enables"
+   ck, the selected tap
+   ckb, "the tap half a period later, through a matched path"
+   "vdd, vss", supplies
 
-Limits: INL 0.1 UI, skew 0.02 UI, shortest pulse 500 ps (DNL 0.03 UI is a design target and no
-row). Runs: the phase bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone
-of commit 2af525a (the tt row with its 10 samples). ckb carries about half of ck's load, because
-the slicer pair, div4 and two deserialisers sit on ck alone. Its output stage is scaled to that
-load (0.6 of ck's), behind a first stage of ck's gate area with longer channels, so ckb leaves as
-late as ck with no trim load. An earlier gate-load trim on ckb drew about 0.1 mW at tt and left
-0.0050 to 0.0065 UI of skew with the drawn slicer pair's clock wiring on ck.
+cells/make_phase_mux.py writes the netlist, cells/phase_mux.spice, from its regular parts (the two
+trees, the drivers, the synchroniser bits, the decode and the retime latches). A test checks that
+the committed netlist is the generator's output.
+
+The phase bench drives the sixteen taps through the bench's DLL part (200 Ohm, smooth edges with
+a 50 ps ramp's slope). It loads ck with the even slicer, the extracted slicer pair, div4 and the
+clock inputs of three deser4, and ckb with the odd slicer and one deser4's clock input, each with
+20 fF of wire, as rx_slice has them (a test compares the two lists). It releases rst after 1 ns
+and steps the select up through every code to 0 and back down. Each arrival is five steps later
+against the selected tap than the last, so it takes all sixteen positions in each direction. The
+first step waits seven ck periods, the start-up limit and three more. Every ck edge is measured
+against the code that the bench had applied, and edges the synchroniser may or may not have taken
+are left out. A code's position is the median of its edges' deviations from the last settled
+code-0 edge plus its code steps, where the settled edges are those in order after the last one
+that was not, at least three of them before the first step. INL is the largest position of either
+sign, DNL the largest change between adjacent codes (15 to 0 included), and skew the ckb rising
+edge less half a period after each ck rising edge, worst over the codes. The shortest pulse counts
+every high and low pulse of ck and ckb while stepping. The model's edge table, which the blocks
+bench takes from a sweep of its own, finds its settled code-0 edges in the same way.
+
+A ck edge is in order when it follows the selected tap by less than half a period, the next ck
+edge comes a period later, and exactly one ckb edge lies between them, half a period after it (a
+tolerance of two steps). startup_periods counts the whole ck periods from the selected tap's first
+rising edge to the first edge from which every later one is in order, at least three of them. The
+bench runs five short start-up decks timed as the lane starts, with rst released at 1.5 ns and the
+taps running from 3 ns, and holds the retime latches and synchroniser stages at the operating
+point in one state each with .ic.
+
+.. csv-table::
+   :header: State, Retime latches set, "Synchroniser, master and slave"
+   :widths: 16, 44, 40
+
+   swapped, "en0 and gs3, code 8, so ck takes tap 8 and ckb tap 0", "code 8, code 8"
+   two_taps, "en0, en2, gs0 and gs2, two taps on each mux node", "code 5, code 10"
+   no_tap, "none, both mux nodes floating", "code 15, code 8"
+   every_tap, "all eight", "code 8, code 15"
+   balanced, "every latch node at half the supply", "every node at half the supply"
+
+The printed figure is the worst of the five, and the project's row phase_startup holds it to 4 ck
+periods at every corner. The lane compares after 32 settling bits, 16 ck periods, and div4 and the
+deserialisers need two rclk cycles, 8 ck periods, of those before their first whole word, which
+leaves the selector 4 periods with 4 to spare. Mismatch samples skip the start-up decks, since
+no row judges the figure under mismatch.
+
+.. csv-table::
+   :header: Corner, inl_ui, dnl_ui, skew_ui, min_pulse_ps, Start-up, Mux delay, Mux power
+   :widths: 14, 11, 11, 11, 13, 12, 13, 15
+
+   tt, 0.0022, 0.0025, 0.0035, 540.3, 0 periods, 274.7 ps, 874.9 uW
+   ss, 0.0025, 0.0029, 0.0013, 530.8, 0 periods, 345.4 ps, 775.9 uW
+   ff, 0.0014, 0.0018, 0.0047, 548.1, 0 periods, 219.2 ps, 980 uW
+   "ss, 0 °C", 0.0053, 0.0065, 0.0096, 517.8, 0 periods, 357.6 ps, 740.7 uW
+   "tt, 10 samples", 0.0043 to 0.0111, 0.0038 to 0.0102, 0.0064 to 0.0140, 532.5 to 540.6, not run, 272.5 to 275.1 ps,
+
+Limits: INL 0.1 UI, skew 0.02 UI, shortest pulse 500 ps, start-up 4 ck periods (DNL 0.03 UI is a
+design target and no row). Runs: ``signoff sim -j 2 --samples 0 signoff/slice.toml phase --corner
+tt,ss,ff`` at commit 1054bbe for the corners, which also ran the cold point at each corner, 887
+CPU seconds for the six runs, and ``signoff sim -j 2 signoff/slice.toml phase --corner tt --samples
+10`` at the same commit for the samples, 1,004 CPU seconds with the nominal and cold runs. Every state starts in 0 periods at every corner (see the failure notes for the
+start-up without the reset). Before the reset the figures were 0.0020, 0.0022 and 0.0015 UI of INL, 0.0034, 0.0015 and 0.0047 UI of
+skew and 540.3, 530.9 and 548.1 ps at tt, ss and ff (commit 2af525a), so the reset's devices moved
+none of them by more than 0.0003 UI or 0.1 ps.
+
+At ss and 0 °C the INL and skew rose from 0.0020 and 0.0056 UI before the reset to 0.0053 and
+0.0096 UI, while the shortest pulse went from 517.0 to 517.8 ps. Both come from one ck edge of
+code 13, the last before a step down to 12 whose select arrived 463 ps before it, while the
+synchroniser's master was open. That edge came 7.1 ps late against 2.1 ps before, and code 13 has
+only two edges, so their median moved by half of that. The other codes moved by 0.7 ps or less. A stronger slave keeper made it worse (0.0092 UI of INL) and removing the master's bypass
+changed nothing, so the cause is not settled. No row judges INL or skew at 0 °C. The figures
+before the reset come from ``signoff sim -j 1 --samples 0 signoff/slice.toml phase --corner ss
+--at temp=0`` on an export of commit e02f590, and those after it from the same command with
+``--out build/scratch/sscold`` at commit 56d5f37. The bench of 56d5f37 with the cell of e02f590,
+given an unused rst port, gives 0.0019 and 0.0056 UI, so the bench's changes play no part.
+
+ckb carries about half of ck's load, because the slicer pair, div4 and two deserialisers sit on ck
+alone. Its output stage is scaled to that load (0.6 of ck's), behind a first stage of ck's gate
+area with longer channels, so ckb leaves as late as ck with no trim load. An earlier gate-load
+trim on ckb drew about 0.1 mW at tt and left 0.0050 to 0.0065 UI of skew with the drawn slicer
+pair's clock wiring on ck.
 
 Slicer
 ------
@@ -1475,10 +1541,13 @@ ss with 0 °C, at ff with 100 °C and 1.71 V, and with the passives crossed agai
 ``signoff sim signoff/slice.toml BENCH --corner ff --at temp=100 --at vdd=1.71``, with
 ``--at vddq=1.71`` as well for the rx and zq benches, which use VDDQ. The passive crossings ran
 from a copy of the configuration that names those two corners. Apart from the two rows below,
-these runs are outside the sign-off configuration. The lane, the strobe bench and the blocks
-bench were not run at crossed corners.
+these runs are outside the sign-off configuration. The strobe bench was not run at crossed
+corners, and the lane and the blocks bench ran only at the skewed process corners fs and sf (see
+Lane at fs and sf).
 
-The rx and phase figures at ss and 0 °C without mismatch samples come from ``signoff run -j 6
+The phase figures at ss and 0 °C without mismatch samples come from ``signoff sim -j 2
+--samples 0 signoff/slice.toml phase --corner tt,ss,ff`` at commit 1054bbe (see Phase selector). The
+rx figures at ss and 0 °C without mismatch samples come from ``signoff run -j 6
 signoff/slice.toml`` at commit 2fe1da5, and the rx figures with 10 samples from ``signoff sim
 signoff/slice.toml rx --corner ss --at temp=0 --samples 10`` at commit 4f93b0f, both with delay_cell
 and slicer_pair extracted. Every other figure in the table below comes from runs before the blocks
@@ -1498,7 +1567,7 @@ commit 2af525a for the ss and 0 °C column's rx and phase lines).
    rx (duty error / offset), 0.0219 UI / -1.55 mV, 0.0083 UI / 4.46 mV, not run with the present receiver, not run with the present receiver
    "rx, 10 samples", "-0.0290 to 0.0711 UI, 3 outside (missed)", , ,
    delay (interval_ui), not run with the present cell, not run with the present cell, as ss, as ff
-   phase (inl / skew / min pulse), "0.0020 / 0.0056 UI / 517.0 ps", "0.0018 / 0.0038 UI / 540.1 ps (before the ckb driver was scaled)", as ss, as ff
+   phase (inl / skew / min pulse), "0.0053 / 0.0096 UI / 517.8 ps (with the reset)", "0.0018 / 0.0038 UI / 540.1 ps (before the ckb driver was scaled)", as ss, as ff
    "phase, 4 samples", "skew up to 0.0172 UI, min pulse 506.3 ps", , ,
    slicer (full swing / 10 mV), 185.7 / 249.8 ps, 109.6 / 164.9 ps, as ss, as ff
    "zq (pd, pu, ron_pd, odt)", "70, 82, 39.86, 59.20 Ohm", "44, 54, 39.76, 59.19 Ohm", "54, 60, 39.80, 59.58 Ohm", "60, 70, 39.84, 59.68 Ohm"
@@ -1518,6 +1587,65 @@ outside 0.03 UI (-0.0290 to 0.0711 UI at 4f93b0f with the drawn blocks, -0.0291 
 they were drawn), because the input offset meets a slower chain at cold ss (see Rows not met). The
 shortest ck pulse at ss and 0 °C under mismatch was 506.3 ps in the run before the blocks were
 drawn, 6.3 ps above its limit.
+
+Lane at fs and sf
+~~~~~~~~~~~~~~~~~
+
+The lane bench, with its blocks bench and training, also ran once at each skewed process corner,
+fs and sf, at 1.8 V, 27 °C and typical resistors and capacitors. The locked limits name only tt, ss
+and ff, so the runs took a scratch configuration, build/scratch/crossed.toml, which includes
+signoff/slice.toml and adds the two corners. CI runs only the configurations in signoff/, so it
+never picks this one up, and the locked file is untouched. The scratch configuration holds the
+following.
+
+.. code-block:: toml
+
+   include = "signoff/slice.toml"
+
+   [[corner]]
+   name = "fs"
+   process = "fs"
+   vdd = 1.8
+   temp = 27
+   params = {vddq = 1.8}
+
+   [[corner]]
+   name = "sf"
+   process = "sf"
+   vdd = 1.8
+   temp = 27
+   params = {vddq = 1.8}
+
+Run: ``signoff sim -j 2 build/scratch/crossed.toml lane --corner fs,sf`` at commit 1054bbe, with
+delay_cell and slicer_pair extracted, 2,655 CPU seconds for both corners.
+
+.. csv-table::
+   :header: Corner, "Errors (even, odd)", Bits, Eye at the pad, "Model eye error, height and width", "Trained codes (ZQ pd, pu, Vref, trims, phase, D)", Receive energy
+   :widths: 8, 12, 7, 16, 16, 25, 16
+
+   fs, "0 (0, 0)", 272, "319.4 mV, 0.6900 UI", "12.49 %, 6.31 %", "54, 60, 33, 3 and 1, 3, 1", 1.295 pJ/bit
+   sf, "0 (0, 0)", 272, "317.1 mV, 0.6863 UI", "13.29 %, 7.22 %", "48, 68, 33, 2 and 1, 2, 1", 1.265 pJ/bit
+
+Both lanes compare 272 bits with no error, and every row that the lane prints is met at both
+corners except the receive energy stretch goal, which is missed as at tt, ss and ff. The blocks
+bench at the same corners gave 3.133 and 0.180 UIpp of jitter tolerance at 0.5 and 50 MHz at fs and
+4.070 and 0.273 UIpp at sf, and the phase selector's sweep gave 0.0016 and 0.0019 UI of INL and
+0.0023 and 0.0042 UI of skew. At fs the selector's start-up had stopped the blocks bench before
+its lane (see the failure notes), and with the reset in phase_mux the model's edge table found its
+settled code-0 edges at both corners.
+
+The phase bench at the same corners (``signoff sim -j 2 --samples 0 build/scratch/crossed.toml phase
+--corner fs,sf`` at commit 56d5f37, which also ran each at 0 °C, 558 CPU seconds for the four runs)
+meets every phase row there.
+
+.. csv-table::
+   :header: Corner, inl_ui, dnl_ui, skew_ui, min_pulse_ps, Start-up, Mux delay
+   :widths: 16, 12, 12, 12, 14, 16, 18
+
+   fs, 0.0022, 0.0022, 0.0026, 534.8, 0 periods, 272.1 ps
+   sf, 0.0021, 0.0024, 0.0044, 541.3, 0 periods, 277.3 ps
+   "fs, 0 °C", 0.0020, 0.0021, 0.0035, 538.2, 0 periods, 270.5 ps
+   "sf, 0 °C", 0.0019, 0.0022, 0.0057, 536.8, 0 periods, 278.8 ps
 
 Rows not met
 ------------

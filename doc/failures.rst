@@ -243,6 +243,19 @@ Bench skipped a code
    Fix: each code is held a period plus two 60 ps apertures, and the arrival still sweeps all
    sixteen positions in each direction.
 
+Swapped start-up at fs
+   At process fs the blocks bench stopped before the lane, because the selector's operating point
+   held code 8 in its retime latches and synchroniser. ck left on tap 8 and ckb on tap 0, the
+   synchroniser loaded code 0 only at the first ck edge, and the retime latches switched at the
+   falling edge after it, so ck and ckb came in order two periods after the taps started. The
+   model's edge table allowed that time no room, since it looked for two settled edges in a fixed
+   window. Fix: phase_mux takes the slice's rst, and while rst is high a bypass gate across each
+   synchroniser stage and a tail device on each retime latch pass the select straight to the
+   enables, with the synchroniser keepers cut from the rails. The selector then starts on the
+   select's taps from any state of its latches. Held in the swapped state at fs, it reads 2 start-up
+   periods with rst held low and 0 with the reset. The edge table now counts settled edges in order
+   and waits for the start-up limit before the first step.
+
 Slicers and deserialiser
 ------------------------
 
