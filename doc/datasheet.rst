@@ -539,23 +539,24 @@ no row judges the figure under mismatch.
 
 Limits: INL 0.1 UI, skew 0.02 UI, shortest pulse 500 ps, start-up 4 ck periods (DNL 0.03 UI is a
 design target and no row). Runs: ``signoff sim -j 2 --samples 0 signoff/slice.toml phase --corner
-tt,ss,ff`` at commit 1054bbe for the corners, which also ran the cold point at each corner, 887
-CPU seconds for the six runs, and ``signoff sim -j 2 signoff/slice.toml phase --corner tt --samples
-10`` at the same commit for the samples, 1,004 CPU seconds with the nominal and cold runs. Every state starts in 0 periods at every corner (see the failure notes for the
-start-up without the reset). Before the reset the figures were 0.0020, 0.0022 and 0.0015 UI of INL, 0.0034, 0.0015 and 0.0047 UI of
-skew and 540.3, 530.9 and 548.1 ps at tt, ss and ff (commit 2af525a), so the reset's devices moved
-none of them by more than 0.0003 UI or 0.1 ps.
+tt,ss,ff`` at commit 1054bbe for the corners, which also ran the cold point at each corner, 887 CPU
+seconds for the six runs, and ``signoff sim -j 2 signoff/slice.toml phase --corner tt --samples 10``
+at the same commit for the samples, 1,004 CPU seconds with the nominal and cold runs. Every state
+starts in 0 periods at every corner (see the failure notes for the start-up without the reset).
+Before the reset the figures were 0.0020, 0.0022 and 0.0015 UI of INL, 0.0034, 0.0015 and 0.0047 UI
+of skew and 540.3, 530.9 and 548.1 ps at tt, ss and ff (commit 2af525a), so the reset's devices
+moved none of them by more than 0.0003 UI or 0.1 ps.
 
-At ss and 0 °C the INL and skew rose from 0.0020 and 0.0056 UI before the reset to 0.0053 and
-0.0096 UI, while the shortest pulse went from 517.0 to 517.8 ps. Both come from one ck edge of
-code 13, the last before a step down to 12 whose select arrived 463 ps before it, while the
-synchroniser's master was open. That edge came 7.1 ps late against 2.1 ps before, and code 13 has
-only two edges, so their median moved by half of that. The other codes moved by 0.7 ps or less. A stronger slave keeper made it worse (0.0092 UI of INL) and removing the master's bypass
-changed nothing, so the cause is not settled. No row judges INL or skew at 0 °C. The figures
-before the reset come from ``signoff sim -j 1 --samples 0 signoff/slice.toml phase --corner ss
---at temp=0`` on an export of commit e02f590, and those after it from the same command with
-``--out build/scratch/sscold`` at commit 56d5f37. The bench of 56d5f37 with the cell of e02f590,
-given an unused rst port, gives 0.0019 and 0.0056 UI, so the bench's changes play no part.
+At ss and 0 °C the INL and skew rose from 0.0020 and 0.0056 UI before the reset to 0.0053 and 0.0096
+UI, while the shortest pulse went from 517.0 to 517.8 ps. Both come from one ck edge of code 13, the
+last before a step down to 12 whose select arrived 463 ps before it, while the synchroniser's master
+was open. That edge came 7.1 ps late against 2.1 ps before, and code 13 has only two edges, so their
+median moved by half of that. The other codes moved by 0.7 ps or less. The cause of the 5 ps on that
+edge is not settled, and no row judges INL or skew at 0 °C. The figures before the reset come from
+``signoff sim -j 1 --samples 0 signoff/slice.toml phase --corner ss --at temp=0`` on an export of
+commit e02f590, and those after it from the same command with ``--out build/scratch/sscold`` at
+commit 56d5f37. The bench of 56d5f37 with the cell of e02f590, given an unused rst port, gives
+0.0019 and 0.0056 UI, so the bench's changes play no part.
 
 ckb carries about half of ck's load, because the slicer pair, div4 and two deserialisers sit on ck
 alone. Its output stage is scaled to that load (0.6 of ck's), behind a first stage of ck's gate
