@@ -253,8 +253,9 @@ Swapped start-up at fs
    synchroniser stage and a tail device on each retime latch pass the select straight to the
    enables, with the synchroniser keepers cut from the rails. The selector then starts on the
    select's taps from any state of its latches. Held in the swapped state at fs, it reads 2 start-up
-   periods with rst held low and 0 with the reset. The edge table now counts settled edges in order
-   and waits for the start-up limit before the first step.
+   periods with rst held low and 0 with the reset. The phase bench's start-up search, run on the
+   cell before the reset at ss and 0 C, reads 2 periods in four of its five states. The edge table
+   now counts settled edges in order and waits for the start-up limit before the first step.
 
 Slicers and deserialiser
 ------------------------
