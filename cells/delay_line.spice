@@ -7,7 +7,7 @@
 * Cell b's input is cell a's output, whose edges are two to three times slower than the 36 ps that
 * rx_amp gives tap e, and a slow input edge lengthens a cell by a code step. The resistor slows cell a's
 * input to match, so that the two cells share one code table.
-xslew tap_e in_a vss sky130_fd_pr__res_high_po w=0.35 l=2  $ about 2.8 kohm with the heads, against 6 ff of cell input
+xslew tap_e in_a vss sky130_fd_pr__res_high_po w=0.35 l=2  $ 2.95 kohm at tt with its heads
 xcell_a in_a tap_c t0a t1a vdd vss delay_cell
 xcell_b tap_c tap_l t0b t1b vdd vss delay_cell
 

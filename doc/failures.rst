@@ -190,6 +190,18 @@ Cell B's table depends on cell A's code
    Cell A's switched loads reshape the tap C edge and move cell B by up to 0.027 UI. Fix: the
    delay bench measures cell B's table behind cell A at its chosen code.
 
+No code to spare at the slow and fast corners
+   Cell B sat at code 0 at ss (0.2732 UI) and cell A at code 3 at ff, so a sample off the typical
+   could leave the window with no code left to take it back. Cause: cell B's input is cell A's
+   output, which rose in 75 to 140 ps at tt against 39 ps at tap E, and the slower edge made cell B
+   0.03 to 0.07 UI longer than cell A at the same code. With the two tables a code step apart, both
+   could not be centred with four codes. Fix: a poly resistor in front of cell A (2.95 kOhm at tt)
+   that slows its input edge as cell A slows cell B's, so that the two differ by at most 0.012 UI
+   at codes 0 to 2 and 0.019 UI at code 3. The inverters were widened to 1.5/2.9 um and 1.4/2.9 um
+   for a shorter fixed delay, bit 0 got narrower switches and smaller loads, and bit 1 longer
+   loads. Both cells now take code 1 at ss and code 2 at tt and ff. The line draws about 115 uW
+   more at tt at the chosen codes.
+
 Phase selector
 --------------
 
