@@ -49,7 +49,8 @@ come from ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of 
 and the Bench column names the bench of that run that printed each one. ``signoff sim
 signoff/slice.toml BENCH --corner C`` runs one bench alone, where C stands for the corner. The two
 rows of the drawn blocks alone come from their own configurations (see Layout), and the last flow
-row from the flow bench run alone with the raised hold margin (see Flow).
+row from the flow bench run alone with the raised hold margin (see Flow). The delay cell was
+re-centred after that run, and its rows come from the delay bench run alone (see Delay line).
 
 .. csv-table::
    :header: Figure, tt, ss, ff, Limit, Bench, Source
@@ -64,9 +65,9 @@ row from the flow bench run alone with the raised hold margin (see Flow).
    "Model eye width error against the lane", 6.84 %, 5.47 %, 8.36 %, 20 %, lane, "model, extracted blocks"
    "Driver pull-down after ZQ", 39.70 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, blocks, schematic
    "ODT after ZQ", 59.04 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, blocks, schematic
-   "Detection interval after trim, both cells", 0.2410 to 0.2441 UI, 0.2387 to 0.2732 UI, 0.2455 to 0.2615 UI, 0.2125 to 0.2875 UI, delay, extracted blocks
-   "Detection interval, 10 mismatch samples", 0.2339 to 0.2571 UI, , , 0.2125 to 0.2875 UI, "delay, tt", extracted blocks
-   "Drawn delay_cell alone, interval at its trim (project row)", 0.2358 UI, 0.2642 UI, 0.2375 UI, 0.2125 to 0.2875 UI, delay_block, block configuration
+   "Detection interval after trim, both cells", 0.2654 to 0.2772 UI, 0.2677 to 0.2723 UI, 0.2262 to 0.2286 UI, 0.2125 to 0.2875 UI, "delay, alone at df58ab6", extracted blocks
+   "Detection interval, 10 mismatch samples", 0.2177 to 0.2734 UI, 0.2216 to 0.2756 UI, 0.2198 to 0.2755 UI, 0.2125 to 0.2875 UI, "delay, alone at df58ab6", extracted blocks
+   "Drawn delay_cell alone, interval at its trim (project row)", 0.2696 UI, 0.2588 UI, 0.2789 UI, 0.2125 to 0.2875 UI, delay_block, block configuration
    "Drawn slicer pair alone, early-to-late skew (project row)", 0.00000 UI, 0.00000 UI, 0.00000 UI, 0.01 UI, skew, block configuration
    "Phase selector INL", 0.0020 UI, 0.0022 UI, 0.0015 UI, 0.1 UI, phase, extracted blocks
    "Phase selector INL, 10 samples", 0.0040 to 0.0113 UI, , , 0.1 UI, "phase, tt", extracted blocks
@@ -100,7 +101,7 @@ The lane compares 272 bits at each corner (even and odd errors 0 and 0). A run o
 no low error rate by itself, and the error rates behind the tolerances are the model's estimates.
 The model's error figures compare its pad eye from the block tables with the lane's pad eye at
 the same corner. The drawn blocks' rows come from ``signoff run signoff/delay_cell.toml`` at
-commit 5df9fac and ``signoff run signoff/slicer_pair.toml`` at commit 535b381, which both ended
+commit RUNCOMMIT and ``signoff run signoff/slicer_pair.toml`` at commit 535b381, which both ended
 SIGNOFF PASS.
 
 The eye rows are specified on extracted transistors at ss. Their figures come from the lane with
@@ -155,7 +156,7 @@ drawn, and the benches that hold them take their extracted netlists in place of 
    vref_dac, vref c0..c5 vddq vss, "64-tap poly ladder from 0.40 to 0.95 VDDQ, about 20 uA"
    rx_amp, inp inn out nbias vdd vss, "receiver, DQ against Vref and DQS_t against DQS_c"
    delay_cell, in out t0 t1 vdd vss, "two inverters with switched MOS loads on both nodes, 2-bit trim, drawn"
-   delay_line, tap_e tap_c tap_l t0a t1a t0b t1b vdd vss, "cells A and B with dummy loads, so each tap sees one cell input and two slicer inputs"
+   delay_line, tap_e tap_c tap_l t0a t1a t0b t1b vdd vss, "cells A and B with dummy loads, so each tap sees one cell input and two slicer inputs, and a resistor that gives cell A cell B's input edge"
    slicer, inp inn clk outp outn sn sp vdd vss, "StrongARM latch with NAND SR latch, StrongARM nodes brought out"
    slicer_pair, ine inl ref clk oute outl vdd vss, "the early and late slicers as one matched block, drawn as one mirrored cell"
    phase_mux, p0..p15 s0..s3 ck ckb vdd vss, "16:1 selector for ck and ckb, Gray select synchronised and retimed on ck falling"
@@ -381,57 +382,77 @@ both nodes at once.
    :header: Devices, Function, W / L (um)
    :widths: 30, 40, 30
 
-   "xfirst_n, xfirst_p", first inverter, "0.94 / 0.15, 1.98 / 0.15"
-   "xsecond_n, xsecond_p", second inverter, "1.2 / 0.15, 2.4 / 0.15"
-   "xswitch_inner0, xswitch_out0", "bit 0 switches on inner and out, gates on t0", 0.42 / 0.15
+   "xfirst_n, xfirst_p", first inverter, "1.5 / 0.15, 2.9 / 0.15"
+   "xsecond_n, xsecond_p", second inverter, "1.4 / 0.15, 2.9 / 0.15"
+   "xswitch_inner0, xswitch_out0", "bit 0 switches on inner and out, gates on t0", 0.5 / 0.15
    "xswitch_inner1, xswitch_out1", "bit 1 switches on inner and out, gates on t1", 0.84 / 0.15
-   "xcap_inner0, xcap_inner1", "bit 0 and bit 1 loads on inner", "1.84 / 1, 2.92 / 1"
-   "xcap_out0, xcap_out1", "bit 0 and bit 1 loads on out", "1.19 / 1, 1.9 / 1"
+   "xcap_inner0, xcap_inner1", "bit 0 and bit 1 loads on inner", "1.5 / 1.6, 3.0 / 1.8"
+   "xcap_out0, xcap_out1", "bit 0 and bit 1 loads on out", "1.2 / 1.6, 2.4 / 1.8"
 
 An NMOS switch passes a low level well and a high level poorly, so its load follows the node up
 from low and hardly down from high. The inner loads therefore slow the falling output edge and the
-out loads the rising one. The out loads are 0.65 times the inner ones, which keeps the two edges
-of a code together at the high codes, and each bit 1 load is 1.6 times its bit 0 load, because
-the narrower bit 0 switch charges less of its load within an edge. The first inverter is 0.94 and
-1.98 um wide, against 0.5 and 1.1 um before the cell was drawn, so that the drawn wiring on inner
-(about 2.5 fF) leaves code 0 at ss below 0.27 UI. Design failures, section Drawn blocks, gives
-the cases that led to these sizes.
+out loads the rising one. The out loads are 0.8 times the inner ones. Each bit 1 load has 2.25
+times the gate area of its bit 0 load, because bit 0's switch and the wire to its load add to it.
+Bit 0's switches are narrower than bit 1's, for a first step of about 0.04 UI. Both inverters are
+wide, for a short fixed delay at ss, and the first one's NMOS is half its PMOS, a lower threshold
+than before, so that a slow rising input costs less. Design failures, sections Delay line and Drawn blocks, give the cases that
+led to these sizes.
 
 Cell A (tap E to tap C) and cell B (tap C to tap L) are identical, and every tap sees one cell
-input and two slicer inputs. A dummy cell on tap L takes cell B's code, and dummy slicers make up
-the slicer inputs on taps E and L. The dummy cell's output carries only its wire, because a tap's
-load there (an end cell and two slicer inputs) took a quarter of the line's power and moved none of
-cell B's intervals at tt (delay bench at commit 02a0bfc of the energy attempts). The dummy slicers have their
-clock and inn tied low, and such a slicer loads a tap less than a clocked one, by about 0.008 UI
-of interval each (four unclocked slicers in place of clocked ones moved cell A's code 3 by 0.030 UI at
-tt in the block bench). Tap C, with its two clocked centre slicers, is therefore a little heavier than
-taps E and L, and the two cells' own trims take the difference up.
+input and two slicer inputs. Cell B's input is cell A's output, whose edges are two to three times
+slower than the 36 ps that rx_amp gives tap E, and a slow input edge lengthens a cell by about a
+code step. Cell A's input therefore comes from tap E through a res_high_po resistor of 0.35 by
+2 um (2.95 kOhm at tt, 3.36 kOhm at ss and 2.59 kOhm at ff), which slows its edge as cell A slows
+cell B's, so that both cells run on one code table. A dummy cell on tap L takes cell B's code, and
+dummy slicers make up the slicer inputs on taps E and L. The dummy cell's output carries only its
+wire, because a tap's load there (an end cell and two slicer inputs) took a quarter of the line's
+power and moved none of cell B's intervals at tt (delay bench at commit 02a0bfc of the energy
+attempts). The dummy slicers have their clock and inn tied low, and such a slicer loads a tap less
+than a clocked one, by about 0.008 UI of interval each (four unclocked slicers in place of clocked
+ones moved cell A's code 3 by 0.030 UI at tt in the block bench). Tap C, with its two clocked
+centre slicers, is therefore a little heavier than taps E and L, and the two cells' own trims take
+the difference up.
 
 The delay bench drives tap E through 600 Ohm with a 60 ps ramp and an 11-bit pattern, clocks the
 slicers through 200 Ohm, and measures each cell from one tap's VDD/2 crossing to the next, rising
 and falling apart, each the mean over three edges. The interval of a cell is its worse edge, the
 one farther from 0.25 UI. Cell A's table is taken at equal codes and cell B's behind cell A at A's
 chosen code, because A's output loads switch with its code and move B. Each cell takes the code
-whose worse edge lies nearest 0.25 UI, the lower code on a tie. The model uses the same rule.
+whose worse edge lies nearest 0.25 UI, the lower code on a tie. The model uses the same rule, and
+each mismatch sample makes its own choice.
 
 .. csv-table::
    :header: Corner, "Cell A code, rise / fall", "Cell B code, rise / fall", interval_ui, Line power
    :widths: 14, 24, 24, 22, 16
 
-   tt, "2, 0.2410 / 0.2484 UI", "1, 0.2501 / 0.2441 UI", 0.2410 to 0.2441, 257.1 uW
-   ss, "1, 0.2387 / 0.2543 UI", "0, 0.2732 / 0.2504 UI", 0.2387 to 0.2732, 182.9 uW
-   ff, "3, 0.2470 / 0.2615 UI", "2, 0.2455 / 0.2488 UI", 0.2455 to 0.2615, 340.8 uW
-   "tt, 10 samples", 2 in every sample, 1 in every sample, 0.2341 to 0.2568,
+   tt, "2, 0.2612 / 0.2654 UI", "2, 0.2772 / 0.2699 UI", 0.2654 to 0.2772, 309.1 uW
+   ss, "1, 0.2513 / 0.2723 UI", "1, 0.2677 / 0.2628 UI", 0.2677 to 0.2723, 205.3 uW
+   ff, "2, 0.2286 / 0.2287 UI", "2, 0.2348 / 0.2262 UI", 0.2262 to 0.2286, 347.7 uW
+   "tt, 10 samples", 2 in every sample, 1 or 2, 0.2177 to 0.2734, 245.7 to 306.0 uW
+   "ss, 10 samples", 0 or 1, 1 in every sample, 0.2216 to 0.2756, 176.7 to 202.8 uW
+   "ff, 10 samples", 2 or 3, 2 in every sample, 0.2198 to 0.2755, 341.3 to 371.7 uW
 
-Limit 0.2125 to 0.2875 UI. Runs: the delay bench of ``signoff run -j 6 signoff/slice.toml`` at
-commit 2fe1da5 (the tt row with its 10 samples), with delay_cell and slicer_pair extracted.
-Worse-edge tables for codes 0 to 3 are 0.1669, 0.2006, 0.2410 and 0.2965 UI for cell A at tt,
-0.2070, 0.2387, 0.2983 and 0.3455 UI at ss, and 0.1406, 0.1722, 0.2053 and 0.2615 UI at ff.
-Cell B behind A gives 0.1999, 0.2441, 0.2923 and 0.3415 UI at tt, 0.2732, 0.3077, 0.3605 and
-0.4115 UI at ss, and 0.1661, 0.2098, 0.2455 and 0.2977 UI at ff. A code step is 0.032 to
-0.060 UI. Cell B's rising delay exceeds its falling delay by 0.006 to 0.014 UI at tt and by up to
-0.023 UI at ss. Cell B at code 0 at ss, 0.2732 UI, is the figure nearest a limit, 0.0143 UI
-inside it.
+Limit 0.2125 to 0.2875 UI. Runs: ``signoff sim -j 2 signoff/slice.toml delay --corner tt,ss,ff``
+at commit df58ab6, which ran each corner and its 10 samples, with delay_cell and slicer_pair
+extracted. The code tables (worse edge, codes 0 to 3) are:
+
+.. csv-table::
+   :header: Corner, Cell A, Cell B behind A
+   :widths: 14, 43, 43
+
+   tt, "0.1812, 0.2130, 0.2654, 0.3179 UI", "0.1836, 0.2219, 0.2772, 0.3355 UI"
+   ss, "0.2207, 0.2723, 0.3125, 0.3601 UI", "0.2272, 0.2677, 0.3181, 0.3790 UI"
+   ff, "0.1538, 0.1841, 0.2286, 0.2781 UI", "0.1468, 0.1819, 0.2262, 0.2869 UI"
+
+Both tables rise with the code at every corner and in every sample. Both cells take code 2 at tt,
+code 1 at ss and code 2 at ff, so each keeps a code to spare at both extremes, and under mismatch
+some samples take it (cell A code 0 at ss and code 3 at ff). A code step is 0.030 to 0.061 UI, and
+the two cells differ by at most 0.012 UI at codes 0 to 2 and 0.019 UI at code 3. Rise less fall
+is -0.021 to 0.008 UI for cell A and 0.005 to 0.024 UI for cell B. The samples come nearest the
+limits at tt, where the typical corner falls between codes 1 and 2 and a sample at the crossover
+reads 0.2177 UI, 0.0052 UI inside the lower limit. At ss and ff the least room in the samples is
+0.0091 and 0.0073 UI. Before the re-centring, cell B sat at code 0 at ss (0.2732 UI) and cell A at
+code 3 at ff (Design failures, Delay line).
 
 Block bench
 ~~~~~~~~~~~
@@ -450,15 +471,15 @@ interval.
    :header: Corner, Cell B code, interval_ui, "Cell B worse edge, codes 0 to 3", "Cell A code, interval"
    :widths: 12, 14, 16, 36, 22
 
-   tt, 1, 0.2358 UI, "0.1923, 0.2358, 0.2840, 0.3330 UI", "2, 0.2399 UI"
-   ss, 0, 0.2642 UI, "0.2642, 0.2971, 0.3497, 0.4005 UI", "1, 0.2378 UI"
-   ff, 2, 0.2375 UI, "0.1600, 0.2022, 0.2375, 0.2907 UI", "3, 0.2606 UI"
+   tt, 2, 0.2696 UI, "0.1772, 0.2150, 0.2696, 0.3282 UI", "2, 0.2644 UI"
+   ss, 1, 0.2588 UI, "0.2188, 0.2588, 0.3086, 0.3699 UI", "1, 0.2717 UI"
+   ff, 3, 0.2789 UI, "0.1416, 0.1762, 0.2201, 0.2789 UI", "2, 0.2275 UI"
 
-Runs: ``signoff run signoff/delay_cell.toml`` at commit 5df9fac, SIGNOFF PASS, and for the code
-tables the same bench in ``signoff sim signoff/delay_cell.toml delay_block --corner tt,ss,ff``.
-The block bench and the slice's delay bench differ in the early and late slicers, which are
-schematic in the block bench and the extracted slicer pair in the slice. Cell B at its code lies
-0.008 to 0.009 UI lower in the block bench (0.2642 against 0.2732 UI at ss).
+Runs: ``signoff run -j 2 signoff/delay_cell.toml`` at commit RUNCOMMIT, SIGNOFF PASS, whose
+delay_block runs printed the tables. The block bench and the slice's delay bench differ in the
+early and late slicers, which are schematic in the block bench and the extracted slicer pair in
+the slice. Cell B lies 0.006 to 0.009 UI lower in the block bench, so at ff it takes code 3
+(0.2789 UI) where code 2 reads 0.2201 UI.
 
 Phase selector
 --------------
@@ -622,10 +643,10 @@ netlists.
    :header: Block, DRC, LVS, Area, Design target, Wiring, Row
    :widths: 14, 12, 18, 12, 12, 10, 22
 
-   delay_cell, no error, "12 devices, 6 ports match", 72.226 um², 150 um², 16.83 fF, "delay_cell_interval, met at every corner"
+   delay_cell, no error, "12 devices, 6 ports match", RUNAREA um², 150 um², RUNWIRE fF, "delay_cell_interval, met at every corner"
    slicer_pair, no error, "46 devices, 8 ports match", 299.05 um², 400 um², 68.9 fF, "slicer_pair_skew, met at every corner"
 
-Runs: ``signoff run signoff/delay_cell.toml`` at commit 5df9fac and ``signoff run
+Runs: ``signoff run signoff/delay_cell.toml`` at commit RUNCOMMIT and ``signoff run
 signoff/slicer_pair.toml`` at commit 535b381, both SIGNOFF PASS. Area is signoff's
 CELL.area_um2 and wiring its CELL.wiring_fF, the capacitance that extraction adds. The rows and
 their benches are described in Delay line (Block bench) and Slicer (Slicer pair).
@@ -1456,7 +1477,7 @@ Area
    :header: Block, Area, Design target, Source
    :widths: 20, 20, 20, 40
 
-   delay_cell, 72.226 um², 150 um², "drawn, ``signoff run signoff/delay_cell.toml`` at commit 5df9fac"
+   delay_cell, RUNAREA um², 150 um², "drawn, ``signoff run signoff/delay_cell.toml`` at commit RUNCOMMIT"
    slicer_pair, 299.05 um², 400 um², "drawn, ``signoff run signoff/slicer_pair.toml`` at commit 535b381"
    logic, "0.161 mm² of cells after synthesis, 0.399 mm² of core at 40% utilisation", 0.15 mm² of cells, "the flow, ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a"
 

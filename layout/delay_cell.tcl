@@ -45,18 +45,18 @@ set rail [expr {$pbottom + 3.27}]
 
 # nmos row, diffusion bottoms at nbottom
 device xfirst_n nfet_01v8 h $first [expr {$nbottom + 0.905}] w 1.5 l 0.15 topc 1 botc 0 viagate 0 viasrc 0  ;# low threshold for a slow rising input
-device xswitch_inner0 nfet_01v8 0 $inner0 [expr {$nbottom + 0.095}] w 0.5 l 0.15 topc 0 botc 1  ;# narrow, charges less of its load at ss
+device xswitch_inner0 nfet_01v8 0 $inner0 [expr {$nbottom + 0.095}] w 0.5 l 0.15 topc 0 botc 1  ;# narrower than bit 1, for a first step of about 0.04 ui
 device xswitch_inner1 nfet_01v8 0 $inner1 [expr {$nbottom + 0.265}] w 0.84 l 0.15 topc 0 botc 1 viagate 0
 device xsecond_n nfet_01v8 h $second [expr {$nbottom + 0.855}] w 1.4 l 0.15 topc 1 botc 0 viagate 0 viasrc 0
 device xswitch_out0 nfet_01v8 0 $out0 [expr {$nbottom + 0.095}] w 0.5 l 0.15 topc 0 botc 1
 device xswitch_out1 nfet_01v8 0 $out1 [expr {$nbottom + 0.265}] w 0.84 l 0.15 topc 0 botc 1 viagate 0
 
 # pmos row, diffusion bottoms at pbottom
-device xfirst_p pfet_01v8 h $first [expr {$pbottom + 1.27}] w 2.9 l 0.15 topc 0 botc 1 viagate 0  ;# as tall as the row, for a short fixed delay at ss
+device xfirst_p pfet_01v8 h $first [expr {$pbottom + 1.27}] w 2.9 l 0.15 topc 0 botc 1 viagate 0  ;# wide, for a short fixed delay at ss
 device xcap_inner0 pfet_01v8 0 $inner0 [expr {$pbottom + 0.57}] w 1.5 l $cap0 topc 0 botc 1  ;# gate stays inverted from 0 to 1.1 v
 device xcap_inner1 pfet_01v8 0 $inner1 [expr {$pbottom + 1.32}] w 3 l $cap1 topc 0 botc 1  ;# 2.25 times bit 0, which also gets its switch and wire
 device xsecond_p pfet_01v8 h $second [expr {$pbottom + 1.27}] w 2.9 l 0.15 topc 0 botc 1 viagate 0  ;# drives a cell, two slicers and the wire
-device xcap_out0 pfet_01v8 0 $out0 [expr {$pbottom + 0.42}] w 1.2 l $cap0 topc 0 botc 1  ;# 0.8 times the inner one, which evens the edges at ss
+device xcap_out0 pfet_01v8 0 $out0 [expr {$pbottom + 0.42}] w 1.2 l $cap0 topc 0 botc 1  ;# 0.8 times the inner one, to keep the edges together
 device xcap_out1 pfet_01v8 0 $out1 [expr {$pbottom + 1.02}] w 2.4 l $cap1 topc 0 botc 1
 
 # vss rail and substrate tap, shared by the nmos row in place of guard rings
