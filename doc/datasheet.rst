@@ -101,7 +101,7 @@ The lane compares 272 bits at each corner (even and odd errors 0 and 0). A run o
 no low error rate by itself, and the error rates behind the tolerances are the model's estimates.
 The model's error figures compare its pad eye from the block tables with the lane's pad eye at
 the same corner. The drawn blocks' rows come from ``signoff run signoff/delay_cell.toml`` at
-commit RUNCOMMIT and ``signoff run signoff/slicer_pair.toml`` at commit 535b381, which both ended
+commit 2b03d2d and ``signoff run signoff/slicer_pair.toml`` at commit 535b381, which both ended
 SIGNOFF PASS.
 
 The eye rows are specified on extracted transistors at ss. Their figures come from the lane with
@@ -475,7 +475,7 @@ interval.
    ss, 1, 0.2588 UI, "0.2188, 0.2588, 0.3086, 0.3699 UI", "1, 0.2717 UI"
    ff, 3, 0.2789 UI, "0.1416, 0.1762, 0.2201, 0.2789 UI", "2, 0.2275 UI"
 
-Runs: ``signoff run -j 2 signoff/delay_cell.toml`` at commit RUNCOMMIT, SIGNOFF PASS, whose
+Runs: ``signoff run -j 2 signoff/delay_cell.toml`` at commit 2b03d2d, SIGNOFF PASS, whose
 delay_block runs printed the tables. The block bench and the slice's delay bench differ in the
 early and late slicers, which are schematic in the block bench and the extracted slicer pair in
 the slice. Cell B lies 0.006 to 0.009 UI lower in the block bench, so at ff it takes code 3
@@ -643,10 +643,10 @@ netlists.
    :header: Block, DRC, LVS, Area, Design target, Wiring, Row
    :widths: 14, 12, 18, 12, 12, 10, 22
 
-   delay_cell, no error, "12 devices, 6 ports match", RUNAREA um², 150 um², RUNWIRE fF, "delay_cell_interval, met at every corner"
+   delay_cell, no error, "12 devices, 6 ports match", 100.926 um², 150 um², 21.30 fF, "delay_cell_interval, met at every corner"
    slicer_pair, no error, "46 devices, 8 ports match", 299.05 um², 400 um², 68.9 fF, "slicer_pair_skew, met at every corner"
 
-Runs: ``signoff run signoff/delay_cell.toml`` at commit RUNCOMMIT and ``signoff run
+Runs: ``signoff run signoff/delay_cell.toml`` at commit 2b03d2d and ``signoff run
 signoff/slicer_pair.toml`` at commit 535b381, both SIGNOFF PASS. Area is signoff's
 CELL.area_um2 and wiring its CELL.wiring_fF, the capacitance that extraction adds. The rows and
 their benches are described in Delay line (Block bench) and Slicer (Slicer pair).
@@ -1477,7 +1477,7 @@ Area
    :header: Block, Area, Design target, Source
    :widths: 20, 20, 20, 40
 
-   delay_cell, RUNAREA um², 150 um², "drawn, ``signoff run signoff/delay_cell.toml`` at commit RUNCOMMIT"
+   delay_cell, 100.926 um², 150 um², "drawn, ``signoff run signoff/delay_cell.toml`` at commit 2b03d2d"
    slicer_pair, 299.05 um², 400 um², "drawn, ``signoff run signoff/slicer_pair.toml`` at commit 535b381"
    logic, "0.161 mm² of cells after synthesis, 0.399 mm² of core at 40% utilisation", 0.15 mm² of cells, "the flow, ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a"
 
