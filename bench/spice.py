@@ -5,10 +5,13 @@ import os
 import pathlib
 import re
 import subprocess
+import tempfile
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+CPU_LINE = "ngspice_cpu_seconds"
 
 FAILURE = re.compile(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix|no convergence|"
                      r"could not find|unknown subckt|failed).*$")
@@ -60,14 +63,29 @@ def run(where, name, body, netlist=None):
     path = where.folder / f"{name}.sp"
     path.write_text(deck)
     log = where.folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=where.folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    code, text, seconds = _ngspice(path, where.folder)
+    text += f"{CPU_LINE} = {seconds:.3f}\n"
     log.write_text(text)
     bad = [line for line in FAILURE.findall(text) if not _harmless(line)]
-    if done.returncode != 0 or bad:
-        first = next((line for line in text.splitlines() if FAILURE.match(line) and not _harmless(line)), f"exit {done.returncode}")
+    if code != 0 or bad:
+        first = next((line for line in text.splitlines() if FAILURE.match(line) and not _harmless(line)), f"exit {code}")
         raise SimulationError(f"ngspice failed on {name} ({first.strip()}); see {log}")
     return text
+
+
+def _ngspice(path, folder, command=("ngspice", "-b")):
+    """Exit status, output and CPU seconds (user and system) of one ngspice run.
+
+    The seconds come from the child's own rusage, because ngspice's analysis time is wall-clock time
+    and a loaded machine inflates it.
+    """
+    with tempfile.TemporaryFile(mode="w+") as out, tempfile.TemporaryFile(mode="w+") as err:
+        child = subprocess.Popen([*command, path.name], cwd=folder, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return child.returncode, out.read() + err.read(), usage.ru_utime + usage.ru_stime
 
 
 def _harmless(line):

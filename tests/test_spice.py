@@ -1,4 +1,5 @@
 import pathlib
+import sys
 
 import pytest
 
@@ -45,3 +46,32 @@ def test_measures_garbled_value_raises(text):
 def test_measures_value_on_the_next_line_is_not_read():
     with pytest.raises(spice.SimulationError):
         spice.measures("energy_vdd =\n  2.5e-3 x\n", ["energy_vdd"])
+
+
+def busy_ngspice(folder, seconds):
+    """A stand-in for ngspice that burns `seconds` of CPU, prints a line and exits."""
+    script = folder / "busy.py"
+    script.write_text("import sys, time\n"
+                      f"end = time.process_time() + {seconds}\n"
+                      "while time.process_time() < end:\n"
+                      "    pass\n"
+                      "print('Accepted timepoints = 7')\n"
+                      "sys.exit(int(sys.argv[1]))\n")
+    return (sys.executable, str(script))
+
+
+@pytest.mark.parametrize("seconds", [0.3, 0.6])
+def test_child_cpu_from_its_rusage(tmp_path, seconds):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("")
+    code, text, cpu = spice._ngspice(deck, tmp_path, (*busy_ngspice(tmp_path, seconds), "0"))
+    assert code == 0
+    assert text == "Accepted timepoints = 7\n"
+    assert seconds <= cpu < seconds + 0.25
+
+
+def test_child_exit_status_is_kept(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("")
+    code, _, _ = spice._ngspice(deck, tmp_path, (*busy_ngspice(tmp_path, 0.0), "3"))
+    assert code == 3
