@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import spice  # noqa: E402
+from bench import power_split, spice  # noqa: E402
 from model import link  # noqa: E402
 
 UI = link.UI
@@ -85,17 +85,29 @@ def slice_ports():
             f"nbias vdd_rx vddq vddq_rx 0")
 
 
-def deck(where, channel, codes, bits, stop, saves, data="lane.txt"):
-    """The lane: DRAM end, channel, pad and termination for DQ, the slice and the DLL taps."""
+def deck(where, channel, codes, bits, stop, saves, data="lane.txt", split=None):
+    """The lane: DRAM end, channel, pad and termination for DQ, the slice and the DLL taps.
+
+    split is rx_slice with its blocks on supply sources of their own and those blocks' names, as
+    power_split.write_split gives them; the deck then measures each block's charge.
+    """
     vdd, vddq = where.vdd, where.vddq
     start, end, _ = window(len(bits))
+    parents, blocks = PARENTS, []
+    if split is not None:
+        parents = [split[0] if part == "cells/rx_slice.spice" else part for part in PARENTS]
+        blocks = split[1]
+    block_currents = [f"i(v.xdq.xrx.vsplit_{name})" for name in blocks]
+    block_measures = [f"meas tran q_{name} integ i(v.xdq.xrx.vsplit_{name}) from={start:.4e} to={end:.4e}"
+                      for name in blocks]
     return f"""
-{spice.include(*PARENTS, *PARTS)}
+{spice.include(*parents, *PARTS)}
 
 * supplies
 vdd_rx vdd_rx 0 {vdd}
 vddq_rx vddq_rx 0 {vddq}
 vddq vddq 0 {vddq}
+vdd_dll vdd_dll 0 {vdd}
 
 * dram end and channel
 vdata dq_src 0 PWL({data_pwl(bits, 0, vddq)})
@@ -104,13 +116,15 @@ xch dq_dram pad 0 {CHANNELS[channel]}
 
 * The taps stand for the DLL aligned to the strobe. The strobe pins run in bench/strobe.py,
 * which the lane calls for the strobe receiver's energy.
-xdll {" ".join(f"p{k}" for k in range(16))} 0 dll_taps tdll={START} vhigh={vdd}
+xdll {" ".join(f"p{k}" for k in range(16))} vdd_dll 0 dll_taps tdll={START} vhigh={vdd}
 
 * slice
 xdq {slice_ports()} dq_slice
 {static_sources(codes.nodes(), vdd)}
 vrst rst_src 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0)
 rrst rst_src rst 1k
+
+* input pins and wire of the logic's capture flops
 {chr(10).join(f"cq_{group}{k} {group}{k} 0 5f" for group in GROUPS for k in range(4))}
 
 * with the default tolerances the lane took 9 to 14 newton steps a point once data moved; these keep it near 3
@@ -118,12 +132,14 @@ rrst rst_src rst 1k
 .options method=gear klu rshunt=1e9 reltol=5e-3 abstol=1e-10 vntol=1e-5
 
 .control
-save {" ".join(saves)} i(vdd_rx) i(vddq_rx) i(vddq)
+save {" ".join(saves)} i(vdd_rx) i(vddq_rx) i(vddq) i(vdd_dll) {" ".join(block_currents)}
 tran 5p {stop:.4e} 0 10p
-rusage trantime accept rejected traniter
+rusage accept rejected traniter
 meas tran energy_vdd integ i(vdd_rx) from={start:.4e} to={end:.4e}
 meas tran energy_vddq integ i(vddq_rx) from={start:.4e} to={end:.4e}
 meas tran energy_odt integ i(vddq) from={start:.4e} to={end:.4e}
+meas tran energy_dll integ i(vdd_dll) from={start:.4e} to={end:.4e}
+{chr(10).join(block_measures)}
 wrdata {data} {" ".join(saves)}
 .endc
 """
@@ -223,7 +239,7 @@ def netlist_with(where, behavioural):
 SAVES = (["v(pad)", "v(xdq.xrx.vref)", "v(xdq.xrx.tap_c)", "v(xdq.xrx.ck)", "v(xdq.xrx.ckb)", "v(rclk)"]
          + [f"v({group}{k})" for group in GROUPS for k in range(4)])
 
-RUSAGE = {"seconds": "Transient analysis time", "points": "Accepted timepoints"}
+RUSAGE = {"seconds": spice.CPU_LINE, "points": "Accepted timepoints"}
 
 
 def window(count, settle=SETTLE_BITS):
@@ -287,10 +303,10 @@ def sampling_margins(time, data, clock, level, start, end, ui=UI):
     return early, late
 
 
-def simulate(where, channel, codes, count, name):
+def simulate(where, channel, codes, count, name, split=None):
     bits = link.prbs7(count)
     stop = START + count * UI + 2e-9
-    log = spice.run(where, name, deck(where, channel, codes, bits, stop, SAVES, f"{name}.txt"))
+    log = spice.run(where, name, deck(where, channel, codes, bits, stop, SAVES, f"{name}.txt", split))
     time, waves = spice.wrdata(where.folder / f"{name}.txt", len(SAVES))
     return dict(zip(SAVES, waves)), time, log, stop
 
@@ -312,13 +328,20 @@ def read_words(time, waves, vdd, stop):
 
 
 def cost(log, bits):
-    """CPU seconds and accepted time points of the transient, a simulated bit, from ngspice's rusage lines."""
+    """CPU seconds of the whole ngspice run and accepted time points of its transient, a simulated bit.
+
+    The seconds are the child's rusage as bench/spice.py writes it into the log, the points ngspice's own
+    rusage line.
+    """
     found = {}
     for key, label in RUSAGE.items():
         match = re.findall(rf"(?m)^{label}\s*=\s*([-+0-9.eE]+)\s*$", log)
         if len(match) != 1:
             raise spice.SimulationError(f"rusage line '{label}' found {len(match)} times, expected once")
-        found[key] = float(match[0])
+        try:
+            found[key] = float(match[0])
+        except ValueError:
+            raise spice.SimulationError(f"rusage line '{label}' holds {match[0]!r}, not a number") from None
     return found["seconds"] / bits, found["points"] / bits
 
 
@@ -346,16 +369,19 @@ def energy(charges, vdd, vddq, bits, reference_w, strobe_j):
     """Energy figures in pJ a bit from the lane's supply charges over `bits` bits.
 
     charges holds the integrals of the supply source currents (negative when drawn): energy_vdd and
-    energy_vddq for the receive path, energy_odt for the pad's driver in termination. reference_w is the
-    static power of bias and vref_dac, and strobe_j the strobe receiver's energy in one UI; these two are
-    shared by a byte of eight bits.
+    energy_vddq for the receive path, energy_dll for the DLL's tap drivers into this bit's tap lines, on
+    vdd_dll at VDD, and energy_odt for the pad's driver in termination. reference_w is the static power
+    of bias and vref_dac, and strobe_j the strobe receiver's energy in one UI; these two are shared by a
+    byte of eight bits.
     """
     if bits <= 0:
         raise link.MeasureError(f"energy over {bits} bits")
     receive = -(charges["energy_vdd"] * vdd + charges["energy_vddq"] * vddq) / bits
+    taps = -charges["energy_dll"] * vdd / bits
     shared = reference_w * UI + strobe_j
-    return {"rx_energy_pj_per_bit": (receive - reference_w * UI + shared / 8) * 1e12,
-            "rx_energy_one_bit_pj_per_bit": (receive + strobe_j) * 1e12,
+    return {"rx_energy_pj_per_bit": (receive + taps - reference_w * UI + shared / 8) * 1e12,
+            "rx_energy_one_bit_pj_per_bit": (receive + taps + strobe_j) * 1e12,
+            "tap_energy_pj_per_bit": taps * 1e12,
             "odt_energy_pj_per_bit": -charges["energy_odt"] * vddq / bits * 1e12}
 
 
@@ -400,7 +426,8 @@ def main():
     for name in ("odt", "vref", "trim_a", "trim_b", "phase"):
         print(f"{name}_code = {getattr(codes, name)}")
 
-    waves, time, log, stop = simulate(where, args.channel, codes, count, f"lane_{args.channel}")
+    split = power_split.write_split(where.folder) if args.channel == "long" else None
+    waves, time, log, stop = simulate(where, args.channel, codes, count, f"lane_{args.channel}", split)
     seconds, points = cost(log, count)
     print(f"lane_cpu_s_per_bit = {seconds:.3f}")
     print(f"lane_points_per_bit = {points:.1f}")
@@ -423,12 +450,20 @@ def main():
             print(f"eye_height_error_pct = {agreement_pct(height, pad['height_v'] * 1e3):.2f}")
             print(f"eye_width_error_pct = {agreement_pct(width, pad['width_ui']):.2f}")
 
-        charges = spice.measures(log, ["energy_vdd", "energy_vddq", "energy_odt"])
+        charges = spice.measures(log, ["energy_vdd", "energy_vddq", "energy_odt", "energy_dll"])
         reference, strobe = reference_power(where, codes), strobe_energy(where, args.channel, codes)
         for name, value in energy(charges, where.vdd, where.vddq, sent, reference, strobe).items():
             print(f"{name} = {value:.3f}")
         print(f"bias_vref_energy_pj_per_ui = {reference * UI * 1e12:.4f}")
         print(f"strobe_rx_energy_pj_per_ui = {strobe * 1e12:.4f}")
+
+        seconds = sent * UI
+        blocks = power_split.block_powers(power_split.charges(log, split[1]), charges["energy_vdd"], where.vdd, seconds)
+        for name, watts in blocks.items():
+            print(f"power_{name}_uw = {watts * 1e6:.1f}")
+        print(f"power_vdd_uw = {-charges['energy_vdd'] * where.vdd / seconds * 1e6:.1f}")
+        print(f"power_vddq_rx_uw = {-charges['energy_vddq'] * where.vddq / seconds * 1e6:.1f}")
+        print(f"power_dll_uw = {-charges['energy_dll'] * where.vdd / seconds * 1e6:.1f}")
 
 
 if __name__ == "__main__":

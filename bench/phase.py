@@ -243,7 +243,8 @@ def deck(where, arrivals, stop, tdll=TDLL):
 
 vdd vdd 0 {{vdd}}
 vmux vdd_mux 0 {{vdd}}
-xtaps {taps} 0 dll_taps tdll={tdll:.6e} vhigh={{vdd}}
+vdll vdd_dll 0 {{vdd}}
+xtaps {taps} vdd_dll 0 dll_taps tdll={tdll:.6e} vhigh={{vdd}}
 
 * wire load on the tap lines
 {wires}

@@ -79,22 +79,34 @@ def test_read_words_without_rclk_fails():
         lane.read_words(time, waves, 1.8, 80e-9)
 
 
-CHARGES = {"energy_vdd": -2e-12, "energy_vddq": -1e-12, "energy_odt": -3e-12}
+CHARGES = {"energy_vdd": -2e-12, "energy_vddq": -1e-12, "energy_odt": -3e-12, "energy_dll": -1.5e-12}
 
 
 def test_energy_known_answer():
     found = lane.energy(CHARGES, 1.8, 1.2, 10, 200e-6, 0.4e-12)
-    # receive path 0.48 pJ a bit, reference 0.125 pJ a UI, strobe 0.4 pJ a UI
-    assert found["rx_energy_pj_per_bit"] == pytest.approx(0.48 - 0.125 + (0.125 + 0.4) / 8, abs=1e-12)
-    assert found["rx_energy_one_bit_pj_per_bit"] == pytest.approx(0.88, abs=1e-12)
+    # receive path 0.48 pJ a bit, taps 0.27 pJ a bit, reference 0.125 pJ a UI, strobe 0.4 pJ a UI
+    assert found["rx_energy_pj_per_bit"] == pytest.approx(0.48 + 0.27 - 0.125 + (0.125 + 0.4) / 8, abs=1e-12)
+    assert found["rx_energy_one_bit_pj_per_bit"] == pytest.approx(0.48 + 0.27 + 0.4, abs=1e-12)
+    assert found["tap_energy_pj_per_bit"] == pytest.approx(0.27, abs=1e-12)
     assert found["odt_energy_pj_per_bit"] == pytest.approx(0.36, abs=1e-12)
 
 
 def test_energy_counts_the_vddq_charge_at_vddq():
     base = lane.energy(CHARGES, 1.8, 1.2, 10, 0.0, 0.0)["rx_energy_one_bit_pj_per_bit"]
     without = lane.energy(dict(CHARGES, energy_vddq=0.0), 1.8, 1.2, 10, 0.0, 0.0)["rx_energy_one_bit_pj_per_bit"]
-    assert base == pytest.approx(0.48, abs=1e-12)
+    assert base == pytest.approx(0.75, abs=1e-12)
     assert base - without == pytest.approx(0.12, abs=1e-12)
+
+
+def test_energy_counts_the_tap_charge_once_at_vdd():
+    found = lane.energy(CHARGES, 1.8, 1.2, 10, 200e-6, 0.4e-12)
+    without = lane.energy(dict(CHARGES, energy_dll=0.0), 1.8, 1.2, 10, 200e-6, 0.4e-12)
+    doubled = lane.energy(dict(CHARGES, energy_dll=-3e-12), 1.8, 1.2, 10, 200e-6, 0.4e-12)
+    for name in ("rx_energy_pj_per_bit", "rx_energy_one_bit_pj_per_bit"):
+        assert found[name] - without[name] == pytest.approx(0.27, abs=1e-12)
+        assert doubled[name] - found[name] == pytest.approx(0.27, abs=1e-12)
+    assert without["tap_energy_pj_per_bit"] == 0.0
+    assert found["odt_energy_pj_per_bit"] == without["odt_energy_pj_per_bit"]
 
 
 def test_energy_without_bits_fails():
@@ -102,9 +114,10 @@ def test_energy_without_bits_fails():
         lane.energy(CHARGES, 1.8, 1.2, 0, 0.0, 0.0)
 
 
-def test_energy_without_a_charge_fails():
+@pytest.mark.parametrize("name", sorted(CHARGES))
+def test_energy_without_a_charge_fails(name):
     with pytest.raises(KeyError):
-        lane.energy({"energy_vdd": -1e-12, "energy_vddq": -1e-12}, 1.8, 1.2, 10, 0.0, 0.0)
+        lane.energy({key: value for key, value in CHARGES.items() if key != name}, 1.8, 1.2, 10, 0.0, 0.0)
 
 
 def vref_log(rows):
@@ -132,11 +145,12 @@ def test_vref_parse_fails_clearly(rows, words):
 def test_cost_from_rusage():
     log = (CASES / "rusage.log").read_text()
     seconds, points = lane.cost(log, 115)
-    assert seconds == pytest.approx(690.0 / 115)
+    assert seconds == pytest.approx(612.345 / 115)
     assert points == pytest.approx(10949 / 115)
 
 
-@pytest.mark.parametrize("name", ["rusage_missing.log", "rusage_twice.log"])
+@pytest.mark.parametrize("name", ["rusage_missing.log", "rusage_twice.log", "rusage_cpu_missing.log",
+                                  "rusage_cpu_twice.log", "rusage_cpu_garbled.log"])
 def test_cost_without_one_rusage_line_fails(name):
     with pytest.raises(spice.SimulationError):
         lane.cost((CASES / name).read_text(), 115)

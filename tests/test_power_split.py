@@ -1,6 +1,7 @@
 import pytest
 
 from bench import power_split, spice
+from model import link
 
 SLICE = """.subckt rx_slice pad vdd vddq vss
 xbias vmid vhalfq nbias vdd vddq vss bias
@@ -33,4 +34,45 @@ def test_no_block_on_vdd_fails():
 
 def test_missing_block_measure_fails():
     with pytest.raises(spice.SimulationError):
-        power_split.charges("q_xbias = 1e-12\nq_total = -2e-12\nq_vddq_rx = -1e-13\n", ["xbias", "xmux"])
+        power_split.charges("q_xbias = 1e-12\n", ["xbias", "xmux"])
+
+
+def test_charges_by_block():
+    found = power_split.charges("q_xbias = 1e-12\nq_xmux = 3e-12\n", ["xbias", "xmux"])
+    assert found == {"xbias": pytest.approx(1e-12), "xmux": pytest.approx(3e-12)}
+
+
+@pytest.mark.parametrize("order", [["xbias", "xmux"], ["xmux", "xbias"]])
+def test_block_powers_known_answer_largest_first(order):
+    charges = {"xbias": 1e-12, "xmux": 3e-12}
+    found = power_split.block_powers({name: charges[name] for name in order}, -4e-12, 1.8, 10e-9)
+    assert list(found) == ["xmux", "xbias"]
+    assert found["xmux"] == pytest.approx(540e-6)
+    assert found["xbias"] == pytest.approx(180e-6)
+
+
+def test_block_powers_that_miss_the_supply_fail():
+    with pytest.raises(link.MeasureError):
+        power_split.block_powers({"xbias": 1e-12, "xmux": 3e-12}, -4.2e-12, 1.8, 10e-9)
+
+
+def test_block_powers_against_a_supply_of_the_wrong_sign_fail():
+    with pytest.raises(link.MeasureError):
+        power_split.block_powers({"xbias": -1e-12, "xmux": -3e-12}, 4e-12, 1.8, 10e-9)
+
+
+def test_block_powers_without_time_fail():
+    with pytest.raises(link.MeasureError):
+        power_split.block_powers({"xbias": 1e-12}, -1e-12, 1.8, 0.0)
+
+
+def test_written_split_is_the_cell_with_its_blocks_split(tmp_path):
+    path, sources = power_split.write_split(tmp_path)
+    text = path.read_text()
+    assert path.parent == tmp_path
+    assert "xmux" in sources and "xrx" in sources
+    for name in sources:
+        assert f"vsplit_{name} vdd vdd_{name} 0" in text
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert sorted(words[0] for words in instances if f"vdd_{words[0]}" in words) == sorted(sources)
+    assert not any("vdd" in words for words in instances)
