@@ -44,14 +44,14 @@ xs0s_n1 s0s_nm m0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 a
 * load clock
 * the long inverter puts the load edge between the odd shift, just after a rising ck, and the even
 * shift half a period later.
-xrn_p rn rclk vdd vdd sky130_fd_pr__pfet_01v8 l=0.42 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long channel sets the load delay
-xrn_n rn rclk vss vss sky130_fd_pr__nfet_01v8 l=0.42 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp_p rp rn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ eight clocked gates
+xrn_p rn rclk vdd vdd sky130_fd_pr__pfet_01v8 l=0.33 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long channel sets the load delay, with the keepers' clock gates in its load
+xrn_n rn rclk vss vss sky130_fd_pr__nfet_01v8 l=0.33 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp_p rp rn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ twelve clocked gates
 xrp_n rp rn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.63 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * parallel load on rclk
-* q is driven while rclk is high and floats on its gate load while rclk is low. leakage at ss and 100 C
-* takes far longer than the half period to move it.
+* q is driven while rclk is high and floats while rclk is low, so a keeper holds it then. q leaves the
+* block as a routed net, where coupling and the slave's inner nodes would otherwise move it.
 xq0m_p1 q0m_pm s0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
 xq0m_p2 n0 rp q0m_pm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xq0m_n2 n0 rn q0m_nm vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -84,4 +84,32 @@ xq3s_p1 q3s_pm n3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 a
 xq3s_p2 q3 rn q3s_pm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xq3s_n2 q3 rp q3s_nm vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xq3s_n1 q3s_nm n3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output keepers
+* each keeper is clocked off while rclk is high, because the load's series stacks are too weak at ss to
+* overdrive even a long-channel keeper without slowing q by 60 ps or more.
+xk0i_p q0b q0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the only added load on q
+xk0i_n q0b q0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk0f_p1 k0_pm q0b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, on only while the load is off
+xk0f_p2 q0 rp k0_pm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk0f_n2 q0 rn k0_nm vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk0f_n1 k0_nm q0b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1i_p q1b q1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1i_n q1b q1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1f_p1 k1_pm q1b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1f_p2 q1 rp k1_pm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1f_n2 q1 rn k1_nm vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1f_n1 k1_nm q1b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2i_p q2b q2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2i_n q2b q2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2f_p1 k2_pm q2b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2f_p2 q2 rp k2_pm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2f_n2 q2 rn k2_nm vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2f_n1 k2_nm q2b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3i_p q3b q3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3i_n q3b q3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3f_p1 k3_pm q3b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3f_p2 q3 rp k3_pm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3f_n2 q3 rn k3_nm vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3f_n1 k3_nm q3b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends deser4
