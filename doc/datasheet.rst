@@ -595,10 +595,10 @@ Deserialiser and divider
 ------------------------
 
 div4 divides ck by four with a reset and gives rclk. Each deser4 shifts on ck and loads its four
-outputs in parallel on a delayed rclk, so the outputs are valid for one rclk period. They must
-drive gates only, because a low output with only junction capacitance is disturbed by charge from
-the slave's inner nodes. The lane's errors and the logic's input registers depend on them, and no
-bench measures them alone.
+outputs in parallel on a delayed rclk, so the outputs are valid for one rclk period. The load
+drives each output while rclk is high, and a keeper, clocked off meanwhile, holds it while rclk is
+low, because the outputs leave the block as routed nets. The lane's errors and the logic's input
+registers depend on them, and no bench measures them alone.
 
 Layout
 ------
@@ -1225,8 +1225,11 @@ the RTL's training) and then simulates the whole DQ path in transistors with the
 with delay_cell and slicer_pair from their extracted netlists. The DRAM end (34 Ohm behind a source between VSS and VDDQ, 80 ps 20 to 80% edges, 200 fF) sends PRBS7
 (x^7 + x^6 + 1, seed all ones) at 1.6 Gb/s from 3 ns into the run, over the long or the short
 channel into pad_esd and the driver with ODT on. The sixteen DLL taps cross mid-swing at the data's
-launch time plus k x 78.125 ps plus 25 ps, behind 200 Ohm, with smooth edges of a 50 ps ramp's
-slope and no breakpoints. The strobe pins run in the strobe bench. Static codes reach the slice
+launch time plus k x 78.125 ps plus 25 ps. Each tap line is driven by a kit inverter (5 um NMOS and
+21 um PMOS, about 175 and 180 Ohm at the rails at tt) on a supply of its own, vdd_dll, at the
+corner's VDD. A smooth source with a 50 ps ramp's slope and no breakpoints drives each inverter,
+inverted and 24 ps early, which is the inverter's delay into a tap line at tt. The strobe pins run
+in the strobe bench. Static codes reach the slice
 through 1 kOhm.
 
 The lane simulates 323 bits. The first 32 are settling bits. The deserialiser outputs are read
@@ -1352,81 +1355,108 @@ records it.
 Energy
 ~~~~~~
 
+The receive energy is the energy that one received bit draws from every supply it uses, over the
+bits sent in the eye window, divided by those bits. Blocks that a byte of eight bits shares count
+at one eighth. Termination is reported apart.
+
+.. csv-table::
+   :header: Term, Supply, Share, Measured as
+   :widths: 30, 18, 12, 40
+
+   "The slice (rx_amp, delay line, slicers, phase_mux, div4, four deser4)", VDD, whole, "charge of the slice's VDD and read-path VDDQ sources over the window, less the static power of bias and vref_dac"
+   "DLL tap drivers into this bit's sixteen tap lines", "vdd_dll, at VDD", whole, "charge of the vdd_dll source over the window, because every bit of a byte loads the DLL with its own selector"
+   bias, VDD and VDDQ, one eighth, "static power of bias and vref_dac alone at the lane's Vref code, times one UI"
+   vref_dac, VDDQ, one eighth, "as bias, in the same run"
+   strobe receiver, VDD, one eighth, "VDD energy over 32 UI of the strobe deck at the same corner and ODT code, a UI"
+   "ODT of the DQ pad", VDDQ, reported apart, "charge of the pad driver's VDDQ source in termination, with the pad clamp, over the window"
+
 .. csv-table::
    :header: Figure, Definition
    :widths: 26, 74
 
-   rx_energy_pj_per_bit, "Energy drawn from VDD and from the read path's VDDQ (bias and Vref DAC) over the bits sent in the eye window, divided by those bits, with the strobe receiver, the bias and the Vref DAC, which a byte of eight bits shares, counted at one eighth. Termination is not included."
-   rx_energy_one_bit_pj_per_bit, "The same energy with every block counted for one bit, the slice's energy a bit plus the strobe receiver's energy a UI."
-   odt_energy_pj_per_bit, "Energy drawn from VDDQ by the DQ pad's driver held in termination, with the pad clamp, over the bits sent, divided by those bits. It is reported apart, and the strobe pins' termination is in neither figure."
+   rx_energy_pj_per_bit, "The sum of the terms above that are not reported apart, in pJ a bit."
+   tap_energy_pj_per_bit, "The DLL tap drivers' term alone, in pJ a bit."
+   rx_energy_one_bit_pj_per_bit, "The same energy with every block counted for one bit, the slice's energy and the tap drivers' a bit plus the strobe receiver's energy a UI."
+   odt_energy_pj_per_bit, "The DQ pad's termination energy a bit. The strobe pins' termination is in no figure."
 
-The bias and Vref DAC part is the static power of the two blocks alone at the lane's Vref code
-times one UI. The strobe receiver's part is its VDD energy over 32 UI of the strobe deck at the
-same corner and ODT code, a UI. So rx_energy_pj_per_bit is the slice's energy a bit less the
-reference a UI plus one eighth of the reference and strobe receiver a UI.
+Until the tap drivers were built the lane drove the tap lines from ideal sources behind 200 Ohm,
+whose charge passed through no supply, so the figures before them leave the tap term out.
 
 .. csv-table::
-   :header: Figure, tt, ss, ff
+   :header: Figure, tt, "ss, before the tap drivers", "ff, before the tap drivers"
    :widths: 40, 20, 20, 20
 
-   rx_energy_pj_per_bit (stretch goal 1.0), 1.278, 1.105, 1.540
-   rx_energy_one_bit_pj_per_bit, 1.626, 1.388, 2.014
+   rx_energy_pj_per_bit (stretch goal 1.0), 2.648, 1.105, 1.540
+   tap_energy_pj_per_bit, 1.359, not counted, not counted
+   rx_energy_one_bit_pj_per_bit, 2.996, 1.388, 2.014
    "bias and Vref DAC, a UI", 0.0799 pJ, 0.0623 pJ, 0.1023 pJ
    "strobe receiver, a UI", 0.3179 pJ, 0.2611 pJ, 0.4390 pJ
    odt_energy_pj_per_bit, 10.618, 9.492, 11.629
 
-Runs: the lane bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of
-commit 2af525a. The stretch goal is missed at every corner, by 0.11 to 0.54 pJ/bit. The shared
-blocks are only 0.040 to 0.068 pJ/bit of the figure, so a saving must come from the blocks that
-each bit has. The ckb driver scaled to its own load and the delay line's dummy cell left with its
-wire alone took 0.09 to 0.13 pJ/bit off the figure of the design before them (1.382, 1.192 and
-1.670 pJ/bit at tt, ss and ff), and Rows not met gives the three attempts.
+Runs: the tt column from the lane bench alone, ``signoff sim signoff/slice.toml lane --corner tt``
+at commit e7263cc, and the ss and ff columns from the lane bench of ``signoff run
+signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a, before the tap drivers. The
+lane has not been run at ss and ff with them. At tt the tap drivers take 51% of the
+figure. In a tap deck with phase_mux at tt, the sixteen lines take 1.01 pC a ck period, about the
+956 fC that their wire and pass gates hold, and the drivers' own drain capacitance and crossover
+current add 0.49 pC. The stretch goal is missed by 1.65 pJ/bit at tt, and Rows not met gives
+the three attempts, which were made before the tap term was counted.
 
 Power by block
 ~~~~~~~~~~~~~~
 
-bench/power_split.py runs the lane deck for 96 bits at the lane's codes with each block of rx_slice
-behind its own zero-volt source from VDD, and checks that the blocks add up to the VDD total within
-1%. The split below was made at tt at commit 02a0bfc of the energy attempts, whose circuits are
-those of the design, with the lane's header and netlist of that commit.
+The lane measures the power of each block of rx_slice in its own deck. bench/power_split.py puts
+each block's VDD pin behind its own zero-volt source from the slice's VDD, and the lane integrates
+each source's current over the eye window and checks that the blocks add up to the VDD total
+within 1%. The lane prints each block as power_NAME_uw, with power_vdd_uw, power_vddq_rx_uw and
+power_dll_uw for the totals of the slice's VDD, its read-path VDDQ and the tap drivers' vdd_dll.
 
 .. csv-table::
-   :header: Block, Power at tt, Share of VDD
+   :header: Block, Power at tt, Share of VDD and vdd_dll
    :widths: 44, 28, 28
 
-   "phase_mux, with the charge of every ck and ckb load", 638.9 uW, 31 %
-   rx_amp, 414.6 uW, 20 %
-   "deser4, four", 385.6 uW, 19 %
-   "delay_line, two cells, the dummy cell and two dummy slicer inputs", 193.5 uW, 9 %
-   "slicer_pair, early and late", 189.4 uW, 9 %
-   "slicers, even and odd", 118.0 uW, 6 %
-   div4, 68.9 uW, 3 %
-   "bias, VDD part", 62.9 uW, 3 %
-   VDD total, "2072.0 uW (1.295 pJ/bit)",
+   "DLL tap drivers, vdd_dll", 2175.0 uW, 52 %
+   "phase_mux, with the charge of every ck and ckb load", 638.5 uW, 15 %
+   rx_amp, 407.6 uW, 10 %
+   "deser4, four", 386.2 uW, 9 %
+   "slicer_pair, early and late", 187.0 uW, 4 %
+   delay_line, 177.9 uW, 4 %
+   "slicers, even and odd", 115.8 uW, 3 %
+   div4, 67.1 uW, 2 %
+   "bias, VDD part", 62.9 uW, 1 %
+   VDD total, "2042.8 uW (1.277 pJ/bit)",
+   "VDD and vdd_dll total", "4217.8 uW (2.636 pJ/bit)",
 
-Bias and Vref DAC draw another 67.4 uW from VDDQ. The strobe receiver, in a bench of its own,
-takes 0.318 pJ a UI. The slicers' and deserialisers' clock energy is counted under phase_mux,
-because the mux drives ck and ckb. phase_mux, rx_amp and the four deserialisers take about 70% of
-VDD.
+Runs: the lane bench alone at tt at commit e7263cc, as above. Bias and Vref DAC draw another
+67.4 uW from VDDQ. The strobe receiver, in a bench of its own, takes 0.3179 pJ a UI. The
+slicers' and deserialisers' clock energy is counted under phase_mux, because the mux drives ck and
+ckb.
 
 Lane simulation cost
 ~~~~~~~~~~~~~~~~~~~~
 
-The lane prints lane_cpu_s_per_bit and lane_points_per_bit from ngspice's rusage lines of its
-transient (transient CPU seconds and accepted time points, divided by the 323 bits simulated). A
-missing or repeated rusage line fails the bench.
+The lane prints lane_cpu_s_per_bit, the CPU seconds (user and system) of its ngspice run from the
+child process's own rusage, and lane_points_per_bit, the accepted time points of ngspice's rusage
+line, each divided by the 323 bits simulated. bench/spice.py waits for each ngspice run with
+os.wait4 and writes its CPU seconds into the run's log. A missing, repeated or garbled line fails
+the bench. ngspice's own transient time, which the lane printed before, is wall-clock time and a
+loaded machine inflates it (1,584.6 s against 1,484.7 s of CPU in one run at tt).
 
 .. csv-table::
-   :header: Lane, Time points a bit, CPU seconds a bit
-   :widths: 30, 35, 35
+   :header: Lane, Time points a bit, CPU seconds a bit, Source
+   :widths: 22, 18, 18, 42
 
-   "long channel, tt", 67.0, 2.519
-   "long channel, ss", 67.0, 2.490
-   "long channel, ff", 67.0, 2.427
-   "short channel, tt", 67.0, 2.494
+   "long channel, tt", 67.0, 3.588, "child's rusage, the lane bench alone at commit e7263cc"
+   "long channel, tt", 67.0, 2.519, "ngspice's transient time, ``signoff run -j 6`` at commit 2fe1da5"
+   "long channel, ss", 67.0, 2.490, as above
+   "long channel, ff", 67.0, 2.427, as above
+   "short channel, tt", 67.0, 2.494, as above
 
-Runs: the lane and lane_short benches of ``signoff run -j 6 signoff/slice.toml`` at commit
-2fe1da5, which ran up to six simulations at once. The run before the blocks were drawn gave the
+The run at e7263cc shared the machine's eight cores with up to seven other simulations, and its
+figure is ngspice's whole run, operating point included, with the 32 tap driver MOSFETs and the
+deser4 keepers in the deck. The whole lane bench of that run, with its block runs, training and
+strobe deck, took 1,484.0 CPU seconds (1,471.8 s user and 12.2 s system, from /usr/bin/time) in
+26 min 32 s. The run at 2fe1da5 ran up to six simulations at once. The run before the blocks were drawn gave the
 same 67.0 time points a bit and 1.68 to 1.74 CPU seconds a bit at up to seven simulations at once.
 No run has separated the share of the extracted netlists from that of the machine's load. CPU seconds of one deck varied
 by a factor of 2.7 with the machine's load in earlier runs (0.94 CPU s a bit at tt with about three
@@ -1530,10 +1560,13 @@ every figure in this datasheet outside the attempts is that of the design with i
 Receive energy stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal at every corner, with 1.278 pJ/bit at tt,
-1.105 at ss and 1.540 at ff (lane bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a
-clean clone of commit 2af525a). phase_mux, rx_amp and the four deserialisers take about 70% of
-VDD (see Power by block). The attempts ran the lane bench at their commits on branch
+rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal with 2.648 pJ/bit at tt, of which the DLL's
+tap drivers take 1.359 pJ/bit (lane bench alone at commit e7263cc, see Energy). Before the tap
+drivers were counted it read 1.278 pJ/bit at tt, 1.105 at ss and 1.540 at ff (lane bench of
+``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a), and ss and
+ff have not been run with them. The tap drivers take half of the figure, and phase_mux, rx_amp
+and the four deserialisers take about 70% of the slice's VDD (see Power by block). The attempts
+were made before the tap term was counted, and ran the lane bench at their commits on branch
 attempt/rx-energy.
 
 * *rx_energy, attempt 1: gated retime clock and a ckb driver scaled to its load* clocked phase_mux's
@@ -1552,8 +1585,9 @@ attempt/rx-energy.
   figure. The slicer tails were not narrowed, because the slicer already misses its decision target
   at ss (see Slicer decision at ss).
 
-The remaining 0.11 to 0.54 pJ/bit would need an architecture change, such as a lower supply for the
-clocks, fewer deserialisers on the full-rate clock or another receiver, and none of those was tried.
+The remaining 1.65 pJ/bit at tt would need an architecture change, such as a lower swing or supply
+for the tap lines and the clocks, fewer deserialisers on the full-rate clock or another receiver,
+and none of those was tried.
 
 50 MHz tolerance stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

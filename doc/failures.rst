@@ -243,6 +243,15 @@ Bench skipped a code
    Fix: each code is held a period plus two 60 ps apertures, and the arrival still sweeps all
    sixteen positions in each direction.
 
+Tap drivers shortened ck's high pulse when cold
+   With the DLL's taps driven by kit inverters in place of ideal sources behind 200 Ohm, a 15 um
+   driver PMOS (three times the NMOS) cut the shortest ck pulse at ss and 0 C from 517.0 ps to
+   486.8 ps. The selected tap carries the mux's open pass gates, and at ss and 0 C the PMOS is too
+   weak to raise that heavier line as fast as the NMOS lowers it, so its high time at the mux's
+   threshold fell by about 25 ps. Fix: a 21 um PMOS, which gives 513.2 ps at ss and 510.2 ps at ss
+   and 0 C (phase bench alone at commit e7263cc). A 29 um PMOS on a 7 um NMOS and a steeper source
+   edge each left the hot-to-cold swing of the high time near 43 ps, so neither was taken.
+
 Slicers and deserialiser
 ------------------------
 
@@ -280,6 +289,21 @@ Load edge too late in the lean deser4
 Dynamic q disturbed without a load
    A low q with only junction capacitance was pulled to -0.17 V by charge from the slave's inner
    nodes. With the lane's gate load the disturbance stays under 0.1 V. q must drive gates only.
+
+Free-running keeper slowed the outputs
+   q floats while rclk is low and leaves the block as a routed net, so it needs a keeper. A
+   keeper of minimum inverters with 1 um and 2 um long feedback devices made q 66 ps later on
+   average at ss with 5 fF on it, and up to 140 ps later with 15 fF. Longer feedback channels made
+   it worse, because their gates slowed the keeper's own
+   inverter and so the fight lasted longer. The load's series stacks are too weak at ss to
+   overdrive any keeper quickly. Fix: each keeper's feedback is clocked off while rclk is high.
+
+Keeper clock gates moved the load edge
+   The clocked keepers' gates on rn and rp made the long-channel load-delay inverter 45 ps slower
+   at ss and 25 ps at ff (rclk to rp rising), which moved the load edge that was centred between
+   the odd and even shifts. Fix: that inverter's channels go from 0.42 um to 0.33 um, which puts
+   the edge back within 1.3 ps at ss and 4.3 ps at ff. With 15 fF on each output q still changes at
+   most 0.523 ns after rclk at ss, as without keepers, within the flow's 0.6 ns input delay.
 
 Logic
 -----
@@ -373,6 +397,19 @@ Model pulse without the slice's pad loads
    lane's. Fix: the pulse deck carries the 30 fF pad wire, rx_amp against a Vref through 1 kOhm with
    its bias, and the delay line on rx_amp's output. At tt the model's eye moved from 281.0 mV,
    0.6465 UI to 274.7 mV, 0.6387 UI.
+
+Energy and power
+----------------
+
+Tap lines charged from no supply
+   The receive energy left out the charge that the DLL puts into this bit's sixteen tap lines,
+   the 15 fF wire of each and the selector's pass gates, because the lane drove them from ideal
+   sources behind 200 Ohm, whose current passes through no supply of the slice. That charge is
+   about 956 fC a ck period, about 0.86 pJ a bit from 1.8 V, and every bit of a byte loads the DLL
+   with its own selector. Fix: each tap line is driven by a kit inverter on a supply of its own,
+   vdd_dll, and the lane counts that supply's charge in rx_energy_pj_per_bit and prints it as
+   tap_energy_pj_per_bit. In a tap deck with phase_mux at tt the lines take 1.01 pC a ck period,
+   and the drivers' own drain capacitance and crossover current add 0.49 pC to it.
 
 Drawn blocks
 ------------
