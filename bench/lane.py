@@ -89,7 +89,7 @@ def deck(where, channel, codes, bits, stop, saves, data="lane.txt", split=None):
     """The lane: DRAM end, channel, pad and termination for DQ, the slice and the DLL taps.
 
     split is rx_slice with its blocks on supply sources of their own and those blocks' names, as
-    power_split.write_split gives them; the deck then measures each block's charge.
+    power_split.write_split gives them. The deck then measures each block's charge.
     """
     vdd, vddq = where.vdd, where.vddq
     start, end, _ = window(len(bits))
