@@ -66,11 +66,16 @@ def run(where, name, body, netlist=None):
     code, text, seconds = _ngspice(path, where.folder)
     text += f"{CPU_LINE} = {seconds:.3f}\n"
     log.write_text(text)
-    bad = [line for line in FAILURE.findall(text) if not _harmless(line)]
+    bad = failures(text)
     if code != 0 or bad:
-        first = next((line for line in text.splitlines() if FAILURE.match(line) and not _harmless(line)), f"exit {code}")
+        first = bad[0] if bad else f"exit {code}"
         raise SimulationError(f"ngspice failed on {name} ({first.strip()}); see {log}")
     return text
+
+
+def failures(text):
+    """Whole lines of an ngspice log that report a failure, warnings and figure names left out."""
+    return [match[0] for match in FAILURE.finditer(text) if not _harmless(match[0])]
 
 
 def _ngspice(path, folder, command=("ngspice", "-b")):

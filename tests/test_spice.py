@@ -75,3 +75,19 @@ def test_child_exit_status_is_kept(tmp_path):
     deck.write_text("")
     code, _, _ = spice._ngspice(deck, tmp_path, (*busy_ngspice(tmp_path, 0.0), "3"))
     assert code == 3
+
+
+def test_warning_that_a_first_method_failed_is_no_failure():
+    text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert spice.failures(text) == []
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(p0)", "gmin stepping failed",
+                                  " meas tran qdll integ i(vdll) from=7n to=12n failed!", "doAnalyses: TRAN:  Timestep too small"])
+def test_failure_lines_are_found_whole(line):
+    assert spice.failures(f"Note: start\n{line}\nNote: done\n") == [line]
+
+
+def test_figure_names_holding_error_are_no_failure():
+    assert spice.failures("errors_long = 0\neye_height_error_pct = 12.9\n") == []
