@@ -1379,27 +1379,25 @@ at one eighth. Termination is reported apart.
    rx_energy_one_bit_pj_per_bit, "The same energy with every block counted for one bit, the slice's energy and the tap drivers' a bit plus the strobe receiver's energy a UI."
    odt_energy_pj_per_bit, "The DQ pad's termination energy a bit. The strobe pins' termination is in no figure."
 
-Until the tap drivers were built the lane drove the tap lines from ideal sources behind 200 Ohm,
-whose charge passed through no supply, so the figures before them leave the tap term out.
-
 .. csv-table::
-   :header: Figure, tt, "ss, before the tap drivers", "ff, before the tap drivers"
+   :header: Figure, tt, ss, ff
    :widths: 40, 20, 20, 20
 
-   rx_energy_pj_per_bit (stretch goal 1.0), 2.648, 1.105, 1.540
-   tap_energy_pj_per_bit, 1.359, not counted, not counted
-   rx_energy_one_bit_pj_per_bit, 2.996, 1.388, 2.014
+   rx_energy_pj_per_bit (stretch goal 1.0), 2.648, 2.410, 3.004
+   tap_energy_pj_per_bit, 1.359, 1.294, 1.451
+   rx_energy_one_bit_pj_per_bit, 2.996, 2.693, 3.478
    "bias and Vref DAC, a UI", 0.0799 pJ, 0.0623 pJ, 0.1023 pJ
    "strobe receiver, a UI", 0.3179 pJ, 0.2611 pJ, 0.4390 pJ
    odt_energy_pj_per_bit, 10.618, 9.492, 11.629
 
-Runs: the tt column from the lane bench alone, ``signoff sim signoff/slice.toml lane --corner tt``
-at commit e7263cc, and the ss and ff columns from the lane bench of ``signoff run
-signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a, before the tap drivers. The
-lane has not been run at ss and ff with them. At tt the tap drivers take 51% of the
-figure. In a tap deck with phase_mux at tt, the sixteen lines take 1.01 pC a ck period, about the
+Runs: the lane bench alone, ``signoff sim signoff/slice.toml lane --corner C``, at commit e7263cc
+(tt), 077f976 (ss) and 98d4317 (ff), whose circuits are the same. The tap drivers take 48 to 54%
+of the figure. Until they were built the lane drove the tap lines from ideal sources behind
+200 Ohm, whose charge passed through no supply, and the figures left the tap term out (1.278,
+1.105 and 1.540 pJ/bit at tt, ss and ff in ``signoff run signoff/slice.toml`` in ``.ci/run`` on a
+clean clone of commit 2af525a). In a tap deck with phase_mux at tt, the sixteen lines take 1.01 pC a ck period, about the
 956 fC that their wire and pass gates hold, and the drivers' own drain capacitance and crossover
-current add 0.49 pC. The stretch goal is missed by 1.65 pJ/bit at tt, and Rows not met gives
+current add 0.49 pC. The stretch goal is missed by 1.41 to 2.00 pJ/bit, and Rows not met gives
 the three attempts, which were made before the tap term was counted.
 
 Power by block
@@ -1412,23 +1410,24 @@ within 1%. The lane prints each block as power_NAME_uw, with power_vdd_uw, power
 power_dll_uw for the totals of the slice's VDD, its read-path VDDQ and the tap drivers' vdd_dll.
 
 .. csv-table::
-   :header: Block, Power at tt, Share of VDD and vdd_dll
-   :widths: 44, 28, 28
+   :header: Block, tt, Share at tt, ss, ff
+   :widths: 36, 16, 16, 16, 16
 
-   "DLL tap drivers, vdd_dll", 2175.0 uW, 52 %
-   "phase_mux, with the charge of every ck and ckb load", 638.5 uW, 15 %
-   rx_amp, 407.6 uW, 10 %
-   "deser4, four", 386.2 uW, 9 %
-   "slicer_pair, early and late", 187.0 uW, 4 %
-   delay_line, 177.9 uW, 4 %
-   "slicers, even and odd", 115.8 uW, 3 %
-   div4, 67.1 uW, 2 %
-   "bias, VDD part", 62.9 uW, 1 %
-   VDD total, "2042.8 uW (1.277 pJ/bit)",
-   "VDD and vdd_dll total", "4217.8 uW (2.636 pJ/bit)",
+   "DLL tap drivers, vdd_dll", 2175.0 uW, 52 %, 2071.1 uW, 2322.4 uW
+   "phase_mux, with the charge of every ck and ckb load", 638.5 uW, 15 %, 580.7 uW, 717.0 uW
+   rx_amp, 407.6 uW, 10 %, 328.3 uW, 577.0 uW
+   "deser4, four", 386.2 uW, 9 %, 352.5 uW, 426.1 uW
+   "slicer_pair, early and late", 187.0 uW, 4 %, 165.5 uW, 209.6 uW
+   delay_line, 177.9 uW, 4 %, 124.1 uW, 241.7 uW
+   "slicers, even and odd", 115.8 uW, 3 %, 104.9 uW, 128.0 uW
+   div4, 67.1 uW, 2 %, 61.7 uW, 74.2 uW
+   "bias, VDD part", 62.9 uW, 1 %, 49.0 uW, 80.8 uW
+   VDD total, "2042.8 uW (1.277 pJ/bit)", , 1766.7 uW, 2454.4 uW
+   "VDD and vdd_dll total", "4217.8 uW (2.636 pJ/bit)", , 3837.8 uW, 4776.8 uW
 
-Runs: the lane bench alone at tt at commit e7263cc, as above. Bias and Vref DAC draw another
-67.4 uW from VDDQ. The strobe receiver, in a bench of its own, takes 0.3179 pJ a UI. The
+Runs: the lane benches alone, as above. The share is of VDD and vdd_dll together. Bias and Vref
+DAC draw another 67.4, 53.0 and 85.7 uW from VDDQ at tt, ss and ff. The strobe receiver, in a
+bench of its own, takes 0.3179 pJ a UI at tt. The
 slicers' and deserialisers' clock energy is counted under phase_mux, because the mux drives ck and
 ckb.
 
@@ -1447,16 +1446,18 @@ loaded machine inflates it (1,584.6 s against 1,484.7 s of CPU in one run at tt)
    :widths: 22, 18, 18, 42
 
    "long channel, tt", 67.0, 3.588, "child's rusage, the lane bench alone at commit e7263cc"
+   "long channel, ss", 67.0, 2.561, "child's rusage, the lane bench alone at commit 077f976"
+   "long channel, ff", 67.0, 3.617, "child's rusage, the lane bench alone at commit 98d4317"
    "long channel, tt", 67.0, 2.519, "ngspice's transient time, ``signoff run -j 6`` at commit 2fe1da5"
    "long channel, ss", 67.0, 2.490, as above
    "long channel, ff", 67.0, 2.427, as above
    "short channel, tt", 67.0, 2.494, as above
 
-The run at e7263cc shared the machine's eight cores with up to seven other simulations, and its
+The three runs shared the machine's eight cores with up to seven other simulations, and each
 figure is ngspice's whole run, operating point included, with the 32 tap driver MOSFETs and the
-deser4 keepers in the deck. The whole lane bench of that run, with its block runs, training and
-strobe deck, took 1,484.0 CPU seconds (1,471.8 s user and 12.2 s system, from /usr/bin/time) in
-26 min 32 s. The run at 2fe1da5 ran up to six simulations at once. The run before the blocks were drawn gave the
+deser4 keepers in the deck. The whole lane bench, with its block runs, training and strobe deck,
+took 1,484.0, 1,035.7 and 1,441.2 CPU seconds at tt, ss and ff (user and system time from
+/usr/bin/time). The run at 2fe1da5 ran up to six simulations at once. The run before the blocks were drawn gave the
 same 67.0 time points a bit and 1.68 to 1.74 CPU seconds a bit at up to seven simulations at once.
 No run has separated the share of the extracted netlists from that of the machine's load. CPU seconds of one deck varied
 by a factor of 2.7 with the machine's load in earlier runs (0.94 CPU s a bit at tt with about three
@@ -1560,11 +1561,11 @@ every figure in this datasheet outside the attempts is that of the design with i
 Receive energy stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal with 2.648 pJ/bit at tt, of which the DLL's
-tap drivers take 1.359 pJ/bit (lane bench alone at commit e7263cc, see Energy). Before the tap
-drivers were counted it read 1.278 pJ/bit at tt, 1.105 at ss and 1.540 at ff (lane bench of
-``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a), and ss and
-ff have not been run with them. The tap drivers take half of the figure, and phase_mux, rx_amp
+rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal at every corner, with 2.648 pJ/bit at tt,
+2.410 at ss and 3.004 at ff, of which the DLL's tap drivers take 1.359, 1.294 and 1.451 pJ/bit (lane
+benches alone, see Energy). Before the tap drivers were counted it read 1.278 pJ/bit at tt, 1.105
+at ss and 1.540 at ff (lane bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean
+clone of commit 2af525a). The tap drivers take half of the figure, and phase_mux, rx_amp
 and the four deserialisers take about 70% of the slice's VDD (see Power by block). The attempts
 were made before the tap term was counted, and ran the lane bench at their commits on branch
 attempt/rx-energy.
@@ -1585,7 +1586,7 @@ attempt/rx-energy.
   figure. The slicer tails were not narrowed, because the slicer already misses its decision target
   at ss (see Slicer decision at ss).
 
-The remaining 1.65 pJ/bit at tt would need an architecture change, such as a lower swing or supply
+The remaining 1.41 to 2.00 pJ/bit would need an architecture change, such as a lower swing or supply
 for the tap lines and the clocks, fewer deserialisers on the full-rate clock or another receiver,
 and none of those was tried.
 

@@ -390,6 +390,14 @@ make lane on a fresh machine
    environment from the pinned requirements, puts it first on PATH for the benches, draws the plot
    whenever the lane wrote its waveform, and returns signoff's status after it.
 
+Lane at ff stopped on a warning
+   With the tap drivers and the deser4 keepers in the deck, the lane's operating point at ff needed
+   true gmin stepping after dynamic gmin stepping failed, and the run stopped on the warning that
+   said so, although every measure had its value. Cause: the log check took the failure word alone
+   from each line, so it never saw the line's 'Warning:' and judged the word 'failed' a failure.
+   Fix: the check judges whole lines, so warnings and figure names stay harmless and an error line
+   still fails the run.
+
 Model pulse without the slice's pad loads
    The deck that simulates the one-bit pulse for the model held the DRAM end, the channel, the pad
    clamps and the driver, but not the pad wire, rx_amp's input or the delay line behind it, which
