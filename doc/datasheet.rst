@@ -1395,9 +1395,9 @@ Runs: the lane bench alone, ``signoff sim signoff/slice.toml lane --corner C``, 
 of the figure. Until they were built the lane drove the tap lines from ideal sources behind
 200 Ohm, whose charge passed through no supply, and the figures left the tap term out (1.278,
 1.105 and 1.540 pJ/bit at tt, ss and ff in ``signoff run signoff/slice.toml`` in ``.ci/run`` on a
-clean clone of commit 2af525a). In a tap deck with phase_mux at tt, the sixteen lines take 1.01 pC a ck period, about the
-956 fC that their wire and pass gates hold, and the drivers' own drain capacitance and crossover
-current add 0.49 pC. The stretch goal is missed by 1.41 to 2.00 pJ/bit, and Rows not met gives
+clean clone of commit 2af525a). In a tap deck with phase_mux at tt, the sixteen lines take
+1.01 pC a ck period, about the 956 fC that their wire and pass gates hold, and the drivers' own
+drain capacitance and crossover current add 0.49 pC. The stretch goal is missed by 1.41 to 2.00 pJ/bit, and Rows not met gives
 the three attempts, which were made before the tap term was counted.
 
 Power by block
