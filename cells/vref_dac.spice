@@ -1,4 +1,5 @@
 .subckt vref_dac vref c0 c1 c2 c3 c4 c5 vddq vss
+* written by cells/generate_vref_dac.py
 
 * bottom leg, 45.82 units to tap 0
 xrb0 vss b1 vss sky130_fd_pr__res_high_po w=1.41 l=1.415 $ 0.818 of a unit, so tap 0 sits at 0.40 vddq
