@@ -7,7 +7,7 @@ from model import frontend, link, pda
 
 RJ_S = 5e-12
 BER = 1e-12
-SLICING_V = 0.033
+SLICING_V = 0.0425
 APERTURE_UIPP = 0.02
 # tracking budget's bound on the loop latency
 LATENCY_BOUND_BITS = 16

@@ -14,7 +14,7 @@ DEPTHS = (1, 2, 3)
 
 def tolerances(slice, eye, depth, update_bits, seed):
     """jtol at 0.5 MHz at the slice's own threshold, whether that search stopped at its limit, and
-    jtol at 50 MHz with the threshold 33 mV above and below the eye centre."""
+    jtol at 50 MHz with the threshold 42.5 mV above and below the eye centre."""
     lf, bound = loop.tolerance(slice, LF_HZ, seed, depth, update_bits, RESOLUTION_UIPP, 0.5, LF_LIMIT_UIPP)
     hf = [loop.tolerance(corner, HF_HZ, seed, depth, update_bits, RESOLUTION_UIPP, 0.125, HF_LIMIT_UIPP)[0]
           for corner in loop.slicing_corners(slice, eye)]
@@ -34,7 +34,7 @@ def choose_depth(found):
 def estimates(slice, depths=DEPTHS, update_bits=loop.UPDATE_BITS, seed=1):
     """The model's figures for one slice: pad eye, codes, filter depth, jitter tolerance and the timing budget.
 
-    jtol_lf_uipp runs at the slice's own threshold, jtol_hf_uipp at the worse of a threshold 33 mV above
+    jtol_lf_uipp runs at the slice's own threshold, jtol_hf_uipp at the worse of a threshold 42.5 mV above
     and below the eye's vertical centre. Both carry 5 ps rms random jitter and pass at an estimated
     error rate of at most 1e-12, searched to 0.01 UIpp. Each depth in depths is run, and the depth is
     the slice's where it holds one, else the model's choice among them.

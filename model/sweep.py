@@ -65,7 +65,7 @@ def trimmed(slice):
 
 
 def threshold_slices(slice):
-    """The slice at its own Vref level, then 33 mV above and below the eye's vertical centre."""
+    """The slice at its own Vref level, then 42.5 mV above and below the eye's vertical centre."""
     up, down = loop.slicing_corners(slice, pda.slice_eye(slice))
     return dict(zip(THRESHOLDS, (slice, up, down)))
 
@@ -88,7 +88,7 @@ def judge(frequency, jtol_uipp):
 
 
 def worse(points):
-    """Per setting and frequency, the worse of the thresholds 33 mV up and down, as threshold 'worse'."""
+    """Per setting and frequency, the worse of the thresholds 42.5 mV up and down, as threshold 'worse'."""
     found = {}
     for point in points:
         if point.threshold not in ("up", "down"):
@@ -169,7 +169,7 @@ def plot_frequency(points, path, caption, chosen_depth, chosen_name):
             chosen = sorted((p for p in shown if p.depth == depth and p.threshold == threshold),
                             key=lambda p: p.frequency_hz)
             label = f"D {depth}{f' ({chosen_name})' if depth == chosen_depth else ''}, " + (
-                "own threshold" if threshold == "own" else "Vref 33 mV off, worse side")
+                "own threshold" if threshold == "own" else "Vref 42.5 mV off, worse side")
             axes.loglog([p.frequency_hz for p in chosen], [p.jtol_uipp for p in chosen], style, color=colours[depth],
                         linewidth=2.0 if depth == chosen_depth else 1.0, marker=".", label=label)
             bounds = [p for p in chosen if p.at_limit]
@@ -205,8 +205,8 @@ def plot_interval(points, path, caption, delays):
     figure, axes = plt.subplots(1, 3, figsize=(13, 4.4), dpi=80)
     styles = {8: ":", 16: "-", 32: "--"}
     colours = {1: "tab:blue", 2: "tab:green", 3: "tab:red"}
-    panels = ((LF_HZ, "own", "0.5 MHz, own threshold"), (LF_HZ, "worse", "0.5 MHz, Vref 33 mV off, worse side"),
-              (HF_HZ, "worse", "50 MHz, Vref 33 mV off, worse side"))
+    panels = ((LF_HZ, "own", "0.5 MHz, own threshold"), (LF_HZ, "worse", "0.5 MHz, Vref 42.5 mV off, worse side"),
+              (HF_HZ, "worse", "50 MHz, Vref 42.5 mV off, worse side"))
     every = points + worse(points)
     for axis, (frequency, threshold, name) in zip(axes, panels):
         for update_bits in UPDATES:
@@ -286,7 +286,7 @@ def main():
         notes = [stamp, f"{conditions}, {seconds:.0f} CPU s",
                  f"M {loop.UPDATE_BITS}, trims a {slice.trim_a} b {slice.trim_b}, delays at the trims (UI) {delays}, "
                  f"Vref code {slice.vref_code}, {chosen} depth {depth}",
-                 "threshold own is the slice's Vref code, up and down put Vref 33 mV above and below the eye centre; "
+                 "threshold own is the slice's Vref code, up and down put Vref 42.5 mV above and below the eye centre; "
                  "the 0.5 MHz row is judged at own and the 50 MHz row at the worse of up and down"]
         path = stem.parent / f"{stem.name}_frequency"
         write_csv(path.with_suffix(".csv"), points, notes)
@@ -300,7 +300,7 @@ def main():
         notes = [stamp, f"{conditions}, {seconds:.0f} CPU s",
                  f"both delay cells set to the interval for either edge at trims a {slice.trim_a} b {slice.trim_b}, "
                  f"Vref code {slice.vref_code}",
-                 "threshold own is the slice's Vref code, up and down put Vref 33 mV above and below the eye centre"]
+                 "threshold own is the slice's Vref code, up and down put Vref 42.5 mV above and below the eye centre"]
         path = stem.parent / f"{stem.name}_interval"
         write_csv(path.with_suffix(".csv"), points, notes)
         plot_interval(points, path.with_suffix(".png"), " ".join(notes), list(trimmed_intervals(slice).values()))

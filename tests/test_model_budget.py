@@ -40,8 +40,8 @@ def test_nominal_budget_lines():
     def crossing(level):
         return math.acos(1 - 2 * (level - slice.low_v) / swing) / math.pi * 0.3
 
-    worst = max(abs(crossing(vref + error) - crossing(vref)) for error in (0.033, -0.033))
-    assert values["slicing error at the worse of +-33 mV"] == pytest.approx(-worst, rel=1e-3)
+    worst = max(abs(crossing(vref + error) - crossing(vref)) for error in (0.0425, -0.0425))
+    assert values["slicing error at the worse of +-42.5 mV"] == pytest.approx(-worst, rel=1e-3)
     assert left == pytest.approx(2 * sum(values.values()), abs=1e-9)
 
 

@@ -81,7 +81,7 @@ def test_pass_needs_no_error_and_a_low_estimate():
 def test_high_frequency_tolerance_of_the_nominal_slice():
     slice = Slice.nominal()
     corners = loop.slicing_corners(dataclasses.replace(slice, vref_code=33), pda.slice_eye(slice))
-    assert corners[0].vref_levels_v[33] == pytest.approx(1.2255319 + 0.033, abs=1e-6)
+    assert corners[0].vref_levels_v[33] == pytest.approx(1.2255319 + 0.0425, abs=1e-6)
     found, bound = loop.tolerance(corners[0], 50e6, first_uipp=0.125, limit_uipp=1.0)
     # a 1 UI eye less 7 sigma of 5 ps each side, the step and the loop's dither
     assert 0.5 < found < 0.75 and not bound
@@ -94,8 +94,8 @@ def test_slicing_corners_move_the_vref_level(offset):
     slice = dataclasses.replace(Slice.nominal(), vref_code=33, rx_offset_v=offset)
     eye = pda.slice_eye(slice)
     up, down = loop.slicing_corners(slice, eye)
-    assert up.vref_levels_v[33] == pytest.approx(eye.target_v + 0.033, abs=1e-9)
-    assert down.vref_levels_v[33] == pytest.approx(eye.target_v - 0.033, abs=1e-9)
+    assert up.vref_levels_v[33] == pytest.approx(eye.target_v + 0.0425, abs=1e-9)
+    assert down.vref_levels_v[33] == pytest.approx(eye.target_v - 0.0425, abs=1e-9)
     assert up.vref_levels_v[10] - slice.vref_levels_v[10] == pytest.approx(up.vref_levels_v[33] - slice.vref_levels_v[33])
     assert up.rx_offset_v == offset
 
