@@ -24,6 +24,8 @@ PIPELINE = 12e-9
 LANE_BITS = SETTLE_BITS + COMPARED_BITS + int(PIPELINE / UI) + 16
 PHASE_CODES = 16
 READ_DELAY = 2.5e-9
+# the ladder's design level nearest 0.68 vddq, 0.40 + 0.55 x 32 / 63
+LOAD_VREF_CODE = 32
 CHANNELS = {"long": "channel_long", "short": "channel_short"}
 PARENTS = ["cells/driver.spice", "cells/delay_line.spice", "cells/rx_slice.spice", "cells/dq_slice.spice"]
 PARTS = ["bench/dram_drv.spice", "bench/channel_short.spice", "bench/channel_long.spice", "bench/dll_taps.spice"]
@@ -79,10 +81,9 @@ def slice_ports():
     taps = " ".join(f"p{k}" for k in range(16))
     pd = " ".join(f"pd{k}" for k in range(7))
     pu = " ".join(f"pu{k}" for k in range(7))
-    vref = " ".join(f"v{k}" for k in range(6))
     outs = " ".join(f"{group}{k}" for group in GROUPS for k in range(4))
-    return (f"pad pd_on pu_on odt_on {pd} {pu} {taps} {vref} t0a t1a t0b t1b s0 s1 s2 s3 rst rclk {outs} "
-            f"nbias vdd_rx vddq vddq_rx 0")
+    return (f"pad pd_on pu_on odt_on {pd} {pu} {taps} t0a t1a t0b t1b s0 s1 s2 s3 rst rclk {outs} "
+            f"vref nbias vmid vdd_rx vddq 0")
 
 
 def deck(where, channel, codes, bits, stop, saves, data="lane.txt"):
@@ -94,8 +95,9 @@ def deck(where, channel, codes, bits, stop, saves, data="lane.txt"):
 
 * supplies
 vdd_rx vdd_rx 0 {vdd}
-vddq_rx vddq_rx 0 {vddq}
 vddq vddq 0 {vddq}
+vdd_ref vdd_ref 0 {vdd}
+vddq_ref vddq_ref 0 {vddq}
 
 * dram end and channel
 vdata dq_src 0 PWL({data_pwl(bits, 0, vddq)})
@@ -105,6 +107,10 @@ xch dq_dram pad 0 {CHANNELS[channel]}
 * The taps stand for the DLL aligned to the strobe. The strobe pins run in bench/strobe.py,
 * which the lane calls for the strobe receiver's energy.
 xdll {" ".join(f"p{k}" for k in range(16))} 0 dll_taps tdll={START} vhigh={vdd}
+
+* the byte's references, one eighth of them this bit's
+xbias vmid vhalfq nbias vdd_ref vddq_ref 0 bias
+xvref vref v0 v1 v2 v3 v4 v5 vddq_ref 0 vref_dac
 
 * slice
 xdq {slice_ports()} dq_slice
@@ -118,11 +124,12 @@ rrst rst_src rst 1k
 .options method=gear klu rshunt=1e9 reltol=5e-3 abstol=1e-10 vntol=1e-5
 
 .control
-save {" ".join(saves)} i(vdd_rx) i(vddq_rx) i(vddq)
+save {" ".join(saves)} i(vdd_rx) i(vddq) i(vdd_ref) i(vddq_ref)
 tran 5p {stop:.4e} 0 10p
 rusage trantime accept rejected traniter
 meas tran energy_vdd integ i(vdd_rx) from={start:.4e} to={end:.4e}
-meas tran energy_vddq integ i(vddq_rx) from={start:.4e} to={end:.4e}
+meas tran energy_ref_vdd integ i(vdd_ref) from={start:.4e} to={end:.4e}
+meas tran energy_ref_vddq integ i(vddq_ref) from={start:.4e} to={end:.4e}
 meas tran energy_odt integ i(vddq) from={start:.4e} to={end:.4e}
 wrdata {data} {" ".join(saves)}
 .endc
@@ -131,10 +138,13 @@ wrdata {data} {" ".join(saves)}
 
 def pad_deck(where, channel, odt, bits, stop):
     """The DQ pad (DRAM end, channel, pad, driver with ODT on) with the slice's own loads on it: the pad
-    wire, rx_amp against a Vref through 1 kOhm, and the delay line on rx_amp's output."""
-    from bench import rx
-    levels = Codes(odt=odt).nodes()
+    wire, rx_amp against vref_dac through its filter, and the delay line on rx_amp's output.
+
+    The pulse sets the Vref code, so the dac stands at LOAD_VREF_CODE here, which only loads the pad.
+    """
+    levels = Codes(odt=odt, vref=LOAD_VREF_CODE).nodes()
     wanted = {node: value for node, value in levels.items() if node[:2] in ("pd", "pu", "od")}
+    codes = {node: value for node, value in levels.items() if node[0] == "v"}
     trims = {node: 0 for node in ("t0a", "t1a", "t0b", "t1b")}
     return f"""
 {spice.include("cells/driver.spice", "cells/delay_line.spice", *PARTS)}
@@ -148,13 +158,13 @@ xdrv pad pd_on pu_on odt_on {" ".join(f"pd{k}" for k in range(7))} {" ".join(f"p
 {static_sources(wanted, where.vddq)}
 
 * the slice's loads on the pad
-cw_pad pad 0 30f
+cw_pad pad 0 30f  $ wire load, as in dq_slice
 xbias vmid vhalfq nbias vdd_rx vddq 0 bias
-vvref vref_src 0 {rx.vref_level(where):.4f}
-rvref vref_src vref 1k
-xrx pad vref tap_e nbias vdd_rx 0 rx_amp
+xvref vref v0 v1 v2 v3 v4 v5 vddq 0 vref_dac
+xfilter vref nbias vref_rx nbias_rx 0 rx_filter
+xrx pad vref_rx 0 tap_e nbias_rx vdd_rx 0 rx_amp
 xline tap_e tap_c tap_l t0a t1a t0b t1b vdd_rx 0 delay_line
-{static_sources(trims, where.vdd)}
+{static_sources(trims | codes, where.vdd)}
 .options method=gear klu rshunt=1e9 reltol=5e-3 abstol=1e-10 vntol=1e-5
 
 .control
@@ -187,7 +197,8 @@ end
 
 
 def parse_vref(log):
-    """The 64 Vref levels from the 'vref_code CODE VOLTS' rows of a log; a missing, repeated or garbled code fails."""
+    """The 64 Vref levels from the 'vref_code CODE VOLTS' rows of a log; a missing, repeated or garbled code
+    fails, and so does a level that does not rise with the code."""
     found = {}
     for code, volts in re.findall(r"(?m)^vref_code\s+(\S+)\s+(\S+)\s*$", log):
         try:
@@ -201,7 +212,11 @@ def parse_vref(log):
     if missing or len(found) != 64:
         raise spice.SimulationError(f"Vref table is missing codes {missing[:8]} of 0 to 63" if missing
                                     else f"Vref table has codes outside 0 to 63: {sorted(set(found) - set(range(64)))}")
-    return [found[code] for code in range(64)]
+    levels = [found[code] for code in range(64)]
+    falling = [code for code in range(1, 64) if not levels[code] > levels[code - 1]]
+    if falling:
+        raise spice.SimulationError(f"Vref table does not rise at codes {falling[:8]}")
+    return levels
 
 
 def netlist_with(where, behavioural):
@@ -220,7 +235,7 @@ def netlist_with(where, behavioural):
     return path
 
 
-SAVES = (["v(pad)", "v(xdq.xrx.vref)", "v(xdq.xrx.tap_c)", "v(xdq.xrx.ck)", "v(xdq.xrx.ckb)", "v(rclk)"]
+SAVES = (["v(pad)", "v(xdq.xrx.vref_rx)", "v(xdq.xrx.tap_c)", "v(xdq.xrx.ck)", "v(xdq.xrx.ckb)", "v(rclk)"]
          + [f"v({group}{k})" for group in GROUPS for k in range(4)])
 
 RUSAGE = {"seconds": "Transient analysis time", "points": "Accepted timepoints"}
@@ -262,7 +277,7 @@ def option(name, default, environment=None):
 def eyes(time, waves, vdd, count):
     """Pad eye around the mean Vref and tap C eye around VDD/2 over the measured window."""
     start, end, _ = window(count)
-    vref_level = float(np.mean(waves["v(xdq.xrx.vref)"][time > START]))
+    vref_level = float(np.mean(waves["v(xdq.xrx.vref_rx)"][time > START]))
     pad = link.eye(time, waves["v(pad)"], vref_level, start, end, origin=START)
     tap = link.eye(time, waves["v(xdq.xrx.tap_c)"], vdd / 2, start, end, origin=START)
     return pad, tap
@@ -322,41 +337,23 @@ def cost(log, bits):
     return found["seconds"] / bits, found["points"] / bits
 
 
-def reference_power(where, codes):
-    """Static power of bias and vref_dac alone at the lane's Vref code, from VDD and VDDQ."""
-    levels = {node: value for node, value in codes.nodes().items() if node[0] == "v"}
-    body = f"""
-vdd_ref vdd_ref 0 {where.vdd}
-vddq_ref vddq_ref 0 {where.vddq}
-xbias vmid vhalfq nbias vdd_ref vddq_ref 0 bias
-xvref vref v0 v1 v2 v3 v4 v5 vddq_ref 0 vref_dac
-{static_sources(levels, where.vdd)}
-.control
-op
-let reference_vdd = i(vdd_ref)
-let reference_vddq = i(vddq_ref)
-print reference_vdd reference_vddq
-.endc
-"""
-    current = spice.measures(spice.run(where, "lane_reference", body), ["reference_vdd", "reference_vddq"])
-    return -(current["reference_vdd"] * where.vdd + current["reference_vddq"] * where.vddq)
-
-
-def energy(charges, vdd, vddq, bits, reference_w, strobe_j):
+def energy(charges, vdd, vddq, bits, strobe_j):
     """Energy figures in pJ a bit from the lane's supply charges over `bits` bits.
 
-    charges holds the integrals of the supply source currents (negative when drawn): energy_vdd and
-    energy_vddq for the receive path, energy_odt for the pad's driver in termination. reference_w is the
-    static power of bias and vref_dac, and strobe_j the strobe receiver's energy in one UI; these two are
-    shared by a byte of eight bits.
+    charges holds the integrals of the supply source currents (negative when drawn): energy_vdd for the
+    receive path, energy_ref_vdd and energy_ref_vddq for the bias and vref_dac, energy_odt for the pad's
+    driver in termination. strobe_j is the strobe receiver's energy in one UI. The references and the
+    strobe receiver serve a byte of eight bits.
     """
     if bits <= 0:
         raise link.MeasureError(f"energy over {bits} bits")
-    receive = -(charges["energy_vdd"] * vdd + charges["energy_vddq"] * vddq) / bits
-    shared = reference_w * UI + strobe_j
-    return {"rx_energy_pj_per_bit": (receive - reference_w * UI + shared / 8) * 1e12,
-            "rx_energy_one_bit_pj_per_bit": (receive + strobe_j) * 1e12,
-            "odt_energy_pj_per_bit": -charges["energy_odt"] * vddq / bits * 1e12}
+    receive = -charges["energy_vdd"] * vdd / bits
+    reference = -(charges["energy_ref_vdd"] * vdd + charges["energy_ref_vddq"] * vddq) / bits
+    shared = reference + strobe_j
+    return {"rx_energy_pj_per_bit": (receive + shared / 8) * 1e12,
+            "rx_energy_one_bit_pj_per_bit": (receive + shared) * 1e12,
+            "odt_energy_pj_per_bit": -charges["energy_odt"] * vddq / bits * 1e12,
+            "bias_vref_energy_pj_per_ui": reference * 1e12}
 
 
 def strobe_energy(where, channel, codes):
@@ -423,11 +420,10 @@ def main():
             print(f"eye_height_error_pct = {agreement_pct(height, pad['height_v'] * 1e3):.2f}")
             print(f"eye_width_error_pct = {agreement_pct(width, pad['width_ui']):.2f}")
 
-        charges = spice.measures(log, ["energy_vdd", "energy_vddq", "energy_odt"])
-        reference, strobe = reference_power(where, codes), strobe_energy(where, args.channel, codes)
-        for name, value in energy(charges, where.vdd, where.vddq, sent, reference, strobe).items():
-            print(f"{name} = {value:.3f}")
-        print(f"bias_vref_energy_pj_per_ui = {reference * UI * 1e12:.4f}")
+        charges = spice.measures(log, ["energy_vdd", "energy_ref_vdd", "energy_ref_vddq", "energy_odt"])
+        strobe = strobe_energy(where, args.channel, codes)
+        for name, value in energy(charges, where.vdd, where.vddq, sent, strobe).items():
+            print(f"{name} = {value:.4f}" if name == "bias_vref_energy_pj_per_ui" else f"{name} = {value:.3f}")
         print(f"strobe_rx_energy_pj_per_ui = {strobe * 1e12:.4f}")
 
 

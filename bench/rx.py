@@ -6,15 +6,14 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import spice  # noqa: E402
-from model import link  # noqa: E402
+from bench import lane, spice  # noqa: E402
+from model import codes, link  # noqa: E402
 
 UI = link.UI
 VREF_FRACTION = 0.68
 SWING = 0.3
 EDGE = 80e-12
 PAD_OHM = 40
-VREF_OHM = 1e3
 CK_OHM = 200
 CK_EDGE = 50e-12
 TRIM = 1
@@ -56,7 +55,7 @@ def trip_point(x, y, level):
 
 
 def offset_mv(path, level):
-    """Input offset in mV from a DC sweep file holding v(out) and v(vref) against the swept inp."""
+    """Input offset in mV from a DC sweep file holding v(out) and the receiver's own vref against the swept inp."""
     sweep, (out, vref) = read_columns(path, 2)
     return 1e3 * (trip_point(sweep, out, level) - float(np.mean(vref)))
 
@@ -153,32 +152,35 @@ cw_ck ck 0 20f
 """
 
 
-def deck(where, vref, pad_levels, stop, control, strobe=None):
+def deck(where, vref, code, pad_levels, stop, control, strobe=None):
     vdd = where.vdd
     if strobe is None:
         strobe = f"vdqst dqst_source 0 {vref + SWING / 2}\nvdqsc dqsc_source 0 {vref - SWING / 2}"
+    bits = {f"v{bit}": value for bit, value in enumerate(lane.bits_of(code, 6))}
     return f"""
 * supplies
 vdd vdd 0 {vdd}
 vddq vddq 0 {where.vddq}
 vamp vamp 0 {vdd}
-xbias vmid vhalfq nbias vdd vddq 0 bias
 
-* vref through the ladder's source resistance
-vvref vref_source 0 {vref}
-rvref vref_source vref {VREF_OHM}
+* references at the trained vref code
+xbias vmid vhalfq nbias vdd vddq 0 bias
+xvref vref v0 v1 v2 v3 v4 v5 vddq 0 vref_dac
+{lane.static_sources(bits, vdd)}
 
 * dq receiver under test, the pad as a 40 ohm source
 vpad pad_source 0 pwl({pad_levels})
 rpad pad_source pad {PAD_OHM}
-xdq pad vref tap_e nbias vamp 0 rx_amp
+xfilter vref nbias vref_rx nbias_rx 0 rx_filter
+xdq pad vref_rx 0 tap_e nbias_rx vamp 0 rx_amp
 {load(where)}
 
-* strobe receiver on the same bias
+* strobe receiver on the same bias, with no vref on its filter
 {strobe}
 rdqst dqst_source dqst {PAD_OHM}
 rdqsc dqsc_source dqsc {PAD_OHM}
-xdqs dqst dqsc dqs nbias vdd 0 rx_amp
+xfilter_s 0 nbias spare_s nbias_rx_s 0 rx_filter
+xdqs dqst dqsc dqsc dqs nbias_rx_s vdd 0 rx_amp
 cdll_ref dqs 0 20f  $ dll reference input, as in the lane
 
 .control
@@ -189,10 +191,10 @@ cdll_ref dqs 0 20f  $ dll reference input, as in the lane
 
 def sweep_control(vref):
     return f"""dc vpad {vref - SWEEP_SPAN:.5f} {vref + SWEEP_SPAN:.5f} {SWEEP_STEP}
-wrdata rx_sweep.txt v(tap_e) v(vref)"""
+wrdata rx_sweep.txt v(tap_e) v(vref_rx)"""
 
 
-def bench_deck(where, vref):
+def bench_deck(where, vref, code):
     """Offset sweep, then a clock pattern and one PRBS7 period on DQ while DQS toggles."""
     clock = [index % 2 for index in range(CLOCK_BITS)]
     bits = [0, 0] + clock + [0, 0] + list(link.prbs7(PRBS_BITS)) + [1, 1, 1, 1]
@@ -205,12 +207,12 @@ def bench_deck(where, vref):
     prbs_start = START + (4 + CLOCK_BITS) * UI
     control = f"""{sweep_control(vref)}
 tran {STEP} {stop:.5e} 0 {LARGEST_STEP}
-wrdata rx_edges.txt v(pad) v(tap_e) v(dqst) v(dqsc) v(dqs)
+wrdata rx_edges.txt v(pad) v(tap_e) v(dqst) v(dqsc) v(dqs) v(vref_rx)
 meas tran amp_current avg i(vamp) from={prbs_start:.5e} to={stop - 4 * UI:.5e}"""
-    return deck(where, vref, pad_pwl(levels), stop, control, strobe), prbs_start, stop
+    return deck(where, vref, code, pad_pwl(levels), stop, control, strobe), prbs_start, stop
 
 
-def model_deck(where, vref):
+def model_deck(where, vref, code):
     """Offset sweep, then at each overdrive in turn RUN bits low, high and low again.
 
     Moving from one overdrive's low level to the next one's crosses no Vref, so every edge measured
@@ -224,7 +226,7 @@ def model_deck(where, vref):
     control = f"""{sweep_control(vref)}
 tran {STEP} {stop:.5e} 0 {LARGEST_STEP}
 wrdata rx_steps.txt v(pad) v(tap_e)"""
-    return deck(where, vref, pad_pwl(levels), stop, control)
+    return deck(where, vref, code, pad_pwl(levels), stop, control)
 
 
 def overdrive_delays(times, senses, delays, count=len(OVERDRIVES), start=START, run=RUN):
@@ -243,16 +245,26 @@ def overdrive_delays(times, senses, delays, count=len(OVERDRIVES), start=START, 
 
 
 def vref_level(where):
+    """Centre of the bench's pad swing."""
     return VREF_FRACTION * where.vddq
 
 
-def model_inputs(where):
+def trained_code(where, levels=None):
+    """The Vref code that the model chooses for an eye centred at vref_level, from the corner's own dac table."""
+    table = lane.vref_table(where) if levels is None else levels
+    try:
+        return codes.vref_code(table, vref_level(where))
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+
+
+def model_inputs(where, levels=None):
     """rx_amp offset and delays against overdrive at this corner, loaded as in the slice, from one ngspice run."""
     vref = vref_level(where)
     where.folder.mkdir(parents=True, exist_ok=True)
     for name in ("rx_sweep.txt", "rx_steps.txt"):
         (where.folder / name).unlink(missing_ok=True)
-    spice.run(where, "rx_model", model_deck(where, vref))
+    spice.run(where, "rx_model", model_deck(where, vref, trained_code(where, levels)))
     offset = offset_mv(where.folder / "rx_sweep.txt", where.vdd / 2) * 1e-3
     time, (pad, out) = read_columns(where.folder / "rx_steps.txt", 2)
     times, senses, delays = edge_delays(time, pad, out, vref, where.vdd / 2, START, time[-1] - LONGEST)
@@ -266,11 +278,12 @@ def main():
     where.folder.mkdir(parents=True, exist_ok=True)
     for name in ("rx_sweep.txt", "rx_edges.txt"):
         (where.folder / name).unlink(missing_ok=True)
-    text, prbs_start, stop = bench_deck(where, vref)
+    code = trained_code(where)
+    text, prbs_start, stop = bench_deck(where, vref, code)
     log = spice.run(where, "rx", text)
 
     offset = offset_mv(where.folder / "rx_sweep.txt", where.vdd / 2)
-    time, (pad, out, dqst, dqsc, dqs) = read_columns(where.folder / "rx_edges.txt", 5)
+    time, (pad, out, dqst, dqsc, dqs, vref_rx) = read_columns(where.folder / "rx_edges.txt", 6)
     level = where.vdd / 2
     clock = edge_delays(time, pad, out, vref, level, START + 3.5 * UI, prbs_start - 1.5 * UI)
     prbs = edge_delays(time, pad, out, vref, level, prbs_start, stop - 4 * UI)
@@ -281,7 +294,11 @@ def main():
     prbs_rise, prbs_fall = rise_fall(prbs[1], prbs[2])
     clock_duty = duty_error_ui(clock[1], clock[2])
     prbs_duty = duty_error_ui(prbs[1], prbs[2])
+    print(f"vref_code = {code}")
     print(f"offset_mv = {offset:.3f}")
+    during = (time >= prbs_start) & (time <= stop - 4 * UI)
+    print(f"vref_error_mv = {(float(np.mean(vref_rx[during])) - vref) * 1e3:.2f}")
+    print(f"vref_ripple_mv = {float(np.ptp(vref_rx[during])) * 1e3:.2f}")
     print(f"rise_delay_ps = {clock_rise.mean() * 1e12:.2f}")
     print(f"fall_delay_ps = {clock_fall.mean() * 1e12:.2f}")
     print(f"delay_ps = {(clock_rise.mean() + clock_fall.mean()) / 2 * 1e12:.2f}")

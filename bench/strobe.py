@@ -31,7 +31,8 @@ def deck(where, channel, odt, count):
                  f"xdram_{side} dqs_src_{side} dqs_dram_{side} 0 dram_drv",
                  f"xch_{side} dqs_dram_{side} dqs_{side} 0 {lane.CHANNELS[channel]}",
                  f"xesd_{side} dqs_{side} vddq 0 pad_esd",
-                 f"xdrv_{side} dqs_{side} pd_on pu_on odt_on {pd} {pu} vddq 0 driver"]
+                 f"xdrv_{side} dqs_{side} pd_on pu_on odt_on {pd} {pu} vddq 0 driver",
+                 f"cw_pad_{side} dqs_{side} 0 30f  $ wire load, as on the dq pad"]
     levels = {node: value for node, value in lane.Codes(odt=odt).nodes().items() if node[:2] in ("pd", "pu", "od")}
     return f"""
 {spice.include("cells/driver.spice", *lane.PARTS)}
@@ -46,8 +47,10 @@ vddq vddq 0 {vddq}
 {lane.static_sources(levels, vddq)}
 
 * receiver and the dll's reference input
+* the receiver has no vref, so its filter's vref half is tied off
 xbias vmid vhalfq nbias vdd_bias vddq 0 bias
-xdqs_rx dqs_t dqs_c dqs_out nbias vdd_strobe 0 rx_amp
+xfilter 0 nbias spare nbias_rx 0 rx_filter
+xdqs_rx dqs_t dqs_c dqs_c dqs_out nbias_rx vdd_strobe 0 rx_amp
 cdll_ref dqs_out 0 20f
 
 .options method=gear klu rshunt=1e9 reltol=5e-3 abstol=1e-10 vntol=1e-5

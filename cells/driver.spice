@@ -32,5 +32,4 @@ xdrvd drive_b vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xdinvn drive_on drive_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of every size on the term_on path, for half its load
 xdinvp drive_on drive_b vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-cw_pad pad vss 30f $ wire load, pad net across the twelve legs
 .ends driver

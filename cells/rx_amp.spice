@@ -1,4 +1,4 @@
-.subckt rx_amp inp inn out nbias vdd vss
+.subckt rx_amp inp inn boost_ref out nbias vdd vss
 
 * first stage
 xfirst_tail first_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ about 85 ua, short so that its drain adds little to the tail node
@@ -11,8 +11,10 @@ xfirst_load_p vdd first_p vss sky130_fd_pr__res_high_po w=0.7 l=16
 * A dq edge moves the input common mode by half the pad swing. The tail can follow a rising pad through the
 * input device but a falling one only through the tail source, so the falling edge came out about 0.03 ui late.
 * These caps carry the tail with the common mode instead. For the strobe pair the two charges cancel.
+* The parent ties boost_ref to inn in the strobe receiver and to vss in the dq receiver. There inn is vref,
+* which the ladder cannot hold against the tail's swing, and vss loads the tail the same way.
 xboost_p inp first_tail sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 ff, larger ones overcorrect at ss
-xboost_n inn first_tail sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xboost_n boost_ref first_tail sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * second stage
 xsecond_tail second_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3 times the bias diode, about 60 ua

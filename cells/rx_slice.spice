@@ -1,11 +1,10 @@
-.subckt rx_slice pad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 v0 v1 v2 v3 v4 v5 t0a t1a t0b t1b s0 s1 s2 s3 rst rclk ev0 ev1 ev2 ev3 od0 od1 od2 od3 ea0 ea1 ea2 ea3 la0 la1 la2 la3 nbias vdd vddq vss
-
-* references
-xbias vmid vhalfq nbias vdd vddq vss bias
-xvref vref v0 v1 v2 v3 v4 v5 vddq vss vref_dac
+.subckt rx_slice pad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 t0a t1a t0b t1b s0 s1 s2 s3 rst rclk ev0 ev1 ev2 ev3 od0 od1 od2 od3 ea0 ea1 ea2 ea3 la0 la1 la2 la3 vref nbias vmid vdd vss
 
 * receiver and delay taps
-xrx pad vref tap_e nbias vdd vss rx_amp
+* The byte's bias and vref_dac sit in the parent, shared by eight receivers, and each receiver filters both
+* so that its own kick reaches neither the dac nor its neighbours.
+xfilter vref nbias vref_rx nbias_rx vss rx_filter
+xrx pad vref_rx vss tap_e nbias_rx vdd vss rx_amp
 xline tap_e tap_c tap_l t0a t1a t0b t1b vdd vss delay_line
 
 * slicers

@@ -5,7 +5,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = sorted((ROOT / "cells").glob("*.spice"))
-LEAVES = {"pad_esd", "drv_leg_pd", "drv_leg_pu", "bias", "vref_dac", "rx_amp", "delay_cell", "slicer",
+LEAVES = {"pad_esd", "drv_leg_pd", "drv_leg_pu", "bias", "vref_dac", "rx_filter", "rx_amp", "delay_cell", "slicer",
           "slicer_pair", "phase_mux", "div4", "deser4"}
 BEHAVIOURAL = re.compile(r"(?i)^[befghasw]")
 

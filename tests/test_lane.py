@@ -79,32 +79,40 @@ def test_read_words_without_rclk_fails():
         lane.read_words(time, waves, 1.8, 80e-9)
 
 
-CHARGES = {"energy_vdd": -2e-12, "energy_vddq": -1e-12, "energy_odt": -3e-12}
+CHARGES = {"energy_vdd": -2e-12, "energy_ref_vdd": -0.5e-12, "energy_ref_vddq": -1e-12, "energy_odt": -3e-12}
 
 
 def test_energy_known_answer():
-    found = lane.energy(CHARGES, 1.8, 1.2, 10, 200e-6, 0.4e-12)
-    # receive path 0.48 pJ a bit, reference 0.125 pJ a UI, strobe 0.4 pJ a UI
-    assert found["rx_energy_pj_per_bit"] == pytest.approx(0.48 - 0.125 + (0.125 + 0.4) / 8, abs=1e-12)
-    assert found["rx_energy_one_bit_pj_per_bit"] == pytest.approx(0.88, abs=1e-12)
+    found = lane.energy(CHARGES, 1.8, 1.2, 10, 0.4e-12)
+    # receive path 0.36 pJ a bit, references 0.09 + 0.12 pJ a UI, strobe 0.4 pJ a UI
+    assert found["rx_energy_pj_per_bit"] == pytest.approx(0.36 + (0.21 + 0.4) / 8, abs=1e-12)
+    assert found["rx_energy_one_bit_pj_per_bit"] == pytest.approx(0.97, abs=1e-12)
     assert found["odt_energy_pj_per_bit"] == pytest.approx(0.36, abs=1e-12)
+    assert found["bias_vref_energy_pj_per_ui"] == pytest.approx(0.21, abs=1e-12)
+
+
+def test_energy_counts_the_references_at_one_eighth():
+    base = lane.energy(CHARGES, 1.8, 1.2, 10, 0.0)
+    doubled = lane.energy(dict(CHARGES, energy_ref_vdd=-1e-12, energy_ref_vddq=-2e-12), 1.8, 1.2, 10, 0.0)
+    assert doubled["rx_energy_pj_per_bit"] - base["rx_energy_pj_per_bit"] == pytest.approx(0.21 / 8, abs=1e-12)
+    assert doubled["rx_energy_one_bit_pj_per_bit"] - base["rx_energy_one_bit_pj_per_bit"] == pytest.approx(0.21, abs=1e-12)
 
 
 def test_energy_counts_the_vddq_charge_at_vddq():
-    base = lane.energy(CHARGES, 1.8, 1.2, 10, 0.0, 0.0)["rx_energy_one_bit_pj_per_bit"]
-    without = lane.energy(dict(CHARGES, energy_vddq=0.0), 1.8, 1.2, 10, 0.0, 0.0)["rx_energy_one_bit_pj_per_bit"]
-    assert base == pytest.approx(0.48, abs=1e-12)
+    base = lane.energy(CHARGES, 1.8, 1.2, 10, 0.0)["rx_energy_one_bit_pj_per_bit"]
+    without = lane.energy(dict(CHARGES, energy_ref_vddq=0.0), 1.8, 1.2, 10, 0.0)["rx_energy_one_bit_pj_per_bit"]
+    assert base == pytest.approx(0.57, abs=1e-12)
     assert base - without == pytest.approx(0.12, abs=1e-12)
 
 
 def test_energy_without_bits_fails():
     with pytest.raises(link.MeasureError):
-        lane.energy(CHARGES, 1.8, 1.2, 0, 0.0, 0.0)
+        lane.energy(CHARGES, 1.8, 1.2, 0, 0.0)
 
 
 def test_energy_without_a_charge_fails():
     with pytest.raises(KeyError):
-        lane.energy({"energy_vdd": -1e-12, "energy_vddq": -1e-12}, 1.8, 1.2, 10, 0.0, 0.0)
+        lane.energy({"energy_vdd": -1e-12, "energy_ref_vdd": -1e-12, "energy_odt": -1e-12}, 1.8, 1.2, 10, 0.0)
 
 
 def vref_log(rows):
@@ -213,7 +221,7 @@ def test_garbled_option_fails(text):
 
 def test_eyes_take_the_pad_around_vref_and_tap_c_around_half_vdd():
     time, pad = columns("eye_delay400.txt", 2)
-    waves = {"v(pad)": pad, "v(xdq.xrx.vref)": np.full_like(time, 1.0), "v(xdq.xrx.tap_c)": pad}
+    waves = {"v(pad)": pad, "v(xdq.xrx.vref_rx)": np.full_like(time, 1.0), "v(xdq.xrx.tap_c)": pad}
     found_pad, found_tap = lane.eyes(time, waves, 1.8, 323)
     # the swing runs from 0.6 to 1.2 V, so Vref at 1.0 V leaves 2 x 0.2 V and VDD/2 leaves 2 x 0.3 V
     assert found_pad["height_v"] == pytest.approx(0.4, abs=1e-6)

@@ -188,7 +188,7 @@ def test_overdrive_segment_missing_an_edge_fails():
 
 def test_model_deck_edges_fall_where_overdrive_delays_looks():
     where = spice.Corner("tt", 1.8, 1.8, 27.0, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("."), "")
-    text = rx.model_deck(where, VREF)
+    text = rx.model_deck(where, VREF, 32)
     pwl = text.split("vpad pad_source 0 pwl(")[1].split(")")[0].split()
     time = np.array([float(value) for value in pwl[0::2]])
     level = np.array([float(value) for value in pwl[1::2]])
@@ -199,3 +199,29 @@ def test_model_deck_edges_fall_where_overdrive_delays_looks():
     assert found[1] == pytest.approx([2e-12 + 2e-12 * k for k in range(len(rx.OVERDRIVES))])
     swing = [level[(time > edge) & (time < edge + UI / 2)].max() - VREF for edge in edges[senses > 0]]
     assert swing == pytest.approx(rx.OVERDRIVES)
+
+
+def test_trained_code_is_the_level_nearest_the_pad_centre():
+    where = spice.Corner("tt", 1.8, 1.8, 27.0, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("."), "")
+    levels = [0.72 + 0.0157 * code for code in range(64)]
+    # the pad swings about 0.68 x 1.8 = 1.224 V, between codes 32 (1.2224 V) and 33 (1.2381 V)
+    assert rx.trained_code(where, levels) == 32
+    assert rx.trained_code(where, [level - 0.01 for level in levels]) == 33
+
+
+def test_trained_code_from_a_falling_table_fails():
+    where = spice.Corner("tt", 1.8, 1.8, 27.0, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("."), "")
+    levels = [0.72 + 0.0157 * code for code in range(64)]
+    levels[40], levels[41] = levels[41], levels[40]
+    with pytest.raises(spice.SimulationError):
+        rx.trained_code(where, levels)
+
+
+def test_deck_takes_vref_from_the_dac_through_the_filter():
+    where = spice.Corner("tt", 1.8, 1.8, 27.0, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("."), "")
+    text = rx.model_deck(where, VREF, 37)
+    assert "xvref vref v0 v1 v2 v3 v4 v5 vddq 0 vref_dac" in text
+    assert "xfilter vref nbias vref_rx nbias_rx 0 rx_filter" in text
+    assert "xdq pad vref_rx 0 tap_e nbias_rx vamp 0 rx_amp" in text
+    # 37 = 100101 in binary, bit 0 first
+    assert [f"vc_v{bit} c_v{bit} 0 {1.8 if bit in (0, 2, 5) else 0}" in text for bit in range(6)] == [True] * 6
