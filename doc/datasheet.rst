@@ -137,8 +137,10 @@ at each corner).
 Blocks
 ------
 
-Each leaf block is one hand-written SPICE subcircuit in cells/. The parents (driver, zq_cal,
-delay_line, rx_slice, dq_slice) are included by the decks. delay_cell and slicer_pair are also
+Each leaf block is one hand-written SPICE subcircuit in cells/, except vref_dac, which
+cells/generate_vref_dac.py writes. The parents (driver, zq_cal, delay_line, rx_slice, dq_slice and
+byte) are included by the decks. rx_slice takes vref, nbias and vmid as ports, and byte holds the
+one bias and one vref_dac that serve eight DQ receivers and the strobe receiver. delay_cell and slicer_pair are also
 drawn, and the benches that hold them take their extracted netlists in place of the subcircuits
 (see Layout).
 
@@ -153,7 +155,8 @@ drawn, and the benches that hold them take their extracted netlists in place of 
    zq_cal, zq en pd0..pd6 pu0..pu6 sel clk decision valid vhalfq vddq vdd vss, "ZQ replicas, preamplifier and slicer comparator (see Driver and ZQ)"
    bias, vmid vhalfq nbias vdd vddq vss, "poly dividers for VDD/2 and VDDQ/2 with 1.25 pF each, and the rx_amp bias"
    vref_dac, vref c0..c5 vddq vss, "64-tap poly ladder from 0.40 to 0.95 VDDQ, about 20 uA"
-   rx_amp, inp inn out nbias vdd vss, "receiver, DQ against Vref and DQS_t against DQS_c"
+   rx_filter, vref nbias vref_rx nbias_rx vss, "each receiver's own poly and MOS filters on Vref and nbias"
+   rx_amp, inp inn boost_ref out nbias vdd vss, "receiver, DQ against Vref (boost_ref at vss) and DQS_t against DQS_c (boost_ref at DQS_c)"
    delay_cell, in out t0 t1 vdd vss, "two inverters with switched MOS loads on both nodes, 2-bit trim, drawn"
    delay_line, tap_e tap_c tap_l t0a t1a t0b t1b vdd vss, "cells A and B with dummy loads, so each tap sees one cell input and two slicer inputs"
    slicer, inp inn clk outp outn sn sp vdd vss, "StrongARM latch with NAND SR latch, StrongARM nodes brought out"
@@ -202,8 +205,11 @@ share of 127, and the inner 80% of the range is codes 13 to 114.
 Code 0 gives 891, 1169 and 737 Ohm on the pull-down (tt, ss, ff) and an open leg on the pull-up.
 At ss a pull-down leg may be 8% weak before the range ends. The driver's pad capacitance with ODT
 on at the replayed search codes is 629.0 fF at tt, 664.1 fF at ss and 593.4 fF at ff (AC at 800 MHz with the
-pad at 0.5 VDDQ, driver_pad_ff of the zq bench). With pad_esd (200 fF) and the pad wire the DQ
-pad carries about 0.83 pF at tt, where the channels were specified with 200 fF at each end.
+pad at 0.5 VDDQ, driver_pad_ff of the zq bench). Those figures hold 30 fF of pad
+wire that the driver then carried besides dq_slice's own. The wire now sits in dq_slice alone,
+which owns the pad net, so the driver's figure is 30 fF lower, and the zq bench has not been rerun
+since. With pad_esd (200 fF) and the pad wire the DQ pad carries about 0.83 pF at tt, where the
+channels were specified with 200 fF at each end.
 
 ZQ calibration
 ~~~~~~~~~~~~~~
@@ -295,8 +301,10 @@ Receiver
 
 rx_amp compares the pad with Vref (DQ) or DQS_t with DQS_c (strobe) and drives tap E at CMOS
 levels. The first stage is an NMOS pair (8 um by 0.5 um, about 85 uA tail) with res_high_po
-loads. Two 32 fF MIM capacitors, one from each input to the tail, carry the tail node with the
-input common mode, so a rising and a falling pad edge see the same tail. The first-stage loads
+loads. Two 32 fF MIM capacitors carry the tail node with the input common mode, so a rising and a
+falling pad edge see the same tail. One joins the tail to inp. The other joins it to boost_ref,
+which the strobe receiver ties to DQS_c and the DQ receiver to vss, because Vref cannot hold a node
+against the tail's swing and vss loads the tail the same way. The first-stage loads
 are 0.7 um wide to halve their mismatch. The second stage is a resistor-loaded NMOS pair (about
 60 uA). Each of its outputs has two resistors of equal value, one to a shared top resistor and one
 to a replica of the converting inverters (two stacked, input tied to output). Each output
@@ -308,31 +316,46 @@ and the two paths are blended on one node that drives the output inverter. The b
 early and the late path of each edge, so the centring error of the inverters cancels to first
 order and no current mirror sets either edge.
 
+Each DQ receiver takes Vref and nbias through rx_filter, its own low-pass on each: 57 kOhm of
+res_high_po and about 4 pF of NMOS gate on Vref, and 57 kOhm with 0.8 pF of MIM on nbias. The
+filter keeps the charge that the receiver's input pair and tails kick into their references on
+the receiver's own capacitor, so it reaches neither the shared DAC and bias nor the other seven
+receivers. The resistors carry gate current only, so they drop no DC voltage.
+
 The rx bench drives DQ with 16 bits of clock pattern and one PRBS7 period as a 0.3 V swing around
-0.68 VDDQ with 80 ps ramps behind 40 Ohm, and Vref through 1 kOhm. Tap E carries the real delay
+0.68 VDDQ with 80 ps ramps behind 40 Ohm. Vref comes from vref_dac at the code whose level lies
+nearest that centre in the corner's own DAC table, which is the model's choice for an eye centred
+there, through the receiver's rx_filter. The strobe receiver shares the bias through a filter of its
+own. Tap E carries the real delay
 line load (cell A and cell B, the dummy slicer and the slicer pair clocked through 200 Ohm), with
 delay_cell and slicer_pair extracted.
-Duty-cycle error is the mean falling less the mean rising delay from the pad's Vref crossing to
-tap E, the worse of the clock and PRBS figures. A missing, extra or inverted output edge fails the
-run. The offset is found by a DC sweep of plus and minus 60 mV in 1 mV steps.
+Duty-cycle error is the mean falling less the mean rising delay from the pad's crossing of its
+centre level to tap E, the worse of the clock and PRBS figures, so the Vref code's half step is in
+it. A missing, extra or inverted output edge fails the run. The offset is found by a DC sweep of
+plus and minus 60 mV in 1 mV steps, against the receiver's own filtered Vref.
 
 .. csv-table::
-   :header: Corner, Offset, Duty error, "Delay (rise, fall)", "PRBS spread (rise, fall)", Power with PRBS
-   :widths: 14, 16, 18, 20, 18, 14
+   :header: Corner, Vref code, "Vref error, ripple", Offset, Duty error, "Delay (rise, fall)", "PRBS spread (rise, fall)", Power with PRBS
+   :widths: 12, 8, 14, 12, 12, 16, 14, 12
 
-   tt, 1.713 mV, 0.0034 UI, "343.72, 345.67 ps", "1.74, 1.36 ps", 401.1 uW
-   ss, 3.623 mV, 0.0065 UI, "436.44, 440.51 ps", "3.98, 1.93 ps", 323.8 uW
-   ff, 2.497 mV, 0.0087 UI, "266.78, 272.22 ps", "1.22, 2.79 ps", 567.7 uW
-   "tt, 10 samples", -8.5 to 10.5 mV, -0.0276 to 0.0275 UI, "332.48 to 353.64, 336.40 to 353.32 ps", , 392.0 to 409.5 uW
+   tt, 32, "-0.74, 1.02 mV", 1.646 mV, 0.0008 UI, "319.64, 320.14 ps", "1.58, 2.13 ps", 401.2 uW
+   ss, 32, "-0.67, 0.95 mV", 3.588 mV, 0.0040 UI, "409.16, 411.65 ps", "3.87, 2.42 ps", 324.0 uW
+   ff, 32, "-0.80, 1.08 mV", 2.700 mV, 0.0056 UI, "245.48, 248.96 ps", "1.01, 4.49 ps", 566.4 uW
+   "ss, 0 °C", 32, "-0.69, 0.98 mV", -2.410 mV, 0.0140 UI, "435.00, 443.74 ps", "7.16, 1.08 ps", 288.4 uW
+TT_SAMPLES_ROW
+SS_COLD_SAMPLES_ROW
 
-Runs: the rx bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5 (the tt row with
-its 10 samples). The duty error follows the input offset at about -0.003 UI/mV. Before the blocks
-were drawn, its standard deviation was 0.013 to 0.018 UI in three draws of ten at tt (seeds 1 to
-3), so the mismatch row is met with little margin. At balance the second-stage outputs sat between
-28 mV below and 14 mV above the inverters' trip point at tt, ss, ff, ss at 0 °C and ff at 100 °C,
-against 27 mV below to 51 mV above with a resistor-set centre, in runs before the blocks were
-drawn. Two receivers, the bias and the Vref ladder drew roughly 0.91 mW at tt against the 1 mW
-budget in those runs, and more at ff.
+The Vref error is the mean of the filtered Vref over the PRBS less the pad's centre, and the ripple
+its peak-to-peak over the PRBS. Runs: ``signoff sim signoff/slice.toml rx --corner tt --samples 0``
+at commit 37230cc (tt), and the same with ``--corner ss,ff`` (ss, ff and the cold row at ss).
+RX_SAMPLES_RUNS
+With Vref from an ideal source through 1 kOhm and both bootstrap capacitors on the inputs, the same
+bench read 0.0034, 0.0065 and 0.0087 UI at tt, ss and ff and -0.0276 to 0.0275 UI in ten samples at
+tt (commit 2fe1da5), while its Vref swung 87.6 mV peak to peak on a long-channel deck. The duty
+error follows the input offset at about -0.003 UI/mV. At balance the second-stage outputs sat
+between 28 mV below and 14 mV above the inverters' trip point at tt, ss, ff, ss at 0 °C and ff at
+100 °C, against 27 mV below to 51 mV above with a resistor-set centre, in runs before the blocks
+were drawn.
 
 PRBS spread is the peak-to-peak spread of the delay over one PRBS7 period, the receiver's own ISI.
 The model takes rx_amp's delay from the pad's Vref crossing to tap E against the overdrive, for
@@ -346,6 +369,43 @@ signoff/slice.toml`` at commit 2fe1da5, with tap E loaded by the extracted block
    "tt, rise / fall (ps)", 378.1 / 377.3, 350.4 / 352.3, 340.5 / 344.9, 337.7 / 345.1, 337.2 / 347.2
    "ss, rise / fall (ps)", 494.4 / 490.0, 449.7 / 452.4, 434.9 / 439.0, 433.1 / 439.6, 434.2 / 443.0
    "ff, rise / fall (ps)", 291.0 / 291.9, 271.2 / 276.2, 262.2 / 272.0, 258.2 / 271.8, 256.6 / 272.8
+
+Vref and nbias in the byte
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One vref_dac and one bias serve the byte's eight DQ receivers and its strobe receiver (cells/byte).
+The byte bench drives eight DRAM ends over eight long channels into eight pads, each with pad_esd,
+the driver with ODT on, 30 fF of pad wire and a receiver with its filter and its real tap E load
+(the delay line and the slicer pair, clocked at 800 MHz through 200 Ohm). The strobe receiver,
+the ninth tail on nbias, takes a toggling DQS pair at the pad's levels through 40 Ohm. The bench
+finds its own codes: ODT at the pull-up leg table's code nearest 240 Ohm, and Vref at the model's
+choice on the pad's one-bit pulse at that code, from the corner's own DAC table. Each pattern runs
+16 settling bits and measures 64. The patterns are eight PRBS7 phases 16 bits apart, all eight in
+phase, and four bits inverted against the other four, because byte traffic without bus inversion
+moves every bit together.
+
+Each receiver's bit centres lie half a UI after the mean phase of its pad's crossings of its own
+mean Vref, and the pad's level there gives the bit. vref_shift_mv is the mean of the filtered Vref
+at the bit centres under a 1 less its mean under a 0, and vref_disturbance_mv the largest deviation
+of the filtered Vref from its mean at the bit centres, each the worst receiver and pattern by
+magnitude. nbias_disturbance_mv is the same deviation on each receiver's filtered nbias, and the
+shared nbias and DAC output are printed beside it. duty_error_ui is the worst receiver's mean
+falling less mean rising delay from the pad's crossing of its Vref to tap E.
+
+.. csv-table::
+   :header: Corner, "Codes (ODT, Vref)", "Vref shift (phases, in phase, half)", "Vref disturbance (phases, in phase, half)", "nbias disturbance, at the filter and shared", "DAC output disturbance", Duty error, CPU
+   :widths: 8, 10, 18, 18, 16, 10, 10, 10
+
+   tt, "62, 33", "1.728, 1.641, 1.674 mV", "1.354, 1.265, 1.292 mV", "0.982, 0.301 mV", 0.454 mV, -0.0031 UI, 2404.5 s
+BYTE_SS_ROW
+BYTE_FF_ROW
+
+Limits: vref_shift at most 3 mV and vref_disturbance at most 7 mV at every corner. Runs:
+``signoff sim signoff/slice.toml byte --corner C`` at commit BYTE_COMMITS, one corner a run. CPU is
+the bench's child processes' user and system time (resource.getrusage), with the ngspice runs of
+the leg table, the pad pulse and the DAC table. Before the change, a lane's Vref rippled 32.9, 31.0
+and 35.0 mV peak to peak at tt, ss and ff and sat 15.6 mV higher at the bit centres under a 1 than
+under a 0 (Design failures, Receiver).
 
 Strobe receiver
 ---------------
@@ -1356,14 +1416,15 @@ Energy
    :header: Figure, Definition
    :widths: 26, 74
 
-   rx_energy_pj_per_bit, "Energy drawn from VDD and from the read path's VDDQ (bias and Vref DAC) over the bits sent in the eye window, divided by those bits, with the strobe receiver, the bias and the Vref DAC, which a byte of eight bits shares, counted at one eighth. Termination is not included."
+   rx_energy_pj_per_bit, "Energy drawn from the slice's VDD over the bits sent in the eye window, divided by those bits, plus one eighth of the bias and Vref DAC's energy from their own VDD and VDDQ sources over the same bits and of the strobe receiver's energy a UI, since a byte of eight bits shares them. Termination is not included."
    rx_energy_one_bit_pj_per_bit, "The same energy with every block counted for one bit, the slice's energy a bit plus the strobe receiver's energy a UI."
    odt_energy_pj_per_bit, "Energy drawn from VDDQ by the DQ pad's driver held in termination, with the pad clamp, over the bits sent, divided by those bits. It is reported apart, and the strobe pins' termination is in neither figure."
 
-The bias and Vref DAC part is the static power of the two blocks alone at the lane's Vref code
-times one UI. The strobe receiver's part is its VDD energy over 32 UI of the strobe deck at the
-same corner and ODT code, a UI. So rx_energy_pj_per_bit is the slice's energy a bit less the
-reference a UI plus one eighth of the reference and strobe receiver a UI.
+The bias and the Vref DAC sit outside dq_slice in the lane, on supply sources of their own
+(vdd_ref and vddq_ref), and their part is the charge of those sources over the eye window at the
+lane's Vref code, a bit. The strobe receiver's part is its VDD energy over 32 UI of the strobe deck
+at the same corner and ODT code, a UI. So rx_energy_pj_per_bit is the slice's energy a bit plus one
+eighth of the references and the strobe receiver.
 
 .. csv-table::
    :header: Figure, tt, ss, ff

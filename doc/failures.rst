@@ -142,6 +142,20 @@ Duty error from the input tail
    inputs move in opposite directions, so their charges cancel. Fix: two 32 fF MIM capacitors from
    the inputs to the tail, which carry the tail with the input common mode.
 
+Vref kicked by the receiver's tail
+   On the long channel the Vref node rippled 32.9, 31.0 and 35.0 mV peak to peak at tt, ss and ff,
+   and at the bit centres it sat 15.6 mV higher under a 1 than under a 0. No row saw it, because the
+   lane measured its eye about the mean Vref, and the rx bench fed Vref from an ideal source through
+   1 kOhm, where it swung 87.6 mV and read a duty-cycle error of -0.0081 UI against -0.0001 UI with
+   the real DAC. Cause: the reference-side bootstrap capacitor tied the tail, which swings 0.305 to
+   0.795 V with the pad's common mode, to Vref, and the ladder (about 18.5 kOhm at mid code with
+   0.8 pF) cannot hold a node against that. A byte puts eight such tails on one DAC and nine on one
+   nbias. Fix: in the DQ receiver that capacitor goes to vss at the same size (rx_amp's boost_ref
+   port), which loads the tail as before, and each receiver takes Vref and nbias through a filter
+   of its own (rx_filter, about 57 kOhm and 4 pF on Vref). The byte bench holds eight receivers on
+   one DAC and one bias in three patterns, and the rx bench takes Vref from the DAC through the
+   filter.
+
 Second stage centred off the trip point at cold ss
    At ss and 0 °C the receiver's duty-cycle error reached 0.0599 UI (0.0346 UI on the strobe
    receiver), and 7 of 10 mismatch samples fell outside 0.03 UI. Cause: the second stage set its
