@@ -342,13 +342,15 @@ plus and minus 60 mV in 1 mV steps, against the receiver's own filtered Vref.
    ss, 32, "-0.67, 0.95 mV", 3.588 mV, 0.0040 UI, "409.16, 411.65 ps", "3.87, 2.42 ps", 324.0 uW
    ff, 32, "-0.80, 1.08 mV", 2.700 mV, 0.0056 UI, "245.48, 248.96 ps", "1.01, 4.49 ps", 566.4 uW
    "ss, 0 °C", 32, "-0.69, 0.98 mV", -2.410 mV, 0.0140 UI, "435.00, 443.74 ps", "7.16, 1.08 ps", 288.4 uW
-TT_SAMPLES_ROW
+   "tt, 10 samples", 32, "-1.39 to 1.06, 1.00 to 1.04 mV", -2.088 to 3.836 mV, -0.0146 to 0.0128 UI, "313.75 to 322.78, 313.08 to 324.61 ps", "1.47 to 1.89, 1.57 to 2.85 ps", 395.8 to 412.4 uW
 SS_COLD_SAMPLES_ROW
 
 The Vref error is the mean of the filtered Vref over the PRBS less the pad's centre, and the ripple
 its peak-to-peak over the PRBS. Runs: ``signoff sim signoff/slice.toml rx --corner tt --samples 0``
 at commit 37230cc (tt), and the same with ``--corner ss,ff`` (ss, ff and the cold row at ss).
-RX_SAMPLES_RUNS
+The tt samples come from ``signoff sim signoff/slice.toml rx --corner tt --samples 10`` at commit
+d54e51e, which also repeated the tt figures. Those runs took 617, 1,298 and 2,494 CPU seconds, the
+time of signoff sim and its children.
 With Vref from an ideal source through 1 kOhm and both bootstrap capacitors on the inputs, the same
 bench read 0.0034, 0.0065 and 0.0087 UI at tt, ss and ff and -0.0276 to 0.0275 UI in ten samples at
 tt (commit 2fe1da5), while its Vref swung 87.6 mV peak to peak on a long-channel deck. The duty
@@ -397,7 +399,7 @@ falling less mean rising delay from the pad's crossing of its Vref to tap E.
    :widths: 8, 10, 18, 18, 16, 10, 10, 10
 
    tt, "62, 33", "1.728, 1.641, 1.674 mV", "1.354, 1.265, 1.292 mV", "0.982, 0.301 mV", 0.454 mV, -0.0031 UI, 2404.5 s
-BYTE_SS_ROW
+   ss, "84, 33", "1.617, 1.540, 1.561 mV", "1.353, 1.258, 1.265 mV", "0.821, 0.266 mV", 0.392 mV, 0.0062 UI, 2101.7 s
 BYTE_FF_ROW
 
 Limits: vref_shift at most 3 mV and vref_disturbance at most 7 mV at every corner. Runs:
@@ -775,17 +777,20 @@ the named check fails on the copy and passes without the fault.
 
    ckb_taps_one_early, slice, circuit, "phase_mux's ckb tap table shifted by one, so ckb takes tap k + 7 and the odd bits are sampled one step early", "row jtol_hf, a model row"
    zq_timeout_counts_decisions, slice, logic, "the ZQ time-out counts comparator decisions instead of cycles, so a comparator that never resolves never times out", row zq_timeout
-   rx_boost_both_on_inn, slice, circuit, "rx_amp's first tail bootstrap capacitor tied to inn instead of inp, so the DQ receiver's tail no longer follows the pad and the falling edge comes out late", "row rx_duty: 0.0671 UI at tt with the fault against 0.0034 without, 0.1208 against 0.0065 at ss, 0.0434 against 0.0087 at ff"
+   rx_boost_both_on_inn, slice, circuit, "rx_amp's data-side tail bootstrap capacitor tied to inn instead of inp, so the DQ receiver's tail no longer follows the pad and the falling edge comes out late", "row rx_duty: 0.1381 UI at ss with the fault against 0.0040 without"
    slicer_pair_ref_via, slicer_pair, layout, "the ref via of the outer inn unit drawn on the inp unit beside it, which shorts ref to the data input and leaves the inn unit's gate open", lvs
 
 Runs: ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a (faults 3
 of 3, the three of the slice) and ``signoff run signoff/slicer_pair.toml`` at commit 535b381. That CI
 run stopped after the slice's configuration, so it did not run the slicer pair's. For the layout fault lvs reported the ports ine and
-inl shorted, and ine and ref shorted. The figures of rx_boost_both_on_inn come from
-``signoff sim -j 1 --samples 0 signoff/slice.toml rx --corner C`` at commit 4f93b0f, once with the
-patch applied and once without, at each corner. The slip is in a capacitor, so the receiver's input
-offset does not move, and the same runs put rx_duty_cold (ss at 0 °C) at 0.1685 UI against
-0.0219 UI.
+inl shorted, and ine and ref shorted. With the receiver's Vref filtered and its reference-side
+capacitor on vss (commit 37230cc), the patch was regenerated against the new rx_amp and checked with
+``git apply --check``. Its figure comes from the rx bench at ss on the netlist that ``signoff sim
+signoff/slice.toml rx --corner ss --samples 0`` built at commit 37230cc, with the patch's line
+applied to rx_amp, against that run without it (82 CPU seconds). The slip is in a capacitor, so
+the receiver's input offset does not move (3.581 against 3.588 mV). Before that change the fault
+read 0.0671, 0.1208 and 0.0434 UI at tt, ss and ff against 0.0034, 0.0065 and 0.0087 UI without
+it (commit 4f93b0f).
 
 Logic
 -----
@@ -1105,8 +1110,10 @@ Jitter tolerance
    the amplitude until a run fails and then bisects to 0.01 UIpp, with seed 1, which assumes that
    pass and fail part at one amplitude. jtol_lf_uipp runs at 0.5 MHz over 4,016 ck periods (8,032
    bits) at the slice's own threshold. jtol_hf_uipp runs at 50 MHz over the same length with the
-   Vref level 33 mV above and then 33 mV below the eye's vertical centre, standing for the rx_amp
-   offset and the Vref error together, and the worse of the two is given.
+   Vref level 42.5 mV above and then 42.5 mV below the eye's vertical centre, and the worse of the
+   two is given. The 42.5 mV stand for the rx_amp offset (25 mV), half a Vref step (7.5 mV), the
+   Vref shift tied to the data in a byte (3 mV) and the Vref disturbance (7 mV). Runs before commit
+   1a1fca0 took 33 mV, without the last two.
 
 Filter depth
    D is a trained code, chosen at each corner. The model finds both tolerances at D = 1, 2 and 3 and
@@ -1125,7 +1132,7 @@ Timing budget
    period on), half the spread of rx_amp's delay over both directions and the overdrives, half of
    cell A's rising less falling delay, the largest ck/ckb skew beyond half a period, 7.03 sigma of
    5 ps (Q(7.03) = 1e-12), 0.01 UI for slicer aperture and setup, which no model input measures,
-   and the slicing error, the largest shift of the pulse's crossing when the threshold moves 33 mV
+   and the slicing error, the largest shift of the pulse's crossing when the threshold moves 42.5 mV
    either way. The low-frequency check compares the jitter's steepest slope, pi A f T a bit, with
    the loop's slew, step / (D M) a bit, and gives the closest approach of an edge to the sample,
    the shorter delay-cell edge less slope x (D M + 16).
@@ -1153,7 +1160,7 @@ Model figures at each corner
    "closest approach at 2 UIpp, chosen D", 0.1781 UI, 0.1759 UI, 0.1827 UI
 
 Runs: the blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5, whose block
-tables hold delay_cell and slicer_pair extracted. The lane at the same corner printed the same
+tables hold delay_cell and slicer_pair extracted, with a slicing error of 33 mV. The lane at the same corner printed the same
 figures. The jtol figures are estimates. D = 1 has the largest smaller margin at every corner, 1.39
 against 1.27 for D = 2 at tt, 1.30 against 1.21 at ss and 1.48 against 1.16 at ff. At tt D = 1 is
 limited by its 0.5 MHz tolerance (2.773 UIpp) and D = 2 by its own (2.539 UIpp), so the two do not
@@ -1172,7 +1179,7 @@ slice and writes a CSV and a plot for each, jtol_C_frequency and jtol_C_interval
 the model's tolerance search with the blocks bench's settings (seed 1, 5 ps rms random jitter,
 amplitude doubled from 0.125 UIpp and bisected to 0.01 UIpp), so the sweep repeats the bench's
 figures at 0.5 and 50 MHz. Every point is run at three thresholds, the slice's own Vref code and
-the Vref level 33 mV above and below the eye centre. The 0.5 MHz row is judged at the own threshold
+the Vref level 42.5 mV above and below the eye centre (33 mV in the sweeps recorded below). The 0.5 MHz row is judged at the own threshold
 and the 50 MHz row at the worse of the other two, as in the blocks bench. The frequency sweep keeps
 the slice's trims and M = 16 and runs D = 1, 2 and 3 at 19 frequencies from 0.1 to 100 MHz (1, 1.5,
 2, 3, 5 and 7 in each decade). The interval sweep forces both cells to one interval for either
