@@ -1171,6 +1171,14 @@ against 0.234 UIpp below). On the short channel at tt the model gives a pad eye 
 0.9609 UI and tolerances of 6.555 and 0.539 UIpp at D = 1 (the lane_short bench of the same
 run).
 
+With the slicing error at 42.5 mV and the receiver's Vref filtered, the lane at tt (``signoff sim
+signoff/slice.toml lane --corner tt`` at commit d54e51e, whose first part is the blocks bench's
+measurement and model) gave a model pad eye of 275.3 mV and 0.6406 UI, jtol_lf_uipp 2.797 and
+jtol_hf_uipp 0.227 at D = 1 (0.258 UIpp with Vref above the eye centre, 0.227 below), 2.234 and
+0.336 UIpp at D = 2 and 2.047 and 0.359 UIpp at D = 3, and a budget of 0.210 UIpp at 50 MHz. The
+50 MHz figure at tt fell from 0.281 UIpp, so the stretch goal of 0.25 UIpp is now missed at tt too.
+BLOCKS_SS_LINE
+
 Sweeps
 ~~~~~~
 
@@ -1449,6 +1457,15 @@ blocks are only 0.040 to 0.068 pJ/bit of the figure, so a saving must come from 
 each bit has. The ckb driver scaled to its own load and the delay line's dummy cell left with its
 wire alone took 0.09 to 0.13 pJ/bit off the figure of the design before them (1.382, 1.192 and
 1.670 pJ/bit at tt, ss and ff), and Rows not met gives the three attempts.
+
+With the references outside dq_slice on their own sources and the receiver's filters in
+(``signoff sim signoff/slice.toml lane --corner tt`` at commit d54e51e, 1,218 CPU seconds for the
+whole bench), the lane at tt gave rx_energy_pj_per_bit 1.277, rx_energy_one_bit_pj_per_bit 1.625,
+bias and Vref DAC 0.0815 pJ a UI, the strobe receiver 0.3165 pJ a UI and odt_energy_pj_per_bit
+10.618. The same run compared 272 bits with no error (0 even, 0 odd) at codes ODT 64, Vref 33,
+trims 2 and 1 and phase 2, with a pad eye of 312.6 mV and 0.6811 UI, a tap C eye of 0.6738 UI,
+model errors of 11.92 % in height and 5.94 % in width, and 2.863 CPU seconds and 67.0 time points
+a bit in its transient. The ss and ff lanes have not been run since.
 
 Power by block
 ~~~~~~~~~~~~~~
