@@ -1177,7 +1177,11 @@ measurement and model) gave a model pad eye of 275.3 mV and 0.6406 UI, jtol_lf_u
 jtol_hf_uipp 0.227 at D = 1 (0.258 UIpp with Vref above the eye centre, 0.227 below), 2.234 and
 0.336 UIpp at D = 2 and 2.047 and 0.359 UIpp at D = 3, and a budget of 0.210 UIpp at 50 MHz. The
 50 MHz figure at tt fell from 0.281 UIpp, so the stretch goal of 0.25 UIpp is now missed at tt too.
-BLOCKS_SS_LINE
+The blocks bench at ss (``signoff sim signoff/slice.toml blocks --corner ss`` at commit 5a3b0ab,
+327 CPU seconds) gave a model pad eye of 270.0 mV and 0.6543 UI, jtol_lf_uipp 2.797 and
+jtol_hf_uipp 0.195 at D = 1 (0.242 UIpp with Vref above, 0.195 below), 2.492 and 0.250 UIpp at
+D = 2 and 2.047 and 0.266 UIpp at D = 3, and a budget of 0.201 UIpp, so the binding 0.15 UIpp row
+holds at ss with 42.5 mV. ff has not been rerun with 42.5 mV.
 
 Sweeps
 ~~~~~~
