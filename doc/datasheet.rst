@@ -138,8 +138,10 @@ at each corner).
 Blocks
 ------
 
-Each leaf block is one hand-written SPICE subcircuit in cells/. The parents (driver, zq_cal,
-delay_line, rx_slice, dq_slice) are included by the decks. delay_cell and slicer_pair are also
+Each leaf block is one hand-written SPICE subcircuit in cells/, except vref_dac, which
+cells/generate_vref_dac.py writes. The parents (driver, zq_cal, delay_line, rx_slice, dq_slice and
+byte) are included by the decks. rx_slice takes vref, nbias and vmid as ports, and byte holds the
+one bias and one vref_dac that serve eight DQ receivers and the strobe receiver. delay_cell and slicer_pair are also
 drawn, and the benches that hold them take their extracted netlists in place of the subcircuits
 (see Layout).
 
@@ -154,7 +156,8 @@ drawn, and the benches that hold them take their extracted netlists in place of 
    zq_cal, zq en pd0..pd6 pu0..pu6 sel clk decision valid vhalfq vddq vdd vss, "ZQ replicas, preamplifier and slicer comparator (see Driver and ZQ)"
    bias, vmid vhalfq nbias vdd vddq vss, "poly dividers for VDD/2 and VDDQ/2 with 1.25 pF each, and the rx_amp bias"
    vref_dac, vref c0..c5 vddq vss, "64-tap poly ladder from 0.40 to 0.95 VDDQ, about 20 uA"
-   rx_amp, inp inn out nbias vdd vss, "receiver, DQ against Vref and DQS_t against DQS_c"
+   rx_filter, vref nbias vref_rx nbias_rx vss, "each receiver's own poly and MOS filters on Vref and nbias"
+   rx_amp, inp inn boost_ref out nbias vdd vss, "receiver, DQ against Vref (boost_ref at vss) and DQS_t against DQS_c (boost_ref at DQS_c)"
    delay_cell, in out t0 t1 vdd vss, "two inverters with switched MOS loads on both nodes, 2-bit trim, drawn"
    delay_line, tap_e tap_c tap_l t0a t1a t0b t1b vdd vss, "cells A and B with dummy loads, so each tap sees one cell input and two slicer inputs, and a resistor that gives cell A cell B's input edge"
    slicer, inp inn clk outp outn sn sp vdd vss, "StrongARM latch with NAND SR latch, StrongARM nodes brought out"
@@ -203,8 +206,11 @@ share of 127, and the inner 80% of the range is codes 13 to 114.
 Code 0 gives 891, 1169 and 737 Ohm on the pull-down (tt, ss, ff) and an open leg on the pull-up.
 At ss a pull-down leg may be 8% weak before the range ends. The driver's pad capacitance with ODT
 on at the replayed search codes is 629.0 fF at tt, 664.1 fF at ss and 593.4 fF at ff (AC at 800 MHz with the
-pad at 0.5 VDDQ, driver_pad_ff of the zq bench). With pad_esd (200 fF) and the pad wire the DQ
-pad carries about 0.83 pF at tt, where the channels were specified with 200 fF at each end.
+pad at 0.5 VDDQ, driver_pad_ff of the zq bench). Those figures hold 30 fF of pad
+wire that the driver then carried besides dq_slice's own. The wire now sits in dq_slice alone,
+which owns the pad net, so the driver's figure is 30 fF lower, and the zq bench has not been rerun
+since. With pad_esd (200 fF) and the pad wire the DQ pad carries about 0.83 pF at tt, where the
+channels were specified with 200 fF at each end.
 
 ZQ calibration
 ~~~~~~~~~~~~~~
@@ -296,8 +302,10 @@ Receiver
 
 rx_amp compares the pad with Vref (DQ) or DQS_t with DQS_c (strobe) and drives tap E at CMOS
 levels. The first stage is an NMOS pair (8 um by 0.5 um, about 85 uA tail) with res_high_po
-loads. Two 32 fF MIM capacitors, one from each input to the tail, carry the tail node with the
-input common mode, so a rising and a falling pad edge see the same tail. The first-stage loads
+loads. Two 32 fF MIM capacitors carry the tail node with the input common mode, so a rising and a
+falling pad edge see the same tail. One joins the tail to inp. The other joins it to boost_ref,
+which the strobe receiver ties to DQS_c and the DQ receiver to vss, because Vref cannot hold a node
+against the tail's swing and vss loads the tail the same way. The first-stage loads
 are 0.7 um wide to halve their mismatch. The second stage is a resistor-loaded NMOS pair (about
 60 uA). Each of its outputs has two resistors of equal value, one to a shared top resistor and one
 to a replica of the converting inverters (two stacked, input tied to output). Each output
@@ -309,31 +317,48 @@ and the two paths are blended on one node that drives the output inverter. The b
 early and the late path of each edge, so the centring error of the inverters cancels to first
 order and no current mirror sets either edge.
 
+Each DQ receiver takes Vref and nbias through rx_filter, its own low-pass on each: 57 kOhm of
+res_high_po and about 4 pF of NMOS gate on Vref, and 57 kOhm with 0.8 pF of MIM on nbias. The
+filter keeps the charge that the receiver's input pair and tails kick into their references on
+the receiver's own capacitor, so it reaches neither the shared DAC and bias nor the other seven
+receivers. The resistors carry gate current only, so they drop no DC voltage.
+
 The rx bench drives DQ with 16 bits of clock pattern and one PRBS7 period as a 0.3 V swing around
-0.68 VDDQ with 80 ps ramps behind 40 Ohm, and Vref through 1 kOhm. Tap E carries the real delay
+0.68 VDDQ with 80 ps ramps behind 40 Ohm. Vref comes from vref_dac at the code whose level lies
+nearest that centre in the corner's own DAC table, which is the model's choice for an eye centred
+there, through the receiver's rx_filter. The strobe receiver shares the bias through a filter of its
+own. Tap E carries the real delay
 line load (cell A and cell B, the dummy slicer and the slicer pair clocked through 200 Ohm), with
 delay_cell and slicer_pair extracted.
-Duty-cycle error is the mean falling less the mean rising delay from the pad's Vref crossing to
-tap E, the worse of the clock and PRBS figures. A missing, extra or inverted output edge fails the
-run. The offset is found by a DC sweep of plus and minus 60 mV in 1 mV steps.
+Duty-cycle error is the mean falling less the mean rising delay from the pad's crossing of its
+centre level to tap E, the worse of the clock and PRBS figures, so the Vref code's half step is in
+it. A missing, extra or inverted output edge fails the run. The offset is found by a DC sweep of
+plus and minus 60 mV in 1 mV steps, against the receiver's own filtered Vref.
 
 .. csv-table::
-   :header: Corner, Offset, Duty error, "Delay (rise, fall)", "PRBS spread (rise, fall)", Power with PRBS
-   :widths: 14, 16, 18, 20, 18, 14
+   :header: Corner, Vref code, "Vref error, ripple", Offset, Duty error, "Delay (rise, fall)", "PRBS spread (rise, fall)", Power with PRBS
+   :widths: 12, 8, 14, 12, 12, 16, 14, 12
 
-   tt, 1.713 mV, 0.0034 UI, "343.72, 345.67 ps", "1.74, 1.36 ps", 401.1 uW
-   ss, 3.623 mV, 0.0065 UI, "436.44, 440.51 ps", "3.98, 1.93 ps", 323.8 uW
-   ff, 2.497 mV, 0.0087 UI, "266.78, 272.22 ps", "1.22, 2.79 ps", 567.7 uW
-   "tt, 10 samples", -8.5 to 10.5 mV, -0.0276 to 0.0275 UI, "332.48 to 353.64, 336.40 to 353.32 ps", , 392.0 to 409.5 uW
+   tt, 32, "-0.74, 1.02 mV", 1.646 mV, 0.0008 UI, "319.64, 320.14 ps", "1.58, 2.13 ps", 401.2 uW
+   ss, 32, "-0.67, 0.95 mV", 3.588 mV, 0.0040 UI, "409.16, 411.65 ps", "3.87, 2.42 ps", 324.0 uW
+   ff, 32, "-0.80, 1.08 mV", 2.700 mV, 0.0056 UI, "245.48, 248.96 ps", "1.01, 4.49 ps", 566.4 uW
+   "ss, 0 °C", 32, "-0.69, 0.98 mV", -2.410 mV, 0.0140 UI, "435.00, 443.74 ps", "7.16, 1.08 ps", 288.4 uW
+   "tt, 10 samples", 32, "-1.39 to 1.06, 1.00 to 1.04 mV", -2.088 to 3.836 mV, -0.0146 to 0.0128 UI, "313.75 to 322.78, 313.08 to 324.61 ps", "1.47 to 1.89, 1.57 to 2.85 ps", 395.8 to 412.4 uW
+SS_COLD_SAMPLES_ROW
 
-Runs: the rx bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5 (the tt row with
-its 10 samples). The duty error follows the input offset at about -0.003 UI/mV. Before the blocks
-were drawn, its standard deviation was 0.013 to 0.018 UI in three draws of ten at tt (seeds 1 to
-3), so the mismatch row is met with little margin. At balance the second-stage outputs sat between
-28 mV below and 14 mV above the inverters' trip point at tt, ss, ff, ss at 0 °C and ff at 100 °C,
-against 27 mV below to 51 mV above with a resistor-set centre, in runs before the blocks were
-drawn. Two receivers, the bias and the Vref ladder drew roughly 0.91 mW at tt against the 1 mW
-budget in those runs, and more at ff.
+The Vref error is the mean of the filtered Vref over the PRBS less the pad's centre, and the ripple
+its peak-to-peak over the PRBS. Runs: ``signoff sim signoff/slice.toml rx --corner tt --samples 0``
+at commit 37230cc (tt), and the same with ``--corner ss,ff`` (ss, ff and the cold row at ss).
+The tt samples come from ``signoff sim signoff/slice.toml rx --corner tt --samples 10`` at commit
+d54e51e, which also repeated the tt figures. Those runs took 617, 1,298 and 2,494 CPU seconds, the
+time of signoff sim and its children.
+With Vref from an ideal source through 1 kOhm and both bootstrap capacitors on the inputs, the same
+bench read 0.0034, 0.0065 and 0.0087 UI at tt, ss and ff and -0.0276 to 0.0275 UI in ten samples at
+tt (commit 2fe1da5), while its Vref swung 87.6 mV peak to peak on a long-channel deck. The duty
+error follows the input offset at about -0.003 UI/mV. At balance the second-stage outputs sat
+between 28 mV below and 14 mV above the inverters' trip point at tt, ss, ff, ss at 0 °C and ff at
+100 °C, against 27 mV below to 51 mV above with a resistor-set centre, in runs before the blocks
+were drawn.
 
 PRBS spread is the peak-to-peak spread of the delay over one PRBS7 period, the receiver's own ISI.
 The model takes rx_amp's delay from the pad's Vref crossing to tap E against the overdrive, for
@@ -347,6 +372,43 @@ signoff/slice.toml`` at commit 2fe1da5, with tap E loaded by the extracted block
    "tt, rise / fall (ps)", 378.1 / 377.3, 350.4 / 352.3, 340.5 / 344.9, 337.7 / 345.1, 337.2 / 347.2
    "ss, rise / fall (ps)", 494.4 / 490.0, 449.7 / 452.4, 434.9 / 439.0, 433.1 / 439.6, 434.2 / 443.0
    "ff, rise / fall (ps)", 291.0 / 291.9, 271.2 / 276.2, 262.2 / 272.0, 258.2 / 271.8, 256.6 / 272.8
+
+Vref and nbias in the byte
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One vref_dac and one bias serve the byte's eight DQ receivers and its strobe receiver (cells/byte).
+The byte bench drives eight DRAM ends over eight long channels into eight pads, each with pad_esd,
+the driver with ODT on, 30 fF of pad wire and a receiver with its filter and its real tap E load
+(the delay line and the slicer pair, clocked at 800 MHz through 200 Ohm). The strobe receiver,
+the ninth tail on nbias, takes a toggling DQS pair at the pad's levels through 40 Ohm. The bench
+finds its own codes: ODT at the pull-up leg table's code nearest 240 Ohm, and Vref at the model's
+choice on the pad's one-bit pulse at that code, from the corner's own DAC table. Each pattern runs
+16 settling bits and measures 64. The patterns are eight PRBS7 phases 16 bits apart, all eight in
+phase, and four bits inverted against the other four, because byte traffic without bus inversion
+moves every bit together.
+
+Each receiver's bit centres lie half a UI after the mean phase of its pad's crossings of its own
+mean Vref, and the pad's level there gives the bit. vref_shift_mv is the mean of the filtered Vref
+at the bit centres under a 1 less its mean under a 0, and vref_disturbance_mv the largest deviation
+of the filtered Vref from its mean at the bit centres, each the worst receiver and pattern by
+magnitude. nbias_disturbance_mv is the same deviation on each receiver's filtered nbias, and the
+shared nbias and DAC output are printed beside it. duty_error_ui is the worst receiver's mean
+falling less mean rising delay from the pad's crossing of its Vref to tap E.
+
+.. csv-table::
+   :header: Corner, "Codes (ODT, Vref)", "Vref shift (phases, in phase, half)", "Vref disturbance (phases, in phase, half)", "nbias disturbance, at the filter and shared", "DAC output disturbance", Duty error, CPU
+   :widths: 8, 10, 18, 18, 16, 10, 10, 10
+
+   tt, "62, 33", "1.728, 1.641, 1.674 mV", "1.354, 1.265, 1.292 mV", "0.982, 0.301 mV", 0.454 mV, -0.0031 UI, 2404.5 s
+   ss, "84, 33", "1.617, 1.540, 1.561 mV", "1.353, 1.258, 1.265 mV", "0.821, 0.266 mV", 0.392 mV, 0.0062 UI, 2101.7 s
+   ff, "49, 33", "1.860, 1.763, 1.803 mV", "1.414, 1.313, 1.355 mV", "1.177, 0.348 mV", 0.553 mV, 0.0082 UI, 2388.5 s
+
+Limits: vref_shift at most 3 mV and vref_disturbance at most 7 mV at every corner. Runs:
+``signoff sim signoff/slice.toml byte --corner C`` at commit 37230cc (tt) and d54e51e (ss and ff), whose circuits are the same, one corner a run. CPU is
+the bench's child processes' user and system time (resource.getrusage), with the ngspice runs of
+the leg table, the pad pulse and the DAC table. Before the change, a lane's Vref rippled 32.9, 31.0
+and 35.0 mV peak to peak at tt, ss and ff and sat 15.6 mV higher at the bit centres under a 1 than
+under a 0 (Design failures, Receiver).
 
 Strobe receiver
 ---------------
@@ -803,17 +865,20 @@ the named check fails on the copy and passes without the fault.
 
    ckb_taps_one_early, slice, circuit, "phase_mux's ckb tap table shifted by one, so ckb takes tap k + 7 and the odd bits are sampled one step early", "row jtol_hf, a model row"
    zq_timeout_counts_decisions, slice, logic, "the ZQ time-out counts comparator decisions instead of cycles, so a comparator that never resolves never times out", row zq_timeout
-   rx_boost_both_on_inn, slice, circuit, "rx_amp's first tail bootstrap capacitor tied to inn instead of inp, so the DQ receiver's tail no longer follows the pad and the falling edge comes out late", "row rx_duty: 0.0671 UI at tt with the fault against 0.0034 without, 0.1208 against 0.0065 at ss, 0.0434 against 0.0087 at ff"
+   rx_boost_both_on_inn, slice, circuit, "rx_amp's data-side tail bootstrap capacitor tied to inn instead of inp, so the DQ receiver's tail no longer follows the pad and the falling edge comes out late", "row rx_duty: 0.1381 UI at ss with the fault against 0.0040 without"
    slicer_pair_ref_via, slicer_pair, layout, "the ref via of the outer inn unit drawn on the inp unit beside it, which shorts ref to the data input and leaves the inn unit's gate open", lvs
 
 Runs: ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a (faults 3
 of 3, the three of the slice) and ``signoff run signoff/slicer_pair.toml`` at commit 535b381. That CI
 run stopped after the slice's configuration, so it did not run the slicer pair's. For the layout fault lvs reported the ports ine and
-inl shorted, and ine and ref shorted. The figures of rx_boost_both_on_inn come from
-``signoff sim -j 1 --samples 0 signoff/slice.toml rx --corner C`` at commit 4f93b0f, once with the
-patch applied and once without, at each corner. The slip is in a capacitor, so the receiver's input
-offset does not move, and the same runs put rx_duty_cold (ss at 0 °C) at 0.1685 UI against
-0.0219 UI.
+inl shorted, and ine and ref shorted. With the receiver's Vref filtered and its reference-side
+capacitor on vss (commit 37230cc), the patch was regenerated against the new rx_amp and checked with
+``git apply --check``. Its figure comes from the rx bench at ss on the netlist that ``signoff sim
+signoff/slice.toml rx --corner ss --samples 0`` built at commit 37230cc, with the patch's line
+applied to rx_amp, against that run without it (82 CPU seconds). The slip is in a capacitor, so
+the receiver's input offset does not move (3.581 against 3.588 mV). Before that change the fault
+read 0.0671, 0.1208 and 0.0434 UI at tt, ss and ff against 0.0034, 0.0065 and 0.0087 UI without
+it (commit 4f93b0f).
 
 Logic
 -----
@@ -1133,8 +1198,10 @@ Jitter tolerance
    the amplitude until a run fails and then bisects to 0.01 UIpp, with seed 1, which assumes that
    pass and fail part at one amplitude. jtol_lf_uipp runs at 0.5 MHz over 4,016 ck periods (8,032
    bits) at the slice's own threshold. jtol_hf_uipp runs at 50 MHz over the same length with the
-   Vref level 33 mV above and then 33 mV below the eye's vertical centre, standing for the rx_amp
-   offset and the Vref error together, and the worse of the two is given.
+   Vref level 42.5 mV above and then 42.5 mV below the eye's vertical centre, and the worse of the
+   two is given. The 42.5 mV stand for the rx_amp offset (25 mV), half a Vref step (7.5 mV), the
+   Vref shift tied to the data in a byte (3 mV) and the Vref disturbance (7 mV). Runs before commit
+   1a1fca0 took 33 mV, without the last two.
 
 Filter depth
    D is a trained code, chosen at each corner. The model finds both tolerances at D = 1, 2 and 3 and
@@ -1153,7 +1220,7 @@ Timing budget
    period on), half the spread of rx_amp's delay over both directions and the overdrives, half of
    cell A's rising less falling delay, the largest ck/ckb skew beyond half a period, 7.03 sigma of
    5 ps (Q(7.03) = 1e-12), 0.01 UI for slicer aperture and setup, which no model input measures,
-   and the slicing error, the largest shift of the pulse's crossing when the threshold moves 33 mV
+   and the slicing error, the largest shift of the pulse's crossing when the threshold moves 42.5 mV
    either way. The low-frequency check compares the jitter's steepest slope, pi A f T a bit, with
    the loop's slew, step / (D M) a bit, and gives the closest approach of an edge to the sample,
    the shorter delay-cell edge less slope x (D M + 16).
@@ -1181,7 +1248,7 @@ Model figures at each corner
    "closest approach at 2 UIpp, chosen D", 0.1781 UI, 0.1759 UI, 0.1827 UI
 
 Runs: the blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5, whose block
-tables hold delay_cell and slicer_pair extracted. The lane at the same corner printed the same
+tables hold delay_cell and slicer_pair extracted, with a slicing error of 33 mV. The lane at the same corner printed the same
 figures. The jtol figures are estimates. D = 1 has the largest smaller margin at every corner, 1.39
 against 1.27 for D = 2 at tt, 1.30 against 1.21 at ss and 1.48 against 1.16 at ff. At tt D = 1 is
 limited by its 0.5 MHz tolerance (2.773 UIpp) and D = 2 by its own (2.539 UIpp), so the two do not
@@ -1192,6 +1259,18 @@ against 0.234 UIpp below). On the short channel at tt the model gives a pad eye 
 0.9609 UI and tolerances of 6.555 and 0.539 UIpp at D = 1 (the lane_short bench of the same
 run).
 
+With the slicing error at 42.5 mV and the receiver's Vref filtered, the lane at tt (``signoff sim
+signoff/slice.toml lane --corner tt`` at commit d54e51e, whose first part is the blocks bench's
+measurement and model) gave a model pad eye of 275.3 mV and 0.6406 UI, jtol_lf_uipp 2.797 and
+jtol_hf_uipp 0.227 at D = 1 (0.258 UIpp with Vref above the eye centre, 0.227 below), 2.234 and
+0.336 UIpp at D = 2 and 2.047 and 0.359 UIpp at D = 3, and a budget of 0.210 UIpp at 50 MHz. The
+50 MHz figure at tt fell from 0.281 UIpp, so the stretch goal of 0.25 UIpp is now missed at tt too.
+The blocks bench at ss (``signoff sim signoff/slice.toml blocks --corner ss`` at commit 5a3b0ab,
+327 CPU seconds) gave a model pad eye of 270.0 mV and 0.6543 UI, jtol_lf_uipp 2.797 and
+jtol_hf_uipp 0.195 at D = 1 (0.242 UIpp with Vref above, 0.195 below), 2.492 and 0.250 UIpp at
+D = 2 and 2.047 and 0.266 UIpp at D = 3, and a budget of 0.201 UIpp, so the binding 0.15 UIpp row
+holds at ss with 42.5 mV. ff has not been rerun with 42.5 mV.
+
 Sweeps
 ~~~~~~
 
@@ -1200,7 +1279,7 @@ slice and writes a CSV and a plot for each, jtol_C_frequency and jtol_C_interval
 the model's tolerance search with the blocks bench's settings (seed 1, 5 ps rms random jitter,
 amplitude doubled from 0.125 UIpp and bisected to 0.01 UIpp), so the sweep repeats the bench's
 figures at 0.5 and 50 MHz. Every point is run at three thresholds, the slice's own Vref code and
-the Vref level 33 mV above and below the eye centre. The 0.5 MHz row is judged at the own threshold
+the Vref level 42.5 mV above and below the eye centre (33 mV in the sweeps recorded below). The 0.5 MHz row is judged at the own threshold
 and the 50 MHz row at the worse of the other two, as in the blocks bench. The frequency sweep keeps
 the slice's trims and M = 16 and runs D = 1, 2 and 3 at 19 frequencies from 0.1 to 100 MHz (1, 1.5,
 2, 3, 5 and 7 in each decade). The interval sweep forces both cells to one interval for either
@@ -1451,10 +1530,10 @@ at one eighth. Termination is reported apart.
    :header: Term, Supply, Share, Measured as
    :widths: 30, 18, 12, 40
 
-   "The slice (rx_amp, delay line, slicers, phase_mux, div4, four deser4)", VDD, whole, "charge of the slice's VDD and read-path VDDQ sources over the window, less the static power of bias and vref_dac"
+   "The slice (rx_filter, rx_amp, delay line, slicers, phase_mux, div4, four deser4)", VDD, whole, "charge of the slice's VDD source over the window"
    "DLL tap drivers into this bit's sixteen tap lines", "vdd_dll, at VDD", whole, "charge of the vdd_dll source over the window, because every bit of a byte loads the DLL with its own selector"
-   bias, VDD and VDDQ, one eighth, "static power of bias and vref_dac alone at the lane's Vref code, times one UI"
-   vref_dac, VDDQ, one eighth, "as bias, in the same run"
+   bias, VDD and VDDQ, one eighth, "charge of the lane's vdd_ref and vddq_ref sources, which feed bias and vref_dac alone, over the window at the lane's Vref code"
+   vref_dac, VDDQ, one eighth, "as bias, from the same sources"
    strobe receiver, VDD, one eighth, "VDD energy over 32 UI of the strobe deck at the same corner and ODT code, a UI"
    "ODT of the DQ pad", VDDQ, reported apart, "charge of the pad driver's VDDQ source in termination, with the pad clamp, over the window"
 
@@ -1464,8 +1543,9 @@ at one eighth. Termination is reported apart.
 
    rx_energy_pj_per_bit, "The sum of the terms above that are not reported apart, in pJ a bit."
    tap_energy_pj_per_bit, "The DLL tap drivers' term alone, in pJ a bit."
-   rx_energy_one_bit_pj_per_bit, "The same energy with every block counted for one bit, the slice's energy and the tap drivers' a bit plus the strobe receiver's energy a UI."
+   rx_energy_one_bit_pj_per_bit, "The same energy with every block counted for one bit, the slice's energy and the tap drivers' a bit plus the bias, the Vref DAC and the strobe receiver whole."
    odt_energy_pj_per_bit, "The DQ pad's termination energy a bit. The strobe pins' termination is in no figure."
+   bias_vref_energy_pj_per_ui, "The bias and the Vref DAC together, whole, in pJ a UI."
 
 .. csv-table::
    :header: Figure, tt, ss, ff
@@ -1487,6 +1567,15 @@ clean clone of commit 2af525a). In a tap deck with phase_mux at tt, the sixteen 
 1.01 pC a ck period, about the 956 fC that their wire and pass gates hold, and the drivers' own
 drain capacitance and crossover current add 0.49 pC. The stretch goal is missed by 1.41 to 2.00 pJ/bit, and Rows not met gives
 the three attempts, which were made before the tap term was counted.
+
+With the references outside dq_slice on their own sources and the receiver's filters in
+(``signoff sim signoff/slice.toml lane --corner tt`` at commit d54e51e, 1,218 CPU seconds for the
+whole bench), the lane at tt gave rx_energy_pj_per_bit 1.277, rx_energy_one_bit_pj_per_bit 1.625,
+bias and Vref DAC 0.0815 pJ a UI, the strobe receiver 0.3165 pJ a UI and odt_energy_pj_per_bit
+10.618. The same run compared 272 bits with no error (0 even, 0 odd) at codes ODT 64, Vref 33,
+trims 2 and 1 and phase 2, with a pad eye of 312.6 mV and 0.6811 UI, a tap C eye of 0.6738 UI,
+model errors of 11.92 % in height and 5.94 % in width, and 2.863 CPU seconds and 67.0 time points
+a bit in its transient. The ss and ff lanes have not been run since.
 
 Power by block
 ~~~~~~~~~~~~~~
