@@ -343,13 +343,14 @@ plus and minus 60 mV in 1 mV steps, against the receiver's own filtered Vref.
    ff, 32, "-0.80, 1.08 mV", 2.700 mV, 0.0056 UI, "245.48, 248.96 ps", "1.01, 4.49 ps", 566.4 uW
    "ss, 0 °C", 32, "-0.69, 0.98 mV", -2.410 mV, 0.0140 UI, "435.00, 443.74 ps", "7.16, 1.08 ps", 288.4 uW
    "tt, 10 samples", 32, "-1.39 to 1.06, 1.00 to 1.04 mV", -2.088 to 3.836 mV, -0.0146 to 0.0128 UI, "313.75 to 322.78, 313.08 to 324.61 ps", "1.47 to 1.89, 1.57 to 2.85 ps", 395.8 to 412.4 uW
-SS_COLD_SAMPLES_ROW
+   "ss, 0 °C, 10 samples", 32, , -5.566 to 0.723 mV, "-0.0082 to 0.0371 UI, 2 outside (missed)", , ,
 
 The Vref error is the mean of the filtered Vref over the PRBS less the pad's centre, and the ripple
 its peak-to-peak over the PRBS. Runs: ``signoff sim signoff/slice.toml rx --corner tt --samples 0``
 at commit 37230cc (tt), and the same with ``--corner ss,ff`` (ss, ff and the cold row at ss).
 The tt samples come from ``signoff sim signoff/slice.toml rx --corner tt --samples 10`` at commit
-d54e51e, which also repeated the tt figures. Those runs took 617, 1,298 and 2,494 CPU seconds, the
+d54e51e, which also repeated the tt figures, and the cold samples from ``signoff sim
+signoff/slice.toml rx --corner ss --at temp=0 --samples 10 -j 2`` at the same commit. Those runs took 617, 1,298 and 2,494 CPU seconds, the
 time of signoff sim and its children.
 With Vref from an ideal source through 1 kOhm and both bootstrap capacitors on the inputs, the same
 bench read 0.0034, 0.0065 and 0.0087 UI at tt, ss and ff and -0.0276 to 0.0275 UI in ten samples at
@@ -1602,9 +1603,9 @@ mended by the start-up release (see Phase selector), and every sample now starts
 
 rx_amp's duty-cycle error at ss and 0 °C was 0.0599 UI, because cold ss pulled the inverters'
 trip point 51 mV below the resistor-set centre of the second stage. The trip replica mended it to
-0.0224 UI, and the run at 2fe1da5 gives 0.0219 UI. Under mismatch 3 of 10 samples still fall
-outside 0.03 UI (-0.0290 to 0.0711 UI at 4f93b0f with the drawn blocks, -0.0291 to 0.0717 UI before
-they were drawn), because the input offset meets a slower chain at cold ss (see Rows not met). The
+0.0224 UI, and the run at 2fe1da5 gives 0.0219 UI. With Vref filtered from the DAC it is 0.0140 UI
+(commit 37230cc). Under mismatch 2 of 10 samples still fall outside 0.03 UI (-0.0082 to 0.0371 UI
+at d54e51e, against 3 of 10 and -0.0290 to 0.0711 UI at 4f93b0f with Vref through 1 kOhm), because the input offset meets a slower chain at cold ss (see Rows not met). The
 shortest ck pulse at ss and 0 °C under mismatch was 506.3 ps in the run before the blocks were
 drawn, 6.3 ps above its limit.
 
@@ -1670,9 +1671,11 @@ which slows rx_amp at small overdrive (see Sweeps).
 DQ receiver at ss and 0 °C under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-rx_amp's duty-cycle error at ss and 0 °C is 0.0219 UI without mismatch, inside 0.03 UI, but 3 of
-10 mismatch samples fall outside (-0.0290 to 0.0711 UI, ``signoff sim signoff/slice.toml rx
---corner ss --at temp=0 --samples 10`` at commit 4f93b0f, with the drawn blocks extracted). At this
+rx_amp's duty-cycle error at ss and 0 °C is 0.0140 UI without mismatch, inside 0.03 UI, but 2 of
+10 mismatch samples fall outside (-0.0082 to 0.0371 UI, ``signoff sim signoff/slice.toml rx
+--corner ss --at temp=0 --samples 10`` at commit d54e51e, with Vref from the DAC through the
+receiver's filter and the drawn blocks extracted). With Vref through 1 kOhm, at commit 4f93b0f, 3
+of 10 fell outside (-0.0290 to 0.0711 UI), and the attempts below were measured on that bench. At this
 point the input offset meets a slower conversion to CMOS, and no row of the sign-off configuration
 judges mismatch here. The attempts below ran the same command at their commits on branch
 attempt/cold.
