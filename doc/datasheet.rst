@@ -343,7 +343,7 @@ plus and minus 60 mV in 1 mV steps, against the receiver's own filtered Vref.
    ff, 32, "-0.80, 1.08 mV", 2.700 mV, 0.0056 UI, "245.48, 248.96 ps", "1.01, 4.49 ps", 566.4 uW
    "ss, 0 °C", 32, "-0.69, 0.98 mV", -2.410 mV, 0.0140 UI, "435.00, 443.74 ps", "7.16, 1.08 ps", 288.4 uW
    "tt, 10 samples", 32, "-1.39 to 1.06, 1.00 to 1.04 mV", -2.088 to 3.836 mV, -0.0146 to 0.0128 UI, "313.75 to 322.78, 313.08 to 324.61 ps", "1.47 to 1.89, 1.57 to 2.85 ps", 395.8 to 412.4 uW
-   "ss, 0 °C, 10 samples", 32, , -5.566 to 0.723 mV, "-0.0082 to 0.0371 UI, 2 outside (missed)", , ,
+   "ss, 0 °C, 10 samples", 32, , -5.566 to 0.723 mV, "-0.0082 to 0.0371 UI, 2 outside (missed)", , , ""
 
 The Vref error is the mean of the filtered Vref over the PRBS less the pad's centre, and the ripple
 its peak-to-peak over the PRBS. Runs: ``signoff sim signoff/slice.toml rx --corner tt --samples 0``
