@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import pathlib
 import resource
 import sys
@@ -194,10 +195,14 @@ def main():
     print(f"odt_code = {odt}")
     print(f"vref_code = {vref_code}")
 
+    # the patterns are independent decks, so they run side by side
     count = SETTLE_BITS + MEASURED_BITS + TAIL_BITS
+    names = args.patterns.split(",")
+    with ThreadPoolExecutor(len(names)) as pool:
+        results = list(pool.map(lambda name: run(where, name, odt, vref_code, low, high, count), names))
     found = {}
-    for name in args.patterns.split(","):
-        for k, values in run(where, name, odt, vref_code, low, high, count).items():
+    for name, result in zip(names, results):
+        for k, values in result.items():
             for key, value in values.items():
                 found.setdefault(key, {})[(name, k)] = value
         for key in ("vref_shift", "vref_disturbance", "nbias_disturbance"):

@@ -127,23 +127,18 @@ def pad_pwl(levels, start=START):
 
 
 def load(where):
-    """Tap E as in the slice: delay cell A, the dummy slicer and the early slicer of the pair, with cell B
-    behind cell A so that the pair's late input sees a real tap L."""
+    """Tap E as in the slice: the delay line, with its dummy slicer and its resistor ahead of cell A, and
+    the early slicer of the pair, whose late input sees the line's real tap L."""
     # ck rises 0.75 UI after the nominal tap e crossing, where a locked lane samples the middle of tap c
     ck_delay = START + NOMINAL_DELAY + 0.75 * UI - CK_EDGE / 2
     codes = {"t0a": TRIM & 1, "t1a": TRIM >> 1, "t0b": TRIM & 1, "t1b": TRIM >> 1}
     static = "\n".join(f"v{node} {node}_set 0 {where.vdd * bit}\nr{node} {node}_set {node} 1k" for node, bit in codes.items())
     return f"""
 * tap e load
-xcell_a tap_e tap_c t0a t1a vdd 0 delay_cell
-xcell_b tap_c tap_l t0b t1b vdd 0 delay_cell
-xdummy_e tap_e 0 0 dummy_e_p dummy_e_n dummy_e_sn dummy_e_sp vdd 0 slicer
+{spice.include("cells/delay_line.spice")}
+xline tap_e tap_c tap_l t0a t1a t0b t1b vdd 0 delay_line
 xedge tap_e tap_l vmid ck early late vdd 0 slicer_pair
 {static}
-
-* wire loads
-cw_tap_e tap_e 0 5f
-cw_tap_c tap_c 0 5f
 
 * sampling clock
 vck ck_source 0 pulse(0 {where.vdd} {ck_delay:.5e} {CK_EDGE} {CK_EDGE} {UI - CK_EDGE:.5e} {2 * UI:.5e})
