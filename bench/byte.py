@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-from concurrent.futures import ThreadPoolExecutor
 import pathlib
 import resource
 import sys
@@ -195,11 +194,11 @@ def main():
     print(f"odt_code = {odt}")
     print(f"vref_code = {vref_code}")
 
-    # the patterns are independent decks, so they run side by side
+    # One pattern at a time: a byte deck takes about 2.8 GB, and nine at once (three patterns at three
+    # corners) ran the machine out of memory.
     count = SETTLE_BITS + MEASURED_BITS + TAIL_BITS
     names = args.patterns.split(",")
-    with ThreadPoolExecutor(len(names)) as pool:
-        results = list(pool.map(lambda name: run(where, name, odt, vref_code, low, high, count), names))
+    results = [run(where, name, odt, vref_code, low, high, count) for name in names]
     found = {}
     for name, result in zip(names, results):
         for k, values in result.items():

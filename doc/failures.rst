@@ -156,6 +156,13 @@ Vref kicked by the receiver's tail
    one DAC and one bias in three patterns, and the rx bench takes Vref from the DAC through the
    filter.
 
+Byte bench out of memory
+   In the first CI run with the byte bench (clean clone of commit f25a592) its ss corner stopped with
+   ngspice killed by the kernel's out-of-memory handler. Cause: the bench ran its three patterns side
+   by side, and with three corners at once nine byte decks of about 2.8 GB each exceeded the
+   machine's 24 GB. Fix: the patterns run one after another, so at most three byte decks, one a
+   corner, run at once.
+
 Second stage centred off the trip point at cold ss
    At ss and 0 °C the receiver's duty-cycle error reached 0.0599 UI (0.0346 UI on the strobe
    receiver), and 7 of 10 mismatch samples fell outside 0.03 UI. Cause: the second stage set its
