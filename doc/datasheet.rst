@@ -44,75 +44,34 @@ Results
 -------
 
 Figures at the three corners of the specification (tt 1.80 V 27 °C, ss 1.71 V 100 °C with high
-resistors and capacitors, ff 1.89 V 0 °C with low resistors and capacitors). The slice's figures
-come from ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean clone of commit 2af525a,
-and the Bench column names the bench of that run that printed each one. ``signoff sim
-signoff/slice.toml BENCH --corner C`` runs one bench alone, where C stands for the corner. The two
-rows of the drawn blocks alone come from their own configurations (see Layout), and the last flow
-row from the flow bench run alone with the raised hold margin (see Flow). The delay cell was
-re-centred after that run, and its rows come from the delay bench run alone (see Delay line).
+resistors and capacitors, ff 1.89 V 0 °C with low resistors and capacitors). The table is written
+by doc/results.py from the sign-off runs of one ``.ci/run`` on a clean clone, and it names their
+commit and verdict. Each row is a row of the specification or of the project, with its value at each
+corner and the range of its other places (mismatch samples and crossed corners). ``signoff sim
+signoff/slice.toml BENCH --corner C`` runs one bench alone, where C stands for the corner.
 
-.. csv-table::
-   :header: Figure, tt, ss, ff, Limit, Bench, Source
-   :widths: 22, 11, 11, 11, 11, 14, 20
+.. include:: results.rst
 
-   "PRBS7 errors, long channel", 0 of 272, 0 of 272, 0 of 272, "0, 254 bits or more", lane, extracted blocks
-   "PRBS7 errors, short channel", 0 of 272, , , "0, 254 bits or more", "lane_short, tt", extracted blocks
-   "Eye height at the pad, long channel", 315.6 mV, 304.7 mV, 339.0 mV, 200 mV, lane, extracted blocks
-   "Eye width at the pad, long channel", 0.6855 UI, 0.6901 UI, 0.6927 UI, 0.55 UI, lane, extracted blocks
-   "Eye width at tap C, long channel", 0.6621 UI, 0.6268 UI, 0.6590 UI, printed, lane, extracted blocks
-   "Model eye height error against the lane", 12.96 %, 11.57 %, 14.21 %, 20 %, lane, "model, extracted blocks"
-   "Model eye width error against the lane", 6.84 %, 5.47 %, 8.36 %, 20 %, lane, "model, extracted blocks"
-   "Driver pull-down after ZQ", 39.70 Ohm, 39.93 Ohm, 39.94 Ohm, 36 to 44 Ohm, blocks, schematic
-   "ODT after ZQ", 59.04 Ohm, 59.83 Ohm, 59.86 Ohm, 54 to 66 Ohm, blocks, schematic
-   "Detection interval after trim, both cells", 0.2654 to 0.2772 UI, 0.2677 to 0.2723 UI, 0.2262 to 0.2286 UI, 0.2125 to 0.2875 UI, "delay, alone at df58ab6", extracted blocks
-   "Detection interval, 10 mismatch samples", 0.2177 to 0.2734 UI, 0.2216 to 0.2756 UI, 0.2198 to 0.2755 UI, 0.2125 to 0.2875 UI, "delay, alone at df58ab6", extracted blocks
-   "Drawn delay_cell alone, interval at its trim (project row)", 0.2696 UI, 0.2588 UI, 0.2789 UI, 0.2125 to 0.2875 UI, delay_block, block configuration
-   "Drawn slicer pair alone, early-to-late skew (project row)", 0.00000 UI, 0.00000 UI, 0.00000 UI, 0.01 UI, skew, block configuration
-   "Phase selector INL", 0.0020 UI, 0.0022 UI, 0.0015 UI, 0.1 UI, phase, extracted blocks
-   "Phase selector INL, 10 samples", 0.0040 to 0.0113 UI, , , 0.1 UI, "phase, tt", extracted blocks
-   "ck/ckb skew beyond half a period", 0.0034 UI, 0.0015 UI, 0.0047 UI, 0.02 UI, phase, extracted blocks
-   "ck/ckb skew, 10 samples", 0.0065 to 0.0138 UI, , , 0.02 UI, "phase, tt", extracted blocks
-   "Shortest ck or ckb pulse while stepping", 540.3 ps, 530.9 ps, 548.1 ps, 500 ps, phase, extracted blocks
-   "rx_amp duty-cycle error", 0.0034 UI, 0.0065 UI, 0.0087 UI, 0.03 UI, rx, extracted blocks
-   "rx_amp duty-cycle error, 10 samples", -0.0276 to 0.0275 UI, , , 0.03 UI, "rx, tt", extracted blocks
-   "rx_amp offset, 10 samples", -8.5 to 10.5 mV, , , 25 mV, "rx, tt", extracted blocks
-   "Jitter tolerance at 0.5 MHz", 2.773 UIpp, 3.148 UIpp, 2.953 UIpp, 2.0 UIpp, blocks, model estimate
-   "Jitter tolerance at 50 MHz, 5 ps rms RJ, 1e-12", 0.281 UIpp, 0.195 UIpp, 0.234 UIpp, "0.15 UIpp (0.25 stretch)", blocks, model estimate
-   "rx_amp duty-cycle error at 0 °C (project row)", , 0.0219 UI, , 0.03 UI, "rx, ss", extracted blocks
-   "Shortest ck or ckb pulse at 0 °C (project row)", , 517.0 ps, , 500 ps, "phase, ss", extracted blocks
-   "Receive energy", 1.278 pJ/bit, 1.105 pJ/bit, 1.540 pJ/bit, 1.0 pJ/bit (stretch), lane, extracted blocks
-   "Channel loss at 800 MHz, short and long", 3.00 and 8.00 dB, , , "2.85 to 3.15, 7.6 to 8.4 dB", "channel, tt", channel model
-   "Logic bench failures and cases", 0 of 14, , , "0 failures, 6 cases or more", logic, RTL
-   "Capture latency and its change through rollovers", "4 word clocks, change 0", , , "4, change 0", logic, RTL
-   "Rollovers up and down, stalls, unknowns after reset", "3, 3, 0, 0", , , "1, 1, 0, 0", logic, RTL
-   "ZQ cases ending in a flagged time-out", 1, , , 1 or more, logic, RTL
-   "Flow: routing, antenna and drive violations", "0, 0, 0", , , "0, 0, 0", flow, routed logic
-   "Flow: worst setup and hold slack, slow corner, 5% derate", "0.027 ns, -0.010 ns (missed)", , , "0 ns or more", flow, routed logic
-   "Flow: worst setup and hold slack, fast corner, 5% derate", "1.609 ns, 0.087 ns", , , "0 ns or more", flow, routed logic
-   "Flow with the hold margin raised, slack slow (setup, hold) and fast (setup, hold)", "0.025, 0.216, 1.611, 0.148 ns", , , "0 ns or more", "flow, alone at f857362", routed logic
-
-The run ended SIGNOFF FAIL, with 44 of 45 rows passed and the slice's three faults caught. The row
-missed is the flow's hold slack at the slow corner (-0.010 ns), which the raised hold margin mends
-in the flow bench run alone, and the whole run has not been repeated since. Every other row of the
-specification is met at every corner. Two stretch rows, which gate nothing, are missed. The receive
-energy misses 1.0 pJ/bit at every corner, and the 50 MHz tolerance misses 0.25 UIpp at ss and ff.
-The lane compares 272 bits at each corner (even and odd errors 0 and 0). A run of 272 bits proves
-no low error rate by itself, and the error rates behind the tolerances are the model's estimates.
-The model's error figures compare its pad eye from the block tables with the lane's pad eye at
-the same corner. The drawn blocks' rows come from ``signoff run signoff/delay_cell.toml`` at
-commit 2b03d2d and ``signoff run signoff/slicer_pair.toml`` at commit 535b381, which both ended
-SIGNOFF PASS.
+The run above ended SIGNOFF FAIL for the slice on one cause. The byte bench's ss corner gave no
+value, because its three pattern decks ran side by side and, with the other corners', ran the
+machine out of memory (Design failures, Byte bench out of memory), so the rows vref_shift and
+vref_disturbance carry no figure in the table. The patterns now run one after another. At tt and ff
+that run's byte bench printed a Vref shift of 1.728 and 1.860 mV and a disturbance of 1.354 and
+1.414 mV, and at ss the byte bench run alone at commit 93366e0 gives the figures in Vref and nbias
+in the byte. Every other row of the specification is met at every corner, and the slice's three
+faults are caught. Two stretch rows, which gate nothing, are missed: the receive energy at every
+corner and the 50 MHz tolerance at ss and ff (see Rows not met). The lane compares 272 bits at each
+corner, which proves no low error rate by itself, and the error rates behind the tolerances are
+the model's estimates.
 
 The eye rows are specified on extracted transistors at ss. Their figures come from the lane with
 delay_cell and slicer_pair extracted, while the other blocks, among them pad_esd, the driver legs
-and rx_amp at the pad, are schematic. The pad eye equals that of the run before the blocks were
-drawn to the printed digit. signoff's own table reports these rows as met on the schematic, and
-its notes name the blocks simulated without a layout.
+and rx_amp at the pad, are schematic. signoff's own table reports these rows as met on the
+schematic, and its notes name the blocks simulated without a layout. The sign-off run does not run
+the slicer and zq benches, because no row uses them, and their figures in the sections below come
+from the runs named there.
 
-The sign-off run does not run the slicer and zq benches, because no row uses them. Neither holds
-a drawn block, and their figures in the sections below come from the runs named there.
-
+Trained codes
 Trained codes
 -------------
 
@@ -1833,11 +1792,13 @@ and none of those was tried.
 50 MHz tolerance stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the trained depth, D = 1, the model estimates 0.281 UIpp at tt, which meets the 0.25 UIpp
-stretch goal, and 0.195 UIpp at ss and 0.234 UIpp at ff, which miss it (blocks bench of ``signoff
-run -j 6 signoff/slice.toml`` at commit 2fe1da5). The figure is set by the loop's own steps under
-50 MHz jitter, which the loop cannot follow at D = 1, and by the threshold 33 mV off the eye centre,
-which slows rx_amp at small overdrive (see Sweeps).
+With the slicing error at 42.5 mV a side, the model estimates 0.273 UIpp at tt (D = 2), which
+meets the 0.25 UIpp stretch goal, and 0.219 UIpp at ss and 0.172 UIpp at ff (D = 1), which miss it
+(lane bench of ``.ci/run`` on a clean clone of commit f25a592). With 33 mV the figures were 0.281,
+0.195 and 0.234 UIpp (blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5).
+The figure is set by the loop's own steps under 50 MHz jitter, which the loop cannot follow at
+D = 1, and by the threshold off the eye centre, which slows rx_amp at small overdrive (see Sweeps).
+The attempts below were made with 33 mV.
 
 * *jtol_hf_stretch, attempt 1: Vref at the timing centre of tap C* aimed Vref at the level of the
   widest PRBS7 eye at tap C and reached 0.266, 0.203 and 0.234 UIpp at tt, ss and ff (blocks bench

@@ -222,3 +222,91 @@ Cases of later changes
        ZQ figures: offset sigma 2.55 mV, Ron -0.9% to +1.4%, ODT -1.7% to -0.6%. zq bench at tt,
        ss and ff (``signoff sim signoff/slice.toml zq --corner C``), which fails a cycle whose valid
        is high in precharge or low after the decision.
+
+Review of the built slice
+-------------------------
+
+The built slice was reviewed by reading its netlists, benches, model and documents, with short block
+simulations, and the changed plan was read again by a reviewer who had no part in it. Cases B1 to B5
+come from the built design and C1 to C3 from the review of the change. The figures below come from
+``.ci/run`` on a clean clone of commit f25a592, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - rx_amp's tail bootstrap capacitor on inn kicked Vref. On the long channel the Vref node
+       rippled 32.9, 31.0 and 35.0 mV peak to peak at tt, ss and ff and sat 15.6 mV higher at the
+       bit centres under a 1 than under a 0. The lane measured its eye about the mean Vref, so no
+       row saw it, and a byte puts eight tails on one DAC.
+     - serious
+     - The reference-side capacitor goes to vss through the new rx_amp port boost_ref. Each DQ
+       receiver takes Vref and nbias through its own rx_filter, and one bias and one vref_dac
+       serve the byte (cells/byte.spice). rx_slice takes vref, nbias and vmid as ports.
+     - Byte bench in three patterns at every corner (rows vref_shift and vref_disturbance):
+       vref_shift 1.728 and 1.860 mV and vref_disturbance 1.354 and 1.414 mV at tt and ff, worst receiver and pattern. At ss the byte deck of that run was stopped for memory (Design failures, Byte bench out of memory), and ss comes from ``signoff sim signoff/slice.toml byte --corner ss`` at commit 93366e0: {bss}. tests/test_byte.py.
+   * - B2
+     - The rx bench fed Vref from an ideal source through 1 kOhm with no decoupling, so rx_duty,
+       its samples, the cold row and the rx fault were judged against a Vref that swung 87.6 mV
+       peak to peak.
+     - serious
+     - The rx bench takes Vref from vref_dac at the code that the model's rule gives for the
+       bench's pad centre, through the receiver's own rx_filter, and loads tap E with the delay
+       line itself.
+     - rx bench at every corner, ten samples at tt and ss at 0 C: rx_duty 0.0012, 0.0050 and 0.0060 UI at tt, ss and ff, -0.0142 to 0.0136 UI and offset -2.088 to 3.836 mV in ten samples at tt, 0.0145 UI at ss and 0 C. The rx fault (rx_boost_both_on_inn) is caught on this bench. The pending row
+       rx_duty_ss_cold keeps its three attempts, now 2 of 10 samples outside (run named there).
+   * - B3
+     - The receive energy left out the charge into the slice's sixteen tap lines, because ideal
+       sources drove them, and counted bias and vref_dac at one eighth while every rx_slice held
+       both.
+     - serious
+     - Each tap line is driven by a kit inverter on vdd_dll (bench/dll_taps.spice), whose charge
+       the lane counts as tap_energy_pj_per_bit. bias and vref_dac sit outside the slice on their
+       own sources, counted at one eighth.
+     - Lane at every corner: rx_energy_pj_per_bit 2.716, 2.451 and 3.057 pJ/bit at tt, ss and ff, of which tap_energy_pj_per_bit 1.359, 1.294 and 1.451. The energy terms are defined in the datasheet (Lane, Energy).
+       tests/test_lane.py energy cases.
+   * - B4
+     - The delay trim had no code to spare at the extremes: cell B sat at code 0 at ss (0.2732 UI)
+       and cell A at code 3 at ff, while ten samples at tt spread 0.023 UI.
+     - serious
+     - delay_cell resized with the same twelve devices, and a poly resistor ahead of cell A gives
+       it cell B's input edge, so one code table serves both cells and the chosen code sits at 1
+       or 2 at every corner.
+     - Row interval_mismatch_extremes, ten samples at ss and ff, and interval_mismatch at tt:
+       0.2216 to 0.2756 UI at ss and 0.2198 to 0.2755 UI at ff in ten samples each, 0.2177 to 0.2734 UI at tt. signoff run signoff/delay_cell.toml.
+   * - B5
+     - At process fs the selector started with ck and ckb swapped and settled near 5 ns, so the
+       lane bench stopped before its transistor lane.
+     - serious
+     - phase_mux takes rst and passes the select straight to its enables while rst is high. The
+       phase bench's edge table counts settled edges in order.
+     - Row phase_startup on the phase bench, the worst of five initial states at every corner:
+       0 periods at tt, ss and ff (limit 4). The same search on the cell before the reset read 2 periods at ss and 0 C. The lane at fs and sf from a scratch configuration at commit 1054bbe: 0 errors of 272
+       at each (datasheet, Crossed corners). tests/test_phase.py start-up cases.
+   * - C1
+     - Both bootstrap capacitors on the data side would double the tail's coupling, which
+       overcorrects at ss.
+     - moderate
+     - The reference-side capacitor goes to vss at the same 4 by 4 um.
+     - rx_duty at ss on the rx bench with the real DAC: 0.0050 UI, and the rx fault that ties the capacitor to the reference side fails rx_duty.
+   * - C2
+     - An 8 mV bound about the mean let Vref sit 16 mV apart under a 1 and a 0, and neither the
+       voltage budget nor the model's slicing error held the shift.
+     - moderate
+     - 3 mV on the data-tied shift and 7 mV on the disturbance, and the model's slicing error
+       raised from 33 to 42.5 mV a side.
+     - Byte bench rows as in B1. jtol_lf and jtol_hf on the blocks bench with 42.5 mV: jtol_lf 2.859, 3.133 and 3.047 UIpp and jtol_hf 0.273, 0.219 and 0.172 UIpp at tt, ss and ff, against 2.0 and 0.15.
+   * - C3
+     - Eight PRBS7 phases add like a random walk, while byte traffic without bus inversion moves
+       every bit together, and nbias, shared by nine tails, moves in phase.
+     - moderate
+     - The byte bench runs three patterns (eight phases, all in phase, four inverted), and each
+       receiver filters nbias.
+     - Byte bench, each pattern printed apart, with nbias at each receiver's filter and at the
+       shared bias: at tt the three patterns read 1.728, 1.641 and 1.674 mV of shift, nbias 0.982 mV at the worst receiver's filter and 0.301 mV at the shared bias.

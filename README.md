@@ -8,14 +8,17 @@ spread and the phase quantisation from its own transistors.
 
 ```
  lane bench
- PRBS7 -> dram_drv 34R --[channel]-- pad_esd + driver (ODT 60R) -> rx_amp (vs vref_dac) -> tap E -+- delay_cell -> tap C -+- delay_cell -> tap L
-                                                                                                 |                      |                      |
-                                                                                            early slicer      even/odd slicers         late slicer
- DLL taps p0..p15, 800 MHz, 200R --------------------> phase_mux (Gray select) -> ck, ckb --------+----------------------+----------------------+
+ PRBS7 -> dram_drv 34R --[channel]-- pad_esd + driver (ODT 60R) -> rx_amp (vs filtered vref) -> tap E -+- delay_cell -> tap C -+- delay_cell -> tap L
+ bias, vref_dac (one a byte) -> rx_filter ----------------------------^                                |                      |                      |
+                                                                                                early slicer      even/odd slicers         late slicer
+ DLL taps p0..p15, 800 MHz, inverters on vdd_dll -----> phase_mux (Gray select, rst) -> ck, ckb ------+----------------------+----------------------+
                                                                                  div4 -> rclk, deser4 x4 -> 16 bits at 200 MHz -> logic (RTL)
 
  strobe bench
  dqs_t/c -> dram_drv --[channel x2]-- pad_esd x2 + ODT -> rx_amp (diff) -> DLL reference load
+
+ byte bench
+ 8 x (PRBS7 -> dram_drv --[long channel]-- pad_esd + ODT -> rx_filter + rx_amp + tap E load) on one bias and one vref_dac, with the strobe receiver
 
  blocks bench
  block tables at the corner -> model (Vref, trims, depth) -> RTL under cocotb on the model -> ZQ and phase codes for the lane
@@ -28,60 +31,93 @@ logic bench.
 
 ## Results
 
-The slice's figures come from `signoff run signoff/slice.toml` in `.ci/run` on a clean clone of
-commit 2af525a, which ended SIGNOFF FAIL with 44 of 45 rows passed, the one missed being the flow's hold slack at the slow corner (-0.010 ns), and with the three faults of the slice caught, in 1 h 31 min on 8 cores. The bench column names the bench of that run that
-printed each figure, and `signoff sim signoff/slice.toml BENCH --corner C` runs one bench alone,
-where C is the corner. delay_cell and slicer_pair are drawn in Magic, and the lane, lane_short,
-blocks, delay, phase and rx benches simulate them from their extracted netlists (wiring capacitance
-only). The other blocks are the schematic netlists with the kit's models. Figures marked extracted
-blocks come from the schematic with those two blocks extracted, and figures marked block
-configuration from a drawn block alone in its own configuration. The jitter tolerances are
-estimates of the model, the logic figures come from the RTL, and the flow figures from the logic
-routed by the OpenROAD flow.
+The table below is written by `python3 doc/results.py --root CHECKOUT` from the sign-off runs that
+`make test` leaves in that checkout's build/signoff, and it names their commit and verdict. Each row
+is a row of the specification or of the project (signoff/slice.toml), its value at each corner, and
+the range of its other places (mismatch samples and crossed corners). The netlist column is
+signoff's own label, and it reads schematic for the project's command benches even where they
+simulate delay_cell and slicer_pair from their extracted netlists (lane, lane_short, blocks, delay,
+phase, rx, byte). The jitter
+tolerances are estimates of the model, the logic rows come from the RTL, and the flow rows from the
+logic routed by the OpenROAD flow. `signoff sim signoff/slice.toml BENCH --corner C` runs one bench
+alone at corner C.
 
-| figure | tt | ss | ff | limit | bench | source |
+<!-- results: written by doc/results.py, do not edit by hand -->
+
+`signoff run signoff/slice.toml` at commit f25a592 ended SIGNOFF FAIL.
+
+| row | limit | tt | ss | ff | other places | netlist |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 254 bits | lane | extracted blocks |
-| PRBS7 errors, short channel | 0 of 272 | | | 0, at least 254 bits | lane_short at tt | extracted blocks |
-| eye at the pad, long channel | 315.6 mV, 0.6855 UI | 304.7 mV, 0.6901 UI | 339.0 mV, 0.6927 UI | 200 mV, 0.55 UI | lane | extracted blocks |
-| model eye error against the lane, height and width | 12.96 %, 6.84 % | 11.57 %, 5.47 % | 14.21 %, 8.36 % | 20 % | lane | model, extracted blocks |
-| driver pull-down after ZQ | 39.70 Ω | 39.93 Ω | 39.94 Ω | 36 to 44 Ω | blocks | schematic |
-| ODT after ZQ | 59.04 Ω | 59.83 Ω | 59.86 Ω | 54 to 66 Ω | blocks | schematic |
-| detection interval after trim | 0.2410 to 0.2441 UI | 0.2387 to 0.2732 UI | 0.2455 to 0.2615 UI | 0.2125 to 0.2875 UI | delay | extracted blocks |
-| phase selector INL | 0.0020 UI | 0.0022 UI | 0.0015 UI | 0.1 UI | phase | extracted blocks |
-| ck/ckb skew | 0.0034 UI | 0.0015 UI | 0.0047 UI | 0.02 UI | phase | extracted blocks |
-| shortest ck/ckb pulse while stepping | 540.3 ps | 530.9 ps | 548.1 ps | 500 ps | phase | extracted blocks |
-| rx_amp duty-cycle error | 0.0034 UI | 0.0065 UI | 0.0087 UI | 0.03 UI | rx | extracted blocks |
-| jitter tolerance at 0.5 MHz | 2.773 UIpp | 3.148 UIpp | 2.953 UIpp | 2.0 UIpp | blocks | model estimate |
-| jitter tolerance at 50 MHz | 0.281 UIpp | 0.195 UIpp | 0.234 UIpp | 0.15 UIpp (0.25 stretch) | blocks | model estimate |
-| receive energy | 1.278 pJ/bit | 1.105 pJ/bit | 1.540 pJ/bit | 1.0 (stretch) | lane | extracted blocks |
-| trained codes (ZQ pd, pu, Vref, trims, phase, D) | 51, 64, 33, 2 and 1, 2, 1 | 95, 84, 33, 1 and 0, 3, 1 | 32, 49, 33, 3 and 2, 2, 1 | | lane | RTL and model |
-| capture latency, change through rollovers | 4 word clocks, 0 | | | 4, 0 | logic | RTL |
-| flow: routing, antenna, drive violations | 0, 0, 0 | | | 0, 0, 0 | flow | routed logic |
-| flow: slack slow (setup, hold) and fast (setup, hold), 5% derate | 0.027, -0.010 (missed), 1.609, 0.087 ns | | | 0 ns or more | flow | routed logic |
-| flow with 0.15 ns hold margin, the same slacks | 0.025, 0.216, 1.611, 0.148 ns | | | 0 ns or more | flow bench alone at f857362 | routed logic |
-| logic area | 17,093 cells without fill, decap and tap cells, 0.161 mm² of cells after synthesis, 0.399 mm² core | | | | flow | routed logic |
-| drawn delay_cell alone, interval at its trim (project row) | 0.2358 UI | 0.2642 UI | 0.2375 UI | 0.2125 to 0.2875 UI | `signoff run signoff/delay_cell.toml` at 5df9fac | block configuration |
-| drawn slicer pair alone, early-to-late skew (project row) | 0.00000 UI | 0.00000 UI | 0.00000 UI | 0.01 UI | `signoff run signoff/slicer_pair.toml` at 535b381 | block configuration |
+| prbs_long | at most 0 bit | 0 | 0 | 0 |  | schematic |
+| prbs_long_bits | at least 254 bit | 272 | 272 | 272 |  | schematic |
+| prbs_typ | at most 0 bit | 0 |  |  |  | schematic |
+| prbs_short | at most 0 bit | 0 |  |  |  | schematic |
+| prbs_short_bits | at least 254 bit | 272 |  |  |  | schematic |
+| eye_height | at least 200 mV | 312.6 | 300.8 | 337.1 |  | schematic |
+| eye_width | at least 0.55 UI | 0.6811 | 0.684 | 0.6901 |  | schematic |
+| model_height | at most 20 % | 11.92 | 10.21 | 13.53 |  | schematic |
+| model_width | at most 20 % | 5.94 | 4.35 | 7.73 |  | schematic |
+| rx_energy (stretch) | at most 1 pJ/bit | 2.716 | 2.451 | 3.057 |  | schematic |
+| ron_pd | 36 to 44 ohm | 39.7 | 39.93 | 39.94 |  | schematic |
+| odt | 54 to 66 ohm | 59.04 | 59.83 | 59.86 |  | schematic |
+| interval | 0.2125 to 0.2875 UI | 0.2654 to 0.2772 | 0.2677 to 0.2723 | 0.2262 to 0.2286 |  | schematic |
+| interval_mismatch | 0.2125 to 0.2875 UI |  |  |  | 0.2177 to 0.2734 in 20 | schematic |
+| interval_mismatch_extremes | 0.2125 to 0.2875 UI |  |  |  | 0.2198 to 0.2756 in 40 | schematic |
+| phase_inl | at most 0.1 UI | 0.001 | 0.0025 | 0.0005 |  | schematic |
+| phase_inl_mismatch | at most 0.1 UI |  |  |  | 0.0039 to 0.0087 in 10 | schematic |
+| phase_skew | at most 0.02 UI | 0.0036 | 0.002 | 0.0041 |  | schematic |
+| phase_skew_mismatch | at most 0.02 UI |  |  |  | 0.0041 to 0.0135 in 10 | schematic |
+| phase_glitch | at least 500 ps | 535.9 | 513.3 | 542.7 |  | schematic |
+| rx_offset_mismatch | -25 to 25 mV |  |  |  | -2.088 to 3.836 in 10 | schematic |
+| rx_duty | -0.03 to 0.03 UI | 0.0012 | 0.005 | 0.006 |  | schematic |
+| rx_duty_mismatch | -0.03 to 0.03 UI |  |  |  | -0.0142 to 0.0136 in 10 | schematic |
+| vref_shift | at most 3 mV | no value |  |  |  |  |
+| vref_disturbance | at most 7 mV | no value |  |  |  |  |
+| jtol_lf | at least 2 UI | 2.859 | 3.133 | 3.047 |  | schematic |
+| jtol_hf | at least 0.15 UI | 0.273 | 0.219 | 0.172 |  | schematic |
+| jtol_hf_stretch (stretch) | at least 0.25 UI | 0.273 | 0.219 | 0.172 |  | schematic |
+| loss_short | 2.85 to 3.15 dB | 2.99946 |  |  |  | configured |
+| loss_long | 7.6 to 8.4 dB | 7.99963 |  |  |  | configured |
+| logic_failures | at most 0 | 0 |  |  |  | configured |
+| logic_cases | at least 6 | 14 |  |  |  | configured |
+| zq_timeout | at least 1 | 1 |  |  |  | configured |
+| latency | at most 4 | 4 |  |  |  | configured |
+| latency_change | at most 0 | 0 |  |  |  | configured |
+| rollovers_up | at least 1 | 3 |  |  |  | configured |
+| rollovers_down | at least 1 | 3 |  |  |  | configured |
+| stalls | at most 0 | 0 |  |  |  | configured |
+| reset_unknowns | at most 0 | 0 |  |  |  | configured |
+| flow_route | at most 0 | 0 |  |  |  | configured |
+| flow_antenna | at most 0 | 0 |  |  |  | configured |
+| flow_drv | at most 0 | 0 |  |  |  | configured |
+| flow_setup_slow | at least 0 ns | 0.025 |  |  |  | configured |
+| flow_hold_slow | at least 0 ns | 0.216 |  |  |  | configured |
+| flow_setup_fast | at least 0 ns | 1.611 |  |  |  | configured |
+| flow_hold_fast | at least 0 ns | 0.148 |  |  |  | configured |
+| flow_derate | at least 5 % | 5 |  |  |  | configured |
+| rx_duty_cold | -0.03 to 0.03 UI |  |  |  | 0.0145 in 1 | schematic |
+| phase_glitch_cold | at least 500 ps |  |  |  | 510.8 in 1 | schematic |
+| phase_startup | at most 4 ck periods | 0 | 0 | 0 |  | schematic |
+| strobe_duty | -0.03 to 0.03 UI | -0.0105 | -0.0098 | 0.0014 |  | schematic |
 
-Every row of the specification that has a figure is met at every corner except the flow's hold
-slack at the slow corner in that run. The flow now keeps a hold margin of 0.15 ns, and a run of the
-flow bench alone with it met all eight flow rows (`NUM_CORES=8 signoff sim signoff/slice.toml flow --corner tt` at commit f857362), but the whole CI run has not been
-repeated since. The stretch rows for receive energy (every corner) and 50 MHz tolerance (ss and ff)
-are missed. The short channel at tt trains to the same codes except phase 13.
+`signoff run signoff/delay_cell.toml` at commit f25a592 ended SIGNOFF PASS.
 
-Both drawn blocks pass their own configurations (SIGNOFF PASS) with no DRC error in Magic's full
-rules and the kit's KLayout deck, and LVS matches (12 devices and 6 ports for delay_cell, 46
-devices and 8 ports for slicer_pair). delay_cell takes 72.226 µm² against a target of 150 µm², and
-slicer_pair 299.05 µm² against 400 µm². The layout fault slicer_pair_ref_via is caught by LVS.
+| row | limit | tt | ss | ff | other places | netlist |
+|---|---|---|---|---|---|---|
+| delay_cell_interval | 0.2125 to 0.2875 UI | 0.2696 | 0.2588 | 0.2789 |  | layout |
 
-The recorded runs, which are make targets and not part of CI, found no error in 1,040 PRBS7 bits of
-the long-channel lane at tt, no error at the trained phase code and up to two steps either side of
-it (17 and 2 errors of 272 at three steps), and 0 errors in 272 bits on the short channel. Mismatch
-samples (10 at tt), the logic bench's cases and training trace, power by block, the sweeps, the
-lane's simulation cost, the layouts and their pictures, the crossed corners and the rows not met,
-with their recorded attempts, are in the datasheet. Items that are not met, and every part of the
-specification that is not built yet, are listed in signoff/pending with their reasons.
+`signoff run signoff/slicer_pair.toml` at commit f25a592 ended SIGNOFF PASS.
+
+| row | limit | tt | ss | ff | other places | netlist |
+|---|---|---|---|---|---|---|
+| slicer_pair_skew | at most 0.01 UI | 0 | 0 | 0 |  | layout |
+
+<!-- end of results -->
+
+Items that are not met, and every part of the specification that is not built yet, are listed in
+signoff/pending with their reasons. The datasheet (doc/datasheet.rst) gives every figure beside the
+rows, the recorded runs that are make targets and not part of CI (margin scan, long PRBS, short
+channel, sweeps, crossed corners and the lanes at fs and sf), and names the run of each.
 
 ## Use
 
@@ -103,12 +139,13 @@ make logic-layout       # the flow's picture of the routed logic, scaled down in
 
 After pytest, `make test` runs signoff on every configuration in signoff/ but the limits file,
 that is signoff/slice.toml and the two drawn blocks' signoff/delay_cell.toml and
-signoff/slicer_pair.toml, once `make layout` has drawn the blocks in Magic (build/layout/NAME.gds). `make layout-plots`
-redraws the layout pictures in doc/plots with KLayout.
+signoff/slicer_pair.toml, once `make layout` has drawn the blocks in Magic (build/layout/NAME.gds).
+Every configuration runs even when one before it fails, and the verdicts are repeated at the end,
+where make fails if any configuration failed. `make layout-plots` redraws the layout pictures in
+doc/plots with KLayout.
 
 On a fresh clone `make lane` builds the virtual environment, draws the two blocks, runs the lane
-at tt (0 errors of 272 bits, with a transient of about 2.5 CPU seconds a bit over 323 bits in the
-run at 2fe1da5), draws the eye plot whenever the lane wrote its waveform, and then
+at tt (272 bits compared), draws the eye plot whenever the lane wrote its waveform, and then
 returns signoff's status, which is non-zero when a row that gates is missed or has no value. The jitter tolerance sweeps
 (`make sweep` and `make sweep-ss`, -tt and -ff, about 800 CPU seconds a corner), the training trace and the recorded lane
 runs are not part of CI, and their CSV and plot in doc/plots name the command and the commit that made them.
@@ -133,8 +170,8 @@ tools and the PDK, builds the virtual environment, prints the pending list and r
 
 | folder | contents |
 |---|---|
-| cells/ | leaf subcircuits (one block a file) and the parents driver, zq_cal, delay_line, rx_slice, dq_slice |
-| bench/ | command benches (blocks, lane, strobe, rx, delay, phase, slicer, zq, and delay_block and slicer_skew for the drawn blocks), the channel deck, bench parts (channels, DRAM end, DLL taps) and behavioural views for debugging |
+| cells/ | leaf subcircuits (one block a file), the parents driver, zq_cal, delay_line, rx_slice, dq_slice and byte, and the generators of vref_dac and phase_mux |
+| bench/ | command benches (blocks, lane, strobe, byte, rx, delay, phase, slicer, zq, and delay_block and slicer_skew for the drawn blocks), the channel deck, bench parts (channels, DRAM end, DLL taps) and behavioural views for debugging |
 | layout/ | Magic scripts of the drawn blocks, delay_cell and slicer_pair |
 | rtl/ | SystemVerilog of the byte's logic, one module a file |
 | flow/ | the script, configuration and constraints that take the logic through the OpenROAD flow |
@@ -142,4 +179,4 @@ tools and the PDK, builds the virtual environment, prints the pending list and r
 | model/ | peak distortion, front end, timing budget, bit-by-bit loop, code and depth choice, sweeps |
 | signoff/ | sign-off configurations (the slice and the two drawn blocks), locked limits copy, pending list |
 | tests/ | pytest cases, with cases/ (inputs written here) and faults/ (deliberate test bugs as patches) |
-| doc/ | datasheet, design review, design failures, plots |
+| doc/ | datasheet, design review, design failures, results table and its generator, plots |
