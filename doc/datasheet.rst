@@ -1609,6 +1609,18 @@ The whole sign-off run, ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da
 holds a row at every corner, with the mismatch samples and the cold points, and the two faults. It
 does not run the slicer and zq benches, which hold no row.
 
+Cost of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of commit f25a592 took 1 h 43 min 54 s of wall time on eight cores and
+36,831 s of user and 371 s of system CPU time in its children, about 620 CPU minutes, with a byte
+bench run alone beside it for part of that time. That is about four times the 150 CPU minutes that
+the plan allows, and a two-core machine would need about five hours. The largest items are the byte
+bench (2,482 and 2,599 CPU seconds at tt and ff), the rx bench, which costs about six CPU minutes
+a run since Vref comes from vref_dac (its 264 MOSFETs and 115 resistors triple the deck's load
+time, and the slice runs it 17 times with samples and the rx fault), the four lanes at about 20 to
+25 CPU minutes each, and the flow on eight threads.
+
 Simulation settings
 ~~~~~~~~~~~~~~~~~~~
 
