@@ -250,7 +250,7 @@ come from the built design and C1 to C3 from the review of the change. The figur
        receiver takes Vref and nbias through its own rx_filter, and one bias and one vref_dac
        serve the byte (cells/byte.spice). rx_slice takes vref, nbias and vmid as ports.
      - Byte bench in three patterns at every corner (rows vref_shift and vref_disturbance):
-       vref_shift 1.728 and 1.860 mV and vref_disturbance 1.354 and 1.414 mV at tt and ff, worst receiver and pattern. At ss the byte deck of that run was stopped for memory (Design failures, Byte bench out of memory), and ss comes from ``signoff sim signoff/slice.toml byte --corner ss`` at commit 93366e0: {bss}. tests/test_byte.py.
+       vref_shift 1.728 and 1.860 mV and vref_disturbance 1.354 and 1.414 mV at tt and ff, worst receiver and pattern. At ss the byte deck of that run was stopped for memory (Design failures, Byte bench out of memory), and ss comes from ``signoff sim signoff/slice.toml byte --corner ss`` at commit 93366e0: vref_shift 1.617 mV and vref_disturbance 1.353 mV, patterns one after another, 48 minutes of wall time. tests/test_byte.py.
    * - B2
      - The rx bench fed Vref from an ideal source through 1 kOhm with no decoupling, so rx_duty,
        its samples, the cold row and the rx fault were judged against a Vref that swung 87.6 mV
