@@ -364,7 +364,7 @@ falling less mean rising delay from the pad's crossing of its Vref to tap E.
    ff, "49, 33", "1.860, 1.763, 1.803 mV", "1.414, 1.313, 1.355 mV", "1.177, 0.348 mV", 0.553 mV, 0.0082 UI, 2388.5 s
 
 Limits: vref_shift at most 3 mV and vref_disturbance at most 7 mV at every corner. Runs:
-``signoff sim signoff/slice.toml byte --corner C`` at commit 37230cc (tt) and d54e51e (ss and ff), whose circuits are the same, one corner a run. CPU is
+``signoff sim signoff/slice.toml byte --corner C`` at commit 37230cc (tt) and d54e51e (ss and ff), whose circuits are the same, one corner a run. The run at ss was repeated at commit 93366e0, with the patterns one after another, and gave the same figures. CPU is
 the bench's child processes' user and system time (resource.getrusage), with the ngspice runs of
 the leg table, the pad pulse and the DAC table. Before the change, a lane's Vref rippled 32.9, 31.0
 and 35.0 mV peak to peak at tt, ss and ff and sat 15.6 mV higher at the bit centres under a 1 than
