@@ -428,7 +428,7 @@ code step. Cell A's input therefore comes from tap E through a res_high_po resis
 cell B's, so that both cells run on one code table. A dummy cell on tap L takes cell B's code, and
 dummy slicers make up the slicer inputs on taps E and L. The dummy cell's output carries only its
 wire, because a tap's load there (an end cell and two slicer inputs) took a quarter of the line's
-power and moved none of cell B's intervals at tt (delay bench at commit 02a0bfc of the energy
+power and moved none of cell B's intervals at tt (delay bench at attempt commit 02a0bfc (never merged, not in the repository) of the energy
 attempts). The dummy slicers have their clock and inn tied low, and such a slicer loads a tap less
 than a clocked one, by about 0.008 UI of interval each (four unclocked slicers in place of clocked
 ones moved cell A's code 3 by 0.030 UI at tt in the block bench). Tap C, with its two clocked
@@ -1788,12 +1788,12 @@ attempt/rx-energy.
   dropped.
 * *rx_energy, attempt 2: the delay line's end cell, and rx_amp at 0.7 of its current* removed the
   delay line's end cell and its two dummy slicer inputs, which gave 1.248 pJ/bit at tt with every
-  interval unchanged (commit 5110590), and then ran rx_amp at 0.7 of its current, which saved
+  interval unchanged (at attempt commit 5110590 (never merged, not in the repository)), and then ran rx_amp at 0.7 of its current, which saved
   77.5 uW but broke the receiver's duty-cycle row under mismatch (-0.0386 to 0.033 UI, commit
-  a1e3374), so that part was dropped.
+  at attempt commit a1e3374 (never merged, not in the repository)), so that part was dropped.
 * *rx_energy, attempt 3: the cuts that keep every row* kept the ckb driver scaled to its load
   without the gate and the delay line's cut, and reached 1.278, 1.105 and 1.540 pJ/bit at tt, ss
-  and ff with no row broken (commit 02a0bfc). It is in the design. The cut is under 8% of the
+  and ff with no row broken (at attempt commit 02a0bfc (never merged, not in the repository)). It is in the design. The cut is under 8% of the
   figure. The slicer tails were not narrowed, because the slicer already misses its decision target
   at ss (see Slicer decision at ss).
 
@@ -1817,12 +1817,12 @@ The attempts below were made with 33 mV.
   at commit c86f3f0), which lowered tt and left ss and ff short, so it was reverted.
 * *jtol_hf_stretch, attempt 2: filter depth weighed against the stretch goal* chose, among the
   depths that meet both specified rows, the one with the largest margin against 0.25 UIpp, which
-  gave D = 2 and 0.320, 0.227 and 0.336 UIpp (blocks bench at commit 9bbf913), and it was not taken
+  gave D = 2 and 0.320, 0.227 and 0.336 UIpp (blocks bench at attempt commit 9bbf913 (never merged, not in the repository)), and it was not taken
   because ss stays short and the 0.5 MHz tolerance falls from 2.773, 3.148 and 2.953 UIpp to 2.539,
   2.422 and 2.320 UIpp.
 * *jtol_hf_stretch, attempt 3: finer Vref DAC step with the depth of attempt 2* narrowed the Vref
   ladder to 0.551 to 0.831 VDDQ, which halves its step, and reached 0.320, 0.297 and 0.328 UIpp at
-  D = 2 (blocks bench at commit 08dfde7), but it is not taken, because it narrows the Vref range of
+  D = 2 (blocks bench at attempt commit 08dfde7 (never merged, not in the repository)), but it is not taken, because it narrows the Vref range of
   the architecture, the lanes have not been run at its Vref codes, and at ff the 0.5 MHz tolerance
   falls to 1.984 UIpp with a second random jitter seed.
 
@@ -1840,13 +1840,13 @@ attempt/cold.
 
 * *rx_duty_ss_cold, attempt 1: faster second stage* ran the second stage at twice the current into
   half the resistance and reached -0.0323 to 0.0580 UI with 4 samples outside, one more than before,
-  at about 98 uW more a receiver (commit 3459d47), so it was not taken.
+  at about 98 uW more a receiver (at attempt commit 3459d47 (never merged, not in the repository)), so it was not taken.
 * *rx_duty_ss_cold, attempt 2: wider converting inverters* doubled the converting inverters and
-  their replica and reached -0.0304 to 0.0611 UI with 4 samples outside (commit 72fe1ca), and it
+  their replica and reached -0.0304 to 0.0611 UI with 4 samples outside (at attempt commit 72fe1ca (never merged, not in the repository)), and it
   was not taken, because the largest errors follow the input offset, which it does not touch, and
   the receiver became 15 ps slower.
 * *rx_duty_ss_cold, attempt 3: faster second stage and wider converters together* reached -0.0268
-  to 0.0425 UI with 2 samples outside (commit 27d6ea9), and it is not offered, because it still
+  to 0.0425 UI with 2 samples outside (at attempt commit 27d6ea9 (never merged, not in the repository)), and it is not offered, because it still
   misses and its 120 uW more a receiver, about 0.15 pJ/bit, adds to an energy goal already missed.
 
 Holding 0.03 UI here needs the product of offset and offset-to-duty conversion cut by about a fifth
@@ -1863,14 +1863,14 @@ the falling output then waits for an inverter and the direct pull-down. The atte
 slicer bench at their commits on branch attempt/cold.
 
 * *slicer_decision_ss, attempt 1: stronger direct pull-downs* widened the pull-downs to 1.7 um with
-  2.2 um inverter PMOS and reached 163.7 ps at ss (commit 018df43), still short, because the
+  2.2 um inverter PMOS and reached 163.7 ps at ss (at attempt commit 018df43 (never merged, not in the repository)), still short, because the
   StrongARM's own 84 to 91 ps for a 0 remains.
 * *slicer_decision_ss, attempt 2: wider tail and lighter set devices* added a 14 um tail and 1 um
   set PMOS and reached 149.3 and 149.0 ps for a 1 and a 0 at ss but 162.1 ps at ss and 0 °C (commit
   cae905c), and it is not taken, because it misses at 0 °C, adds 0.049 pJ/bit at tt and leaves the
   centre slicers unlike the drawn early and late slicers (0.0106 UI apart at ss).
 * *slicer_decision_ss, attempt 3: wider input pair* took the input pair to 4.5 um with the
-  pull-downs of attempt 1 and reached 146.8 ps at ss and 151.0 ps at ss and 0 °C (commit 393146f),
+  pull-downs of attempt 1 and reached 146.8 ps at ss and 151.0 ps at ss and 0 °C (at attempt commit 393146f (never merged, not in the repository)),
   and it was not carried further, because the heavier slicer inputs put cell B at ss at 0.2860 UI,
   0.0015 UI inside the specification's 0.2875 UI, and the centre slicers would again differ from
   the early and late ones.

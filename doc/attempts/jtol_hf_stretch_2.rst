@@ -17,12 +17,12 @@ and 3 and names D = 2 as the default, and the RTL programs it through LOOP. The 
 vertical centre again (attempt 1 reverted in commit d83db69), and the tolerance search is as
 before.
 
-The change is commit 9bbf913 on branch attempt/jtol-hf (model/estimates.py and its tests).
+The change is at attempt commit 9bbf913 (never merged, not in the repository) on branch attempt/jtol-hf (model/estimates.py and its tests).
 
 Results
 -------
 
-``signoff sim signoff/slice.toml blocks --corner C`` at commit 9bbf913, for C in tt, ss and ff.
+``signoff sim signoff/slice.toml blocks --corner C`` at attempt commit 9bbf913 (never merged, not in the repository), for C in tt, ss and ff.
 The RTL trained at the model's depth at every corner.
 
 .. csv-table::

@@ -22,10 +22,10 @@ the largest step of the measured Vref table, in place of the fixed 33 mV. With t
 rule gives 32.9, 32.5 and 33.3 mV at tt, ss and ff, the same estimates as before at D = 1
 (0.281, 0.195 and 0.234 UIpp) and 0.320, 0.234 and 0.336 UIpp at D = 2, where ss is 0.007 UIpp
 above its figure with the fixed 33 mV (``python3 model/seeds.py --seeds 1 --depth D --params SLICE``
-at commit 44340b9 on the blocks bench's slices of commit 9bbf913). The depth rule of attempt 2 is
+at commit 44340b9 on the blocks bench's slices of at attempt commit 9bbf913 (never merged, not in the repository)). The depth rule of attempt 2 is
 kept.
 
-The change is commit 08dfde7 on branch attempt/jtol-hf (cells/vref_dac.spice, model/budget.py,
+The change is at attempt commit 08dfde7 (never merged, not in the repository) on branch attempt/jtol-hf (cells/vref_dac.spice, model/budget.py,
 model/loop.py, model/estimates.py, model/sweep.py, bench/blocks.py, which prints
 threshold_error_mv, and the model's tests). The whole test suite (447 tests) passed at commit
 44340b9, which adds only model/seeds.py.
@@ -33,7 +33,7 @@ threshold_error_mv, and the model's tests). The whole test suite (447 tests) pas
 Results
 -------
 
-``signoff sim signoff/slice.toml blocks --corner C`` at commit 08dfde7, for C in tt, ss and ff. The
+``signoff sim signoff/slice.toml blocks --corner C`` at attempt commit 08dfde7 (never merged, not in the repository), for C in tt, ss and ff. The
 Vref table is simulated by the blocks bench at each corner.
 
 .. csv-table::
@@ -50,7 +50,7 @@ line's later work into the branch, gave the same figures at all three corners. T
 (0.211 UIpp), so both changes are needed.
 
 The estimate uses one random jitter seed. ``python3 model/seeds.py --params SLICE`` at commit
-44340b9, on the slices that the blocks bench wrote at commit 08dfde7, gives these spreads over
+44340b9, on the slices that the blocks bench wrote at attempt commit 08dfde7 (never merged, not in the repository), gives these spreads over
 seeds 1 to 5:
 
 .. csv-table::

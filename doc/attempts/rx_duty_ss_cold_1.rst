@@ -24,12 +24,12 @@ The second stage runs at twice the current (tail 24 um by 1 um, about 120 uA) in
 centring resistors of half the resistance (res_high_po 0.7 um wide instead of 0.35 um). The replica
 is twice as wide, so that it holds its trip point against the halved centring resistors, and the top
 resistor is 0.7 um by 5.8 um, which centres the two paths within 7 ps of each other at this point.
-Commit 3459d47 on branch attempt/cold.
+Commit at attempt commit 3459d47 (never merged, not in the repository) on branch attempt/cold.
 
 Result
 ------
 
-``signoff sim -j 2 signoff/slice.toml rx --corner ss --at temp=0 --samples 10`` at 3459d47:
+``signoff sim -j 2 signoff/slice.toml rx --corner ss --at temp=0 --samples 10`` at attempt commit 3459d47 (never merged, not in the repository):
 
 .. csv-table::
    :header: Figure, "Before (4f93b0f)", Attempt 1

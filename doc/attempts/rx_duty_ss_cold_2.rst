@@ -14,12 +14,12 @@ Change
 
 invert_a and invert_b are 3 um NMOS and 6 um PMOS, and the four replica devices are twice as wide as
 well, so that the replica keeps the converters' sizes. Everything else is the receiver of commit
-4f93b0f. Commit 72fe1ca on branch attempt/cold.
+4f93b0f. Commit at attempt commit 72fe1ca (never merged, not in the repository) on branch attempt/cold.
 
 Result
 ------
 
-``signoff sim -j 2 signoff/slice.toml rx --corner ss --at temp=0 --samples 10`` at 72fe1ca:
+``signoff sim -j 2 signoff/slice.toml rx --corner ss --at temp=0 --samples 10`` at attempt commit 72fe1ca (never merged, not in the repository):
 
 .. csv-table::
    :header: Figure, "Before (4f93b0f)", Attempt 2

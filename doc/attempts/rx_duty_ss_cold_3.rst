@@ -15,12 +15,12 @@ The second stage of attempt 1 (tail 24 um by 1 um, res_high_po loads, centring a
 um wide, top 5.8 um long) and the 3 um and 6 um converting inverters of attempt 2, with the replica
 at twice the converters (6 um and 12 um) so that it stays as stiff against the halved centring
 resistors. With these sizes the two paths lie within 8 ps of each other at this point in a scratch
-run. Commit 27d6ea9 on branch attempt/cold.
+run. Commit at attempt commit 27d6ea9 (never merged, not in the repository) on branch attempt/cold.
 
 Result
 ------
 
-``signoff sim -j 2 signoff/slice.toml rx --corner ss --at temp=0 --samples 10`` at 27d6ea9:
+``signoff sim -j 2 signoff/slice.toml rx --corner ss --at temp=0 --samples 10`` at attempt commit 27d6ea9 (never merged, not in the repository):
 
 .. csv-table::
    :header: Figure, "Before (4f93b0f)", Attempt 3

@@ -12,13 +12,13 @@ leave every decision path as it is.
 What was tried
 --------------
 
-Delay line, commit 5110590 on branch attempt/rx-energy, on top of attempt 1. The dummy cell on tap
+Delay line, at attempt commit 5110590 (never merged, not in the repository) on branch attempt/rx-energy, on top of attempt 1. The dummy cell on tap
 L is there so that tap L sees a delay cell's input, as taps E and C do. Its output was loaded like
 a tap, by a second dummy cell (the end cell) and two unclocked slicer inputs, and all of it switched
 with the data. The end cell and the two slicer inputs are gone, and the dummy cell drives only its
 5 fF of wire. Its input, which is all that tap L sees, is unchanged.
 
-rx_amp, commit a1e3374, on top of that. Both stages run at 0.7 of their current (tail widths
+rx_amp, at attempt commit a1e3374 (never merged, not in the repository), on top of that. Both stages run at 0.7 of their current (tail widths
 12 um to 8.4 um, about 60 uA and 42 uA), and every resistor that carries that current is 1/0.7
 longer (first-stage loads, second-stage loads, the top resistor and the centring resistors), so the
 swings, the common modes and the centring stay where they were. The bias cell is unchanged.
@@ -30,10 +30,10 @@ Results
    :header: Run, Command and commit, Figure
    :widths: 24, 46, 30
 
-   lane at tt, "``signoff sim -j 1 signoff/slice.toml lane --corner tt`` at 5110590", "1.248 pJ/bit (1.596 for one bit)"
-   delay line at tt, "``signoff sim -j 1 signoff/slice.toml delay --corner tt`` at 5110590", "195 uW (257.1 before)"
+   lane at tt, "``signoff sim -j 1 signoff/slice.toml lane --corner tt`` at attempt commit 5110590 (never merged, not in the repository)", "1.248 pJ/bit (1.596 for one bit)"
+   delay line at tt, "``signoff sim -j 1 signoff/slice.toml delay --corner tt`` at attempt commit 5110590 (never merged, not in the repository)", "195 uW (257.1 before)"
    delay line at ss, "the same with ``--corner ss``", "139.2 uW (182.9 before)"
-   rx_amp at tt, "``signoff sim -j 1 signoff/slice.toml rx --corner tt`` at a1e3374", "323.6 uW (401.1 before)"
+   rx_amp at tt, "``signoff sim -j 1 signoff/slice.toml rx --corner tt`` at attempt commit a1e3374 (never merged, not in the repository)", "323.6 uW (401.1 before)"
 
 The delay line change cut the lane by 0.031 pJ/bit. It read 272 bits with no error, the pad eye
 (315.6 mV, 0.6855 UI) and the model agreement rows did not move, and training again chose phase
@@ -61,7 +61,7 @@ in the lane, but it broke a met row.
 
 Two of ten samples fall outside the 0.03 UI of rx_duty_mismatch. The offsets barely moved, but the
 slower stages turn each millivolt of offset into more duty-cycle error. The lane was not run at
-a1e3374, and commit 02a0bfc puts rx_amp back.
+at attempt commit a1e3374 (never merged, not in the repository), and at attempt commit 02a0bfc (never merged, not in the repository) puts rx_amp back.
 
 Why it fell short
 -----------------
@@ -71,4 +71,4 @@ The delay line had only about 60 uW to give. rx_amp's current is held by the dut
 had no margin before (0.0276 UI of 0.03 in ten samples), so the receiver cannot be made slower to
 save power. The four deserialisers were not taken further, since their clocked devices are
 already 0.42 to 1.26 um wide. The ss and ff lanes were not run for this attempt. The delay
-line change alone is worth merging, and commit 02a0bfc carries it without attempt 1's gate.
+line change alone is worth merging, and at attempt commit 02a0bfc (never merged, not in the repository) carries it without attempt 1's gate.

@@ -18,7 +18,7 @@ attempts.
 What was tried
 --------------
 
-Commit 02a0bfc on branch attempt/rx-energy. Its tree differs from main (commit 4f93b0f) in
+Commit at attempt commit 02a0bfc (never merged, not in the repository) on branch attempt/rx-energy. Its tree differs from main (commit 4f93b0f) in
 cells/phase_mux.spice and cells/delay_line.spice, and it adds bench/power_split.py.
 
 * phase_mux keeps main's retime clock. The trim load on ckb is gone, ckb's output stage is 0.6 of
@@ -31,7 +31,7 @@ cells/phase_mux.spice and cells/delay_line.spice, and it adds bench/power_split.
 Results
 -------
 
-Phase selector, ``signoff sim signoff/slice.toml phase --corner C`` at commit 02a0bfc (tt with its
+Phase selector, ``signoff sim signoff/slice.toml phase --corner C`` at attempt commit 02a0bfc (never merged, not in the repository) (tt with its
 ten samples and -j 1, ss and ff with ``--samples 0``). Figures before are the datasheet's from the
 sign-off run at commit 2fe1da5, which the same bench at commit 4f93b0f repeats at tt.
 
@@ -52,7 +52,7 @@ skew (0.0067 to 0.0163 before) and 532.5 to 540.2 ps of shortest pulse (532.7 to
 The delay line's figures are those of attempt 2: the interval row and cell B's tables unchanged at
 tt and ss, and the line's power 24% lower.
 
-Lane, ``signoff sim -j 1 signoff/slice.toml lane --corner C`` at commit 02a0bfc (ss and ff with
+Lane, ``signoff sim -j 1 signoff/slice.toml lane --corner C`` at attempt commit 02a0bfc (never merged, not in the repository) (ss and ff with
 ``--out build/signoff/lane_ss`` and ``lane_ff``, since the tt run held the default folder):
 
 .. csv-table::
@@ -71,7 +71,7 @@ agreement rows (12.96% and 6.84% at tt, 11.57% and 5.47% at ss, 14.21% and 8.36%
 and the jtol estimates are those of the slice before. The lane's transient took 2.01 CPU seconds a
 bit at tt, 1.91 at ss and 2.07 at ff, against 3.11 at tt at commit 4f93b0f on the same machine.
 
-The power split of attempt 1, run again on the tt lane's netlist of commit 02a0bfc (bench/power_split.py,
+The power split of attempt 1, run again on the tt lane's netlist of at attempt commit 02a0bfc (never merged, not in the repository) (bench/power_split.py,
 96 bits at the lane's tt codes), gives these figures.
 
 .. csv-table::
@@ -103,7 +103,7 @@ cut would have to change what the slice is built from, for example a lower suppl
 sampling blocks, fewer deserialisers on the full-rate clock, or a receiver whose duty-cycle row
 does not hold its current. None of these was tried.
 
-Commit 02a0bfc breaks no row that the benches above ran. It moves the phase rows' skew down at
+Commit at attempt commit 02a0bfc (never merged, not in the repository) breaks no row that the benches above ran. It moves the phase rows' skew down at
 every corner and leaves the other phase figures, the delay intervals and the lane's rows as they
 were or a little better. It was not run with mismatch at ss or ff, since sign-off runs samples at
 the typical corner only. The rx, slicer and strobe benches were not run on it, since it changes

@@ -20,12 +20,12 @@ Change
 
 The direct pull-downs are twice as wide (1.7 um), and the inverters that drive them have 2.2 um PMOS
 against the same 0.42 um NMOS, so they trip high and start early in the fall of sn or sp. Commit
-018df43 on branch attempt/cold.
+at attempt commit 018df43 (never merged, not in the repository) on branch attempt/cold.
 
 Result
 ------
 
-``signoff sim -j 1 signoff/slice.toml slicer --corner C`` at 018df43, with ``--at temp=0`` for the
+``signoff sim -j 1 signoff/slice.toml slicer --corner C`` at attempt commit 018df43 (never merged, not in the repository), with ``--at temp=0`` for the
 cold point:
 
 .. csv-table::
