@@ -5,6 +5,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -87,7 +88,9 @@ def measure(where, channel):
     slice = params.Slice(corner=where.name, vdd=where.vdd, vddq=where.vddq, ui_s=UI, odt_code=pu_code,
                          pd_code=pd_code, **found)
 
+    started = time.process_time()
     figures = model_estimates.estimates(slice)
+    figures["model_cpu_s"] = time.process_time() - started
     slice.trim_a, slice.trim_b, slice.vref_code = figures["trim_a"], figures["trim_b"], figures["vref_code"]
     slice.depth = figures["depth"]
     slice.to_json(where.folder / f"slice_{channel}.json")
@@ -110,7 +113,12 @@ def report(slice, figures, codes, ohms, edges):
         ("model_eye_height_mv", f"{figures['model_eye_height_mv']:.1f}"),
         ("model_eye_width_ui", f"{figures['model_eye_width_ui']:.4f}"),
         ("jtol_lf_uipp", f"{figures['jtol_lf_uipp']:.3f}"),
+        ("jtol_lf_worst_seed", figures["jtol_lf_worst_seed"]),
+        ("jtol_lf_at_limit", figures["jtol_lf_at_limit"]),
         ("jtol_hf_uipp", f"{figures['jtol_hf_uipp']:.3f}"),
+        ("jtol_hf_worst_seed", figures["jtol_hf_worst_seed"]),
+        ("jtol_hf_at_limit", figures["jtol_hf_at_limit"]),
+        ("jtol_seeds", figures["jtol_seeds"]),
         ("jtol_hf_threshold_up_uipp", f"{figures['jtol_hf_threshold_up_uipp']:.3f}"),
         ("jtol_hf_threshold_down_uipp", f"{figures['jtol_hf_threshold_down_uipp']:.3f}"),
         *[(f"jtol_{band}_d{depth}_uipp", f"{figures[f'jtol_{band}_d{depth}_uipp']:.3f}")
@@ -119,6 +127,7 @@ def report(slice, figures, codes, ohms, edges):
         ("budget_hf_uipp", f"{figures['budget_hf_uipp']:.3f}"),
         ("lf_closest_approach_ui", f"{figures['lf_closest_approach_ui']:.4f}"),
         ("phase_inl_ui", f"{edges['inl_ui']:.4f}"), ("phase_skew_ui", f"{edges['skew_ui']:.4f}"),
+        ("model_cpu_s", f"{figures['model_cpu_s']:.1f}"),
     ]
     for name, value in lines:
         print(f"{name} = {value}")

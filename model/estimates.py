@@ -8,17 +8,18 @@ LF_ROW_UIPP = 2.0
 HF_ROW_UIPP = 0.15
 LF_LIMIT_UIPP = 8.0
 HF_LIMIT_UIPP = 1.0
-RESOLUTION_UIPP = 0.01
+LF_STEP_UIPP = 0.05
+HF_STEP_UIPP = 0.01
 DEPTHS = (1, 2, 3)
 
 
-def tolerances(slice, eye, depth, update_bits, seed):
-    """jtol at 0.5 MHz at the slice's own threshold, whether that search stopped at its limit, and
-    jtol at 50 MHz with the threshold 42.5 mV above and below the eye centre."""
-    lf, bound = loop.tolerance(slice, LF_HZ, seed, depth, update_bits, RESOLUTION_UIPP, 0.5, LF_LIMIT_UIPP)
-    hf = [loop.tolerance(corner, HF_HZ, seed, depth, update_bits, RESOLUTION_UIPP, 0.125, HF_LIMIT_UIPP)[0]
+def tolerances(slice, eye, depth, update_bits, seeds=loop.SEEDS):
+    """jtol at 0.5 MHz at the slice's own threshold, whether that scan reached its limit, jtol at
+    50 MHz with the threshold 42.5 mV above and below the eye centre, and the three searches."""
+    lf = loop.tolerance(slice, LF_HZ, LF_STEP_UIPP, LF_LIMIT_UIPP, seeds, depth, update_bits)
+    hf = [loop.tolerance(corner, HF_HZ, HF_STEP_UIPP, HF_LIMIT_UIPP, seeds, depth, update_bits)
           for corner in loop.slicing_corners(slice, eye)]
-    return lf, bound, hf
+    return lf.uipp, lf.at_limit, [each.uipp for each in hf], [lf, *hf]
 
 
 def margin(lf, hf):
@@ -31,25 +32,27 @@ def choose_depth(found):
     return max(found, key=lambda depth: (round(margin(found[depth][0], found[depth][2]), 9), depth == 2, -depth))
 
 
-def estimates(slice, depths=DEPTHS, update_bits=loop.UPDATE_BITS, seed=1):
+def estimates(slice, depths=DEPTHS, update_bits=loop.UPDATE_BITS, seeds=loop.SEEDS):
     """The model's figures for one slice: pad eye, codes, filter depth, jitter tolerance and the timing budget.
 
     jtol_lf_uipp runs at the slice's own threshold, jtol_hf_uipp at the worse of a threshold 42.5 mV above
     and below the eye's vertical centre. Both carry 5 ps rms random jitter and pass at an estimated
-    error rate of at most 1e-12, searched to 0.01 UIpp. Each depth in depths is run, and the depth is
-    the slice's where it holds one, else the model's choice among them.
+    error rate of at most 1e-12 for every seed, scanned from zero in 0.05 UIpp at 0.5 MHz and 0.01 UIpp
+    at 50 MHz to the first failure, with its last step bisected three times. Each depth in depths is
+    run, and the depth is the slice's where it holds one, else the model's choice among them.
     """
     trim_a, trim_b, vref_code = frontend.chosen_codes(slice)
     slice = dataclasses.replace(slice, trim_a=trim_a, trim_b=trim_b, vref_code=vref_code)
     eye = pda.slice_eye(slice)
-    front = frontend.FrontEnd(slice, link.prbs7(2 * link.PERIOD + 16), seed)
+    front = frontend.FrontEnd(slice, link.prbs7(2 * link.PERIOD + 16), seeds[0])
     lines, budget_uipp = budget.timing(slice, eye=eye)
 
-    found = {depth: tolerances(slice, eye, depth, update_bits, seed) for depth in depths}
+    found = {depth: tolerances(slice, eye, depth, update_bits, seeds) for depth in depths}
     depth = choose_depth(found) if slice.depth is None else slice.depth
     if depth not in found:
-        found[depth] = tolerances(slice, eye, depth, update_bits, seed)
-    lf, lf_bound, hf = found[depth]
+        found[depth] = tolerances(slice, eye, depth, update_bits, seeds)
+    lf, lf_bound, hf, searches = found[depth]
+    hf_worse = searches[1] if hf[0] <= hf[1] else searches[2]
     tracking = budget.tracking(slice, depth=depth, update_bits=update_bits)
 
     figures = {
@@ -59,7 +62,11 @@ def estimates(slice, depths=DEPTHS, update_bits=loop.UPDATE_BITS, seed=1):
         "model_phase_code": loop.start_position(front),
         "jtol_lf_uipp": lf,
         "jtol_lf_at_limit": int(lf_bound),
+        "jtol_lf_worst_seed": searches[0].worst_seed,
         "jtol_hf_uipp": min(hf),
+        "jtol_hf_at_limit": int(hf_worse.at_limit),
+        "jtol_hf_worst_seed": hf_worse.worst_seed,
+        "jtol_seeds": len(seeds),
         "jtol_hf_threshold_up_uipp": hf[0],
         "jtol_hf_threshold_down_uipp": hf[1],
         "depth": depth,

@@ -63,7 +63,7 @@ class FrontEnd:
     then reads the tap's state after the last edge before its clock edge.
     """
 
-    def __init__(self, slice, bits, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=0.0, drift_ui_per_bit=0.0):
+    def __init__(self, slice, bits, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=0.0, drift_ui_per_bit=0.0, sj_phase=0.0):
         bits = np.asarray(bits)
         if bits.ndim != 1 or len(bits) < 2 or not np.isin(bits, (0, 1)).all():
             raise ValueError("bits must be a 1-d sequence of 0 and 1")
@@ -90,6 +90,7 @@ class FrontEnd:
         rng = np.random.default_rng(seed)
         self.sj_peak = sj_uipp / 2 * self.ui
         self.sj_hz = sj_hz
+        self.sj_phase = sj_phase
         self.drift = drift_ui_per_bit * self.ui
         random = rng.normal(0.0, rj_ui * self.ui, len(self.bits) + 1) if rj_ui > 0 else np.zeros(len(self.bits) + 1)
         shift = self.deterministic_shift(window) + random[window]
@@ -98,8 +99,10 @@ class FrontEnd:
         self.rising = rising
         self.window = window
         self.settled_c = clean_c + self.deterministic_shift(window)
+        self.clean_c = clean_c
+        self.clean_taps = {"e": pad + rx, "c": clean_c, "l": clean_c + cell_b}
         self.taps = {}
-        for name, time in (("e", pad + rx), ("c", clean_c), ("l", clean_c + cell_b)):
+        for name, time in self.clean_taps.items():
             order = np.argsort(time + shift, kind="stable")
             self.taps[name] = ((time + shift)[order], rising[order].astype(int))
         self.lists = {name: (edges.tolist(), states.tolist()) for name, (edges, states) in self.taps.items()}
@@ -173,7 +176,7 @@ class FrontEnd:
 
     def deterministic_shift(self, window):
         t = window * self.ui
-        return self.sj_peak * np.sin(2 * np.pi * self.sj_hz * t) + self.drift * window
+        return self.sj_peak * np.sin(2 * np.pi * self.sj_hz * t + self.sj_phase) + self.drift * window
 
     def sample(self, tap, time):
         """Decisions of a slicer on tap e, c or l at the given clock edge times."""
@@ -206,7 +209,8 @@ class FrontEnd:
         """Index of the bit whose window at tap C, moved by the sinusoidal jitter and the drift, holds time."""
         index = math.floor((time - self.latency) / self.ui)
         for _ in range(3):
-            shift = self.sj_peak * math.sin(2 * math.pi * self.sj_hz * index * self.ui) + self.drift * index
+            shift = (self.sj_peak * math.sin(2 * math.pi * self.sj_hz * index * self.ui + self.sj_phase)
+                     + self.drift * index)
             index = math.floor((time - self.latency - shift) / self.ui)
         return index
 

@@ -5,7 +5,7 @@ import numpy as np
 from model import codes, link
 
 PHASES = 512
-SETTLED = 0.05
+SETTLED = 0.001
 
 Eye = collections.namedtuple("Eye", "height_v width_ui vref_v vref_code centre_s target_v")
 

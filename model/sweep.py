@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import frontend, loop, pda  # noqa: E402
-from model.estimates import HF_HZ, HF_ROW_UIPP, LF_HZ, LF_ROW_UIPP  # noqa: E402
+from model.estimates import HF_HZ, HF_ROW_UIPP, HF_STEP_UIPP, LF_HZ, LF_ROW_UIPP, LF_STEP_UIPP  # noqa: E402
 from model.params import Slice  # noqa: E402
 
 INTERVALS_UI = [0.10, 0.15, 0.20, 0.2125, 0.25, 0.2875, 0.30, 0.35, 0.40]
@@ -25,8 +25,6 @@ FREQUENCIES_HZ = [float(round(mantissa * 10 ** exponent)) for exponent in range(
 ROWS_UIPP = {LF_HZ: LF_ROW_UIPP, HF_HZ: HF_ROW_UIPP}
 STRETCH = (HF_HZ, 0.25)
 THRESHOLDS = ("own", "up", "down")
-RESOLUTION_UIPP = 0.01
-FIRST_UIPP = 0.125
 LIMIT_UIPP = 64.0
 FIELDS = ["interval_ui", "update_bits", "depth", "threshold", "frequency_hz", "jtol_uipp", "at_limit", "row_uipp",
           "meets_row", "meets_stretch"]
@@ -70,11 +68,17 @@ def threshold_slices(slice):
     return dict(zip(THRESHOLDS, (slice, up, down)))
 
 
+def step_uipp(frequency):
+    """The blocks bench's scan steps at 0.5 and 50 MHz, the low one growing as 1 / f below 50 MHz so
+    that each scan is about as many points long as at 0.5 MHz."""
+    return max(HF_STEP_UIPP, LF_STEP_UIPP * LF_HZ / frequency)
+
+
 def search(slice, frequency, depth, update_bits):
-    """The model's tolerance search at the blocks bench's settings: the doubling from 0.125 UIpp
-    passes through 0.5 UIpp, so at 0.5 and 50 MHz it finds the bench's own figures."""
-    return loop.tolerance(slice, frequency, depth=depth, update_bits=update_bits, resolution=RESOLUTION_UIPP,
-                          first_uipp=FIRST_UIPP, limit_uipp=LIMIT_UIPP)
+    """The model's tolerance scan over the blocks bench's eight seeds; at 0.5 and 50 MHz it finds the
+    bench's own figures."""
+    found = loop.tolerance(slice, frequency, step_uipp(frequency), LIMIT_UIPP, depth=depth, update_bits=update_bits)
+    return found.uipp, found.at_limit
 
 
 def judge(frequency, jtol_uipp):
@@ -275,7 +279,9 @@ def main():
     command = " ".join(["python3 model/sweep.py"] + sys.argv[1:])
     stamp = f"{command} at {revision()}"
     conditions = (f"corner {slice.corner}, {source}, 5 ps rms random jitter, pass with no error in the run and an "
-                  f"estimated error rate of 1e-12 at most, search to {RESOLUTION_UIPP} UIpp up to {LIMIT_UIPP:g}")
+                  f"estimated error rate of 1e-12 at most for each of {len(loop.SEEDS)} seeds, scanned from zero in "
+                  f"steps of {LF_STEP_UIPP} UIpp at {LF_HZ / 1e6:g} MHz to {HF_STEP_UIPP} at {HF_HZ / 1e6:g} MHz "
+                  f"up to {LIMIT_UIPP:g}, the last step bisected {loop.HALVINGS} times")
     delays = ", ".join(f"{name} {value:.4f}" for name, value in trimmed_intervals(slice).items())
     stem = pathlib.Path(args.out)
 
