@@ -82,11 +82,17 @@ def test_high_frequency_tolerance_of_the_nominal_slice():
     slice = Slice.nominal()
     corners = loop.slicing_corners(dataclasses.replace(slice, vref_code=33), pda.slice_eye(slice))
     assert corners[0].vref_levels_v[33] == pytest.approx(1.2255319 + 0.0425, abs=1e-6)
-    found, bound = loop.tolerance(corners[0], 50e6, first_uipp=0.125, limit_uipp=1.0)
-    # a 1 UI eye less 7 sigma of 5 ps each side, the step and the loop's dither
-    assert 0.5 < found < 0.75 and not bound
-    assert loop.passes(loop.run(corners[0], 2000, 1, sj_uipp=found, sj_hz=50e6))
-    assert not loop.passes(loop.run(corners[0], 4016, 1, sj_uipp=found + 0.02, sj_hz=50e6))
+    found = loop.tolerance(corners[0], 50e6, 0.01, 1.0)
+    # a 1 UI eye less 7 sigma of 5 ps each side, the step and the loop's dither, and seed 3's
+    # random draw, which makes an error at 0.46 UIpp
+    assert 0.4 < found.uipp < 0.75 and not found.at_limit
+    assert found.worst_seed == 3
+    periods = loop.run_periods(50e6, UI)
+    count = loop.sequence_bits(periods, 1.0)
+    for seed in loop.SEEDS:
+        assert loop.passes(loop.run(corners[0], periods, seed, sj_uipp=found.uipp, sj_hz=50e6, count=count))
+    above = found.uipp + 0.01 / 2 ** loop.HALVINGS
+    assert not loop.passes(loop.run(corners[0], periods, found.worst_seed, sj_uipp=above, sj_hz=50e6, count=count))
 
 
 @pytest.mark.parametrize("offset", [0.01, -0.01])
@@ -107,3 +113,157 @@ def test_bad_loop_settings_fail():
         loop.run(Slice.nominal(), 100, seed=1, depth=0)
     with pytest.raises(ValueError):
         loop.run(Slice.nominal(), 10, seed=1)
+
+
+def stub(passing):
+    """An evaluate() for scan: one seed that passes wherever passing(amplitude) holds."""
+    return lambda amplitudes: [((), 1) if passing(amplitude) else ((1,), 1) for amplitude in amplitudes]
+
+
+@pytest.mark.parametrize("chunk", [1, 16, 400])
+def test_scan_stops_below_a_hole(chunk):
+    def passing(amplitude):
+        return amplitude < 2.7 + 1e-9 or 3.4 - 1e-9 < amplitude < 3.45
+    found = loop.scan(stub(passing), 0.05, 8.0, chunk=chunk)
+    assert found == (pytest.approx(2.7), False, 1)
+
+
+def test_doubling_would_land_above_the_hole():
+    def passing(amplitude):
+        return amplitude < 2.7 + 1e-9 or 3.4 - 1e-9 < amplitude < 3.45
+    # the doubling from 0.425 passes at 0.85, 1.7 and 3.4 and fails first at 6.8
+    assert all(passing(0.425 * 2 ** step) for step in range(4)) and not passing(6.8)
+    assert loop.scan(stub(passing), 0.05, 8.0).uipp < 2.7 + 1e-9
+
+
+def test_bisection_of_the_last_step():
+    found = loop.scan(stub(lambda amplitude: amplitude < 2.723), 0.05, 8.0)
+    # 2.70 passes and 2.75 fails on the grid, then 2.70625, 2.7125 and 2.71875 pass and 2.725 fails
+    assert found.uipp == pytest.approx(2.71875)
+    assert loop.scan(stub(lambda amplitude: amplitude < 0.253), 0.01, 1.0).uipp == pytest.approx(0.2525)
+
+
+def test_bisection_stops_at_its_first_failure():
+    # a failure at 2.7125 under passes at 2.71875: the bisection's points all run, and none is skipped
+    found = loop.scan(stub(lambda amplitude: amplitude < 2.723 and abs(amplitude - 2.7125) > 1e-9), 0.05, 8.0)
+    assert found.uipp == pytest.approx(2.70625)
+
+
+def test_scan_to_its_limit_is_a_bound():
+    found = loop.scan(stub(lambda amplitude: True), 0.05, 1.02)
+    assert found == (1.02, True, 1)
+
+
+def test_scan_failing_at_zero_reads_zero():
+    assert loop.scan(stub(lambda amplitude: False), 0.05, 8.0) == (0.0, False, 1)
+
+
+def test_bad_scans_fail():
+    with pytest.raises(ValueError):
+        loop.scan(stub(lambda amplitude: True), 0.0, 8.0)
+    with pytest.raises(ValueError):
+        loop.scan(lambda amplitudes: [((), 1)], 0.05, 8.0)
+
+
+def seed_runs(limits):
+    """An evaluate() for scan in which each seed fails above its own amplitude."""
+    seeds = list(limits)
+
+    def evaluate(amplitudes):
+        found = []
+        for amplitude in amplitudes:
+            runs = [loop.Run(None, int(amplitude > limits[seed] + 1e-9), 100, 0.0, limits[seed] - amplitude)
+                    for seed in seeds]
+            found.append(loop.verdicts(runs, seeds))
+        return found
+    return evaluate
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_weakest_seed_sets_the_figure(order):
+    limits = dict(list({1: 3.1, 2: 3.0, 3: 2.43, 4: 2.9, 5: 3.2}.items())[::order])
+    found = loop.scan(seed_runs(limits), 0.05, 8.0)
+    # 2.40 passes for every seed, then seed 3 fails at 2.45 and bisects to 2.425
+    assert found == (pytest.approx(2.425), False, 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_seed_nearest_failure_is_named_at_the_limit(order):
+    limits = dict(list({1: 9.0, 2: 8.5, 3: 9.5}.items())[::order])
+    assert loop.scan(seed_runs(limits), 0.05, 8.0) == (8.0, True, 2)
+
+
+def test_tolerance_is_the_smallest_of_its_seeds():
+    slice = Slice.nominal()
+    corner = loop.slicing_corners(dataclasses.replace(slice, vref_code=33), pda.slice_eye(slice))[0]
+    alone = {seed: loop.tolerance(corner, 50e6, 0.01, 1.0, seeds=[seed]).uipp for seed in (1, 2, 3)}
+    assert alone[3] < min(alone[1], alone[2]) - 0.05
+    for seeds in ([1, 2, 3], [3, 2, 1]):
+        found = loop.tolerance(corner, 50e6, 0.01, 1.0, seeds=seeds)
+        assert found == (alone[3], False, 3)
+
+
+def test_run_length_follows_the_unit_interval():
+    assert loop.run_periods(0.5e6, 625e-12) == 4000 + loop.SETTLE_PERIODS
+    # two cycles of 2 us at 400 ps are 10,000 bits
+    assert loop.run_periods(0.5e6, 400e-12) == 5000 + loop.SETTLE_PERIODS
+    assert loop.run_periods(0.25e6, 625e-12) == 6400 + loop.SETTLE_PERIODS
+    assert loop.run_periods(0.25e6, 400e-12) == 10000 + loop.SETTLE_PERIODS
+    assert loop.run_periods(50e6, 400e-12) == 4000 + loop.SETTLE_PERIODS
+    with pytest.raises(ValueError):
+        loop.run_periods(0.5e6, 0.0)
+
+
+def test_tolerance_takes_the_slice_unit_interval(monkeypatch):
+    seen = []
+
+    class Everything:
+        def __init__(self, slice, periods, count, **options):
+            seen.append(periods)
+
+        def run(self, seeds, amplitudes, **options):
+            return [loop.Run(None, 0, 100, 0.0, 0.2) for _ in seeds]
+
+    monkeypatch.setattr(loop, "Batch", Everything)
+    fast = dataclasses.replace(Slice.nominal(), ui_s=400e-12)
+    assert loop.tolerance(fast, 0.5e6, 0.05, 0.2) == (0.2, True, 1)
+    assert seen == [5000 + loop.SETTLE_PERIODS]
+    assert loop.rj_default(fast) == pytest.approx(0.0125)
+
+
+def test_each_seed_has_its_own_phase():
+    phases = [loop.sj_phase(seed) for seed in loop.SEEDS]
+    assert phases[0] == 0.0
+    assert len({round(phase, 6) for phase in phases}) == len(phases)
+    gaps = np.diff(sorted(phases + [2 * np.pi]))
+    assert gaps.max() < 2 * np.pi / 4
+
+
+@pytest.mark.parametrize("hz, amplitudes", [(50e6, (0.55, 0.75)), (0.5e6, (1.5, 9.0))])
+def test_batched_runs_match_single_runs(hz, amplitudes):
+    slice = Slice.nominal()
+    periods = 600
+    count = loop.sequence_bits(periods, max(amplitudes))
+    seeds = [1, 4, 7]
+    cases = [(seed, amplitude) for amplitude in amplitudes for seed in seeds]
+    batch = loop.Batch(slice, periods, count, sj_hz=hz)
+    runs = batch.run([seed for seed, _ in cases], [amplitude for _, amplitude in cases], depth=1)
+    errors = []
+    for (seed, amplitude), found in zip(cases, runs):
+        single = loop.run(slice, periods, seed, sj_uipp=amplitude, sj_hz=hz, depth=1, count=count)
+        assert np.array_equal(found.positions, single.positions)
+        assert (found.errors, found.compared) == (single.errors, single.compared)
+        assert found.ber == pytest.approx(single.ber, rel=1e-9, abs=1e-30)
+        assert found.worst_margin_ui == pytest.approx(single.worst_margin_ui, abs=1e-12)
+        errors.append(single.errors)
+    # some cases pass and some fail, and the seeds move differently
+    assert min(errors) == 0 < max(errors)
+    assert len({tuple(found.positions) for found in runs}) > 1
+
+
+def test_bad_batches_fail():
+    batch = loop.Batch(Slice.nominal(), 100, loop.sequence_bits(100, 0.5))
+    with pytest.raises(ValueError):
+        batch.run([1, 2], [0.1])
+    with pytest.raises(ValueError):
+        batch.run([1], [2.0])

@@ -106,3 +106,39 @@ def test_single_pole_slice_eye():
     assert 0.35 < eye.height_v < 0.45
     with pytest.raises(ParameterError, match="positive"):
         Slice.single_pole(0.0)
+
+
+def tailed_pulse(end_v, start_v=0.0):
+    """A one-bit pulse of 1.12 V over a 0.6 V low level whose tail decays a quarter each UI and is cut
+    where it reaches end_v; start_v lifts the first point."""
+    time = np.arange(-2, 21, 0.25) * UI
+    peak = 1.12 * np.clip(time / (0.5 * UI), 0, 1) * (time < UI)
+    tail = np.where(time >= UI, 0.5 * 0.75 ** ((time - UI) / UI), 0.0)
+    excess = np.maximum(peak, tail)
+    excess = excess * (end_v / excess[-1]) ** ((time - UI).clip(0) / (time[-1] - UI))
+    excess[0] += start_v
+    return time, 0.6 + excess
+
+
+def test_truncated_tail_fails_the_settling_check():
+    # 56 mV of a 1.12 V swing is 5 % of it
+    time, voltage = tailed_pulse(0.056)
+    with pytest.raises(link.MeasureError, match="ends 56.0 mV"):
+        pda.check_pulse(time, voltage, 0.6, 1.72)
+
+
+def test_pulse_that_starts_unsettled_fails():
+    time, voltage = tailed_pulse(0.0004, start_v=0.056)
+    with pytest.raises(link.MeasureError, match="starts 56.0 mV"):
+        pda.check_pulse(time, voltage, 0.6, 1.72)
+
+
+@pytest.mark.parametrize("end_v, settled", [(0.0005, True), (0.0011, True), (0.0012, False), (0.003, False)])
+def test_settling_limit_is_a_thousandth_of_the_swing(end_v, settled):
+    # the blocks bench's pulses end 0.44 to 0.47 mV from their low level at tt, ss and ff
+    time, voltage = tailed_pulse(end_v)
+    if settled:
+        pda.check_pulse(time, voltage, 0.6, 1.72)
+    else:
+        with pytest.raises(link.MeasureError, match="not settled"):
+            pda.check_pulse(time, voltage, 0.6, 1.72)
