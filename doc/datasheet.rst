@@ -1154,10 +1154,19 @@ Error rate
    most 1e-12.
 
 Jitter tolerance
-   The tolerance at a frequency is the largest sinusoidal amplitude that passes. The search doubles
-   the amplitude until a run fails and then bisects to 0.01 UIpp, with seed 1, which assumes that
-   pass and fail part at one amplitude. jtol_lf_uipp runs at 0.5 MHz over 4,016 ck periods (8,032
-   bits) at the slice's own threshold. jtol_hf_uipp runs at 50 MHz over the same length with the
+   The tolerance at a frequency is the largest sinusoidal amplitude at which eight fixed seeds all
+   pass. Each seed has its own random draw and its own jitter phase at bit 0 (seed s at (s - 1)
+   times 0.618 of a cycle), and a run starts at the code nearest the eye centre moved by that
+   phase's jitter. Pass and fail are not monotonic in amplitude, so the amplitude is scanned from
+   zero in steps of 0.05 UIpp at 0.5 MHz and 0.01 UIpp at 50 MHz up to the first amplitude at which
+   any seed fails, and that last step is bisected three times with all seven points of the
+   bisection run, keeping the last point before the first failure. Every point under the figure
+   has therefore passed. A scan that reaches its ceiling (8 UIpp and 1 UIpp) gives the ceiling as a
+   lower bound, and the blocks bench prints jtol_lf_at_limit and jtol_hf_at_limit and the seed that
+   failed first (jtol_lf_worst_seed, jtol_hf_worst_seed). The runs of one scan step go through the
+   loop together as one batch of numpy arrays. jtol_lf_uipp runs at 0.5 MHz over two jitter cycles
+   at the slice's own UI and at least 8,000 bits, 4,016 ck periods at 1.6 Gb/s, at the slice's own
+   threshold. jtol_hf_uipp runs at 50 MHz over the same length with the
    Vref level 42.5 mV above and then 42.5 mV below the eye's vertical centre, and the worse of the
    two is given. The 42.5 mV stand for the rx_amp offset (25 mV), half a Vref step (7.5 mV), the
    Vref shift tied to the data in a byte (3 mV) and the Vref disturbance (7 mV). Runs before commit
@@ -1186,8 +1195,8 @@ Timing budget
    the shorter delay-cell edge less slope x (D M + 16).
 
 Every tolerance and error rate from the model is an estimate under these assumptions: a linear
-pad, 5 ps rms random jitter on the data alone, clean clock edges, the Q-function tail, and one
-seeded run at each amplitude. A short run proves no low error rate by itself. The model's eye is
+pad, 5 ps rms random jitter on the data alone, clean clock edges, the Q-function tail, and eight
+seeded runs at each amplitude. A short run proves no low error rate by itself. The model's eye is
 the worst case over every pattern, so for a linear pad it is no larger than a PRBS7 eye.
 
 Model figures at each corner
@@ -1236,9 +1245,9 @@ Sweeps
 
 ``python3 model/sweep.py --params SLICE --out doc/plots/jtol_C`` runs two sweeps on one corner's
 slice and writes a CSV and a plot for each, jtol_C_frequency and jtol_C_interval. Every point is
-the model's tolerance search with the blocks bench's settings (seed 1, 5 ps rms random jitter,
-amplitude doubled from 0.125 UIpp and bisected to 0.01 UIpp), so the sweep repeats the bench's
-figures at 0.5 and 50 MHz. Every point is run at three thresholds, the slice's own Vref code and
+the model's tolerance scan with the blocks bench's settings (eight seeds, 5 ps rms random jitter),
+with a step of 0.05 UIpp scaled by 0.5 MHz / f and never under 0.01 UIpp, so the sweep repeats the bench's figures at 0.5 and 50 MHz. The sweeps recorded below were made
+before the scan, with seed 1 and the amplitude doubled from 0.125 UIpp and bisected to 0.01 UIpp. Every point is run at three thresholds, the slice's own Vref code and
 the Vref level 42.5 mV above and below the eye centre (33 mV in the sweeps recorded below). The 0.5 MHz row is judged at the own threshold
 and the 50 MHz row at the worse of the other two, as in the blocks bench. The frequency sweep keeps
 the slice's trims and M = 16 and runs D = 1, 2 and 3 at 19 frequencies from 0.1 to 100 MHz (1, 1.5,

@@ -453,6 +453,21 @@ Model pulse without the slice's pad loads
    its bias, and the delay line on rx_amp's output. At tt the model's eye moved from 281.0 mV,
    0.6465 UI to 274.7 mV, 0.6387 UI.
 
+Jitter tolerance from one seed
+   Every amplitude ran with seed 1 and a sinusoid starting at phase 0, and pass or fail was not
+   monotonic in amplitude. At tt with D = 1 the loop passed to 2.7 UIpp, failed from 2.8 to
+   3.3 UIpp and passed again at 3.4 UIpp, so a search that doubles and then bisects can land above
+   the hole, and seeds 1 to 8 spread D = 2 from 1.969 to 2.586 UIpp. Fix: eight seeds, each with
+   its own jitter phase and random draw, and a scan from zero to the first amplitude at which any
+   seed fails, whose last step is bisected with every point of the bisection run.
+
+Jitter that starts part way round its cycle
+   With each seed's own jitter phase, seed 7 at tt failed at 0.65 UIpp and 0.5 MHz with D = 1 and
+   passed at 1.0 UIpp. Cause: the run started at the code of the unmoved eye centre, up to half
+   the amplitude away from the data, and the errors came while the loop acquired. Fix: a run starts
+   at the code nearest the eye centre moved by the jitter at bit 0, as a tolerance test starts
+   locked.
+
 Energy and power
 ----------------
 

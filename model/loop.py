@@ -134,8 +134,7 @@ class Batch:
     """Cases of one slice that share a bit sequence, each with its own seed, amplitude and jitter phase.
 
     The pad crossings and their clean tap times are found once. Each case then has its own sorted
-    edges at taps E, C and L, laid end to end with a time offset per row so that one sorted search
-    reads every case's slicers at once.
+    edges at taps E, C and L, and a pointer into each that follows ck forward reads its slicers.
     """
 
     def __init__(self, slice, periods, count, sj_hz=0.0, rj_ui=None, drift_ui_per_bit=0.0):
@@ -162,7 +161,8 @@ class Batch:
     def shift(self, index, peak, phase):
         """Sinusoidal jitter and drift at bit `index`, one row a case."""
         t = index * self.ui
-        return peak[:, None] * np.sin(2 * np.pi * self.sj_hz * t + phase[:, None]) + self.drift_ui_per_bit * self.ui * index
+        drift = self.drift_ui_per_bit * self.ui * index
+        return peak[:, None] * np.sin(2 * np.pi * self.sj_hz * t + phase[:, None]) + drift
 
     def index(self, time, peak, phase):
         """FrontEnd.index for every case at once; time has one row a case."""
@@ -238,8 +238,8 @@ class Batch:
                 pointer += ahead
                 ahead = flat[pointer + 1] <= ck
             sampled = flat_states[pointer]
-            loop_even[period] = sampled[cases:2 * cases]
             even = sampled[cases:2 * cases]
+            loop_even[period] = even
             early += sampled[:cases] != even
             late += sampled[2 * cases:] != even
             if (period + 1) % per_update == 0:
@@ -265,8 +265,10 @@ class Batch:
         odd_index = self.index(ckb, peak, phase)
         if max(even_index.max(), odd_index.max()) >= len(self.bits):
             raise IndexError(f"a sample lies past the last of {len(self.bits)} bits")
-        even = np.stack([states[case][np.searchsorted(edges[case], ck[case], side="right") - 1] for case in range(cases)])
-        odd = np.stack([states[case][np.searchsorted(edges[case], ckb[case], side="right") - 1] for case in range(cases)])
+        even = np.stack([states[case][np.searchsorted(edges[case], ck[case], side="right") - 1]
+                         for case in range(cases)])
+        odd = np.stack([states[case][np.searchsorted(edges[case], ckb[case], side="right") - 1]
+                        for case in range(cases)])
         if not np.array_equal(even, loop_even):
             raise RuntimeError("the loop's pointers read a tap C state that a search does not")
 

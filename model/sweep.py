@@ -69,8 +69,8 @@ def threshold_slices(slice):
 
 
 def step_uipp(frequency):
-    """The blocks bench's scan steps at 0.5 and 50 MHz, the low one growing as 1 / f below 50 MHz so
-    that each scan is about as many points long as at 0.5 MHz."""
+    """0.05 UIpp at 0.5 MHz scaled as 1 / f, as the low-frequency tolerance scales, and never under
+    0.01 UIpp, which gives the blocks bench's steps at 0.5 and 50 MHz."""
     return max(HF_STEP_UIPP, LF_STEP_UIPP * LF_HZ / frequency)
 
 

@@ -101,3 +101,8 @@ def test_revision_names_the_commit_and_marks_changes(tmp_path):
 def test_revision_outside_a_repository_fails(tmp_path):
     with pytest.raises(sweep.RevisionError):
         sweep.revision(tmp_path)
+
+
+@pytest.mark.parametrize("frequency, step", [(0.5e6, 0.05), (50e6, 0.01), (0.1e6, 0.25), (1e6, 0.025), (5e6, 0.01)])
+def test_scan_step_follows_the_bench_and_scales_below_it(frequency, step):
+    assert sweep.step_uipp(frequency) == pytest.approx(step)
