@@ -1164,7 +1164,9 @@ Jitter tolerance
    has therefore passed. A scan that reaches its ceiling (8 UIpp and 1 UIpp) gives the ceiling as a
    lower bound, and the blocks bench prints jtol_lf_at_limit and jtol_hf_at_limit and the seed that
    failed first (jtol_lf_worst_seed, jtol_hf_worst_seed). The runs of one scan step go through the
-   loop together as one batch of numpy arrays. jtol_lf_uipp runs at 0.5 MHz over two jitter cycles
+   loop together as one batch of numpy arrays. The bench prints model_cpu_s, the process CPU time of
+   the model's estimates, which at tt was 32.7 s (blocks bench at commit d1f4b00) against 16.7 s for
+   the one-seed search of commit 78600e6 on the same slice, out of 415 CPU seconds for the bench. jtol_lf_uipp runs at 0.5 MHz over two jitter cycles
    at the slice's own UI and at least 8,000 bits, 4,016 ck periods at 1.6 Gb/s, at the slice's own
    threshold. jtol_hf_uipp runs at 50 MHz over the same length with the
    Vref level 42.5 mV above and then 42.5 mV below the eye's vertical centre, and the worse of the
@@ -1239,6 +1241,34 @@ The blocks bench at ss (``signoff sim signoff/slice.toml blocks --corner ss`` at
 jtol_hf_uipp 0.195 at D = 1 (0.242 UIpp with Vref above, 0.195 below), 2.492 and 0.250 UIpp at
 D = 2 and 2.047 and 0.266 UIpp at D = 3, and a budget of 0.201 UIpp, so the binding 0.15 UIpp row
 holds at ss with 42.5 mV. ff has not been rerun with 42.5 mV.
+
+With eight seeds and the scan, ``signoff sim -j 1 signoff/slice.toml blocks --corner C`` gave the
+figures below, at commit d1f4b00 for tt, 908a0f0 for ss and 305133f for ff, whose model and bench
+code differ only in layout. Each jtol figure is the worst of the eight seeds, and the seed in
+brackets is the one that failed first. The ff run replaced the ss run's folder before all of its
+printed lines were read, so the ss figures at 50 MHz for D = 2 and 3 and its model CPU come from
+the model alone on the slice that the ss run wrote, which repeated every figure of the run that
+was read.
+
+.. csv-table::
+   :header: Figure, tt, ss, ff
+   :widths: 40, 20, 20, 20
+
+   chosen D, 2, 2, 1
+   "jtol at 0.5 MHz, chosen D", 2.294 UIpp (6), 2.156 UIpp (3), 2.331 UIpp (1)
+   "jtol at 50 MHz, chosen D", 0.245 UIpp (4), 0.226 UIpp (5), 0.170 UIpp (5)
+   "50 MHz, Vref 42.5 mV up and down", "0.351, 0.245 UIpp", "0.269, 0.226 UIpp", "0.239, 0.170 UIpp"
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.812, 0.092 UIpp", "2.788, 0.115 UIpp", "2.331, 0.170 UIpp"
+   "jtol at D = 2", "2.294, 0.245 UIpp", "2.156, 0.226 UIpp", "1.606, 0.263 UIpp"
+   "jtol at D = 3", "2.050, 0.256 UIpp", "1.950, 0.245 UIpp", "1.038, 0.278 UIpp"
+   "model CPU, bench CPU", "32.7 s, 415 s", "30.4 s, 362 s", "30.1 s, 573 s"
+
+Both gating rows hold at every corner, with the least margin at 0.5 MHz at ss (2.156 UIpp) and at
+50 MHz at ff (0.170 UIpp). The stretch figure of 0.25 UIpp at 50 MHz is missed at all three
+corners. The seed-1 search of the previous commit gave 2.859 and 0.273 UIpp at tt (D = 2), 3.133
+and 0.219 UIpp at ss (D = 1) and 3.047 and 0.172 UIpp at ff (D = 1) on the same slices. At D = 1
+the 50 MHz figure falls furthest, to 0.092 UIpp at tt, so D = 1 is no longer chosen at ss. Bench CPU is user and system time
+from ``/usr/bin/time -v``, with other work on the machine at the same time.
 
 Sweeps
 ~~~~~~
