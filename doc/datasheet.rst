@@ -1115,7 +1115,10 @@ corner.
 Pad waveform
    The pad voltage of a bit sequence is the low level plus the simulated one-bit pulse (above the
    low level) shifted to every 1 bit and summed. The driver, ODT and channel are taken as linear
-   about the pad levels.
+   about the pad levels. The cursors beyond the pulse's record count as zero, so the record must
+   start and end within 0.1 % of the swing of the low level. The blocks bench's pulses end 0.466,
+   0.444 and 0.463 mV from it at tt, ss and ff, 20 UI after the launch, against limits of 1.12,
+   1.07 and 1.19 mV (the eight-seed blocks runs under Model figures at each corner).
 
 Eye by peak distortion
    At a sampling time the worst one is the low level plus the main cursor plus every negative
