@@ -1115,7 +1115,10 @@ corner.
 Pad waveform
    The pad voltage of a bit sequence is the low level plus the simulated one-bit pulse (above the
    low level) shifted to every 1 bit and summed. The driver, ODT and channel are taken as linear
-   about the pad levels.
+   about the pad levels. The cursors beyond the pulse's record count as zero, so the record must
+   start and end within 0.1 % of the swing of the low level. The blocks bench's pulses end 0.466,
+   0.444 and 0.463 mV from it at tt, ss and ff, 20 UI after the launch, against limits of 1.12,
+   1.07 and 1.19 mV (the eight-seed blocks runs under Model figures at each corner).
 
 Eye by peak distortion
    At a sampling time the worst one is the low level plus the main cursor plus every negative
@@ -1154,10 +1157,21 @@ Error rate
    most 1e-12.
 
 Jitter tolerance
-   The tolerance at a frequency is the largest sinusoidal amplitude that passes. The search doubles
-   the amplitude until a run fails and then bisects to 0.01 UIpp, with seed 1, which assumes that
-   pass and fail part at one amplitude. jtol_lf_uipp runs at 0.5 MHz over 4,016 ck periods (8,032
-   bits) at the slice's own threshold. jtol_hf_uipp runs at 50 MHz over the same length with the
+   The tolerance at a frequency is the largest sinusoidal amplitude at which eight fixed seeds all
+   pass. Each seed has its own random draw and its own jitter phase at bit 0 (seed s at (s - 1)
+   times 0.618 of a cycle), and a run starts at the code nearest the eye centre moved by that
+   phase's jitter. Pass and fail are not monotonic in amplitude, so the amplitude is scanned from
+   zero in steps of 0.05 UIpp at 0.5 MHz and 0.01 UIpp at 50 MHz up to the first amplitude at which
+   any seed fails, and that last step is bisected three times with all seven points of the
+   bisection run, keeping the last point before the first failure. Every point under the figure
+   has therefore passed. A scan that reaches its ceiling (8 UIpp and 1 UIpp) gives the ceiling as a
+   lower bound, and the blocks bench prints jtol_lf_at_limit and jtol_hf_at_limit and the seed that
+   failed first (jtol_lf_worst_seed, jtol_hf_worst_seed). The runs of one scan step go through the
+   loop together as one batch of numpy arrays. The bench prints model_cpu_s, the process CPU time of
+   the model's estimates, which at tt was 32.7 s (blocks bench at commit d1f4b00) against 16.7 s for
+   the one-seed search of commit 78600e6 on the same slice, out of 415 CPU seconds for the bench. jtol_lf_uipp runs at 0.5 MHz over two jitter cycles
+   at the slice's own UI and at least 8,000 bits, 4,016 ck periods at 1.6 Gb/s, at the slice's own
+   threshold. jtol_hf_uipp runs at 50 MHz over the same length with the
    Vref level 42.5 mV above and then 42.5 mV below the eye's vertical centre, and the worse of the
    two is given. The 42.5 mV stand for the rx_amp offset (25 mV), half a Vref step (7.5 mV), the
    Vref shift tied to the data in a byte (3 mV) and the Vref disturbance (7 mV). Runs before commit
@@ -1186,8 +1200,8 @@ Timing budget
    the shorter delay-cell edge less slope x (D M + 16).
 
 Every tolerance and error rate from the model is an estimate under these assumptions: a linear
-pad, 5 ps rms random jitter on the data alone, clean clock edges, the Q-function tail, and one
-seeded run at each amplitude. A short run proves no low error rate by itself. The model's eye is
+pad, 5 ps rms random jitter on the data alone, clean clock edges, the Q-function tail, and eight
+seeded runs at each amplitude. A short run proves no low error rate by itself. The model's eye is
 the worst case over every pattern, so for a linear pad it is no larger than a PRBS7 eye.
 
 Model figures at each corner
@@ -1231,14 +1245,42 @@ jtol_hf_uipp 0.195 at D = 1 (0.242 UIpp with Vref above, 0.195 below), 2.492 and
 D = 2 and 2.047 and 0.266 UIpp at D = 3, and a budget of 0.201 UIpp, so the binding 0.15 UIpp row
 holds at ss with 42.5 mV. ff has not been rerun with 42.5 mV.
 
+With eight seeds and the scan, ``signoff sim -j 1 signoff/slice.toml blocks --corner C`` gave the
+figures below, at commit d1f4b00 for tt, 908a0f0 for ss and 305133f for ff, whose model and bench
+code differ only in layout. Each jtol figure is the worst of the eight seeds, and the seed in
+brackets is the one that failed first. The ff run replaced the ss run's folder before all of its
+printed lines were read, so the ss figures at 50 MHz for D = 2 and 3 and its model CPU come from
+the model alone on the slice that the ss run wrote, which repeated every figure of the run that
+was read.
+
+.. csv-table::
+   :header: Figure, tt, ss, ff
+   :widths: 40, 20, 20, 20
+
+   chosen D, 2, 2, 1
+   "jtol at 0.5 MHz, chosen D", 2.294 UIpp (6), 2.156 UIpp (3), 2.331 UIpp (1)
+   "jtol at 50 MHz, chosen D", 0.245 UIpp (4), 0.226 UIpp (5), 0.170 UIpp (5)
+   "50 MHz, Vref 42.5 mV up and down", "0.351, 0.245 UIpp", "0.269, 0.226 UIpp", "0.239, 0.170 UIpp"
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.812, 0.092 UIpp", "2.788, 0.115 UIpp", "2.331, 0.170 UIpp"
+   "jtol at D = 2", "2.294, 0.245 UIpp", "2.156, 0.226 UIpp", "1.606, 0.263 UIpp"
+   "jtol at D = 3", "2.050, 0.256 UIpp", "1.950, 0.245 UIpp", "1.038, 0.278 UIpp"
+   "model CPU, bench CPU", "32.7 s, 415 s", "30.4 s, 362 s", "30.1 s, 573 s"
+
+Both gating rows hold at every corner, with the least margin at 0.5 MHz at ss (2.156 UIpp) and at
+50 MHz at ff (0.170 UIpp). The stretch figure of 0.25 UIpp at 50 MHz is missed at all three
+corners. The seed-1 search of the previous commit gave 2.859 and 0.273 UIpp at tt (D = 2), 3.133
+and 0.219 UIpp at ss (D = 1) and 3.047 and 0.172 UIpp at ff (D = 1) on the same slices. At D = 1
+the 50 MHz figure falls furthest, to 0.092 UIpp at tt, so D = 1 is no longer chosen at ss. Bench CPU is user and system time
+from ``/usr/bin/time -v``, with other work on the machine at the same time.
+
 Sweeps
 ~~~~~~
 
 ``python3 model/sweep.py --params SLICE --out doc/plots/jtol_C`` runs two sweeps on one corner's
 slice and writes a CSV and a plot for each, jtol_C_frequency and jtol_C_interval. Every point is
-the model's tolerance search with the blocks bench's settings (seed 1, 5 ps rms random jitter,
-amplitude doubled from 0.125 UIpp and bisected to 0.01 UIpp), so the sweep repeats the bench's
-figures at 0.5 and 50 MHz. Every point is run at three thresholds, the slice's own Vref code and
+the model's tolerance scan with the blocks bench's settings (eight seeds, 5 ps rms random jitter),
+with a step of 0.05 UIpp scaled by 0.5 MHz / f and never under 0.01 UIpp, so the sweep repeats the bench's figures at 0.5 and 50 MHz. The sweeps recorded below were made
+before the scan, with seed 1 and the amplitude doubled from 0.125 UIpp and bisected to 0.01 UIpp. Every point is run at three thresholds, the slice's own Vref code and
 the Vref level 42.5 mV above and below the eye centre (33 mV in the sweeps recorded below). The 0.5 MHz row is judged at the own threshold
 and the 50 MHz row at the worse of the other two, as in the blocks bench. The frequency sweep keeps
 the slice's trims and M = 16 and runs D = 1, 2 and 3 at 19 frequencies from 0.1 to 100 MHz (1, 1.5,
