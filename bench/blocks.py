@@ -118,6 +118,8 @@ def report(slice, figures, codes, ohms, edges):
         ("model_tap_c_eye_width_ui", f"{figures['model_tap_c_eye_width_ui']:.4f}"),
         ("budget_hf_uipp", f"{figures['budget_hf_uipp']:.3f}"),
         ("lf_closest_approach_ui", f"{figures['lf_closest_approach_ui']:.4f}"),
+        ("lf_even_bound_ui", f"{figures['lf_even_bound_ui']:.4f}"),
+        ("loop_latency_bits", figures["loop_latency_bits"]),
         ("phase_inl_ui", f"{edges['inl_ui']:.4f}"), ("phase_skew_ui", f"{edges['skew_ui']:.4f}"),
     ]
     for name, value in lines:

@@ -1,9 +1,13 @@
 import collections
+import csv
+import dataclasses
 import math
+import pathlib
 
 import numpy as np
 
 from model import frontend, link, pda
+from model.params import PERIOD
 
 RJ_S = 5e-12
 BER = 1e-12
@@ -12,10 +16,11 @@ APERTURE_UIPP = 0.02
 # tracking budget's bound on the loop latency
 LATENCY_BOUND_BITS = 16
 # logic bench case loop_latency: the RTL's step reaches the slicers 11 bits after the update's last bit
+# with the select changing at the rclk edge
 LOGIC_LATENCY_BITS = 11
+SELECT_ARRIVAL = pathlib.Path(__file__).resolve().parent / "select_arrival.csv"
 LF_UIPP = 2.0
 LF_HZ = 0.5e6
-CLEARANCE_UI = 0.10
 
 Line = collections.namedtuple("Line", "name ui")
 
@@ -121,10 +126,48 @@ def timing(slice, eye=None, trim_a=None, trim_b=None, slicing_v=SLICING_V, rj_s=
     return lines, left_uipp(eye.width_ui, offset, [-line.ui for line in costs])
 
 
-def tracking(slice, trim_a=None, trim_b=None, depth=2, update_bits=16, sj_uipp=LF_UIPP, sj_hz=LF_HZ):
-    """Low-frequency tracking: the jitter's steepest slope against the loop's slew, and the closest
-    approach of an edge to the sample, the shorter interval less slope x (D M + latency). The check
-    holds at the budget's latency bound; the approach at the logic's latency is given beside it."""
+def select_arrivals(path=SELECT_ARRIVAL):
+    """Latest select arrival after rclk in seconds by corner, from the table of flow/select_latency.py."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise link.MeasureError(f"missing select arrival table {path}")
+    rows = list(csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")))
+    found = {}
+    for row in rows:
+        try:
+            arrival = float(row["select_arrival_ns"]) * 1e-9
+        except (KeyError, TypeError, ValueError):
+            raise link.MeasureError(f"{path}: can't read the row {row}") from None
+        if not arrival > 0 or row["corner"] in found:
+            raise link.MeasureError(f"{path}: bad or repeated row {row}")
+        found[row["corner"]] = arrival
+    if not found:
+        raise link.MeasureError(f"{path}: no rows")
+    return found
+
+
+def latency_bits(corner, path=SELECT_ARRIVAL):
+    """Bits from an update's last bit to the step at the slicers: the logic bench's 11 bits, with the
+    select at the rclk edge, and two bits for every ck period, or part of one, that the routed select
+    takes after that edge, since phase_mux retimes it on ck. A slice of no corner in the table (the
+    nominal and pole slices) takes the logic bench's figure alone."""
+    arrivals = select_arrivals(path)
+    if corner not in arrivals:
+        return LOGIC_LATENCY_BITS
+    return LOGIC_LATENCY_BITS + 2 * math.ceil(arrivals[corner] / PERIOD - 1e-9)
+
+
+def tracking(slice, trim_a=None, trim_b=None, depth=2, update_bits=16, sj_uipp=LF_UIPP, sj_hz=LF_HZ, seed=1):
+    """Low-frequency tracking at sj_uipp and sj_hz: the jitter's steepest slope against the loop's
+    slew, and the closest approach of a tap C edge to a sample over a bit-by-bit loop run at the
+    slice's loop latency.
+
+    The even-sample bound, the shorter interval less slope x (D M + latency), holds only for the ck
+    samples that the early and late slicers watch. The odd samples on ckb see the ck/ckb skew and
+    their own bits' edges uncorrected, and they set the closest approach, which is why the run
+    gives it and the bound is only kept beside it."""
+    from model import loop
+
     chosen = frontend.chosen_codes(slice)
     trim_a = chosen[0] if trim_a is None else trim_a
     trim_b = chosen[1] if trim_b is None else trim_b
@@ -132,8 +175,10 @@ def tracking(slice, trim_a=None, trim_b=None, depth=2, update_bits=16, sj_uipp=L
     step = float(np.mean(steps_ui(slice)))
     slew = step / (depth * update_bits)
     interval = min(interval_ui(slice, trim_a, trim_b))
-    approach = interval - slope * (depth * update_bits + LATENCY_BOUND_BITS)
-    logic = interval - slope * (depth * update_bits + LOGIC_LATENCY_BITS)
+    latency = latency_bits(slice.corner)
+    even = interval - slope * (depth * update_bits + latency)
+    run = loop.run(dataclasses.replace(slice, trim_a=trim_a, trim_b=trim_b), loop.run_periods(sj_hz), seed, sj_uipp=sj_uipp, sj_hz=sj_hz, depth=depth,
+                   update_bits=update_bits)
     return {"slope_ui_per_bit": slope, "slew_ui_per_bit": slew, "interval_ui": interval,
-            "closest_approach_ui": approach, "closest_approach_logic_ui": logic,
-            "holds": slew > slope and approach >= CLEARANCE_UI}
+            "latency_bits": latency, "even_bound_ui": even, "closest_approach_ui": run.worst_margin_ui,
+            "holds": slew > slope and loop.passes(run)}

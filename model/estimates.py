@@ -64,7 +64,7 @@ def estimates(slice, depths=DEPTHS, update_bits=loop.UPDATE_BITS, seed=1):
         "jtol_hf_threshold_down_uipp": hf[1],
         "depth": depth,
         "update_bits": update_bits,
-        "loop_latency_bits": budget.LOGIC_LATENCY_BITS,
+        "loop_latency_bits": budget.latency_bits(slice.corner),
         "vref_code": vref_code,
         "trim_a": trim_a,
         "trim_b": trim_b,
@@ -72,7 +72,7 @@ def estimates(slice, depths=DEPTHS, update_bits=loop.UPDATE_BITS, seed=1):
         "budget": [(line.name, line.ui) for line in lines],
         "phase_inl_ui": budget.inl_ui(slice),
         "lf_closest_approach_ui": tracking["closest_approach_ui"],
-        "lf_closest_approach_logic_ui": tracking["closest_approach_logic_ui"],
+        "lf_even_bound_ui": tracking["even_bound_ui"],
         "lf_slew_ui_per_bit": tracking["slew_ui_per_bit"],
         "lf_slope_ui_per_bit": tracking["slope_ui_per_bit"],
     }

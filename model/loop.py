@@ -10,8 +10,6 @@ from model.params import UI
 
 UPDATE_BITS = 16
 DEPTH = 2
-# the update's last bit is odd, sampled on ckb a bit before the next ck edge
-LATENCY_PERIODS = (budget.LOGIC_LATENCY_BITS - 1) // 2
 RJ_UI = budget.RJ_S / UI
 SETTLE_PERIODS = 16
 
@@ -23,13 +21,23 @@ def start_position(front):
     return codes.phase_code(front.latency + front.ui / 2, front.slice.ck_s[0], front.ui)
 
 
+def corner_latency_periods(slice):
+    """ck periods from the update's last bit to the step at the slicers, at the slice's corner. The
+    update's last bit is odd, sampled on ckb a bit before the next ck edge."""
+    return (budget.latency_bits(slice.corner) - 1) // 2
+
+
 def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=RJ_UI, drift_ui_per_bit=0.0, depth=DEPTH,
-        update_bits=UPDATE_BITS, start=None, latency_periods=LATENCY_PERIODS, settle_periods=SETTLE_PERIODS):
+        update_bits=UPDATE_BITS, start=None, latency_periods=None, settle_periods=SETTLE_PERIODS,
+        lock_updates=0, ckb_pair=False):
     """Bit-by-bit loop on the front end for a number of ck periods.
 
     Every update_bits / 2 periods the sign of (late flags - early flags) goes into a filter counter,
     which steps the position once its magnitude reaches depth and then clears. A step takes effect
-    latency_periods later. The error rate is a Q-function estimate: the mean over the compared
+    latency_periods later, by default the slice corner's. The first lock_updates updates run as
+    the RTL's LOCK mode, stepping on every vote, and the counter clears when they end. With
+    ckb_pair, a second early/late pair on ckb adds its flags against the odd sample to the same
+    update. The error rate is a Q-function estimate: the mean over the compared
     samples of Q(m_open / sigma) + Q(m_close / sigma), with m the time from the sample to the edges
     of its bit at tap C without random jitter, and sigma the random jitter.
     """
@@ -44,10 +52,12 @@ def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=RJ_UI, drift_ui_per_
     front = FrontEnd(slice, bits, seed, sj_uipp=sj_uipp, sj_hz=sj_hz, rj_ui=rj_ui,
                      drift_ui_per_bit=drift_ui_per_bit)
     position = start_position(front) if start is None else start
+    latency_periods = corner_latency_periods(slice) if latency_periods is None else latency_periods
     pending = collections.deque([position] * latency_periods)
     per_update = update_bits // 2
     early = late = 0
     filter_count = 0
+    updates = 0
     target = position
 
     positions = np.empty(periods, dtype=int)
@@ -65,11 +75,17 @@ def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=RJ_UI, drift_ui_per_
 
         early += sample.early != sample.even
         late += sample.late != sample.even
+        if ckb_pair:
+            early += front.state("e", times[period, 1]) != sample.odd
+            late += front.state("l", times[period, 1]) != sample.odd
         if (period + 1) % per_update == 0:
+            updates += 1
             vote = (late > early) - (late < early)
             filter_count += vote
-            if abs(filter_count) >= depth:
+            if abs(filter_count) >= (1 if updates <= lock_updates else depth):
                 target += 1 if filter_count > 0 else -1
+                filter_count = 0
+            if updates == lock_updates:
                 filter_count = 0
             early = late = 0
 
