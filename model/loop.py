@@ -35,7 +35,7 @@ def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=RJ_UI, drift_ui_per_
     Every update_bits / 2 periods the sign of (late flags - early flags) goes into a filter counter,
     which steps the position once its magnitude reaches depth and then clears. A step takes effect
     latency_periods later, by default the slice corner's. The first lock_updates updates run as
-    the RTL's LOCK mode, stepping on every vote, and the counter clears when they end. With
+    the RTL's LOCK mode, stepping on every vote, which leaves the counter clear. With
     ckb_pair, a second early/late pair on ckb adds its flags against the odd sample to the same
     update. The error rate is a Q-function estimate: the mean over the compared
     samples of Q(m_open / sigma) + Q(m_close / sigma), with m the time from the sample to the edges
@@ -84,8 +84,6 @@ def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=RJ_UI, drift_ui_per_
             filter_count += vote
             if abs(filter_count) >= (1 if updates <= lock_updates else depth):
                 target += 1 if filter_count > 0 else -1
-                filter_count = 0
-            if updates == lock_updates:
                 filter_count = 0
             early = late = 0
 

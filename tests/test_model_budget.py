@@ -1,9 +1,10 @@
 import dataclasses
 import math
+import pathlib
 
 import pytest
 
-from model import budget
+from model import budget, loop
 from model.params import Slice
 
 UI = 625e-12
@@ -90,17 +91,79 @@ def test_interval_takes_the_shorter_edge(rise, fall):
     assert budget.interval_ui(slice, 1, 2) == pytest.approx((0.25, 0.20))
 
 
-def test_tracking_at_the_interval_low_limit():
-    interval = [0.2125 * UI] * 4
-    slice = dataclasses.replace(Slice.nominal(), delay_a_rise_s=interval, delay_a_fall_s=interval)
-    two = budget.tracking(slice, trim_a=0, trim_b=1, depth=2)
-    three = budget.tracking(slice, trim_a=0, trim_b=1, depth=3)
-    assert two["slope_ui_per_bit"] == pytest.approx(1.963e-3, rel=1e-3)
-    assert two["slew_ui_per_bit"] == pytest.approx(3.906e-3, rel=1e-3)
-    assert two["closest_approach_ui"] == pytest.approx(0.118, abs=1e-3) and two["holds"]
-    assert three["closest_approach_ui"] == pytest.approx(0.087, abs=1e-3) and not three["holds"]
-    # the logic's 11 bits leave five slopes more than the bound of 16
-    assert two["closest_approach_logic_ui"] - two["closest_approach_ui"] == pytest.approx(5 * 1.963e-3, rel=1e-3)
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+# blocks bench of the CI run at f25a592 at tt (build/signoff/slice/spec/blocks/tt/slice_long.json)
+BLOCKS_TT = CASES / "model" / "slice_blocks_tt_f25a592.json"
+
+
+def every_line_apart():
+    """The nominal slice with each timing line at its own known size."""
+    slice = Slice.nominal()
+    ck, ckb = list(slice.ck_s), list(slice.ckb_s)
+    ck[5] += 20e-12
+    ckb[5] += 20e-12
+    ckb[3] += 10e-12
+    rise = list(slice.delay_a_rise_s)
+    rise[1] += 0.02 * UI
+    return dataclasses.replace(slice, ck_s=ck, ckb_s=ckb, delay_a_rise_s=rise,
+                               rx_delay_rise_s=[100e-12] * 3, rx_delay_fall_s=[150e-12] * 3)
+
+
+def test_each_timing_line_counts_once():
+    slice = every_line_apart()
+    lines, left = budget.timing(slice)
+    eye = budget.pda.slice_eye(slice)
+    offset = (STEP + 20e-12) / 2 / UI
+    swing = slice.high_v - slice.low_v
+
+    def crossing(level):
+        return math.acos(1 - 2 * (level - slice.low_v) / swing) / math.pi * 0.3
+
+    slicing = max(abs(crossing(eye.vref_v + error) - crossing(eye.vref_v)) for error in (0.0425, -0.0425))
+    costs = {"rx_amp duty-cycle error and ISI": 0.04, "cell A rising against falling": 0.01,
+             "ck/ckb skew, odd bits": 0.016, "random jitter": 7.034 * 5 / 625,
+             "slicer aperture and setup, allowance": 0.01, "slicing error at the worse of +-42.5 mV": slicing}
+    assert slicing > 0.005
+    values = {line.name.split(",")[0] if line.name.startswith("random") else line.name: line.ui for line in lines}
+    assert values == pytest.approx({"half the eye width at the pad": eye.width_ui / 2,
+                                    "sample offset, half the largest step": -offset,
+                                    **{name: -cost for name, cost in costs.items()}}, abs=2e-4)
+    # a line doubled or left out moves the total by 0.01 UIpp at least
+    assert left == pytest.approx(eye.width_ui - 2 * offset - 2 * sum(costs.values()), abs=5e-4)
+
+
+@pytest.fixture(scope="module")
+def blocks_tt():
+    return Slice.from_json(BLOCKS_TT)
+
+
+@pytest.mark.parametrize("depth, margin", [(1, 0.1378), (2, 0.0697), (3, 0.0697)])
+def test_tracking_line_is_the_run_worst_margin(blocks_tt, depth, margin):
+    tracking = budget.tracking(blocks_tt, depth=depth)
+    run = loop.run(blocks_tt, loop.run_periods(0.5e6), 1, sj_uipp=2.0, sj_hz=0.5e6, depth=depth)
+    assert tracking["latency_bits"] == 15
+    assert tracking["closest_approach_ui"] == run.worst_margin_ui == pytest.approx(margin, abs=1e-3)
+    # the even-sample bound, interval 0.2612 less slope x (16 D + 15), misses the odd samples
+    assert tracking["even_bound_ui"] == pytest.approx(0.2612 - 1.9635e-3 * (16 * depth + 15), abs=1e-3)
+    assert tracking["even_bound_ui"] - tracking["closest_approach_ui"] > 0.06
+    assert tracking["holds"] == loop.passes(run)
+
+
+def test_tracking_fails_where_the_run_fails(blocks_tt):
+    tracking = budget.tracking(blocks_tt, depth=3, sj_uipp=4.0)
+    assert not tracking["holds"]
+    assert tracking["closest_approach_ui"] < 0.05
+
+
+# the 0.5 MHz tolerance at the own threshold of ``python3 model/sweep.py --pole-ps 520 --out
+# doc/plots/jtol_pole`` at a25c649 (doc/plots/jtol_pole_frequency.csv)
+@pytest.mark.parametrize("depth, recorded", [(1, 3.1328), (2, 2.7656), (3, 2.1250)])
+def test_pole_slice_low_frequency_tolerance_from_its_sweep(depth, recorded):
+    pole = Slice.single_pole(520e-12)
+    found, at_limit = loop.tolerance(pole, 0.5e6, depth=depth, resolution=0.01, first_uipp=0.125, limit_uipp=64.0)
+    assert not at_limit
+    assert found == pytest.approx(recorded, abs=0.01)
+    assert budget.tracking(pole, depth=depth, sj_uipp=found)["holds"]
 
 
 def with_ck(moves):

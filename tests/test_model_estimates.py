@@ -41,11 +41,6 @@ def test_nominal_depth_is_the_largest_smaller_margin(nominal):
     assert not nominal["jtol_lf_at_limit"]
 
 
-def test_budget_lines_add_up(nominal):
-    values = dict(nominal["budget"])
-    assert nominal["budget_hf_uipp"] == pytest.approx(2 * sum(values.values()))
-
-
 def found(*pairs):
     return {depth: (lf, False, [hf, hf + 0.05]) for depth, (lf, hf) in enumerate(pairs, start=1)}
 
@@ -70,6 +65,6 @@ def test_slice_depth_is_kept():
     assert figures["depth"] == 3
     assert figures["jtol_lf_uipp"] == figures["jtol_lf_d3_uipp"]
     assert "jtol_lf_d2_uipp" not in figures
-    # the budget's bound of 16 bits and the logic's 11 bits
-    assert figures["lf_closest_approach_ui"] == pytest.approx(0.087, abs=1e-3)
-    assert figures["lf_closest_approach_logic_ui"] == pytest.approx(0.097, abs=1e-3)
+    # the even samples' bound at the logic's 11 bits, 0.2125 less 59 slopes, and the run's worst sample
+    assert figures["lf_even_bound_ui"] == pytest.approx(0.097, abs=1e-3)
+    assert figures["lf_closest_approach_ui"] < figures["lf_even_bound_ui"]

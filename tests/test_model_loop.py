@@ -107,3 +107,36 @@ def test_bad_loop_settings_fail():
         loop.run(Slice.nominal(), 100, seed=1, depth=0)
     with pytest.raises(ValueError):
         loop.run(Slice.nominal(), 10, seed=1)
+
+
+@pytest.mark.parametrize("move", [3, -3])
+def test_lock_mode_steps_on_every_vote(move):
+    slice = Slice.nominal()
+    start = loop.start_position(FrontEnd(slice, [0, 1] * 8, seed=1)) + move
+    deep = loop.run(slice, 100, seed=1, rj_ui=0.0, start=start, depth=3)
+    lock = loop.run(slice, 100, seed=1, rj_ui=0.0, start=start, depth=3, lock_updates=4)
+    # steps 11 bits after updates 1 and 2 in LOCK mode, after update 3 alone at depth 3
+    assert [int(np.flatnonzero(lock.positions == start - k * np.sign(move))[0]) for k in (1, 2)] == [13, 21]
+    assert int(np.flatnonzero(deep.positions != start)[0]) == 29
+
+
+@pytest.mark.parametrize("shift, sign", [(0.35, -1), (-0.35, 1)])
+def test_ckb_pair_pulls_the_odd_sample_off_its_edge(shift, sign):
+    nominal = Slice.nominal()
+    slice = dataclasses.replace(nominal, ckb_s=[edge + shift * UI for edge in nominal.ckb_s])
+    alone = loop.run(slice, 600, seed=1, rj_ui=0.0, depth=1)
+    paired = loop.run(slice, 600, seed=1, rj_ui=0.0, depth=1, ckb_pair=True)
+    assert (alone.positions == alone.positions[0]).all()
+    assert sign * (paired.positions[300:].mean() - paired.positions[0]) > 0.5
+    assert paired.errors == alone.errors == 0
+
+
+def test_corner_latency_from_the_select_table():
+    nominal = Slice.nominal()
+    assert loop.corner_latency_periods(nominal) == 5
+    assert [loop.corner_latency_periods(dataclasses.replace(nominal, corner=corner)) for corner in ("tt", "ss", "ff")] \
+        == [7, 7, 6]
+    start = loop.start_position(FrontEnd(nominal, [0, 1] * 8, seed=1)) + 3
+    result = loop.run(dataclasses.replace(nominal, corner="ff"), 100, seed=1, rj_ui=0.0, start=start, depth=1)
+    # 13 bits at ff: the update's last bit 15 and six ck periods
+    assert 2 * int(np.flatnonzero(result.positions != start)[0]) - 15 == 13
