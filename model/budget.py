@@ -160,12 +160,12 @@ def latency_bits(corner, path=SELECT_ARRIVAL):
 def tracking(slice, trim_a=None, trim_b=None, depth=2, update_bits=16, sj_uipp=LF_UIPP, sj_hz=LF_HZ, seed=1):
     """Low-frequency tracking at sj_uipp and sj_hz: the jitter's steepest slope against the loop's
     slew, and the closest approach of a tap C edge to a sample over a bit-by-bit loop run at the
-    slice's loop latency.
+    slice's loop latency, which is the line the check judges.
 
-    The even-sample bound, the shorter interval less slope x (D M + latency), holds only for the ck
-    samples that the early and late slicers watch. The odd samples on ckb see the ck/ckb skew and
-    their own bits' edges uncorrected, and they set the closest approach, which is why the run
-    gives it and the bound is only kept beside it."""
+    The even-sample bound, the shorter interval less slope x (D M + latency), is kept beside it. It
+    leaves out the phase step that the loop dithers over, the crossing spread at tap C and the odd
+    samples on ckb, which no early/late pair watches and which see the ck/ckb skew uncorrected, so
+    it lies well above the run's worst sample."""
     from model import loop
 
     chosen = frontend.chosen_codes(slice)
@@ -177,7 +177,8 @@ def tracking(slice, trim_a=None, trim_b=None, depth=2, update_bits=16, sj_uipp=L
     interval = min(interval_ui(slice, trim_a, trim_b))
     latency = latency_bits(slice.corner)
     even = interval - slope * (depth * update_bits + latency)
-    run = loop.run(dataclasses.replace(slice, trim_a=trim_a, trim_b=trim_b), loop.run_periods(sj_hz), seed, sj_uipp=sj_uipp, sj_hz=sj_hz, depth=depth,
+    trimmed = dataclasses.replace(slice, trim_a=trim_a, trim_b=trim_b)
+    run = loop.run(trimmed, loop.run_periods(sj_hz), seed, sj_uipp=sj_uipp, sj_hz=sj_hz, depth=depth,
                    update_bits=update_bits)
     return {"slope_ui_per_bit": slope, "slew_ui_per_bit": slew, "interval_ui": interval,
             "latency_bits": latency, "even_bound_ui": even, "closest_approach_ui": run.worst_margin_ui,

@@ -143,7 +143,7 @@ def test_tracking_line_is_the_run_worst_margin(blocks_tt, depth, margin):
     run = loop.run(blocks_tt, loop.run_periods(0.5e6), 1, sj_uipp=2.0, sj_hz=0.5e6, depth=depth)
     assert tracking["latency_bits"] == 15
     assert tracking["closest_approach_ui"] == run.worst_margin_ui == pytest.approx(margin, abs=1e-3)
-    # the even-sample bound, interval 0.2612 less slope x (16 D + 15), misses the odd samples
+    # the even-sample bound, interval 0.2612 less slope x (16 D + 15), lies far above the run
     assert tracking["even_bound_ui"] == pytest.approx(0.2612 - 1.9635e-3 * (16 * depth + 15), abs=1e-3)
     assert tracking["even_bound_ui"] - tracking["closest_approach_ui"] > 0.06
     assert tracking["holds"] == loop.passes(run)
