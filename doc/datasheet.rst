@@ -949,6 +949,28 @@ tracking budget. The input registers take the slicer words on the rclk edge at w
 them, so the two are one stage. Registering deser4's outputs again would make the loop latency
 19 bits.
 
+The logic bench changes the select at the rclk edge. The routed select leaves the logic later, and
+phase_mux retimes it on ck, so each ck period, or part of one, that the select takes after its
+rclk edge adds two bits at the latest. flow/select_latency.py times the 32 select ports of the
+routed block in OpenROAD at the typical, slow and fast Liberty, with propagated clocks, the flow's
+parasitics and its 5% late derate, and writes the latest arrival at each corner to
+model/select_arrival.csv, from which the model takes the corner's loop latency. The blocks bench
+prints it as loop_latency_bits.
+
+.. csv-table::
+   :header: Corner, Liberty, Latest select after rclk, Loop latency
+   :widths: 12, 36, 26, 26
+
+   tt, sky130_fd_sc_hd__tt_025C_1v80, 1.321 ns, 15 bits
+   ss, sky130_fd_sc_hd__ss_100C_1v60, 2.447 ns, 15 bits
+   ff, sky130_fd_sc_hd__ff_n40C_1v95, 0.889 ns, 13 bits
+
+Run: ``python3 flow/select_latency.py --results RESULTS --run 'flow bench of the CI run at
+f25a592 on main'`` at commit 530a270, on the routed block of the CI run at f25a592 (RESULTS is its
+flow folder's results/sky130hd/capture/base), 33 CPU seconds for the three corners. The slow
+figure equals the select paths of that run's 6_corner_slow.rpt. At tt the select misses the
+first ck period after rclk by 0.07 ns, so tt takes as long as ss.
+
 Logic bench
 ~~~~~~~~~~~
 
@@ -1092,10 +1114,10 @@ The second column is ``NUM_CORES=8 signoff sim signoff/slice.toml flow --corner 
 f857362, with HOLD_SLACK_MARGIN raised to 0.15 ns, which took 20 minutes 34 seconds and 5,854 CPU seconds on eight cores and met all eight flow rows. The full CI run has not been repeated
 with the higher margin.
 
-The select leaves the logic up to 2.5 ns after its rclk edge at the slow corner, so phase_mux can
-take it one or two ck periods later than the 11 bits of loop latency that the model assumes. The
-loop latency can then reach 13 to 15 bits at the slow corner, inside the 16 bits of the tracking
-budget. No model run has used the longer latency.
+The select leaves the logic up to 2.447 ns after its rclk edge at the slow corner, inside the 2.5 ns
+that the constraint allows, so phase_mux takes it up to two ck periods later than the logic
+bench's 11 bits. The model takes 15 bits at tt and ss and 13 at ff (see Latency), inside the 16
+bits of the tracking budget.
 
 .. figure:: plots/layout_logic.png
    :width: 60%
@@ -1144,7 +1166,11 @@ Jitter
 Loop
    Every 16 bits the sign of the late count less the early count is added to a filter counter.
    Once its magnitude reaches D the position steps by one and the counter clears. A step reaches
-   the ck edge 11 bits after the last bit of its update, the RTL's loop latency.
+   the ck edge a loop latency after the last bit of its update, 15 bits at tt and ss and 13 at ff
+   (see Latency). The nominal and pole slices belong to no corner and take the logic bench's 11
+   bits. The RTL's LOCK mode, which steps on every vote, is in the loop as an option for
+   acquisition runs. No tolerance run uses it, because every run starts at the eye-centre code,
+   where training leaves the loop, and tracks at D from the first update.
 
 Error rate
    The error rate is a Q-function estimate, not a count. It is the mean over the compared samples
@@ -1182,8 +1208,25 @@ Timing budget
    5 ps (Q(7.03) = 1e-12), 0.01 UI for slicer aperture and setup, which no model input measures,
    and the slicing error, the largest shift of the pulse's crossing when the threshold moves 42.5 mV
    either way. The low-frequency check compares the jitter's steepest slope, pi A f T a bit, with
-   the loop's slew, step / (D M) a bit, and gives the closest approach of an edge to the sample,
-   the shorter delay-cell edge less slope x (D M + 16).
+   the loop's slew, step / (D M) a bit. Its line, the closest approach of a tap C edge to a sample,
+   is the worst margin of a loop run at 2 UIpp and 0.5 MHz at the corner's loop latency (seed 1,
+   5 ps rms), and the check holds where that run passes. The line it replaces, the shorter
+   delay-cell edge less slope x (D M + latency), is printed beside it as lf_even_bound_ui. That
+   line assumes that the loop keeps every edge an interval from the sample, but the loop dithers
+   over a phase step of 0.125 UI, the crossings at tap C spread, and no early/late pair watches the
+   odd samples on ckb, which carry the ck/ckb skew as well.
+
+.. csv-table:: Tracking at 2 UIpp and 0.5 MHz on the tt slice, 15 bits of loop latency
+   :header: D, "Old line, lf_even_bound_ui", "Loop run's worst margin, the line"
+   :widths: 20, 40, 40
+
+   1, 0.2003 UI, 0.1378 UI
+   2, 0.1689 UI, 0.0697 UI
+   3, 0.1375 UI, 0.0697 UI
+
+Run: budget.tracking at commit 41bb706 on the tt slice of the blocks bench of the CI run at f25a592
+(tests/cases/model/slice_blocks_tt_f25a592.json, the case of
+test_tracking_line_is_the_run_worst_margin). The run passes at every D, so the check holds at tt.
 
 Every tolerance and error rate from the model is an estimate under these assumptions: a linear
 pad, 5 ps rms random jitter on the data alone, clean clock edges, the Q-function tail, and one
@@ -1213,7 +1256,10 @@ figures. The jtol figures are estimates. D = 1 has the largest smaller margin at
 against 1.27 for D = 2 at tt, 1.30 against 1.21 at ss and 1.48 against 1.16 at ff. At tt D = 1 is
 limited by its 0.5 MHz tolerance (2.773 UIpp) and D = 2 by its own (2.539 UIpp), so the two do not
 tie. In the run before the blocks were drawn they tied at tt and D = 2 was kept. D = 3 misses
-2 UIpp at 0.5 MHz at every corner, as the tracking budget predicts for the longer time to a step.
+2 UIpp at 0.5 MHz at every corner. The tracking line of that commit did not predict it. At tt it
+gave 0.115 UI at D = 3 (the 0.1781 UI of D = 1 in the table less 32 slopes of 1.96e-3 UI), above
+the 0.10 UI it asked for, so it called D = 3 held where the loop reached only 1.641 UIpp. The line
+is now the loop run's worst margin (see Timing budget).
 At ss the 50 MHz figure of D = 1 is set by the Vref level 33 mV above the eye centre (0.195 UIpp
 against 0.234 UIpp below). On the short channel at tt the model gives a pad eye of 764.3 mV and
 0.9609 UI and tolerances of 6.555 and 0.539 UIpp at D = 1 (the lane_short bench of the same

@@ -550,3 +550,21 @@ Hold at the slow corner on the slicer words
    wires (see Clock tree wires missing from the corner timing), so the 0.05 ns hold margin it kept
    was eaten by the wires' delay on the clock. Fix: HOLD_SLACK_MARGIN of 0.15 ns.
 
+
+Loop latency taken at the rclk edge
+   The model stepped the slicers 11 bits after an update at every corner, the logic bench's figure
+   with the select changing at the rclk edge. The routed select leaves the logic up to 1.32 ns
+   (typical), 2.45 ns (slow) and 0.89 ns (fast) after its rclk edge, and phase_mux retimes it on
+   ck. Fix: the model takes 15, 15 and 13 bits at tt, ss and ff from the routed block's timing
+   (flow/select_latency.py), two bits for each ck period or part of one.
+
+Model
+-----
+
+Tracking budget above the loop's worst sample
+   The tracking line, the shorter delay-cell edge less slope x (D M + 16), gave 0.178, 0.147 and
+   0.115 UI at D = 1, 2 and 3 and said D = 3 holds, while loop runs at 2 UIpp came to 0.089, 0.049
+   and 0.043 UI and D = 3 reached only 1.641 UIpp. Cause: the line assumes that the loop keeps every
+   edge an interval from the sample, but the loop dithers over a 0.125 UI phase step, the tap C
+   crossings spread, and no early/late pair watches the odd samples on ckb. Fix: the line is the
+   worst margin of a loop run at the corner's latency, and the old line is printed beside it.

@@ -4,6 +4,7 @@ import hashlib
 import pathlib
 import re
 import sys
+import textwrap
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -109,7 +110,7 @@ def plot(rows, path, title):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(1, 2, figsize=(7.5, 3.2))
+    figure, axes = pyplot.subplots(1, 2, figsize=(7.5, 3.6))
     width = 0.13
     for side, (field, row_uipp, label) in enumerate((("jtol_lf_uipp", 2.0, "0.5 MHz"), ("jtol_hf_uipp", 0.15, "50 MHz"))):
         axis = axes[side]
@@ -123,7 +124,7 @@ def plot(rows, path, title):
         axis.set_xticks(range(len(CORNERS)), CORNERS)
         axis.set_ylabel(f"jtol at {label} (UIpp)")
     axes[0].legend(fontsize=6, ncol=2)
-    figure.suptitle(title, fontsize=6)
+    figure.suptitle(textwrap.fill(title, 170), fontsize=5)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
 
@@ -160,7 +161,7 @@ def main():
              "every update; chosen is the depth the model would train",
              f"cost estimate of the second pair at tt from {args.lane_source}: its slicers and two deser4 "
              f"{cost['added_power_uw']:.1f} uW, {cost['added_energy_pj_per_bit']:.3f} pJ/bit on "
-             f"{cost['rx_energy_pj_per_bit']:.3f}, at most {cost['added_energy_bound_pj_per_bit']:.3f} pJ/bit with "
+             f"{cost['rx_energy_pj_per_bit']:.3f}, up to {cost['added_energy_bound_pj_per_bit']:.3f} pJ/bit with "
              "ckb's output load scaled into the tap drivers"]
     stem = pathlib.Path(args.out)
     write_csv(stem.with_suffix(".csv"), rows, notes)

@@ -129,7 +129,7 @@ make channel-plot       # redraws the channel loss plot
 make plots              # runs the lane, then draws its eye, the channel loss, the layouts and the training trace
 make sweep              # model sweeps on the nominal slice and its pulse through a 520 ps pole, 840 and 960 CPU s
 make sweep-ss           # blocks bench at ss, then the model sweeps on its slice, about 800 CPU s (also -tt, -ff)
-make ckb-study          # model tolerances at tt, ss and ff with a second early/late pair on ckb, about 300 CPU s
+make ckb-study          # model tolerances at tt, ss and ff with a second early/late pair on ckb, about 100 CPU s
 make training-trace     # logic bench's drift cases with every bit's loop traced, about 40 CPU seconds
 make lane-margin        # long-channel lane at typical with the phase code stepped -2 to +2, about 85 CPU minutes
 make lane-long          # long-channel lane at typical comparing 1,040 bits, about 50 CPU minutes
