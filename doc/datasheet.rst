@@ -1277,6 +1277,38 @@ jtol_hf_uipp 0.195 at D = 1 (0.242 UIpp with Vref above, 0.195 below), 2.492 and
 D = 2 and 2.047 and 0.266 UIpp at D = 3, and a budget of 0.201 UIpp, so the binding 0.15 UIpp row
 holds at ss with 42.5 mV. ff has not been rerun with 42.5 mV.
 
+Second early/late pair on ckb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The early and late slicers watch the edges around the ck sample only, so the odd samples on ckb
+are never corrected. The model estimates what a second early/late pair on ckb would give, with
+the flags of both pairs in every update. No circuit has the pair. ``make ckb-study`` runs the blocks
+bench's tolerance search at tt, ss and ff at D = 1, 2 and 3 with one pair and with two, at each
+corner's loop latency, and writes doc/plots/ckb_study.csv and doc/plots/ckb_study.png.
+
+.. csv-table:: Tolerances at the depth the model would train, 0.5 MHz and 50 MHz
+   :header: Corner, "One pair", "Two pairs"
+   :widths: 20, 40, 40
+
+   tt, "D = 2, 2.812 and 0.234 UIpp", "D = 2, 4.156 and 0.305 UIpp"
+   ss, "D = 2, 2.672 and 0.242 UIpp", "D = 2, 4.039 and 0.250 UIpp"
+   ff, "D = 1, 3.047 and 0.172 UIpp", "D = 2, 3.469 and 0.273 UIpp"
+
+The second pair raises the 0.5 MHz tolerance by 48 to 67% at D = 2 and lifts D = 3 above 2 UIpp at
+every corner (2.789, 2.766 and 2.664 UIpp). At D = 1 it lowers the 50 MHz tolerance at tt and ss,
+from 0.117 to 0.078 UIpp and from 0.188 to 0.117 UIpp, so D = 1 with two pairs misses the 0.15
+UIpp row there. Its cost is an estimate scaled from the lane's power split at tt. Its two slicers
+(power_xedge_uw, 186.7 uW) and two more deser4 (96.8 uW each) add 380.3 uW, 0.238 pJ/bit on the
+receive energy of 2.716 pJ/bit. The DLL tap lines see the first stage of ckb in phase_mux, which
+has ck's gate area already, so the tap drivers' 1.359 pJ/bit is not scaled. Scaling it as if the
+tap drivers carried ckb's output stage, which would grow from 0.6 to 1.0 of ck's load, gives
+0.577 pJ/bit, an upper figure.
+
+Run: ``make ckb-study`` at commit 52489e7 with CKB_SLICES at the blocks bench's slices of the CI
+run at f25a592 (tt, ss and ff), CKB_LANE at that run's lane command.log at tt, 111 CPU seconds. The
+tt slice equals the one written by the blocks run at 530a270. The one-pair figures equal the blocks
+bench's at tt and ss (Model figures at each corner).
+
 Sweeps
 ~~~~~~
 
