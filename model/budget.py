@@ -13,8 +13,6 @@ RJ_S = 5e-12
 BER = 1e-12
 SLICING_V = 0.0425
 APERTURE_UIPP = 0.02
-# tracking budget's bound on the loop latency
-LATENCY_BOUND_BITS = 16
 # logic bench case loop_latency: the RTL's step reaches the slicers 11 bits after the update's last bit
 # with the select changing at the rclk edge
 LOGIC_LATENCY_BITS = 11
