@@ -1277,6 +1277,29 @@ jtol_hf_uipp 0.195 at D = 1 (0.242 UIpp with Vref above, 0.195 below), 2.492 and
 D = 2 and 2.047 and 0.266 UIpp at D = 3, and a budget of 0.201 UIpp, so the binding 0.15 UIpp row
 holds at ss with 42.5 mV. ff has not been rerun with 42.5 mV.
 
+With each corner's loop latency the blocks bench chose D = 2 at tt and ss and D = 1 at ff, and
+met both locked rows at every corner.
+
+.. csv-table::
+   :header: Figure, tt, ss, ff
+   :widths: 40, 20, 20, 20
+
+   loop_latency_bits, 15, 15, 13
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "3.703, 0.117 UIpp", "2.836, 0.188 UIpp", "3.047, 0.172 UIpp"
+   "jtol at D = 2", "2.812, 0.234 UIpp", "2.672, 0.242 UIpp", "2.078, 0.312 UIpp"
+   "jtol at D = 3", "2.172, 0.320 UIpp", "2.047, 0.242 UIpp", "1.352, 0.320 UIpp"
+   chosen D, 2, 2, 1
+   "lf_closest_approach_ui, the run's, chosen D", 0.0697 UI, 0.0637 UI, 0.0815 UI
+   "lf_even_bound_ui, the old line, chosen D", 0.1689 UI, 0.1590 UI, 0.1692 UI
+
+Runs: ``signoff sim -j 1 --out build/runs/signoff_C signoff/slice.toml blocks --corner C`` at commit
+be33ea4 for tt and ff (465 and 564 CPU seconds) and at 0122233 for ss (371 CPU seconds), which
+differ in no line the bench runs. At 15 bits D = 1 misses the 0.15 UIpp row at 50 MHz at tt
+(0.117 UIpp), and at ss the choice moves from D = 1 (3.133 and 0.219 UIpp at 11 bits, CI run at
+f25a592) to D = 2. At tt the 50 MHz figure of the chosen depth
+falls from 0.273 UIpp at 11 bits in that CI run to 0.234 UIpp, under the 0.25 UIpp stretch row. ff
+at 13 bits gives the same figures at D = 1 as that CI run.
+
 Second early/late pair on ckb
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1884,7 +1907,10 @@ and none of those was tried.
 
 With the slicing error at 42.5 mV a side, the model estimates 0.273 UIpp at tt (D = 2), which
 meets the 0.25 UIpp stretch goal, and 0.219 UIpp at ss and 0.172 UIpp at ff (D = 1), which miss it
-(lane bench of ``.ci/run`` on a clean clone of commit f25a592). With 33 mV the figures were 0.281,
+(lane bench of ``.ci/run`` on a clean clone of commit f25a592). With each corner's loop latency
+(15, 15 and 13 bits) the blocks bench gives 0.234 UIpp at tt and 0.242 UIpp at ss (D = 2) and
+0.172 UIpp at ff (D = 1), so the goal is missed at tt too (see Model figures at each corner). With
+33 mV the figures were 0.281,
 0.195 and 0.234 UIpp (blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5).
 The figure is set by the loop's own steps under 50 MHz jitter, which the loop cannot follow at
 D = 1, and by the threshold off the eye centre, which slows rx_amp at small overdrive (see Sweeps).
