@@ -966,10 +966,12 @@ prints it as loop_latency_bits.
    ff, sky130_fd_sc_hd__ff_n40C_1v95, 0.889 ns, 13 bits
 
 Run: ``python3 flow/select_latency.py --results RESULTS --run 'flow bench of the CI run at
-f25a592 on main'`` at commit 530a270, on the routed block of the CI run at f25a592 (RESULTS is its
-flow folder's results/sky130hd/capture/base), 33 CPU seconds for the three corners. The slow
-figure equals the select paths of that run's 6_corner_slow.rpt. At tt the select misses the
-first ck period after rclk by 0.07 ns, so tt takes as long as ss.
+f25a592 on main'`` at commit 530a270, repeated with the same table at 641b980 (36 CPU seconds for
+the three corners), on the routed block of the CI run at f25a592 (RESULTS is its flow folder's
+results/sky130hd/capture/base). The slow figure equals the select paths of that run's
+6_corner_slow.rpt. At tt the select misses the first ck period after rclk by 0.07 ns, so tt takes
+as long as ss. The count is the latest, since div4's delay and the synchroniser's setup may leave
+the select in time for an earlier ck edge.
 
 Logic bench
 ~~~~~~~~~~~
