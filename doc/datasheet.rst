@@ -970,8 +970,9 @@ f25a592 on main'`` at commit 530a270, repeated with the same table at 641b980 (3
 the three corners), on the routed block of the CI run at f25a592 (RESULTS is its flow folder's
 results/sky130hd/capture/base). The slow figure equals the select paths of that run's
 6_corner_slow.rpt. At tt the select misses the first ck period after rclk by 0.07 ns, so tt takes
-as long as ss. The count is the latest, since div4's delay and the synchroniser's setup may leave
-the select in time for an earlier ck edge.
+as long as ss. The count is the latest. Where div4's delay and the synchroniser's setup together
+are shorter than the rest of the select's last ck period, phase_mux takes it a period earlier, two
+bits less.
 
 Logic bench
 ~~~~~~~~~~~
