@@ -1331,9 +1331,10 @@ tap drivers carried ckb's output stage, which would grow from 0.6 to 1.0 of ck's
 0.577 pJ/bit, an upper figure.
 
 Run: ``make ckb-study`` at commit 52489e7 with CKB_SLICES at the blocks bench's slices of the CI
-run at f25a592 (tt, ss and ff), CKB_LANE at that run's lane command.log at tt, 111 CPU seconds. The
-tt slice equals the one written by the blocks run at 530a270. The one-pair figures equal the blocks
-bench's at tt and ss (Model figures at each corner).
+run at f25a592 (tt, ss and ff), CKB_LANE at that run's lane command.log at tt, 111 CPU seconds.
+The blocks runs with each corner's latency wrote the same slices, but for the trained depth at ss,
+which the study does not read, and the one-pair figures equal theirs at every corner (Model figures
+at each corner).
 
 Sweeps
 ~~~~~~
