@@ -949,6 +949,31 @@ tracking budget. The input registers take the slicer words on the rclk edge at w
 them, so the two are one stage. Registering deser4's outputs again would make the loop latency
 19 bits.
 
+The logic bench changes the select at the rclk edge. The routed select leaves the logic later, and
+phase_mux retimes it on ck, so each ck period, or part of one, that the select takes after its
+rclk edge adds two bits at the latest. flow/select_latency.py times the 32 select ports of the
+routed block in OpenROAD at the typical, slow and fast Liberty, with propagated clocks, the flow's
+parasitics and its 5% late derate, and writes the latest arrival at each corner to
+model/select_arrival.csv, from which the model takes the corner's loop latency. The blocks bench
+prints it as loop_latency_bits.
+
+.. csv-table::
+   :header: Corner, Liberty, Latest select after rclk, Loop latency
+   :widths: 12, 36, 26, 26
+
+   tt, sky130_fd_sc_hd__tt_025C_1v80, 1.321 ns, 15 bits
+   ss, sky130_fd_sc_hd__ss_100C_1v60, 2.447 ns, 15 bits
+   ff, sky130_fd_sc_hd__ff_n40C_1v95, 0.889 ns, 13 bits
+
+Run: ``python3 flow/select_latency.py --results RESULTS --run 'flow bench of the CI run at
+f25a592 on main'`` at commit 530a270, repeated with the same table at 641b980 (36 CPU seconds for
+the three corners), on the routed block of the CI run at f25a592 (RESULTS is its flow folder's
+results/sky130hd/capture/base). The slow figure equals the select paths of that run's
+6_corner_slow.rpt. At tt the select misses the first ck period after rclk by 0.07 ns, so tt takes
+as long as ss. The count is the latest. Where div4's delay and the synchroniser's setup together
+are shorter than the rest of the select's last ck period, phase_mux takes it a period earlier, two
+bits less.
+
 Logic bench
 ~~~~~~~~~~~
 
@@ -1092,10 +1117,10 @@ The second column is ``NUM_CORES=8 signoff sim signoff/slice.toml flow --corner 
 f857362, with HOLD_SLACK_MARGIN raised to 0.15 ns, which took 20 minutes 34 seconds and 5,854 CPU seconds on eight cores and met all eight flow rows. The full CI run has not been repeated
 with the higher margin.
 
-The select leaves the logic up to 2.5 ns after its rclk edge at the slow corner, so phase_mux can
-take it one or two ck periods later than the 11 bits of loop latency that the model assumes. The
-loop latency can then reach 13 to 15 bits at the slow corner, inside the 16 bits of the tracking
-budget. No model run has used the longer latency.
+The select leaves the logic up to 2.447 ns after its rclk edge at the slow corner, inside the 2.5 ns
+that the constraint allows, so phase_mux takes it up to two ck periods later than the logic
+bench's 11 bits. The model takes 15 bits at tt and ss and 13 at ff (see Latency), inside the 16
+bits of the tracking budget.
 
 .. figure:: plots/layout_logic.png
    :width: 60%
@@ -1147,7 +1172,11 @@ Jitter
 Loop
    Every 16 bits the sign of the late count less the early count is added to a filter counter.
    Once its magnitude reaches D the position steps by one and the counter clears. A step reaches
-   the ck edge 11 bits after the last bit of its update, the RTL's loop latency.
+   the ck edge a loop latency after the last bit of its update, 15 bits at tt and ss and 13 at ff
+   (see Latency). The nominal and pole slices belong to no corner and take the logic bench's 11
+   bits. The RTL's LOCK mode, which steps on every vote, is in the loop as an option for
+   acquisition runs. No tolerance run uses it, because every run starts at the eye-centre code,
+   where training leaves the loop, and tracks at D from the first update.
 
 Error rate
    The error rate is a Q-function estimate, not a count. It is the mean over the compared samples
@@ -1196,8 +1225,25 @@ Timing budget
    5 ps (Q(7.03) = 1e-12), 0.01 UI for slicer aperture and setup, which no model input measures,
    and the slicing error, the largest shift of the pulse's crossing when the threshold moves 42.5 mV
    either way. The low-frequency check compares the jitter's steepest slope, pi A f T a bit, with
-   the loop's slew, step / (D M) a bit, and gives the closest approach of an edge to the sample,
-   the shorter delay-cell edge less slope x (D M + 16).
+   the loop's slew, step / (D M) a bit. Its line, the closest approach of a tap C edge to a sample,
+   is the worst margin of a loop run at 2 UIpp and 0.5 MHz at the corner's loop latency (seed 1,
+   5 ps rms), and the check holds where that run passes. The line it replaces, the shorter
+   delay-cell edge less slope x (D M + latency), is printed beside it as lf_even_bound_ui. That
+   line assumes that the loop keeps every edge an interval from the sample, but the loop dithers
+   over a phase step of 0.125 UI, the crossings at tap C spread, and no early/late pair watches the
+   odd samples on ckb, which carry the ck/ckb skew as well.
+
+.. csv-table:: Tracking at 2 UIpp and 0.5 MHz on the tt slice, 15 bits of loop latency
+   :header: D, "Old line, lf_even_bound_ui", "Loop run's worst margin, the line"
+   :widths: 20, 40, 40
+
+   1, 0.2003 UI, 0.1378 UI
+   2, 0.1689 UI, 0.0697 UI
+   3, 0.1375 UI, 0.0697 UI
+
+Run: budget.tracking at commit 41bb706 on the tt slice of the blocks bench of the CI run at f25a592
+(tests/cases/model/slice_blocks_tt_f25a592.json, the case of
+test_tracking_line_is_the_run_worst_margin). The run passes at every D, so the check holds at tt.
 
 Every tolerance and error rate from the model is an estimate under these assumptions: a linear
 pad, 5 ps rms random jitter on the data alone, clean clock edges, the Q-function tail, and eight
@@ -1227,7 +1273,10 @@ figures. The jtol figures are estimates. D = 1 has the largest smaller margin at
 against 1.27 for D = 2 at tt, 1.30 against 1.21 at ss and 1.48 against 1.16 at ff. At tt D = 1 is
 limited by its 0.5 MHz tolerance (2.773 UIpp) and D = 2 by its own (2.539 UIpp), so the two do not
 tie. In the run before the blocks were drawn they tied at tt and D = 2 was kept. D = 3 misses
-2 UIpp at 0.5 MHz at every corner, as the tracking budget predicts for the longer time to a step.
+2 UIpp at 0.5 MHz at every corner. The tracking line of that commit did not predict it. At tt it
+gave 0.115 UI at D = 3 (the 0.1781 UI of D = 1 in the table less 32 slopes of 1.96e-3 UI), above
+the 0.10 UI it asked for, so it called D = 3 held where the loop reached only 1.641 UIpp. The line
+is now the loop run's worst margin (see Timing budget).
 At ss the 50 MHz figure of D = 1 is set by the Vref level 33 mV above the eye centre (0.195 UIpp
 against 0.234 UIpp below). On the short channel at tt the model gives a pad eye of 764.3 mV and
 0.9609 UI and tolerances of 6.555 and 0.539 UIpp at D = 1 (the lane_short bench of the same
@@ -1253,6 +1302,9 @@ printed lines were read, so the ss figures at 50 MHz for D = 2 and 3 and its mod
 the model alone on the slice that the ss run wrote, which repeated every figure of the run that
 was read.
 
+With each corner's loop latency the blocks bench chose D = 2 at tt and ss and D = 1 at ff, and
+met both locked rows at every corner.
+
 .. csv-table::
    :header: Figure, tt, ss, ff
    :widths: 40, 20, 20, 20
@@ -1272,6 +1324,55 @@ corners. The seed-1 search of the previous commit gave 2.859 and 0.273 UIpp at t
 and 0.219 UIpp at ss (D = 1) and 3.047 and 0.172 UIpp at ff (D = 1) on the same slices. At D = 1
 the 50 MHz figure falls furthest, to 0.092 UIpp at tt, so D = 1 is no longer chosen at ss. Bench CPU is user and system time
 from ``/usr/bin/time -v``, with other work on the machine at the same time.
+
+   loop_latency_bits, 15, 15, 13
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "3.703, 0.117 UIpp", "2.836, 0.188 UIpp", "3.047, 0.172 UIpp"
+   "jtol at D = 2", "2.812, 0.234 UIpp", "2.672, 0.242 UIpp", "2.078, 0.312 UIpp"
+   "jtol at D = 3", "2.172, 0.320 UIpp", "2.047, 0.242 UIpp", "1.352, 0.320 UIpp"
+   chosen D, 2, 2, 1
+   "lf_closest_approach_ui, the run's, chosen D", 0.0697 UI, 0.0637 UI, 0.0815 UI
+   "lf_even_bound_ui, the old line, chosen D", 0.1689 UI, 0.1590 UI, 0.1692 UI
+
+Runs: ``signoff sim -j 1 --out build/runs/signoff_C signoff/slice.toml blocks --corner C`` at commit
+be33ea4 for tt and ff (465 and 564 CPU seconds) and at 0122233 for ss (371 CPU seconds), which
+differ in no line the bench runs. At 15 bits D = 1 misses the 0.15 UIpp row at 50 MHz at tt
+(0.117 UIpp), and at ss the choice moves from D = 1 (3.133 and 0.219 UIpp at 11 bits, CI run at
+f25a592) to D = 2. At tt the 50 MHz figure of the chosen depth
+falls from 0.273 UIpp at 11 bits in that CI run to 0.234 UIpp, under the 0.25 UIpp stretch row. ff
+at 13 bits gives the same figures at D = 1 as that CI run.
+
+Second early/late pair on ckb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The early and late slicers watch the edges around the ck sample only, so the odd samples on ckb
+are never corrected. The model estimates what a second early/late pair on ckb would give, with
+the flags of both pairs in every update. No circuit has the pair. ``make ckb-study`` runs the blocks
+bench's tolerance search at tt, ss and ff at D = 1, 2 and 3 with one pair and with two, at each
+corner's loop latency, and writes doc/plots/ckb_study.csv and doc/plots/ckb_study.png.
+
+.. csv-table:: Tolerances at the depth the model would train, 0.5 MHz and 50 MHz
+   :header: Corner, "One pair", "Two pairs"
+   :widths: 20, 40, 40
+
+   tt, "D = 2, 2.812 and 0.234 UIpp", "D = 2, 4.156 and 0.305 UIpp"
+   ss, "D = 2, 2.672 and 0.242 UIpp", "D = 2, 4.039 and 0.250 UIpp"
+   ff, "D = 1, 3.047 and 0.172 UIpp", "D = 2, 3.469 and 0.273 UIpp"
+
+The second pair raises the 0.5 MHz tolerance by 48 to 67% at D = 2 and lifts D = 3 above 2 UIpp at
+every corner (2.789, 2.766 and 2.664 UIpp). At D = 1 it lowers the 50 MHz tolerance at tt and ss,
+from 0.117 to 0.078 UIpp and from 0.188 to 0.117 UIpp, so D = 1 with two pairs misses the 0.15
+UIpp row there. Its cost is an estimate scaled from the lane's power split at tt. Its two slicers
+(power_xedge_uw, 186.7 uW) and two more deser4 (96.8 uW each) add 380.3 uW, 0.238 pJ/bit on the
+receive energy of 2.716 pJ/bit. The DLL tap lines see the first stage of ckb in phase_mux, which
+has ck's gate area already, so the tap drivers' 1.359 pJ/bit is not scaled. Scaling it as if the
+tap drivers carried ckb's output stage, which would grow from 0.6 to 1.0 of ck's load, gives
+0.577 pJ/bit, an upper figure.
+
+Run: ``make ckb-study`` at commit 52489e7 with CKB_SLICES at the blocks bench's slices of the CI
+run at f25a592 (tt, ss and ff), CKB_LANE at that run's lane command.log at tt, 111 CPU seconds.
+The blocks runs with each corner's latency wrote the same slices, but for the trained depth at ss,
+which the study does not read, and the one-pair figures equal theirs at every corner (Model figures
+at each corner).
 
 Sweeps
 ~~~~~~
@@ -1848,7 +1949,10 @@ and none of those was tried.
 
 With the slicing error at 42.5 mV a side, the model estimates 0.273 UIpp at tt (D = 2), which
 meets the 0.25 UIpp stretch goal, and 0.219 UIpp at ss and 0.172 UIpp at ff (D = 1), which miss it
-(lane bench of ``.ci/run`` on a clean clone of commit f25a592). With 33 mV the figures were 0.281,
+(lane bench of ``.ci/run`` on a clean clone of commit f25a592). With each corner's loop latency
+(15, 15 and 13 bits) the blocks bench gives 0.234 UIpp at tt and 0.242 UIpp at ss (D = 2) and
+0.172 UIpp at ff (D = 1), so the goal is missed at tt too (see Model figures at each corner). With
+33 mV the figures were 0.281,
 0.195 and 0.234 UIpp (blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5).
 The figure is set by the loop's own steps under 50 MHz jitter, which the loop cannot follow at
 D = 1, and by the threshold off the eye centre, which slows rx_amp at small overdrive (see Sweeps).

@@ -13,11 +13,11 @@ HF_STEP_UIPP = 0.01
 DEPTHS = (1, 2, 3)
 
 
-def tolerances(slice, eye, depth, update_bits, seeds=loop.SEEDS):
+def tolerances(slice, eye, depth, update_bits, seeds=loop.SEEDS, ckb_pair=False):
     """jtol at 0.5 MHz at the slice's own threshold, whether that scan reached its limit, jtol at
     50 MHz with the threshold 42.5 mV above and below the eye centre, and the three searches."""
-    lf = loop.tolerance(slice, LF_HZ, LF_STEP_UIPP, LF_LIMIT_UIPP, seeds, depth, update_bits)
-    hf = [loop.tolerance(corner, HF_HZ, HF_STEP_UIPP, HF_LIMIT_UIPP, seeds, depth, update_bits)
+    lf = loop.tolerance(slice, LF_HZ, LF_STEP_UIPP, LF_LIMIT_UIPP, seeds, depth, update_bits, ckb_pair=ckb_pair)
+    hf = [loop.tolerance(corner, HF_HZ, HF_STEP_UIPP, HF_LIMIT_UIPP, seeds, depth, update_bits, ckb_pair=ckb_pair)
           for corner in loop.slicing_corners(slice, eye)]
     return lf.uipp, lf.at_limit, [each.uipp for each in hf], [lf, *hf]
 
@@ -71,7 +71,7 @@ def estimates(slice, depths=DEPTHS, update_bits=loop.UPDATE_BITS, seeds=loop.SEE
         "jtol_hf_threshold_down_uipp": hf[1],
         "depth": depth,
         "update_bits": update_bits,
-        "loop_latency_bits": budget.LOGIC_LATENCY_BITS,
+        "loop_latency_bits": budget.latency_bits(slice.corner),
         "vref_code": vref_code,
         "trim_a": trim_a,
         "trim_b": trim_b,
@@ -79,7 +79,7 @@ def estimates(slice, depths=DEPTHS, update_bits=loop.UPDATE_BITS, seeds=loop.SEE
         "budget": [(line.name, line.ui) for line in lines],
         "phase_inl_ui": budget.inl_ui(slice),
         "lf_closest_approach_ui": tracking["closest_approach_ui"],
-        "lf_closest_approach_logic_ui": tracking["closest_approach_logic_ui"],
+        "lf_even_bound_ui": tracking["even_bound_ui"],
         "lf_slew_ui_per_bit": tracking["slew_ui_per_bit"],
         "lf_slope_ui_per_bit": tracking["slope_ui_per_bit"],
     }

@@ -9,8 +9,6 @@ from model.frontend import FrontEnd
 
 UPDATE_BITS = 16
 DEPTH = 2
-# the update's last bit is odd, sampled on ckb a bit before the next ck edge
-LATENCY_PERIODS = (budget.LOGIC_LATENCY_BITS - 1) // 2
 SETTLE_PERIODS = 16
 SEEDS = tuple(range(1, 9))
 LEAST_BITS = 8000
@@ -29,6 +27,12 @@ Tolerance = collections.namedtuple("Tolerance", "uipp at_limit worst_seed")
 def sj_phase(seed):
     """Phase of the sinusoidal jitter at bit 0 for a seed, 0 for seed 1."""
     return 2 * math.pi * (((seed - 1) * PHASE_STEP) % 1.0)
+
+
+def corner_latency_periods(slice):
+    """ck periods from the update's last bit to the step at the slicers, at the slice's corner. The
+    update's last bit is odd, sampled on ckb a bit before the next ck edge."""
+    return (budget.latency_bits(slice.corner) - 1) // 2
 
 
 def rj_default(slice):
@@ -56,13 +60,15 @@ def check_settings(periods, depth, update_bits, settle_periods):
 
 
 def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=None, drift_ui_per_bit=0.0, depth=DEPTH,
-        update_bits=UPDATE_BITS, start=None, latency_periods=LATENCY_PERIODS, settle_periods=SETTLE_PERIODS,
-        phase=None, count=None):
+        update_bits=UPDATE_BITS, start=None, latency_periods=None, settle_periods=SETTLE_PERIODS,
+        phase=None, count=None, lock_updates=0, ckb_pair=False):
     """Bit-by-bit loop on the front end for a number of ck periods.
 
     Every update_bits / 2 periods the sign of (late flags - early flags) goes into a filter counter,
     which steps the position once its magnitude reaches depth and then clears. A step takes effect
-    latency_periods later. The error rate is a Q-function estimate: the mean over the compared
+    latency_periods later, by default the slice corner's. The first lock_updates updates run as
+    the RTL's LOCK mode, stepping on every vote, which leaves the counter clear. With ckb_pair, a
+    second early/late pair on ckb adds its flags against the odd sample to the same update. The error rate is a Q-function estimate: the mean over the compared
     samples of Q(m_open / sigma) + Q(m_close / sigma), with m the time from the sample to the edges
     of its bit at tap C without random jitter, and sigma the random jitter. The jitter's phase is
     the seed's unless given, and count sets the length of the bit sequence where a batch shares it.
@@ -75,10 +81,12 @@ def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=None, drift_ui_per_b
     front = FrontEnd(slice, bits, seed, sj_uipp=sj_uipp, sj_hz=sj_hz, rj_ui=rj_ui,
                      drift_ui_per_bit=drift_ui_per_bit, sj_phase=phase)
     position = start_position(front) if start is None else start
+    latency_periods = corner_latency_periods(slice) if latency_periods is None else latency_periods
     pending = collections.deque([position] * latency_periods)
     per_update = update_bits // 2
     early = late = 0
     filter_count = 0
+    updates = 0
     target = position
 
     positions = np.empty(periods, dtype=int)
@@ -96,10 +104,14 @@ def run(slice, periods, seed, sj_uipp=0.0, sj_hz=0.0, rj_ui=None, drift_ui_per_b
 
         early += sample.early != sample.even
         late += sample.late != sample.even
+        if ckb_pair:
+            early += front.state("e", times[period, 1]) != sample.odd
+            late += front.state("l", times[period, 1]) != sample.odd
         if (period + 1) % per_update == 0:
+            updates += 1
             vote = (late > early) - (late < early)
             filter_count += vote
-            if abs(filter_count) >= depth:
+            if abs(filter_count) >= (1 if updates <= lock_updates else depth):
                 target += 1 if filter_count > 0 else -1
                 filter_count = 0
             early = late = 0
@@ -175,10 +187,11 @@ class Batch:
         return index.astype(int)
 
     def run(self, seeds, amplitudes, depth=DEPTH, update_bits=UPDATE_BITS, start=None,
-            latency_periods=LATENCY_PERIODS, settle_periods=SETTLE_PERIODS):
+            latency_periods=None, settle_periods=SETTLE_PERIODS, lock_updates=0, ckb_pair=False):
         """loop.run over every (seed, amplitude) case in one pass over the periods; a Run per case."""
         periods = self.periods
         check_settings(periods, depth, update_bits, settle_periods)
+        latency_periods = corner_latency_periods(self.slice) if latency_periods is None else latency_periods
         seeds = np.asarray(seeds, dtype=int).ravel()
         amplitudes = np.asarray(amplitudes, dtype=float).ravel()
         if len(seeds) != len(amplitudes) or len(seeds) == 0:
@@ -225,9 +238,12 @@ class Batch:
         late = np.zeros(cases, dtype=int)
         filter_count = np.zeros(cases, dtype=int)
         loop_even = np.empty((periods, cases), dtype=np.int8)
-        # ck moves on 2 UI less at most one code a period, so each pointer only ever moves forward
+        # ck and ckb move on 2 UI less at most one code a period, so each pointer only ever moves forward
         first_ck = np.tile(ck_s[initial % 16] + (initial // 16) * 2 * ui, 3)
         pointer = np.arange(rows) * width + (edges <= first_ck[:, None]).sum(axis=1) - 1
+        first_ckb = np.tile(ckb_s[initial % 16] + (initial // 16) * 2 * ui, 3)
+        pointer_b = np.arange(rows) * width + (edges <= first_ckb[:, None]).sum(axis=1) - 1
+        updates = 0
         for period in range(periods):
             targets[period] = target
             position = targets[period - latency_periods] if period >= latency_periods else held
@@ -242,9 +258,20 @@ class Batch:
             loop_even[period] = even
             early += sampled[:cases] != even
             late += sampled[2 * cases:] != even
+            if ckb_pair:
+                ckb = np.tile(ckb_s[position % 16] + (period + position // 16) * 2 * ui, 3)
+                ahead = flat[pointer_b + 1] <= ckb
+                while ahead.any():
+                    pointer_b += ahead
+                    ahead = flat[pointer_b + 1] <= ckb
+                sampled = flat_states[pointer_b]
+                odd = sampled[cases:2 * cases]
+                early += sampled[:cases] != odd
+                late += sampled[2 * cases:] != odd
             if (period + 1) % per_update == 0:
+                updates += 1
                 filter_count += np.sign(late - early)
-                moving = np.abs(filter_count) >= depth
+                moving = np.abs(filter_count) >= (1 if updates <= lock_updates else depth)
                 target = target + np.where(moving, np.sign(filter_count), 0)
                 filter_count[moving] = 0
                 early[:] = 0
@@ -361,7 +388,7 @@ def verdicts(runs, seeds, ber=budget.BER):
 
 
 def tolerance(slice, sj_hz, step, limit_uipp, seeds=SEEDS, depth=DEPTH, update_bits=UPDATE_BITS, rj_ui=None,
-              periods=None, halvings=HALVINGS, chunk=SCAN_CHUNK):
+              periods=None, halvings=HALVINGS, chunk=SCAN_CHUNK, ckb_pair=False):
     """Largest sinusoidal jitter at sj_hz, in UI peak to peak, at which every seed passes: no error in
     the run and an estimated error rate at most 1e-12. Each seed has its own jitter phase and random
     draw. The scan runs from zero in steps of `step` to the first failing amplitude, and its last
@@ -376,7 +403,7 @@ def tolerance(slice, sj_hz, step, limit_uipp, seeds=SEEDS, depth=DEPTH, update_b
     def evaluate(amplitudes):
         cases = [(seed, amplitude) for amplitude in amplitudes for seed in seeds]
         runs = batch.run([seed for seed, _ in cases], [amplitude for _, amplitude in cases], depth=depth,
-                         update_bits=update_bits)
+                         update_bits=update_bits, ckb_pair=ckb_pair)
         width = len(seeds)
         return [verdicts(runs[index * width:(index + 1) * width], seeds) for index in range(len(amplitudes))]
 

@@ -240,17 +240,19 @@ def test_each_seed_has_its_own_phase():
 
 
 @pytest.mark.parametrize("hz, amplitudes", [(50e6, (0.55, 0.75)), (0.5e6, (1.5, 9.0))])
-def test_batched_runs_match_single_runs(hz, amplitudes):
+@pytest.mark.parametrize("options", [{}, {"ckb_pair": True}, {"lock_updates": 6, "depth": 3}, {"latency_periods": 7}])
+def test_batched_runs_match_single_runs(hz, amplitudes, options):
     slice = Slice.nominal()
     periods = 600
     count = loop.sequence_bits(periods, max(amplitudes))
     seeds = [1, 4, 7]
+    settings = {"depth": 1, **options}
     cases = [(seed, amplitude) for amplitude in amplitudes for seed in seeds]
     batch = loop.Batch(slice, periods, count, sj_hz=hz)
-    runs = batch.run([seed for seed, _ in cases], [amplitude for _, amplitude in cases], depth=1)
+    runs = batch.run([seed for seed, _ in cases], [amplitude for _, amplitude in cases], **settings)
     errors = []
     for (seed, amplitude), found in zip(cases, runs):
-        single = loop.run(slice, periods, seed, sj_uipp=amplitude, sj_hz=hz, depth=1, count=count)
+        single = loop.run(slice, periods, seed, sj_uipp=amplitude, sj_hz=hz, count=count, **settings)
         assert np.array_equal(found.positions, single.positions)
         assert (found.errors, found.compared) == (single.errors, single.compared)
         assert found.ber == pytest.approx(single.ber, rel=1e-9, abs=1e-30)
@@ -267,3 +269,36 @@ def test_bad_batches_fail():
         batch.run([1, 2], [0.1])
     with pytest.raises(ValueError):
         batch.run([1], [2.0])
+
+
+@pytest.mark.parametrize("move", [3, -3])
+def test_lock_mode_steps_on_every_vote(move):
+    slice = Slice.nominal()
+    start = loop.start_position(FrontEnd(slice, [0, 1] * 8, seed=1)) + move
+    deep = loop.run(slice, 100, seed=1, rj_ui=0.0, start=start, depth=3)
+    lock = loop.run(slice, 100, seed=1, rj_ui=0.0, start=start, depth=3, lock_updates=4)
+    # steps 11 bits after updates 1 and 2 in LOCK mode, after update 3 alone at depth 3
+    assert [int(np.flatnonzero(lock.positions == start - k * np.sign(move))[0]) for k in (1, 2)] == [13, 21]
+    assert int(np.flatnonzero(deep.positions != start)[0]) == 29
+
+
+@pytest.mark.parametrize("shift, sign", [(0.35, -1), (-0.35, 1)])
+def test_ckb_pair_pulls_the_odd_sample_off_its_edge(shift, sign):
+    nominal = Slice.nominal()
+    slice = dataclasses.replace(nominal, ckb_s=[edge + shift * UI for edge in nominal.ckb_s])
+    alone = loop.run(slice, 600, seed=1, rj_ui=0.0, depth=1)
+    paired = loop.run(slice, 600, seed=1, rj_ui=0.0, depth=1, ckb_pair=True)
+    assert (alone.positions == alone.positions[0]).all()
+    assert sign * (paired.positions[300:].mean() - paired.positions[0]) > 0.5
+    assert paired.errors == alone.errors == 0
+
+
+def test_corner_latency_from_the_select_table():
+    nominal = Slice.nominal()
+    assert loop.corner_latency_periods(nominal) == 5
+    assert [loop.corner_latency_periods(dataclasses.replace(nominal, corner=corner)) for corner in ("tt", "ss", "ff")] \
+        == [7, 7, 6]
+    start = loop.start_position(FrontEnd(nominal, [0, 1] * 8, seed=1)) + 3
+    result = loop.run(dataclasses.replace(nominal, corner="ff"), 100, seed=1, rj_ui=0.0, start=start, depth=1)
+    # 13 bits at ff: the update's last bit 15 and six ck periods
+    assert 2 * int(np.flatnonzero(result.positions != start)[0]) - 15 == 13
