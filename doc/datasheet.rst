@@ -1253,93 +1253,47 @@ the worst case over every pattern, so for a linear pad it is no larger than a PR
 Model figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. csv-table::
-   :header: Figure, tt, ss, ff
-   :widths: 40, 20, 20, 20
-
-   "pad eye, height and width", "274.7 mV, 0.6387 UI", "269.4 mV, 0.6523 UI", "290.9 mV, 0.6348 UI"
-   tap C eye width, 0.6797 UI, 0.6706 UI, 0.6593 UI
-   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.773, 0.281 UIpp", "3.148, 0.195 UIpp", "2.953, 0.234 UIpp"
-   "jtol at D = 2", "2.539, 0.320 UIpp", "2.422, 0.227 UIpp", "2.320, 0.336 UIpp"
-   "jtol at D = 3", "1.641, 0.312 UIpp", "1.906, 0.320 UIpp", "1.469, 0.344 UIpp"
-   "50 MHz at the chosen D, Vref 33 mV up and down", "0.281, 0.281 UIpp", "0.195, 0.234 UIpp", "0.281, 0.234 UIpp"
-   chosen D, 1, 1, 1
-   budget at 50 MHz, 0.230 UIpp, 0.219 UIpp, 0.215 UIpp
-   "closest approach at 2 UIpp, chosen D", 0.1781 UI, 0.1759 UI, 0.1827 UI
-
-Runs: the blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5, whose block
-tables hold delay_cell and slicer_pair extracted, with a slicing error of 33 mV. The lane at the same corner printed the same
-figures. The jtol figures are estimates. D = 1 has the largest smaller margin at every corner, 1.39
-against 1.27 for D = 2 at tt, 1.30 against 1.21 at ss and 1.48 against 1.16 at ff. At tt D = 1 is
-limited by its 0.5 MHz tolerance (2.773 UIpp) and D = 2 by its own (2.539 UIpp), so the two do not
-tie. In the run before the blocks were drawn they tied at tt and D = 2 was kept. D = 3 misses
-2 UIpp at 0.5 MHz at every corner. The tracking line of that commit did not predict it. At tt it
-gave 0.115 UI at D = 3 (the 0.1781 UI of D = 1 in the table less 32 slopes of 1.96e-3 UI), above
-the 0.10 UI it asked for, so it called D = 3 held where the loop reached only 1.641 UIpp. The line
-is now the loop run's worst margin (see Timing budget).
-At ss the 50 MHz figure of D = 1 is set by the Vref level 33 mV above the eye centre (0.195 UIpp
-against 0.234 UIpp below). On the short channel at tt the model gives a pad eye of 764.3 mV and
-0.9609 UI and tolerances of 6.555 and 0.539 UIpp at D = 1 (the lane_short bench of the same
-run).
-
-With the slicing error at 42.5 mV and the receiver's Vref filtered, the lane at tt (``signoff sim
-signoff/slice.toml lane --corner tt`` at commit d54e51e, whose first part is the blocks bench's
-measurement and model) gave a model pad eye of 275.3 mV and 0.6406 UI, jtol_lf_uipp 2.797 and
-jtol_hf_uipp 0.227 at D = 1 (0.258 UIpp with Vref above the eye centre, 0.227 below), 2.234 and
-0.336 UIpp at D = 2 and 2.047 and 0.359 UIpp at D = 3, and a budget of 0.210 UIpp at 50 MHz. The
-50 MHz figure at tt fell from 0.281 UIpp, so the stretch goal of 0.25 UIpp is now missed at tt too.
-The blocks bench at ss (``signoff sim signoff/slice.toml blocks --corner ss`` at commit 5a3b0ab,
-327 CPU seconds) gave a model pad eye of 270.0 mV and 0.6543 UI, jtol_lf_uipp 2.797 and
-jtol_hf_uipp 0.195 at D = 1 (0.242 UIpp with Vref above, 0.195 below), 2.492 and 0.250 UIpp at
-D = 2 and 2.047 and 0.266 UIpp at D = 3, and a budget of 0.201 UIpp, so the binding 0.15 UIpp row
-holds at ss with 42.5 mV. ff has not been rerun with 42.5 mV.
-
-With eight seeds and the scan, ``signoff sim -j 1 signoff/slice.toml blocks --corner C`` gave the
-figures below, at commit d1f4b00 for tt, 908a0f0 for ss and 305133f for ff, whose model and bench
-code differ only in layout. Each jtol figure is the worst of the eight seeds, and the seed in
-brackets is the one that failed first. The ff run replaced the ss run's folder before all of its
-printed lines were read, so the ss figures at 50 MHz for D = 2 and 3 and its model CPU come from
-the model alone on the slice that the ss run wrote, which repeated every figure of the run that
-was read.
-
-With each corner's loop latency the blocks bench chose D = 2 at tt and ss and D = 1 at ff, and
-met both locked rows at every corner.
+Each jitter tolerance is the worst of eight seeds, each with its own jitter phase and random draw,
+scanned from zero in 0.05 UIpp steps at 0.5 MHz and 0.01 UIpp steps at 50 MHz up to the first
+amplitude at which any seed fails, with the last step bisected three times. The loop runs at the
+corner's own latency (Latency). The seed in brackets is the first to fail.
 
 .. csv-table::
    :header: Figure, tt, ss, ff
    :widths: 40, 20, 20, 20
 
+   "pad eye, worst case, height and width", "275.3 mV, 0.6406 UI", "270.0 mV, 0.6543 UI", "291.5 mV, 0.6367 UI"
+   tap C eye width, 0.6853 UI, 0.6802 UI, 0.6837 UI
+   loop latency, 15 bits, 15 bits, 13 bits
    chosen D, 2, 2, 1
-   "jtol at 0.5 MHz, chosen D", 2.294 UIpp (6), 2.156 UIpp (3), 2.331 UIpp (1)
-   "jtol at 50 MHz, chosen D", 0.245 UIpp (4), 0.226 UIpp (5), 0.170 UIpp (5)
-   "50 MHz, Vref 42.5 mV up and down", "0.351, 0.245 UIpp", "0.269, 0.226 UIpp", "0.239, 0.170 UIpp"
-   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.812, 0.092 UIpp", "2.788, 0.115 UIpp", "2.331, 0.170 UIpp"
-   "jtol at D = 2", "2.294, 0.245 UIpp", "2.156, 0.226 UIpp", "1.606, 0.263 UIpp"
-   "jtol at D = 3", "2.050, 0.256 UIpp", "1.950, 0.245 UIpp", "1.038, 0.278 UIpp"
-   "model CPU, bench CPU", "32.7 s, 415 s", "30.4 s, 362 s", "30.1 s, 573 s"
+   "jtol at 0.5 MHz, chosen D", 2.294 UIpp (6), 1.956 UIpp (5), 2.331 UIpp (1)
+   "jtol at 50 MHz, chosen D", 0.237 UIpp (1), 0.216 UIpp (2), 0.170 UIpp (5)
+   "50 MHz, Vref 42.5 mV up and down", "0.311, 0.237 UIpp", "0.269, 0.216 UIpp", "0.216, 0.170 UIpp"
+   "jtol at 0.5 MHz and 50 MHz, D = 1", "2.812, 0.073 UIpp", "2.737, 0.095 UIpp", "2.331, 0.170 UIpp"
+   "jtol at D = 2", "2.294, 0.237 UIpp", "1.956, 0.216 UIpp", "1.606, 0.263 UIpp"
+   "jtol at D = 3", "2.050, 0.256 UIpp", "1.856, 0.245 UIpp", "1.038, 0.278 UIpp"
+   budget at 50 MHz, 0.215 UIpp, 0.195 UIpp, 0.213 UIpp
+   "closest approach at 2 UIpp, the loop run's, chosen D", 0.0697 UI, 0.0637 UI, 0.0815 UI
+   "even-sample bound, the old line, chosen D", 0.1689 UI, 0.1590 UI, 0.1692 UI
+   "model CPU, bench CPU", "35.9 s, 547 s", "34.8 s, 455 s", "26.0 s, 628 s"
 
-Both gating rows hold at every corner, with the least margin at 0.5 MHz at ss (2.156 UIpp) and at
-50 MHz at ff (0.170 UIpp). The stretch figure of 0.25 UIpp at 50 MHz is missed at all three
-corners. The seed-1 search of the previous commit gave 2.859 and 0.273 UIpp at tt (D = 2), 3.133
-and 0.219 UIpp at ss (D = 1) and 3.047 and 0.172 UIpp at ff (D = 1) on the same slices. At D = 1
-the 50 MHz figure falls furthest, to 0.092 UIpp at tt, so D = 1 is no longer chosen at ss. Bench CPU is user and system time
-from ``/usr/bin/time -v``, with other work on the machine at the same time.
+Runs: ``signoff sim -j 1 --out build/runs/blocks_C signoff/slice.toml blocks --corner C`` at commit
+d219719 for C in tt, ss and ff, three at once on the machine. Bench CPU is the user time of
+``/usr/bin/time -v`` around the command.
 
-   loop_latency_bits, 15, 15, 13
-   "jtol at 0.5 MHz and 50 MHz, D = 1", "3.703, 0.117 UIpp", "2.836, 0.188 UIpp", "3.047, 0.172 UIpp"
-   "jtol at D = 2", "2.812, 0.234 UIpp", "2.672, 0.242 UIpp", "2.078, 0.312 UIpp"
-   "jtol at D = 3", "2.172, 0.320 UIpp", "2.047, 0.242 UIpp", "1.352, 0.320 UIpp"
-   chosen D, 2, 2, 1
-   "lf_closest_approach_ui, the run's, chosen D", 0.0697 UI, 0.0637 UI, 0.0815 UI
-   "lf_even_bound_ui, the old line, chosen D", 0.1689 UI, 0.1590 UI, 0.1692 UI
+The 0.5 MHz row of 2 UIpp is missed at ss. No depth holds both rows there: D = 1 holds 0.5 MHz
+(2.737 UIpp) but falls to 0.095 UIpp at 50 MHz, and D = 2 and D = 3 stay under 2 UIpp at 0.5 MHz.
+The row stands in the pending list with three recorded attempts (doc/attempts/jtol_lf_ss_1.rst to
+_3.rst). Two changes each bring it back in the model, neither of which this design takes. With
+the select reaching phase_mux one ck period sooner (13 bits), D = 2 gives 2.156 and 0.216 UIpp at
+ss. A second early/late pair on ckb gives 3.956 and 0.225 UIpp at D = 2 (Second early/late pair on
+ckb). At D = 1 the 50 MHz figure is far under the row at tt and ss, because the loop steps on
+every update and the 15-bit latency turns the steps into a limit cycle that the 50 MHz jitter
+rides. The stretch figure of 0.25 UIpp at 50 MHz is missed at all three corners.
 
-Runs: ``signoff sim -j 1 --out build/runs/signoff_C signoff/slice.toml blocks --corner C`` at commit
-be33ea4 for tt and ff (465 and 564 CPU seconds) and at 0122233 for ss (371 CPU seconds), which
-differ in no line the bench runs. At 15 bits D = 1 misses the 0.15 UIpp row at 50 MHz at tt
-(0.117 UIpp), and at ss the choice moves from D = 1 (3.133 and 0.219 UIpp at 11 bits, CI run at
-f25a592) to D = 2. At tt the 50 MHz figure of the chosen depth
-falls from 0.273 UIpp at 11 bits in that CI run to 0.234 UIpp, under the 0.25 UIpp stretch row. ff
-at 13 bits gives the same figures at D = 1 as that CI run.
+Before the eight-seed scan and the corner latency, one seed and 11 bits gave 2.859 and 0.273 UIpp
+at tt (D = 2), 3.133 and 0.219 UIpp at ss (D = 1) and 3.047 and 0.172 UIpp at ff (D = 1), in the
+CI run at f25a592.
 
 Second early/late pair on ckb
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1347,32 +1301,28 @@ Second early/late pair on ckb
 The early and late slicers watch the edges around the ck sample only, so the odd samples on ckb
 are never corrected. The model estimates what a second early/late pair on ckb would give, with
 the flags of both pairs in every update. No circuit has the pair. ``make ckb-study`` runs the blocks
-bench's tolerance search at tt, ss and ff at D = 1, 2 and 3 with one pair and with two, at each
+bench's eight-seed scan at tt, ss and ff at D = 1, 2 and 3 with one pair and with two, at each
 corner's loop latency, and writes doc/plots/ckb_study.csv and doc/plots/ckb_study.png.
 
 .. csv-table:: Tolerances at the depth the model would train, 0.5 MHz and 50 MHz
    :header: Corner, "One pair", "Two pairs"
    :widths: 20, 40, 40
 
-   tt, "D = 2, 2.812 and 0.234 UIpp", "D = 2, 4.156 and 0.305 UIpp"
-   ss, "D = 2, 2.672 and 0.242 UIpp", "D = 2, 4.039 and 0.250 UIpp"
-   ff, "D = 1, 3.047 and 0.172 UIpp", "D = 2, 3.469 and 0.273 UIpp"
+   tt, "D = 2, 2.294 and 0.237 UIpp", "D = 2, 4.106 and 0.252 UIpp"
+   ss, "D = 2, 1.956 and 0.216 UIpp", "D = 2, 3.956 and 0.225 UIpp"
+   ff, "D = 1, 2.331 and 0.170 UIpp", "D = 2, 2.913 and 0.256 UIpp"
 
-The second pair raises the 0.5 MHz tolerance by 48 to 67% at D = 2 and lifts D = 3 above 2 UIpp at
-every corner (2.789, 2.766 and 2.664 UIpp). At D = 1 it lowers the 50 MHz tolerance at tt and ss,
-from 0.117 to 0.078 UIpp and from 0.188 to 0.117 UIpp, so D = 1 with two pairs misses the 0.15
-UIpp row there. Its cost is an estimate scaled from the lane's power split at tt. Its two slicers
-(power_xedge_uw, 186.7 uW) and two more deser4 (96.8 uW each) add 380.3 uW, 0.238 pJ/bit on the
-receive energy of 2.716 pJ/bit. The DLL tap lines see the first stage of ckb in phase_mux, which
-has ck's gate area already, so the tap drivers' 1.359 pJ/bit is not scaled. Scaling it as if the
-tap drivers carried ckb's output stage, which would grow from 0.6 to 1.0 of ck's load, gives
-0.577 pJ/bit, an upper figure.
+The second pair roughly doubles the 0.5 MHz tolerance at D = 2 at tt and ss and lifts D = 3 to
+2.725, 2.769 and 2.194 UIpp. It leaves D = 1 under the 0.15 UIpp row at 50 MHz at tt and ss. Its
+cost is an estimate scaled from the lane's power split at tt. Its two slicers (power_xedge_uw,
+186.7 uW) and two more deser4 (96.8 uW each) add 380.3 uW, 0.238 pJ/bit on the receive energy of
+2.716 pJ/bit. The DLL tap lines see the first stage of ckb in phase_mux, which has ck's gate area
+already, so the tap drivers' 1.359 pJ/bit is not scaled. Scaling it as if the tap drivers carried
+ckb's output stage, which would grow from 0.6 to 1.0 of ck's load, gives 0.577 pJ/bit, an upper
+figure.
 
-Run: ``make ckb-study`` at commit 52489e7 with CKB_SLICES at the blocks bench's slices of the CI
-run at f25a592 (tt, ss and ff), CKB_LANE at that run's lane command.log at tt, 111 CPU seconds.
-The blocks runs with each corner's latency wrote the same slices, but for the trained depth at ss,
-which the study does not read, and the one-pair figures equal theirs at every corner (Model figures
-at each corner).
+Run: ``make ckb-study`` at commit d219719 with CKB_SLICES at the slices of the three blocks runs
+above and CKB_LANE at the lane's command.log at tt of the CI run at f25a592, 228 CPU seconds.
 
 Sweeps
 ~~~~~~

@@ -25,19 +25,24 @@ POWER_FIGURES = ("power_xedge_uw", "power_xdes_early_uw", "power_xdes_late_uw", 
 BIT_RATE = 1 / UI
 
 
-def corner_rows(slice):
-    """Both tolerances at D = 1, 2, 3 with one pair and with two, and the depth each would train."""
+def corner_rows(slice, latency_bits=None):
+    """Both tolerances at D = 1, 2, 3 with one pair and with two, and the depth each would train, at
+    the corner's loop latency or at latency_bits."""
     eye = pda.slice_eye(slice)
+    latency = budget.latency_bits(slice.corner) if latency_bits is None else latency_bits
+    if latency < 3 or latency % 2 == 0:
+        raise ValueError(f"a loop latency of {latency} bits does not end on an odd bit")
     rows = []
     for pairs, ckb_pair in PAIRS.items():
         found = {}
         for depth in DEPTHS:
-            lf, bound, hf, _ = tolerances(slice, eye, depth, loop.UPDATE_BITS, ckb_pair=ckb_pair)
+            lf, bound, hf, _ = tolerances(slice, eye, depth, loop.UPDATE_BITS, ckb_pair=ckb_pair,
+                                          latency_periods=(latency - 1) // 2)
             found[depth] = (lf, bound, hf)
             print(f"{slice.corner} {pairs} D {depth}: {lf:.3f} and {min(hf):.3f} UIpp", flush=True)
         chosen = choose_depth(found)
         for depth, (lf, bound, hf) in found.items():
-            rows.append({"corner": slice.corner, "latency_bits": budget.latency_bits(slice.corner), "pairs": pairs,
+            rows.append({"corner": slice.corner, "latency_bits": latency, "pairs": pairs,
                          "depth": depth, "chosen": int(depth == chosen), "jtol_lf_uipp": f"{lf:.4f}",
                          "lf_at_limit": int(bound), "jtol_hf_up_uipp": f"{hf[0]:.4f}",
                          "jtol_hf_down_uipp": f"{hf[1]:.4f}", "jtol_hf_uipp": f"{min(hf):.4f}"})
@@ -112,6 +117,7 @@ def main():
     parser.add_argument("--lane", required=True, help="command.log of the lane at tt, for the power split")
     parser.add_argument("--lane-source", required=True, help="the run that wrote the lane's log")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "ckb_study"))
+    parser.add_argument("--latency-bits", type=int, help="one loop latency for every corner, in place of each corner's")
     args = parser.parse_args()
 
     cost = pair_cost(lane_figures(args.lane))
@@ -123,14 +129,15 @@ def main():
         if slice.corner != corner:
             raise link.MeasureError(f"{path} holds the slice of {slice.corner}, not {corner}")
         slices.append(f"{corner} {source}, sha256 {hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()[:12]}")
-        rows += corner_rows(slice)
+        rows += corner_rows(slice, args.latency_bits)
     seconds = time.process_time() - started
 
+    latency = "of the corner" if args.latency_bits is None else f"{args.latency_bits} bits at every corner"
     command = " ".join(["python3 model/ckb_study.py"] + [f"'{word}'" if " " in word else word for word in sys.argv[1:]])
     notes = [f"{command} at {revision()}",
              "slices: " + "; ".join(slices),
              f"worst of seeds 1 to {len(loop.SEEDS)}, 5 ps rms random jitter, the blocks bench's scan, 0.5 MHz at the own Vref, 50 MHz at "
-             f"the worse of Vref 42.5 mV above and below the eye centre, loop latency of the corner, {seconds:.0f} CPU s",
+             f"the worse of Vref 42.5 mV above and below the eye centre, loop latency {latency}, {seconds:.0f} CPU s",
              "pairs: ck is the slice as built, ck and ckb adds a second early/late pair on ckb whose flags join "
              "every update; chosen is the depth the model would train",
              f"cost estimate of the second pair at tt from {args.lane_source}: its slicers and two deser4 "

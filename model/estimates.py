@@ -13,11 +13,13 @@ HF_STEP_UIPP = 0.01
 DEPTHS = (1, 2, 3)
 
 
-def tolerances(slice, eye, depth, update_bits, seeds=loop.SEEDS, ckb_pair=False):
+def tolerances(slice, eye, depth, update_bits, seeds=loop.SEEDS, ckb_pair=False, latency_periods=None):
     """jtol at 0.5 MHz at the slice's own threshold, whether that scan reached its limit, jtol at
-    50 MHz with the threshold 42.5 mV above and below the eye centre, and the three searches."""
-    lf = loop.tolerance(slice, LF_HZ, LF_STEP_UIPP, LF_LIMIT_UIPP, seeds, depth, update_bits, ckb_pair=ckb_pair)
-    hf = [loop.tolerance(corner, HF_HZ, HF_STEP_UIPP, HF_LIMIT_UIPP, seeds, depth, update_bits, ckb_pair=ckb_pair)
+    50 MHz with the threshold 42.5 mV above and below the eye centre, and the three searches. The
+    loop latency is the slice corner's unless given."""
+    options = {"ckb_pair": ckb_pair, "latency_periods": latency_periods}
+    lf = loop.tolerance(slice, LF_HZ, LF_STEP_UIPP, LF_LIMIT_UIPP, seeds, depth, update_bits, **options)
+    hf = [loop.tolerance(corner, HF_HZ, HF_STEP_UIPP, HF_LIMIT_UIPP, seeds, depth, update_bits, **options)
           for corner in loop.slicing_corners(slice, eye)]
     return lf.uipp, lf.at_limit, [each.uipp for each in hf], [lf, *hf]
 

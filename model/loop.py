@@ -388,7 +388,7 @@ def verdicts(runs, seeds, ber=budget.BER):
 
 
 def tolerance(slice, sj_hz, step, limit_uipp, seeds=SEEDS, depth=DEPTH, update_bits=UPDATE_BITS, rj_ui=None,
-              periods=None, halvings=HALVINGS, chunk=SCAN_CHUNK, ckb_pair=False):
+              periods=None, halvings=HALVINGS, chunk=SCAN_CHUNK, ckb_pair=False, latency_periods=None):
     """Largest sinusoidal jitter at sj_hz, in UI peak to peak, at which every seed passes: no error in
     the run and an estimated error rate at most 1e-12. Each seed has its own jitter phase and random
     draw. The scan runs from zero in steps of `step` to the first failing amplitude, and its last
@@ -403,7 +403,7 @@ def tolerance(slice, sj_hz, step, limit_uipp, seeds=SEEDS, depth=DEPTH, update_b
     def evaluate(amplitudes):
         cases = [(seed, amplitude) for amplitude in amplitudes for seed in seeds]
         runs = batch.run([seed for seed, _ in cases], [amplitude for _, amplitude in cases], depth=depth,
-                         update_bits=update_bits, ckb_pair=ckb_pair)
+                         update_bits=update_bits, ckb_pair=ckb_pair, latency_periods=latency_periods)
         width = len(seeds)
         return [verdicts(runs[index * width:(index + 1) * width], seeds) for index in range(len(amplitudes))]
 

@@ -31,13 +31,19 @@ def test_a_missing_or_repeated_lane_figure_fails(tmp_path, change):
 def test_every_search_of_a_depth_takes_the_pair(monkeypatch, pair):
     seen = []
 
-    def search(slice, sj_hz, step, limit_uipp, seeds, depth, update_bits, ckb_pair=None):
-        seen.append((sj_hz, step, depth, ckb_pair))
+    def search(slice, sj_hz, step, limit_uipp, seeds, depth, update_bits, ckb_pair=None, latency_periods=None):
+        seen.append((sj_hz, step, depth, ckb_pair, latency_periods))
         return loop.Tolerance(1.0, False, 1)
 
     monkeypatch.setattr(loop, "tolerance", search)
     pole = Slice.single_pole(520e-12)
     eye = ckb_study.pda.slice_eye(pole)
-    lf, bound, hf, _ = ckb_study.tolerances(pole, eye, 2, 16, ckb_pair=pair)
+    lf, bound, hf, _ = ckb_study.tolerances(pole, eye, 2, 16, ckb_pair=pair, latency_periods=6)
     assert (lf, bound, hf) == (1.0, False, [1.0, 1.0])
-    assert seen == [(0.5e6, 0.05, 2, pair), (50e6, 0.01, 2, pair), (50e6, 0.01, 2, pair)]
+    assert seen == [(0.5e6, 0.05, 2, pair, 6), (50e6, 0.01, 2, pair, 6), (50e6, 0.01, 2, pair, 6)]
+
+
+@pytest.mark.parametrize("bits", [12, 1])
+def test_a_latency_that_ends_on_an_even_bit_fails(bits):
+    with pytest.raises(ValueError, match="odd bit"):
+        ckb_study.corner_rows(Slice.nominal(), bits)
