@@ -84,14 +84,14 @@ sweep-ss sweep-tt sweep-ff: sweep-%: venv layout
 	$(PYTHON) model/sweep.py --params build/model/slice_$*_long.json --out doc/plots/jtol_$* && exit $$status
 
 # not in CI: tolerances at tt, ss and ff with and without a second early/late pair on ckb, about
-# 100 CPU seconds, on the slices that sweep-C keeps in build/model and the lane's power split at tt
+# 230 CPU seconds, on the slices that sweep-C keeps in build/model and the lane's power split at tt
 CKB_SLICES ?= build/model/slice_tt_long.json build/model/slice_ss_long.json build/model/slice_ff_long.json
 CKB_SOURCES ?= $(CKB_SLICES)
 CKB_LANE ?= build/signoff/slice/spec/lane/tt/command.log
 CKB_LANE_SOURCE ?= $(CKB_LANE)
 ckb-study: venv
 	$(PYTHON) model/ckb_study.py --slices $(CKB_SLICES) --sources $(CKB_SOURCES) --lane $(CKB_LANE) \
-	  --lane-source $(CKB_LANE_SOURCE) --out doc/plots/ckb_study
+	  --lane-source "$(CKB_LANE_SOURCE)" --out doc/plots/ckb_study
 
 # the logic bench's drift cases with their trace, about 40 CPU seconds
 training-trace: venv
