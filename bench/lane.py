@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import power_split, spice  # noqa: E402
-from model import link  # noqa: E402
+from model import link, pda  # noqa: E402
 
 UI = link.UI
 SETTLE_BITS = 32
@@ -290,10 +290,15 @@ def option(name, default, environment=None):
         raise link.MeasureError(f"{name}={text!r} is not an integer") from None
 
 
+def mean_vref(time, waves):
+    """The filtered Vref at rx_amp, averaged from the first bit on."""
+    return float(np.mean(waves["v(xdq.xrx.vref_rx)"][time > START]))
+
+
 def eyes(time, waves, vdd, count):
     """Pad eye around the mean Vref and tap C eye around VDD/2 over the measured window."""
     start, end, _ = window(count)
-    vref_level = float(np.mean(waves["v(xdq.xrx.vref_rx)"][time > START]))
+    vref_level = mean_vref(time, waves)
     pad = link.eye(time, waves["v(pad)"], vref_level, start, end, origin=START)
     tap = link.eye(time, waves["v(xdq.xrx.tap_c)"], vdd / 2, start, end, origin=START)
     return pad, tap
@@ -318,8 +323,12 @@ def sampling_margins(time, data, clock, level, start, end, ui=UI):
     return early, late
 
 
+def sent_bits(count):
+    return link.prbs7(count)
+
+
 def simulate(where, channel, codes, count, name, split=None):
-    bits = link.prbs7(count)
+    bits = sent_bits(count)
     stop = START + count * UI + 2e-9
     log = spice.run(where, name, deck(where, channel, codes, bits, stop, SAVES, f"{name}.txt", split))
     time, waves = spice.wrdata(where.folder / f"{name}.txt", len(SAVES))
@@ -394,6 +403,15 @@ def agreement_pct(model, lane):
     return 100 * abs(model - lane) / lane
 
 
+def model_eyes(slice, worst, count, vref):
+    """The model's pad eye over the lane's own sent bits, window and Vref, beside its worst-case eye."""
+    start, end, _ = window(count)
+    sent = pda.slice_sent_eye(slice, sent_bits(count), START, start, end, vref)
+    return {"model_prbs_eye_height_mv": sent["height_v"] * 1e3, "model_prbs_eye_width_ui": sent["width_ui"],
+            "model_worst_eye_height_mv": worst["model_eye_height_mv"],
+            "model_worst_eye_width_ui": worst["model_eye_width_ui"]}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("channel", choices=sorted(CHANNELS))
@@ -408,7 +426,7 @@ def main():
     where = spice.corner()
     where = dataclasses.replace(where, netlist=netlist_with(where, [name for name in args.behavioural.split(",") if name]))
 
-    model = None
+    slice, model = None, None
     if args.codes:
         codes = Codes(*[int(word) for word in args.codes.split(",")])
     else:
@@ -443,9 +461,17 @@ def main():
         print(f"eye_width_ui = {pad['width_ui']:.4f}")
         print(f"tap_c_eye_width_ui = {tap['width_ui']:.4f}")
         if model is not None:
-            height, width = model["model_eye_height_mv"], model["model_eye_width_ui"]
-            print(f"eye_height_error_pct = {agreement_pct(height, pad['height_v'] * 1e3):.2f}")
-            print(f"eye_width_error_pct = {agreement_pct(width, pad['width_ui']):.2f}")
+            vref = mean_vref(time, waves)
+            print(f"eye_vref_mv = {vref * 1e3:.1f}")
+            found = model_eyes(slice, model, count, vref)
+            for name in ("model_prbs_eye_height_mv", "model_worst_eye_height_mv"):
+                print(f"{name} = {found[name]:.1f}")
+            for name in ("model_prbs_eye_width_ui", "model_worst_eye_width_ui"):
+                print(f"{name} = {found[name]:.4f}")
+            height = agreement_pct(found["model_prbs_eye_height_mv"], pad["height_v"] * 1e3)
+            width = agreement_pct(found["model_prbs_eye_width_ui"], pad["width_ui"])
+            print(f"eye_height_error_pct = {height:.2f}")
+            print(f"eye_width_error_pct = {width:.2f}")
 
         charges = spice.measures(log, ["energy_vdd", "energy_ref_vdd", "energy_ref_vddq", "energy_odt", "energy_dll"])
         strobe = strobe_energy(where, args.channel, codes)

@@ -114,3 +114,55 @@ def slice_eye(slice, vref_code=None):
         return eye(slice.pulse_time_s, slice.pulse_pad_v, slice.low_v, slice.high_v, slice.ui_s, levels=levels)
     found = eye(slice.pulse_time_s, slice.pulse_pad_v, slice.low_v, slice.high_v, slice.ui_s, vref=levels[code])
     return found._replace(vref_code=code)
+
+
+def superpose(time, pulse, low, ui, launch, bits, origin, points=128):
+    """The pad wave of bits sent from origin one UI apart, as the sum of the one-bit pulse launched at launch.
+
+    The source holds its first bit before origin and its last bit after the end, as the lane's does, so
+    both runs are carried on for the length of the pulse record.
+    """
+    time = np.asarray(time, dtype=float)
+    excess = np.asarray(pulse, dtype=float) - low
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < 2 or not np.isin(bits, (0, 1)).all():
+        raise link.MeasureError("bits must be a 1-d run of at least two 0s and 1s")
+    if not time[0] <= launch <= time[-1]:
+        raise link.MeasureError(f"launch {launch:g} s lies outside the pulse record")
+
+    step = ui / points
+    first = int(np.floor((time[0] - launch) / step))
+    last = int(np.ceil((time[-1] - launch) / step))
+    shape = np.interp(launch + step * np.arange(first, last + 1), time, excess, left=0.0, right=0.0)
+
+    held = int(np.ceil((time[-1] - time[0]) / ui)) + 1
+    sent = np.concatenate([np.full(held, bits[0]), bits, np.full(held, bits[-1])])
+    train = np.zeros(len(sent) * points)
+    train[::points] = sent
+    wave = low + np.convolve(train, shape)
+    moments = origin + step * (np.arange(len(wave)) + first - held * points)
+    return moments, wave
+
+
+def sent_eye(time, pulse, low, high, ui, launch, bits, origin, start, end, vref):
+    """The pad eye of the pulse superposed over the bits sent from origin, measured as the lane measures
+    its own pad eye (link.eye) between start and end about vref.
+
+    The lane finds its sent bits by aligning the samples to PRBS7, so bits must be a stretch of PRBS7.
+    """
+    time, pulse = check_pulse(time, pulse, low, high)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < link.PERIOD or not np.isin(bits, (0, 1)).all():
+        raise link.MeasureError(f"bits must be a 1-d run of 0s and 1s at least one PRBS7 period ({link.PERIOD}) long")
+    if link.compare(bits, np.zeros_like(bits))["errors"]:
+        raise link.MeasureError("bits are not a stretch of PRBS7")
+    if not origin <= start < end <= origin + len(bits) * ui:
+        raise link.MeasureError(f"window {start:g} to {end:g} s is not inside the {len(bits)} bits sent from {origin:g} s")
+    moments, wave = superpose(time, pulse, low, ui, launch, bits, origin)
+    return link.eye(moments, wave, vref, start, end, ui=ui, origin=origin)
+
+
+def slice_sent_eye(slice, bits, origin, start, end, vref):
+    """The slice's pad pulse over the bits a lane sent, in the lane's window, about the lane's Vref."""
+    return sent_eye(slice.pulse_time_s, slice.pulse_pad_v, slice.low_v, slice.high_v, slice.ui_s, slice.launch_s,
+                    bits, origin, start, end, vref)
