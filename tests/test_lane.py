@@ -7,6 +7,7 @@ import pytest
 
 from bench import lane, spice, strobe
 from model import link
+from model.params import Slice
 
 CASES = pathlib.Path(__file__).parent / "cases" / "lane"
 UI = link.UI
@@ -412,3 +413,29 @@ def test_scan_with_a_step_twice_fails(tmp_path):
         folders.append(folder)
     with pytest.raises(runs.RecordError, match="each of"):
         runs.record_scan(folders, "serially")
+
+
+def test_mean_vref_from_the_first_bit_on():
+    time = np.linspace(0, 2 * lane.START, 201)
+    waves = {"v(xdq.xrx.vref_rx)": np.where(time > lane.START, 1.1, 0.2)}
+    assert lane.mean_vref(time, waves) == pytest.approx(1.1)
+
+
+def test_model_eyes_over_the_lanes_bits_beside_the_worst_case():
+    slice = Slice.nominal()
+    worst = {"model_eye_height_mv": 900.0, "model_eye_width_ui": 0.8}
+    found = lane.model_eyes(slice, worst, 323, 1.2)
+    assert found["model_prbs_eye_height_mv"] == pytest.approx(2e3 * (1.2 - slice.low_v), abs=0.1)
+    assert 0.98 < found["model_prbs_eye_width_ui"] < 1.0
+    assert found["model_worst_eye_height_mv"] == 900.0
+    assert found["model_worst_eye_width_ui"] == 0.8
+
+
+def test_model_eyes_about_a_vref_above_the_high_level_fail():
+    with pytest.raises(link.MeasureError, match="fewer than twice"):
+        lane.model_eyes(Slice.nominal(), {"model_eye_height_mv": 900.0, "model_eye_width_ui": 0.8}, 323, 1.9)
+
+
+def test_model_eyes_without_a_worst_case_fail():
+    with pytest.raises(KeyError):
+        lane.model_eyes(Slice.nominal(), {"model_eye_height_mv": 900.0}, 323, 1.2)
