@@ -1372,8 +1372,14 @@ The pad eye is taken around the Vref DAC's output voltage. Its width is one UI l
 the pad's Vref crossings, folded onto one UI. Its height is the tallest window centred on Vref that
 no sample enters at the middle of the open part, twice the smaller of the lowest sent one above
 Vref and the highest sent zero below it, with the samples aligned to the PRBS7 sequence. The tap C
-eye width is taken the same way around VDD/2. eye_height_error_pct and eye_width_error_pct are the
-model's pad eye against the lane's, in percent of the lane's figure.
+eye width is taken the same way around VDD/2. eye_height_error_pct and eye_width_error_pct compare
+the lane's pad eye with the model's pulse superposed over the same 323 bits and measured by the
+same eye function, in the same window and about the lane's mean Vref, in percent of the lane's
+figure. The lane prints that eye as model_prbs_eye_height_mv and model_prbs_eye_width_ui, beside
+the worst case that the budget and the Vref code use (model_worst_eye_height_mv and
+model_worst_eye_width_ui). In ``signoff sim -j 1 signoff/slice.toml lane --corner tt`` at commit
+9077ac4 the lane read 312.6 mV and 0.6811 UI about 1227.2 mV, the superposed pulse 309.1 mV and
+0.6727 UI (errors of 1.11 % and 1.22 %), and the worst case 275.3 mV and 0.6406 UI.
 
 Recorded runs
 ~~~~~~~~~~~~~

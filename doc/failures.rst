@@ -453,6 +453,16 @@ Model pulse without the slice's pad loads
    its bias, and the delay line on rx_amp's output. At tt the model's eye moved from 281.0 mV,
    0.6465 UI to 274.7 mV, 0.6387 UI.
 
+Model eye compared with another definition
+   The lane's eye error set the model's worst case over every pattern against the lane's eye over
+   the PRBS7 bits it sent. Every cursor of the pad pulse is positive and its tail reaches past 7 UI,
+   where PRBS7's runs of at most seven ones never fill it, so the two definitions alone differed
+   by 33.8 mV and 0.032 UI at tt, most of the error reported. Fix: the error compares the lane
+   with the pulse superposed over its own sent bits, measured by the lane's eye function in its
+   window about its mean Vref, and the worst case is printed beside it. In ``signoff sim -j 1
+   signoff/slice.toml lane --corner tt`` at commit 9077ac4 the errors read 1.11 % and 1.22 %,
+   where the worst case would have given 11.93 % and 5.95 %.
+
 Energy and power
 ----------------
 
