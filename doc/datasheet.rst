@@ -1368,7 +1368,8 @@ on even (ck) and odd (ckb) bits are counted apart. At least 254 bits, two full P
 compared, and the count is printed.
 
 The eye window runs from the end of the settling bits to the end of the last bit sent (291 bits).
-The pad eye is taken around the Vref DAC's output voltage. Its width is one UI less the spread of
+The pad eye is taken around the lane's mean Vref, the DAC's output through rx_filter at rx_amp's
+input, averaged from the first bit on. Its width is one UI less the spread of
 the pad's Vref crossings, folded onto one UI. Its height is the tallest window centred on Vref that
 no sample enters at the middle of the open part, twice the smaller of the lowest sent one above
 Vref and the highest sent zero below it, with the samples aligned to the PRBS7 sequence. The tap C
