@@ -115,8 +115,9 @@ Findings of the plan's review
        rx_amp's delay and duty-cycle tables.
      - The lane (``signoff sim signoff/slice.toml lane --corner C``) prints tap_c_eye_width_ui
        beside the model's model_tap_c_eye_width_ui (0.6621 against 0.6797 UI at tt), and
-       eye_height_error_pct and eye_width_error_pct (at most 14.20 % and 8.36 % over the corners),
-       in ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5. The margin scan of
+       eye_height_error_pct and eye_width_error_pct (at most 14.20 % and 8.36 % over the corners
+       against the worst-case eye, before B6 made the comparison like for like), in ``signoff run
+       -j 6 signoff/slice.toml`` at commit 2fe1da5. The margin scan of
        ``make lane-margin`` (``LANE_PHASE_STEPS=N signoff sim signoff/slice.toml lane --corner tt``
        for N from -2 to +2 at commit 810d90e, recorded by ``doc/plots/lane_runs.py``) gave no errors
        in 272 bits at every step, on the even and the odd bits, so the trained code has two steps
@@ -227,7 +228,7 @@ Review of the built slice
 -------------------------
 
 The built slice was reviewed by reading its netlists, benches, model and documents, with short block
-simulations, and the changed plan was read again by a reviewer who had no part in it. Cases B1 to B5
+simulations, and the changed plan was read again by a reviewer who had no part in it. Cases B1 to B8
 come from the built design and C1 to C3 from the review of the change. The figures below come from
 ``.ci/run`` on a clean clone of commit f25a592, unless a run is named.
 
@@ -289,6 +290,45 @@ come from the built design and C1 to C3 from the review of the change. The figur
      - Row phase_startup on the phase bench, the worst of five initial states at every corner:
        0 periods at tt, ss and ff (limit 4). The same search on the cell before the reset read 2 periods at ss and 0 C. The lane at fs and sf from a scratch configuration at commit 1054bbe: 0 errors of 272
        at each (datasheet, Crossed corners). tests/test_phase.py start-up cases.
+   * - B6
+     - The model's eye error compared a worst-case peak-distortion eye with the lane's 272-bit PRBS7
+       eye. The pulse's tail past 7 UI, which PRBS7 never fills, made the two definitions alone
+       differ by 33.8 mV and 0.032 UI at tt.
+     - serious
+     - The lane compares its pad eye with the pulse superposed over exactly the bits it sent,
+       measured by its own eye function in its window about its mean Vref. The worst-case eye is
+       printed beside it and stays what the budget and the code choice use.
+     - Rows model_height and model_width on the lane: 1.11 %, 0.67 % and 2.09 % in height and
+       1.22 %, 0.53 % and 2.54 % in width at tt, ss and ff (``signoff sim -j 1 signoff/slice.toml
+       lane --corner C`` at commits 9077ac4, 402022b and 8df431b, which differ in tests and documents
+       only). tests/test_model_pda.py long-tail and doubled-cursor cases.
+   * - B7
+     - Jitter tolerance came from one seed with its sinusoid at phase 0, and pass or fail was not
+       monotonic in amplitude, so a doubling search could land above a hole.
+     - serious
+     - Eight seeds, each with its own jitter phase and random draw, a scan from zero in 0.05 UIpp
+       steps at 0.5 MHz and 0.01 UIpp at 50 MHz to the first amplitude at which any seed fails, and
+       a bisection of that step. The loop runs batched over seeds and amplitudes.
+     - Blocks bench at commit d219719 (``signoff sim -j 1 --out build/runs/blocks_C signoff/slice.toml
+       blocks --corner C``): jtol_lf 2.294, 1.956 and 2.331 UIpp and jtol_hf 0.237, 0.216 and
+       0.170 UIpp at tt, ss and ff. jtol_lf misses 2.0 at ss and stands in signoff/pending with
+       three attempts (doc/attempts/jtol_lf_ss_1.rst to _3.rst). tests/test_model_loop.py: a scan
+       that must stop below a hole, batched against single runs, the weakest seed, the run length
+       at a 400 ps UI.
+   * - B8
+     - The tracking line assumed every edge kept an interval from the sample and came out two to
+       three times the loop run's worst margin. The odd samples on ckb are watched by no early/late
+       pair, and the model used 11 bits of loop latency where the routed select gives 15 at ss.
+     - moderate
+     - The tracking line is the worst margin of a loop run at 2 UIpp and 0.5 MHz, with the old
+       bound printed beside it. The loop latency at each corner is the logic bench's 11 bits plus
+       two bits a ck period of the routed select's arrival (15, 15 and 13 bits). A study estimates a
+       second early/late pair on ckb.
+     - tests/test_model_budget.py, the tracking line against the run at D = 1, 2 and 3 and the
+       timing lines doubled or left out. flow/select_latency.py at commit 530a270 writes
+       model/select_arrival.csv. ``make ckb-study`` at commit d219719 (doc/plots/ckb_study.csv): at
+       D = 2 the second pair gives 4.106, 3.956 and 2.913 UIpp at 0.5 MHz at tt, ss and ff, against
+       2.294, 1.956 and 1.606 UIpp with one pair, for an estimated 0.238 to 0.577 pJ/bit.
    * - C1
      - Both bootstrap capacitors on the data side would double the tail's coupling, which
        overcorrects at ss.
