@@ -1901,14 +1901,33 @@ The remaining 1.41 to 2.00 pJ/bit would need an architecture change, such as a l
 for the tap lines and the clocks, fewer deserialisers on the full-rate clock or another receiver,
 and none of those was tried.
 
+0.5 MHz tolerance at ss
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With eight seeds and the slow corner's loop latency of 15 bits, the model's 0.5 MHz tolerance at
+ss is 1.956 UIpp at the trained D = 2, under the specified 2 UIpp, while tt and ff hold it (2.294
+and 2.331 UIpp). D = 1 holds 2.737 UIpp at 0.5 MHz but only 0.095 UIpp at 50 MHz, so no depth
+holds both rows at ss (blocks bench at commit d219719, Model figures at each corner). The row
+stands in the pending list.
+
+* *jtol_lf at ss, attempt 1: the filter depth* ran D = 1, 2 and 3 and found none that holds both
+  rows.
+* *jtol_lf at ss, attempt 2: the detection interval and the update period* swept the interval and M
+  at ss. An interval near 0.2875 UI would hold the row at M = 16 (2.719 UIpp), but the trim steps
+  from 0.2513 to 0.2997 UI at ss and mismatch leaves no room to centre it higher. M = 8 holds it,
+  but the specification sets an update every 16 bits.
+* *jtol_lf at ss, attempt 3: a shorter loop latency, and a second early/late pair* showed that a
+  select one ck period sooner (13 bits) gives 2.156 UIpp and a second pair on ckb 3.956 UIpp at
+  D = 2. The first needs the logic's rclk tree and select register to lose about 0.6 ns at the
+  slow corner, the second a circuit change that goes to the next review.
+
 50 MHz tolerance stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the slicing error at 42.5 mV a side, the model estimates 0.273 UIpp at tt (D = 2), which
-meets the 0.25 UIpp stretch goal, and 0.219 UIpp at ss and 0.172 UIpp at ff (D = 1), which miss it
-(lane bench of ``.ci/run`` on a clean clone of commit f25a592). With each corner's loop latency
-(15, 15 and 13 bits) the blocks bench gives 0.234 UIpp at tt and 0.242 UIpp at ss (D = 2) and
-0.172 UIpp at ff (D = 1), so the goal is missed at tt too (see Model figures at each corner). With
+With eight seeds and each corner's loop latency (15, 15 and 13 bits) the blocks bench gives 0.237
+UIpp at tt and 0.216 UIpp at ss (D = 2) and 0.170 UIpp at ff (D = 1), all under the 0.25 UIpp
+stretch goal (commit d219719, Model figures at each corner). With one seed and 11 bits, the CI run
+at f25a592 gave 0.273 UIpp at tt, which met it, and 0.219 and 0.172 UIpp at ss and ff. With
 33 mV the figures were 0.281,
 0.195 and 0.234 UIpp (blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5).
 The figure is set by the loop's own steps under 50 MHz jitter, which the loop cannot follow at
