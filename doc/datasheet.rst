@@ -52,17 +52,13 @@ signoff/slice.toml BENCH --corner C`` runs one bench alone, where C stands for t
 
 .. include:: results.rst
 
-The run above ended SIGNOFF FAIL for the slice on one cause. The byte bench's ss corner gave no
-value, because its three pattern decks ran side by side and, with the other corners', ran the
-machine out of memory (Design failures, Byte bench out of memory), so the rows vref_shift and
-vref_disturbance carry no figure in the table. The patterns now run one after another. At tt and ff
-that run's byte bench printed a Vref shift of 1.728 and 1.860 mV and a disturbance of 1.354 and
-1.414 mV, and at ss the byte bench run alone at commit 93366e0 gives the figures in Vref and nbias
-in the byte. Every other row of the specification is met at every corner, and the slice's three
-faults are caught. Two stretch rows, which gate nothing, are missed: the receive energy at every
-corner and the 50 MHz tolerance at ss and ff (see Rows not met). The lane compares 272 bits at each
-corner, which proves no low error rate by itself, and the error rates behind the tolerances are
-the model's estimates.
+The run above ended SIGNOFF OPEN for the slice on one row. The model's 0.5 MHz tolerance at ss,
+1.956 UIpp against 2 UIpp, is the worst of eight seeds at the slow corner's 15-bit loop latency,
+and it stands in the pending list with three recorded attempts (see Rows not met). Every other row
+of the specification is met at every corner, and the slice's three faults are caught. Two stretch
+rows, which gate nothing, are missed: the receive energy and the 50 MHz tolerance, both at every
+corner. The lane compares 272 bits at each corner, which proves no low error rate by itself, and
+the error rates behind the tolerances are the model's estimates.
 
 The eye rows are specified on extracted transistors at ss. Their figures come from the lane with
 delay_cell and slicer_pair extracted, while the other blocks, among them pad_esd, the driver legs
@@ -1712,14 +1708,16 @@ does not run the slicer and zq benches, which hold no row.
 Cost of the sign-off run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``.ci/run`` on a clean clone of commit f25a592 took 1 h 43 min 54 s of wall time on eight cores and
-36,831 s of user and 371 s of system CPU time in its children, about 620 CPU minutes, with a byte
-bench run alone beside it for part of that time. That is about four times the 150 CPU minutes that
-the plan allows, and a two-core machine would need about five hours. The largest items are the byte
-bench (2,482 and 2,599 CPU seconds at tt and ff), the rx bench, which costs about six CPU minutes
-a run since Vref comes from vref_dac (its 264 MOSFETs and 115 resistors triple the deck's load
-time, and the slice runs it 17 times with samples and the rx fault), the four lanes at about 20 to
-25 CPU minutes each, and the flow on eight threads.
+``.ci/run`` on a clean clone of commit 38c7663, with an empty HOME, took 1 h 34 min 52 s of wall
+time on eight cores and 33,912 s of user and 330 s of system CPU time in its children, about
+571 CPU minutes, with a ``make lane`` on another fresh clone beside it for its first half hour.
+That is nearly four times the 150 CPU minutes that the plan allows, and a two-core machine would
+need about five hours. The largest items are the byte bench (2,252, 2,232 and 2,383 CPU seconds at tt, ss and ff), the
+rx bench, which costs about six CPU minutes a run since Vref comes from vref_dac (its 264 MOSFETs
+and 115 resistors triple the deck's load time, and the slice runs it 17 times with samples and the
+rx fault), the four lanes at about 25 to 30 CPU minutes each, and the flow on eight threads. The
+eight-seed jitter scan costs the model 24 to 42 CPU seconds a run in that CI, against about 17 for the
+one-seed search, in each of the blocks, lane and lane_short runs.
 
 Simulation settings
 ~~~~~~~~~~~~~~~~~~~

@@ -44,7 +44,7 @@ alone at corner C.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-`signoff run signoff/slice.toml` at commit f25a592 ended SIGNOFF FAIL.
+`signoff run signoff/slice.toml` at commit 38c7663 ended SIGNOFF OPEN.
 
 | row | limit | tt | ss | ff | other places | netlist |
 |---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ alone at corner C.
 | prbs_short_bits | at least 254 bit | 272 |  |  |  | schematic |
 | eye_height | at least 200 mV | 312.6 | 300.8 | 337.1 |  | schematic |
 | eye_width | at least 0.55 UI | 0.6811 | 0.684 | 0.6901 |  | schematic |
-| model_height | at most 20 % | 11.92 | 10.21 | 13.53 |  | schematic |
-| model_width | at most 20 % | 5.94 | 4.35 | 7.73 |  | schematic |
+| model_height | at most 20 % | 1.11 | 0.67 | 2.09 |  | schematic |
+| model_width | at most 20 % | 1.22 | 0.53 | 2.54 |  | schematic |
 | rx_energy (stretch) | at most 1 pJ/bit | 2.716 | 2.451 | 3.057 |  | schematic |
 | ron_pd | 36 to 44 ohm | 39.7 | 39.93 | 39.94 |  | schematic |
 | odt | 54 to 66 ohm | 59.04 | 59.83 | 59.86 |  | schematic |
@@ -71,11 +71,11 @@ alone at corner C.
 | rx_offset_mismatch | -25 to 25 mV |  |  |  | -2.088 to 3.836 in 10 | schematic |
 | rx_duty | -0.03 to 0.03 UI | 0.0012 | 0.005 | 0.006 |  | schematic |
 | rx_duty_mismatch | -0.03 to 0.03 UI |  |  |  | -0.0142 to 0.0136 in 10 | schematic |
-| vref_shift | at most 3 mV | no value |  |  |  |  |
-| vref_disturbance | at most 7 mV | no value |  |  |  |  |
-| jtol_lf | at least 2 UI | 2.859 | 3.133 | 3.047 |  | schematic |
-| jtol_hf | at least 0.15 UI | 0.273 | 0.219 | 0.172 |  | schematic |
-| jtol_hf_stretch (stretch) | at least 0.25 UI | 0.273 | 0.219 | 0.172 |  | schematic |
+| vref_shift | at most 3 mV | 1.728 | 1.617 | 1.86 |  | schematic |
+| vref_disturbance | at most 7 mV | 1.354 | 1.353 | 1.414 |  | schematic |
+| jtol_lf | at least 2 UI | 2.294 | 1.956 | 2.331 |  | schematic |
+| jtol_hf | at least 0.15 UI | 0.237 | 0.216 | 0.17 |  | schematic |
+| jtol_hf_stretch (stretch) | at least 0.25 UI | 0.237 | 0.216 | 0.17 |  | schematic |
 | loss_short | 2.85 to 3.15 dB | 2.99946 |  |  |  | configured |
 | loss_long | 7.6 to 8.4 dB | 7.99963 |  |  |  | configured |
 | logic_failures | at most 0 | 0 |  |  |  | configured |
@@ -100,13 +100,13 @@ alone at corner C.
 | phase_startup | at most 4 ck periods | 0 | 0 | 0 |  | schematic |
 | strobe_duty | -0.03 to 0.03 UI | -0.0105 | -0.0098 | 0.0014 |  | schematic |
 
-`signoff run signoff/delay_cell.toml` at commit f25a592 ended SIGNOFF PASS.
+`signoff run signoff/delay_cell.toml` at commit 38c7663 ended SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | other places | netlist |
 |---|---|---|---|---|---|---|
 | delay_cell_interval | 0.2125 to 0.2875 UI | 0.2696 | 0.2588 | 0.2789 |  | layout |
 
-`signoff run signoff/slicer_pair.toml` at commit f25a592 ended SIGNOFF PASS.
+`signoff run signoff/slicer_pair.toml` at commit 38c7663 ended SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | other places | netlist |
 |---|---|---|---|---|---|---|
