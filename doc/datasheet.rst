@@ -1326,34 +1326,35 @@ Sweeps
 ``python3 model/sweep.py --params SLICE --out doc/plots/jtol_C`` runs two sweeps on one corner's
 slice and writes a CSV and a plot for each, jtol_C_frequency and jtol_C_interval. Every point is
 the model's tolerance scan with the blocks bench's settings (eight seeds, 5 ps rms random jitter),
-with a step of 0.05 UIpp scaled by 0.5 MHz / f and never under 0.01 UIpp, so the sweep repeats the bench's figures at 0.5 and 50 MHz. The sweeps recorded below were made
-before the scan, with seed 1 and the amplitude doubled from 0.125 UIpp and bisected to 0.01 UIpp. Every point is run at three thresholds, the slice's own Vref code and
-the Vref level 42.5 mV above and below the eye centre (33 mV in the sweeps recorded below). The 0.5 MHz row is judged at the own threshold
-and the 50 MHz row at the worse of the other two, as in the blocks bench. The frequency sweep keeps
-the slice's trims and M = 16 and runs D = 1, 2 and 3 at 19 frequencies from 0.1 to 100 MHz (1, 1.5,
-2, 3, 5 and 7 in each decade). The interval sweep forces both cells to one interval for either
-edge, from 0.10 to 0.40 UI in nine steps, and runs M = 8, 16 and 32 and D = 1, 2 and 3 at 0.5 and
-50 MHz. The comment lines of each CSV and the caption of each plot name the command, the commit,
-the corner, the slice's checksum and the CPU seconds. Every point is kept, and a miss is marked.
+with a step of 0.05 UIpp scaled by 0.5 MHz / f and never under 0.01 UIpp, so the sweep repeats the
+bench's figures at 0.5 and 50 MHz. Every point is run at three thresholds, the slice's own Vref
+code and the Vref level 42.5 mV above and below the eye centre. The 0.5 MHz row is judged at the
+own threshold and the 50 MHz row at the worse of the other two, as in the blocks bench. The
+frequency sweep keeps the slice's trims and M = 16 and runs D = 1, 2 and 3 at 19 frequencies from
+0.1 to 100 MHz (1, 1.5, 2, 3, 5 and 7 in each decade). The interval sweep forces both cells to one
+interval for either edge, from 0.10 to 0.40 UI in nine steps, and runs M = 8, 16 and 32 and D = 1,
+2 and 3 at 0.5 and 50 MHz. The comment lines of each CSV and the caption of each plot name the
+command, the commit, the corner, the slice's checksum and the CPU seconds. Every point is kept, and
+a miss is marked.
 
 .. csv-table::
-   :header: Slice, Command, Commit, "CPU seconds, frequency and interval"
+   :header: Slice, Command, Commit, "CPU seconds, both sweeps"
    :widths: 26, 44, 12, 18
 
-   "ss, blocks bench at 4f93b0f", "``python3 model/sweep.py --params build/model/slice_ss_long.json --out doc/plots/jtol_ss``", 9d53bd4, "247, 557"
-   "tt, blocks bench at 810d90e", "the same on slice_tt_long.json, ``--out doc/plots/jtol_tt``", 9d53bd4, "294, 508"
-   "ff, blocks bench at 810d90e", "the same on slice_ff_long.json, ``--out doc/plots/jtol_ff``", 9d53bd4, "253, 546"
+   "ss, blocks bench at d219719", "``python3 model/sweep.py --params build/model/slice_ss_long.json --out doc/plots/jtol_ss``", d219719, 1319
+   "tt, blocks bench at d219719", "the same on slice_tt_long.json, ``--out doc/plots/jtol_tt``", 2014852, 1415
+   "ff, blocks bench at d219719", "the same on slice_ff_long.json, ``--out doc/plots/jtol_ff``", 2014852, 1405
    nominal, "``python3 model/sweep.py --out doc/plots/jtol_nominal``", "a25c649 (frequency), 9d53bd4 (interval)", "305, 535"
    "nominal pulse through a 520 ps pole", "``python3 model/sweep.py --pole-ps 520 --out doc/plots/jtol_pole``", a25c649, "329, 632"
 
-The corner slices come from ``signoff sim signoff/slice.toml blocks --corner C``, whose
-jtol_lf_uipp, jtol_hf_uipp, codes and D equal those of the sign-off run at commit 2fe1da5. The tt and
-ff blocks runs were made in a tree that also held uncommitted edits to files that the blocks bench
-does not use. Each sweep ran in a clean checkout of its commit. ``make sweep-ss`` (and sweep-tt,
-sweep-ff) runs the blocks bench at the corner, keeps its slice in build/model and runs the same
-sweep, and ``make sweep`` runs the nominal and pole slices. A corner costs about 800 CPU seconds, 250
-to 300 for the frequency sweep and 510 to 560 for the interval sweep, and the sweeps are not part
-of CI.
+The corner slices come from ``signoff sim -j 1 --out build/runs/blocks_C signoff/slice.toml blocks
+--corner C`` at commit d219719, whose figures are those of Model figures at each corner. The model
+did not change between d219719 and 2014852 in any line the sweeps run. The nominal and pole sweeps
+are older: they ran with seed 1 alone, the amplitude doubled from 0.125 UIpp and bisected to
+0.01 UIpp, 11 bits of loop latency and a slicing error of 33 mV, and have not been rerun since.
+``make sweep-ss`` (and sweep-tt, sweep-ff) runs the blocks bench at the corner, keeps its slice in
+build/model and runs the same sweep, and ``make sweep`` runs the nominal and pole slices. A corner
+costs about 1,400 CPU seconds with eight seeds, and the sweeps are not part of CI.
 
 Tolerance against frequency
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1366,20 +1367,21 @@ stretch) at the worse side.
    :header: Corner, D, "0.5 MHz, own", "0.5 MHz, worse side", "50 MHz, Vref up / down", "50 MHz, worse side", "Lowest worse side, 5 to 100 MHz"
    :widths: 8, 5, 13, 15, 19, 15, 25
 
-   ss, 1 (trained), 3.148, 2.188, 0.195 / 0.234, 0.195, 0.125 at 15 MHz
-   ss, 2, 2.422, 1.906, 0.312 / 0.227, 0.227, 0.227 at 15 and 50 MHz
-   ss, 3, 1.906, 1.281, 0.320 / 0.336, 0.320, 0.242 at 30 MHz
-   tt, 1 (trained), 2.773, 3.055, 0.281 / 0.281, 0.281, 0.141 at 20 MHz
-   tt, 2, 2.539, 1.852, 0.352 / 0.320, 0.320, 0.219 at 5 MHz
-   tt, 3, 1.641, 1.484, 0.383 / 0.312, 0.312, 0.273 at 30 MHz
-   ff, 1 (trained), 2.953, 2.773, 0.281 / 0.234, 0.234, 0.102 at 20 MHz
-   ff, 2, 2.320, 2.109, 0.422 / 0.336, 0.336, 0.227 at 5 MHz
-   ff, 3, 1.469, 1.586, 0.422 / 0.344, 0.344, 0.328 at 5 MHz
+   ss, 1, 2.737, 1.044, 0.191 / 0.095, 0.095, 0.045 at 10 MHz
+   ss, 2 (trained), 1.956, 1.544, 0.269 / 0.216, 0.216, 0.206 at 70 MHz
+   ss, 3, 1.856, 1.075, 0.270 / 0.245, 0.245, 0.207 at 30 MHz
+   tt, 1, 2.812, 2.294, 0.212 / 0.072, 0.072, 0.070 at 15 MHz
+   tt, 2 (trained), 2.294, 1.894, 0.311 / 0.237, 0.237, 0.190 at 20 MHz
+   tt, 3, 2.050, 1.369, 0.349 / 0.256, 0.256, 0.195 at 10 MHz
+   ff, 1 (trained), 2.331, 1.606, 0.216 / 0.170, 0.170, 0.170 at 50 MHz
+   ff, 2, 1.606, 0.925, 0.307 / 0.263, 0.263, 0.185 at 100 MHz
+   ff, 3, 1.038, 0.731, 0.309 / 0.278, 0.278, 0.214 at 100 MHz
 
-At the trained depth, D = 1, both specified points are met at every corner. The stretch point,
-0.25 UIpp at 50 MHz, is met at tt and missed at ss (0.195 UIpp) and ff (0.234 UIpp). D = 2 would
-reach it at tt and ff but not at ss (0.227 UIpp), and D = 3 misses 2 UIpp at 0.5 MHz at every
-corner. Below 1 MHz the tolerance climbs steeply, to 13.3 UIpp at 0.1 MHz at ss.
+At the trained depth the 50 MHz point is met at every corner and the 0.5 MHz point at tt and ff,
+while ss misses it (1.956 UIpp, see Rows not met). The stretch point is missed at every corner.
+D = 1 falls far under 0.15 UIpp at the worse side between 5 and 50 MHz at tt and ss (down to
+0.045 UIpp at 10 MHz at ss and 0.070 UIpp at 15 MHz at tt). No run has analysed the cause. D = 2 and D = 3 stay at or above 0.185 UIpp at the worse side above 5 MHz at every
+corner. With Vref 42.5 mV off the centre the 0.5 MHz tolerance drops by 18 to 62%.
 
 .. figure:: plots/jtol_ss_frequency.png
    :width: 100%
@@ -1387,51 +1389,40 @@ corner. Below 1 MHz the tolerance climbs steeply, to 13.3 UIpp at 0.1 MHz at ss.
    Tolerance against frequency on the ss slice, solid at the own threshold and dashed at the
    worse side, the trained depth drawn thick, from
    ``python3 model/sweep.py --params build/model/slice_ss_long.json --out doc/plots/jtol_ss`` at
-   commit 9d53bd4.
+   commit d219719.
 
-Between the two specified frequencies the curve of D = 1 dips. With the Vref level 33 mV off, it
-falls below 0.15 UIpp between 5 and 100 MHz at every corner, to 0.125 UIpp at 15 MHz at ss,
-0.141 UIpp at 20 MHz at tt, and 0.117 UIpp at 10 MHz and 0.102 UIpp at 20 MHz at ff. At the own
-threshold its lowest points above 5 MHz are 0.203 UIpp (ss, 15 MHz), 0.195 UIpp (tt, 20 MHz) and
-0.180 UIpp (ff, 20 MHz). The specification names only 0.5 and 50 MHz, so no specified point is
-missed. D = 2 stays at or above 0.219 UIpp and D = 3 at or above 0.242 UIpp at the worse side above
-5 MHz at every corner. On the nominal slice, a clean pulse with no channel loss, no depth falls
-below 0.46 UIpp above 5 MHz, and at its default D = 2 it gives 4.250 UIpp at 0.5 MHz and
-0.602 UIpp at 50 MHz. On the nominal pulse through a 520 ps pole, whose pad eye is about as wide as
-the lanes', D = 1 shows the same dip (0.117 UIpp from 10 to 20 MHz at the worse side), and D = 2
-gives 2.766 and 0.258 UIpp. No run has analysed the cause of the dip. Every point is one seeded
-run, so the curves scatter by a few hundredths of a UIpp.
+On the nominal slice, a clean pulse with no channel loss, the older one-seed sweep gave no depth
+below 0.46 UIpp above 5 MHz, and 4.250 UIpp at 0.5 MHz and 0.602 UIpp at 50 MHz at D = 2. On the
+nominal pulse through a 520 ps pole it gave 2.766 and 0.258 UIpp at D = 2, where that search had
+stepped over a hole: the scan of seed 1 alone stops at 2.125 UIpp (tests/test_model_budget.py).
 
 Interval, M and D
 ^^^^^^^^^^^^^^^^^
 
 Tolerance in UIpp at M = 16 on the ss slice with both cells forced to the interval, from
 ``python3 model/sweep.py --params build/model/slice_ss_long.json --out doc/plots/jtol_ss`` at
-commit 9d53bd4.
+commit d219719.
 
 .. csv-table::
    :header: Interval, "0.5 MHz own, D = 1", D = 2, D = 3, "0.5 MHz worse side, D = 1", D = 2, D = 3, "50 MHz worse side, D = 1", D = 2, D = 3
    :widths: 10, 10, 10, 10, 10, 10, 10, 10, 10, 10
 
-   0.15 UI, 1.36, 0.73, 0.68, 0.90, 0.64, 0.45, 0.38, 0.38, 0.38
-   0.2125 UI, 2.71, 1.78, 1.63, 2.20, 1.38, 1.12, 0.27, 0.30, 0.30
-   0.25 UI, 3.11, 2.31, 1.74, 2.52, 1.73, 1.22, 0.23, 0.24, 0.29
-   0.2875 UI, 4.29, 3.00, 2.23, 3.23, 2.42, 1.85, 0.14, 0.26, 0.39
-   0.35 UI, 3.91, 4.06, 2.59, 1.97, 3.16, 2.25, 0.12, 0.26, 0.26
+   0.15 UI, 1.13, 0.57, 0.56, 0.46, 0.34, 0.34, 0.25, 0.28, 0.27
+   0.2125 UI, 1.84, 1.39, 1.13, 1.34, 0.82, 0.72, 0.15, 0.27, 0.24
+   0.25 UI, 2.53, 1.94, 1.39, 1.84, 1.50, 1.02, 0.11, 0.26, 0.27
+   0.2875 UI, 3.29, 2.72, 2.02, 0.83, 2.04, 1.51, 0.10, 0.22, 0.22
+   0.35 UI, 2.24, 3.27, 2.36, 0.09, 1.68, 1.80, 0.09, 0.13, 0.24
 
-A wider interval buys tolerance at 0.5 MHz and costs it at 50 MHz at D = 1. The edges of the
-specification's interval window decide the result. At the top of the window, 0.2875 UI, D = 1 at
-M = 16 misses 0.15 UIpp at 50 MHz at the worse side at ss (0.14 UIpp) and ff (0.11 UIpp) and gives
-0.18 UIpp at tt. At the bottom, 0.2125 UI, it meets 2 UIpp at 0.5 MHz at the own threshold at every
-corner (2.71, 2.57 and 2.26 UIpp at ss, tt and ff), but at the worse side only at ss (2.20 UIpp,
-against 1.84 at tt and 1.77 at ff). The trimmed intervals of the slices lie inside these edges
-(0.2387 to 0.2732 UI at ss), so the specified rows are met, but a trim that lands near either
-edge of the window would leave one of the two rows without margin. D = 2 meets both rows at the own
-threshold from 0.25 UI up (2.31 UIpp at 0.5 MHz at ss). M = 8 moves the fall of D = 1 at 50 MHz
-to shorter intervals (0.16 UIpp at 0.25 UI and 0.10 UIpp at 0.2875 UI at ss), and M = 32 lowers the
-0.5 MHz figures of D = 2 and 3. The tt and ff figures come from the same command on their slices.
-Some points have no passing amplitude at all and are kept as misses, 4 at ss, 5 at tt and 8 at ff
-at 0.35 UI and above, and 17 on the pole slice from 0.2875 UI up.
+A wider interval buys tolerance at 0.5 MHz up to about 0.2875 UI and costs it at 50 MHz at D = 1.
+At M = 16 and D = 2 the 0.5 MHz row at the own threshold is met from about 0.2875 UI at ss (2.72
+UIpp), against 1.94 UIpp at 0.25 UI, and the tt and ff slices give 2.12 and 2.53 UIpp at 0.2875 UI
+and 1.98 and 1.83 UIpp at 0.25 UI. The trimmed intervals lie between 0.2262 and 0.2772 UI, so the
+trim, whose steps are 0.03 to 0.05 UI, cannot place the interval where ss would hold the row (see
+Rows not met). M = 8 with D = 2 holds both rows at ss from 0.25 to 0.30 UI (2.10 UIpp at 0.5 MHz
+at 0.25 UI), but the specification sets an update every 16 bits, and M = 32 lowers the 0.5 MHz
+figures at 0.2875 UI at every depth. Some points have no passing amplitude at all and are kept as
+misses: 20 at ss, 14 at tt and 12 at ff, every one at D = 1 and 0.2875 UI or above, and 42 of the
+46 at M = 8.
 
 Lane
 ----
