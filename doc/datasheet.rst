@@ -423,9 +423,8 @@ code step. Cell A's input therefore comes from tap E through a res_high_po resis
 2 um (2.95 kOhm at tt, 3.36 kOhm at ss and 2.59 kOhm at ff), which slows its edge as cell A slows
 cell B's, so that both cells run on one code table. A dummy cell on tap L takes cell B's code, and
 dummy slicers make up the slicer inputs on taps E and L. The dummy cell's output carries only its
-wire, because a tap's load there (an end cell and two slicer inputs) took a quarter of the line's
-power and moved none of cell B's intervals at tt (delay bench at attempt commit 02a0bfc (never merged, not in the repository) of the energy
-attempts). The dummy slicers have their clock and inn tied low, and such a slicer loads a tap less
+wire, because a tap's load there (an end cell and two slicer inputs) spent power on a node that
+nothing reads (the energy attempts, whose run figures are withdrawn). The dummy slicers have their clock and inn tied low, and such a slicer loads a tap less
 than a clocked one, by about 0.008 UI of interval each (four unclocked slicers in place of clocked
 ones moved cell A's code 3 by 0.030 UI at tt in the block bench). Tap C, with its two clocked
 centre slicers, is therefore a little heavier than taps E and L, and the two cells' own trims take
@@ -1861,30 +1860,27 @@ every figure in this datasheet outside the attempts is that of the design with i
 Receive energy stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal at every corner, with 2.648 pJ/bit at tt,
-2.410 at ss and 3.004 at ff, of which the DLL's tap drivers take 1.359, 1.294 and 1.451 pJ/bit (lane
-benches alone, see Energy). Before the tap drivers were counted it read 1.278 pJ/bit at tt, 1.105
-at ss and 1.540 at ff (lane bench of ``signoff run signoff/slice.toml`` in ``.ci/run`` on a clean
-clone of commit 2af525a). The tap drivers take half of the figure, and phase_mux, rx_amp
-and the four deserialisers take about 70% of the slice's VDD (see Power by block). The attempts
-were made before the tap term was counted, and ran the lane bench at their commits on branch
-attempt/rx-energy.
+rx_energy_pj_per_bit misses the 1.0 pJ/bit stretch goal at every corner, with 2.716 pJ/bit at tt,
+2.451 at ss and 3.057 at ff, of which the DLL's tap drivers take 1.359, 1.294 and 1.451 pJ/bit (lane
+bench of ``.ci/run`` on a clean clone of commit 38c7663). Before the tap drivers were counted it read
+1.278 pJ/bit at tt, 1.105 at ss and 1.540 at ff (lane bench of ``.ci/run`` on a clean clone of
+commit 2af525a). The tap drivers take half of the figure, and phase_mux, rx_amp and the four
+deserialisers take about 70% of the slice's VDD (see Power by block). The attempts were made before
+the tap term was counted, on branch attempt/rx-energy, which was never merged. The runs of attempts
+1 and 2 were made at commits that are not in the repository, so their figures are withdrawn, and
+the pending list holds their rerun.
 
 * *rx_energy, attempt 1: gated retime clock and a ckb driver scaled to its load* clocked phase_mux's
-  retime latches only during a phase step and reached 1.279 pJ/bit at tt (commit c709127), but the
-  step detection came 30 to 130 ps late at ss, so the selection switched up to 365 ps after ck fell
-  and INL, skew and the shortest pulse failed there (0.162 UI, 0.084 UI, 434 ps). The gate was
-  dropped.
+  retime latches only during a phase step. The step detection came late at ss, and the phase rows
+  failed there, so the gate was dropped.
 * *rx_energy, attempt 2: the delay line's end cell, and rx_amp at 0.7 of its current* removed the
-  delay line's end cell and its two dummy slicer inputs, which gave 1.248 pJ/bit at tt with every
-  interval unchanged (at attempt commit 5110590 (never merged, not in the repository)), and then ran rx_amp at 0.7 of its current, which saved
-  77.5 uW but broke the receiver's duty-cycle row under mismatch (-0.0386 to 0.033 UI, commit
-  at attempt commit a1e3374 (never merged, not in the repository)), so that part was dropped.
+  delay line's end cell and its two dummy slicer inputs, and then ran rx_amp at 0.7 of its current,
+  which broke the receiver's duty-cycle row under mismatch, so that part was dropped.
 * *rx_energy, attempt 3: the cuts that keep every row* kept the ckb driver scaled to its load
-  without the gate and the delay line's cut, and reached 1.278, 1.105 and 1.540 pJ/bit at tt, ss
-  and ff with no row broken (at attempt commit 02a0bfc (never merged, not in the repository)). It is in the design. The cut is under 8% of the
-  figure. The slicer tails were not narrowed, because the slicer already misses its decision target
-  at ss (see Slicer decision at ss).
+  without the gate and the delay line's cut. It entered main as commit 6d9af45, and the CI run at
+  2af525a gave the 1.278, 1.105 and 1.540 pJ/bit above with no row of the benches broken. The cut
+  is under 8% of the figure. The slicer tails were not narrowed, because the slicer already misses
+  its decision target at ss (see Slicer decision at ss).
 
 The remaining 1.41 to 2.00 pJ/bit would need an architecture change, such as a lower swing or supply
 for the tap lines and the clocks, fewer deserialisers on the full-rate clock or another receiver,
@@ -1921,21 +1917,18 @@ at f25a592 gave 0.273 UIpp at tt, which met it, and 0.219 and 0.172 UIpp at ss a
 0.195 and 0.234 UIpp (blocks bench of ``signoff run -j 6 signoff/slice.toml`` at commit 2fe1da5).
 The figure is set by the loop's own steps under 50 MHz jitter, which the loop cannot follow at
 D = 1, and by the threshold off the eye centre, which slows rx_amp at small overdrive (see Sweeps).
-The attempts below were made with 33 mV.
+The attempts below were made with 33 mV, one seed and 11 bits of latency, on branch
+attempt/jtol-hf, which was never merged. Their runs were made at commits that are not in the
+repository, so their figures are withdrawn, and the pending list holds their rerun.
 
 * *jtol_hf_stretch, attempt 1: Vref at the timing centre of tap C* aimed Vref at the level of the
-  widest PRBS7 eye at tap C and reached 0.266, 0.203 and 0.234 UIpp at tt, ss and ff (blocks bench
-  at commit c86f3f0), which lowered tt and left ss and ff short, so it was reverted.
+  widest PRBS7 eye at tap C. It lowered tt and left ss and ff short, so it was reverted.
 * *jtol_hf_stretch, attempt 2: filter depth weighed against the stretch goal* chose, among the
-  depths that meet both specified rows, the one with the largest margin against 0.25 UIpp, which
-  gave D = 2 and 0.320, 0.227 and 0.336 UIpp (blocks bench at attempt commit 9bbf913 (never merged, not in the repository)), and it was not taken
-  because ss stays short and the 0.5 MHz tolerance falls from 2.773, 3.148 and 2.953 UIpp to 2.539,
-  2.422 and 2.320 UIpp.
+  depths that meet both specified rows, the one with the largest margin against 0.25 UIpp. It was
+  not taken because ss stayed short and the 0.5 MHz tolerance fell.
 * *jtol_hf_stretch, attempt 3: finer Vref DAC step with the depth of attempt 2* narrowed the Vref
-  ladder to 0.551 to 0.831 VDDQ, which halves its step, and reached 0.320, 0.297 and 0.328 UIpp at
-  D = 2 (blocks bench at attempt commit 08dfde7 (never merged, not in the repository)), but it is not taken, because it narrows the Vref range of
-  the architecture, the lanes have not been run at its Vref codes, and at ff the 0.5 MHz tolerance
-  falls to 1.984 UIpp with a second random jitter seed.
+  ladder to 0.551 to 0.831 VDDQ, which halves its step. It is not taken, because it narrows the Vref
+  range of the architecture and the lanes were never run at its Vref codes.
 
 DQ receiver at ss and 0 °C under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1946,19 +1939,17 @@ rx_amp's duty-cycle error at ss and 0 °C is 0.0140 UI without mismatch, inside 
 receiver's filter and the drawn blocks extracted). With Vref through 1 kOhm, at commit 4f93b0f, 3
 of 10 fell outside (-0.0290 to 0.0711 UI), and the attempts below were measured on that bench. At this
 point the input offset meets a slower conversion to CMOS, and no row of the sign-off configuration
-judges mismatch here. The attempts below ran the same command at their commits on branch
-attempt/cold.
+judges mismatch here. The attempts below ran the same command on branch attempt/cold, which was
+never merged, at commits that are not in the repository, so their figures are withdrawn and the
+pending list holds their rerun.
 
 * *rx_duty_ss_cold, attempt 1: faster second stage* ran the second stage at twice the current into
-  half the resistance and reached -0.0323 to 0.0580 UI with 4 samples outside, one more than before,
-  at about 98 uW more a receiver (at attempt commit 3459d47 (never merged, not in the repository)), so it was not taken.
+  half the resistance. More samples fell outside than before, so it was not taken.
 * *rx_duty_ss_cold, attempt 2: wider converting inverters* doubled the converting inverters and
-  their replica and reached -0.0304 to 0.0611 UI with 4 samples outside (at attempt commit 72fe1ca (never merged, not in the repository)), and it
-  was not taken, because the largest errors follow the input offset, which it does not touch, and
-  the receiver became 15 ps slower.
-* *rx_duty_ss_cold, attempt 3: faster second stage and wider converters together* reached -0.0268
-  to 0.0425 UI with 2 samples outside (at attempt commit 27d6ea9 (never merged, not in the repository)), and it is not offered, because it still
-  misses and its 120 uW more a receiver, about 0.15 pJ/bit, adds to an energy goal already missed.
+  their replica. It was not taken, because the largest errors follow the input offset, which it does
+  not touch, and the receiver became slower.
+* *rx_duty_ss_cold, attempt 3: faster second stage and wider converters together* still left samples
+  outside, at about 120 uW more a receiver by design, so it is not offered.
 
 Holding 0.03 UI here needs the product of offset and offset-to-duty conversion cut by about a fifth
 again, by a faster first stage or an offset trim for each receiver, which the slice does not have.
@@ -1971,20 +1962,18 @@ architecture's design target of 150 ps (``signoff sim signoff/slice.toml slicer 
 commit 4f93b0f, and the same with ``--at temp=0``). No row holds it, since deser4 latches at least
 625 ps after the slicer's clock edge. A 0 leaves only the reference device to pull the tail, and
 the falling output then waits for an inverter and the direct pull-down. The attempts below ran the
-slicer bench at their commits on branch attempt/cold.
+slicer bench on branch attempt/cold, which was never merged, at commits that are not in the
+repository, so their figures are withdrawn and the pending list holds their rerun.
 
 * *slicer_decision_ss, attempt 1: stronger direct pull-downs* widened the pull-downs to 1.7 um with
-  2.2 um inverter PMOS and reached 163.7 ps at ss (at attempt commit 018df43 (never merged, not in the repository)), still short, because the
-  StrongARM's own 84 to 91 ps for a 0 remains.
+  2.2 um inverter PMOS. It stayed short, because the StrongARM's own time for a 0 remains.
 * *slicer_decision_ss, attempt 2: wider tail and lighter set devices* added a 14 um tail and 1 um
-  set PMOS and reached 149.3 and 149.0 ps for a 1 and a 0 at ss but 162.1 ps at ss and 0 °C (commit
-  cae905c), and it is not taken, because it misses at 0 °C, adds 0.049 pJ/bit at tt and leaves the
-  centre slicers unlike the drawn early and late slicers (0.0106 UI apart at ss).
+  set PMOS. It is not taken, because it missed at 0 °C, costs energy and leaves the centre slicers
+  unlike the drawn early and late slicers.
 * *slicer_decision_ss, attempt 3: wider input pair* took the input pair to 4.5 um with the
-  pull-downs of attempt 1 and reached 146.8 ps at ss and 151.0 ps at ss and 0 °C (at attempt commit 393146f (never merged, not in the repository)),
-  and it was not carried further, because the heavier slicer inputs put cell B at ss at 0.2860 UI,
-  0.0015 UI inside the specification's 0.2875 UI, and the centre slicers would again differ from
-  the early and late ones.
+  pull-downs of attempt 1. It was not carried further, because the heavier slicer inputs pushed
+  cell B's interval at ss close to the 0.2875 UI limit and the centre slicers would again differ
+  from the early and late ones.
 
 Write levelling
 ~~~~~~~~~~~~~~~

@@ -244,7 +244,7 @@ Skew from unequal loads
    skew at every corner. Fix: a gate-load trim on ckb that matches the lane's loads. The trim
    drew about 0.1 mW at tt, so it was later replaced by a ckb output stage scaled to its own load
    (0.6 of ck's) behind a first stage of ck's gate area, which gave 0.0034, 0.0015 and 0.0047 UI at
-   tt, ss and ff (phase bench at attempt commit 02a0bfc (never merged, not in the repository) of the energy attempts).
+   tt, ss and ff (phase bench of ``.ci/run`` on a clean clone of commit 2af525a).
 
 Skew under mismatch
    One sample reached 0.0212 UI. Cause: the first driver NMOS (2 um by 0.15 um) with a slow input
