@@ -129,7 +129,7 @@ make channel-plot       # redraws the channel loss plot
 make plots              # runs the lane, then draws its eye, the channel loss, the layouts and the training trace
 make sweep              # model sweeps on the nominal slice and its pulse through a 520 ps pole, 840 and 960 CPU s
 make sweep-ss           # blocks bench at ss, then the model sweeps on its slice, about 1,800 CPU s (also -tt, -ff)
-make ckb-study          # model tolerances at tt, ss and ff with a second early/late pair on ckb, about 230 CPU s
+make ckb-study          # second early/late pair on ckb in the model, about 230 CPU s, after sweep-tt, -ss, -ff and make test
 make training-trace     # logic bench's drift cases with every bit's loop traced, about 40 CPU seconds
 make lane-margin        # long-channel lane at typical with the phase code stepped -2 to +2, about 85 CPU minutes
 make lane-long          # long-channel lane at typical comparing 1,040 bits, about 50 CPU minutes
@@ -149,7 +149,10 @@ On a fresh clone `make lane` builds the virtual environment, draws the two block
 at tt (272 bits compared), draws the eye plot whenever the lane wrote its waveform, and then
 returns signoff's status, which is non-zero when a row that gates is missed or has no value. The jitter tolerance sweeps
 (`make sweep` and `make sweep-ss`, -tt and -ff, about 1,800 CPU seconds a corner with eight seeds), the training trace and the recorded lane
-runs are not part of CI, and their CSV and plot in doc/plots name the command and the commit that made them.
+runs are not part of CI, and their CSV and plot in doc/plots name the command and the commit that made them. `make ckb-study` reads the three slices that `make sweep-tt`, `sweep-ss` and `sweep-ff` keep in
+build/model and the lane's power split from the tt lane of `make test`
+(build/signoff/slice/spec/lane/tt/command.log, or another lane log given as CKB_LANE=PATH), and fails
+with the missing file's name when one of them is absent.
 
 ## Tools
 
